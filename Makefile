@@ -1,0 +1,53 @@
+# Nahvel build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+.PHONY: all venv netlists lock test check ci loop plots clean
+
+all: netlists
+
+# NETLISTS
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
+	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LOCKED LIMITS
+lock:
+	signoff lock
+
+# TESTS
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/.done
+
+test: $(VENV)/.done netlists
+	$(PYTHON) -m pytest -q tests
+
+# SIGN-OFF
+check: $(VENV)/.done netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml
+
+# CONTINUOUS INTEGRATION: tests, then the whole sign-off
+ci: test check
+
+# MAIN JOB: THE LOOP AT TT
+loop: $(VENV)/.done netlists
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/nahvel.toml loop_settle --corner tt
+
+# The plots in doc/ come from the tt run that `make loop` leaves.
+plots: $(VENV)/.done
+	$(PYTHON) scripts/plots.py build/signoff/nahvel.sim.loop_settle/spec/loop_settle/tt
+
+clean:
+	rm -rf build/xschem build/signoff build/dev build/plots

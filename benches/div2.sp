@@ -1,0 +1,165 @@
+* nahvel_div2 division check, toggle range, input sensitivity, power and input capacitance
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/nahvel_div2.spice
+.include ../build/xschem/nahvel_c2c.spice
+.param vdd=1.8
+.param fin=3.2e9 amp=0.4 cm=0.9
+
+* SUPPLIES
+vdiv vdd_div 0 {vdd}
+vbuf vdd_buf 0 {vdd}
+
+* TANK STAND-IN
+* A sine pair through 200 Ohm each side stands in for the tank's swing and source impedance.
+vtp tank_p 0 sin({cm} {amp} {fin} 0 0 0)
+vtn tank_n 0 sin({cm} {amp} {fin} 0 0 180)
+rtp tank_p source_p 200
+rtn tank_n source_n 200
+vmp source_p inp 0
+vmn source_n inn 0
+
+* BIAS STAND-IN
+* These 50 uA sources stand in for the ib_div and ib_c2c1 outputs of the bias block.
+idiv vdd_div ibias_div 50u
+ibuf vdd_buf ibias_buf 50u
+
+* DIVIDER AND ITS LOAD
+xdut vdd_div 0 inp inn outp outn ibias_div nahvel_div2
+cw_outp outp 0 5f  $ wire estimate, 20 um
+cw_outn outn 0 5f  $ wire estimate, 20 um
+xload vdd_buf 0 outp outn clk ibias_buf nahvel_c2c
+cw_clk clk 0 10f  $ wire estimate, 40 um
+
+.options method=trap
+
+.control
+set num_threads=1
+
+* DIVISION AT 3.2 GHZ
+* Output periods are counted at +-0.1 V differential, so a small or glitching output
+* gives a ratio other than 2. The window holds 32 input periods after 16 to settle.
+let fnom = 3.2e9
+let period = 1/fnom
+let step = period/40
+let fine = period/400
+let settle = 16*period
+let stop = 48*period
+tran $&fine $&stop 0 $&step
+let din = v(inp)-v(inn)
+let dout = v(outp)-v(outn)
+let last = length(time)-1
+let inwin = time[1,last] ge settle
+let a = din[0,last-1]
+let b = din[1,last]
+let edges = (a lt 0) and (b ge 0) and inwin
+let count_in = mean(edges)*length(edges)
+let a = dout[0,last-1]
+let b = dout[1,last]
+let edges = (a lt 0.1) and (b ge 0.1) and inwin
+let count_up = mean(edges)*length(edges)
+let edges = (a lt -0.1) and (b ge -0.1) and inwin
+let count_down = mean(edges)*length(edges)
+let ratio = 0
+if (count_up gt 0) and (count_up eq count_down)
+  let ratio = count_in/count_up
+end
+echo "ratio = $&ratio"
+
+meas tran idd avg i(vdiv) from=$&settle to=$&stop
+meas tran supply avg v(vdd_div) from=$&settle to=$&stop
+meas tran out_high max v(outp) from=$&settle to=$&stop
+meas tran out_low min v(outp) from=$&settle to=$&stop
+meas tran out_mean avg v(outp) from=$&settle to=$&stop
+let power_mw = -idd*supply*1e3
+let out_swing_v = out_high-out_low
+let out_cm_v = out_mean
+echo "power_mw = $&power_mw"
+echo "out_cm_v = $&out_cm_v"
+echo "out_swing_v = $&out_swing_v"
+
+* INPUT CAPACITANCE
+* Fundamental of the current into inp against its voltage, over the same 32 periods.
+linearize v(inp) i(vmp)
+let inwin = time ge settle
+let omega = 2*pi*fnom
+let cosine = cos(omega*time)*inwin
+let sine = sin(omega*time)*inwin
+let current = (mean(i(vmp)*cosine)-j(mean(i(vmp)*sine)))/mean(inwin)
+let voltage = (mean(v(inp)*cosine)-j(mean(v(inp)*sine)))/mean(inwin)
+let cin_ff = imag(current/voltage)/omega*1e15
+echo "cin_ff = $&cin_ff"
+
+* TOGGLE RANGE
+* The highest frequency of an unbroken run of correct divisions from 3.2 GHz up.
+set top_pass = 0
+set passing = 1
+foreach f 3.2e9 4e9 5e9 6e9 7e9 8e9 9e9 10e9 11e9 12e9 14e9 16e9
+  alterparam fin = $f
+  reset
+  let period = 1/$f
+  let step = period/40
+  let settle = 16*period
+  let stop = 48*period
+  tran $&step $&stop 0 $&step
+  let din = v(inp)-v(inn)
+  let dout = v(outp)-v(outn)
+  let last = length(time)-1
+  let inwin = time[1,last] ge settle
+  let a = din[0,last-1]
+  let b = din[1,last]
+  let edges = (a lt 0) and (b ge 0) and inwin
+  let count_in = mean(edges)*length(edges)
+  let a = dout[0,last-1]
+  let b = dout[1,last]
+  let edges = (a lt 0.1) and (b ge 0.1) and inwin
+  let count_up = mean(edges)*length(edges)
+  let edges = (a lt -0.1) and (b ge -0.1) and inwin
+  let count_down = mean(edges)*length(edges)
+  if ($passing eq 1) and (count_in eq 2*count_up) and (count_up eq count_down)
+    set top_pass = $f
+  else
+    set passing = 0
+  end
+end
+let max_toggle_ghz = $top_pass/1e9
+echo "max_toggle_ghz = $&max_toggle_ghz"
+
+* INPUT SENSITIVITY AT 3.2 GHZ
+* Source amplitude per side, stepped down until the first wrong division.
+alterparam fin = 3.2e9
+set low_pass = 0
+set passing = 1
+foreach level 0.4 0.3 0.2 0.15 0.1 0.07 0.05 0.035 0.025
+  alterparam amp = $level
+  reset
+  let period = 1/fnom
+  let step = period/40
+  let settle = 16*period
+  let stop = 48*period
+  tran $&step $&stop 0 $&step
+  let din = v(inp)-v(inn)
+  let dout = v(outp)-v(outn)
+  let last = length(time)-1
+  let inwin = time[1,last] ge settle
+  let a = din[0,last-1]
+  let b = din[1,last]
+  let edges = (a lt 0) and (b ge 0) and inwin
+  let count_in = mean(edges)*length(edges)
+  let a = dout[0,last-1]
+  let b = dout[1,last]
+  let edges = (a lt 0.1) and (b ge 0.1) and inwin
+  let count_up = mean(edges)*length(edges)
+  let edges = (a lt -0.1) and (b ge -0.1) and inwin
+  let count_down = mean(edges)*length(edges)
+  if ($passing eq 1) and (count_in eq 2*count_up) and (count_up eq count_down) and (count_in ge 31)
+    set low_pass = $level
+  else
+    set passing = 0
+  end
+end
+let min_amp_mv = $low_pass*1e3
+echo "min_amp_mv = $&min_amp_mv"
+
+.endc
+
+.end

@@ -1,0 +1,97 @@
+"""Settling from the preset codes with a 1 ns phase error.
+
+Detector, pump, filter and bias are transistors. The oscillator and the divide-by-32 are one
+phase accumulator driven by vtune, fitted to short oscillator runs at this corner, whose
+100 MHz clock enters the detector through a kit inverter.
+"""
+
+import sys
+
+from nahvel import lock, measure, oscillator, spice, testbed
+
+RATIO = 32
+PHASE_ERROR_S = 1e-9         # divider late at the first edge
+FIRST_EDGE_S = 20e-9
+RUN_US = 4.0
+VARACTOR_F = 0.2e-12         # small-signal varactor load on vtune at vmid, from the vco bench at tt
+
+
+def accumulator(curve):
+    """Phase error against an ideal 100 MHz clock, in cycles, on a 1 F integrator."""
+    frequency = curve.spice_expression("vtune")
+    period = testbed.REF_PERIOD
+    first = FIRST_EDGE_S + PHASE_ERROR_S
+    # The complement is built here, so the kit inverter gives a rising edge when the
+    # accumulated phase passes a whole cycle.
+    return (
+        f"gphase 0 phase cur = '({frequency})/{RATIO} - {1 / period:.6g}'\n"
+        "cphase phase 0 1\n"
+        ".ic v(phase)=0\n"
+        f"bdivb divb 0 v = '{{vdd}}/2*(1 - tanh(20*sin(2*3.141592653589793*"
+        f"((time - {first:.6g})/{period:.6g} + v(phase)))))'\n"
+        "xdiv_inv divb 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_2\n"
+        "cwfdiv fdiv 0 30f\n"
+        f"cvaractor vtune 0 {VARACTOR_F:.4g}\n"
+    )
+
+
+def diode_loads(nets):
+    """The oscillator's and dividers' bias diodes, which this run leaves out."""
+    return "".join(
+        f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        for net in nets
+    )
+
+
+def deck(corner, curve, vmid):
+    tied = testbed.ties()
+    trims = " ".join(tied[f"trim{index}"] for index in range(4))
+    return "".join([
+        testbed.supplies(),
+        testbed.reference(FIRST_EDGE_S - 0.1e-9),
+        testbed.control_edge("en_pfd", [(0, 0), (FIRST_EDGE_S - 3e-9, 0), (FIRST_EDGE_S - 2.95e-9, 1)]),
+        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
+        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
+        "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
+        f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
+        "xlpf 0 vctrl vtune nahvel_lpf\n",
+        accumulator(curve),
+        f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
+        ".options method=trap\n",
+        ".control\n",
+        f"tran 5p {RUN_US}u 0 100p\n",
+        "set wr_singlescale\nset wr_vecnames\n",
+        "wrdata settle.txt v(ref) v(fdiv) v(vtune)\n",
+        "rusage tranpoints\n",
+        "echo \"done = 1\"\n",
+        ".endc\n",
+    ])
+
+
+def main():
+    corner = spice.Corner()
+    curve = oscillator.Curve(oscillator.FIT_POINTS, oscillator.tuning(corner))
+    vmid = corner.vdd / 2
+    text = spice.run(corner, "loop_settle", deck(corner, curve, vmid))
+    spice.figures(text, ["done"])
+    steps = spice.time_points(text)
+    result = lock.analyse(corner.folder / "settle.txt", corner.vdd, div="v(fdiv)", start=FIRST_EDGE_S - 1e-9)
+
+    print(f"locked = {result['locked']}")
+    print(f"settling_us = {result['settling_us']:.3f}")
+    print(f"final_error_ps = {result['final_error_ps']:.2f}")
+    print(f"first_error_ps = {result['first_error_ps']:.1f}")
+    print(f"vtune_final_v = {result['vtune_final_v']:.4f}")
+    print(f"vtune_drift_mv = {result['vtune_drift_mv']:.3f}")
+    print(f"f_vmid_mhz = {curve(vmid) / 1e6:.1f}")
+    print(f"kvco_vmid_mhz_per_v = {curve.gain(vmid) / 1e6:.1f}")
+    print(f"time_points = {steps}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError) as error:
+        print(f"loop_settle failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,130 @@
+Design review of the plan
+=========================
+
+The plan was read, before any circuit was drawn, by reviewers who had no part in it and were
+given only the requirements and the plan. They worked concrete cases through it by hand and
+reported faults that they could show. A second reading of the plan later added cases C1 to C4.
+The plan carries every fix below. No limit of the specification was eased.
+
+Each row names the test or run that covers it. A run marked *later* belongs to a part that is not
+built yet and stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The divided clock crossed into the reference domain as a sampled toggle. At 3.4 GHz
+       (fdiv near 106 MHz) some reference intervals hold two edges, a 128-cycle window reads
+       120 instead of 136, every fast band reads slow and the search ends at code 0.
+     - high
+     - Two free-running Gray counters on fdiv (one on each edge), sampled on the falling
+       reference edge. Only the rising-edge counter watches for loss of lock.
+     - *later*: logic bench, oscillator at each end of the bank
+   * - R2
+     - One count of a 128-cycle window was 25 MHz, half a band step, and the search kept the last
+       code that read fast. A band 1.5 steps wide then leaves the loop railed 13 to 45 MHz short.
+     - high
+     - Count both fdiv edges (12.5 MHz a count), add a fifth trial on the neighbouring code, and
+       make every band at least 2 steps wide at the worst corner.
+     - *later*: logic bench sweep of the target across band edges; ``vco`` row band_overlap
+   * - R3
+     - Lock judged on window counts. A loop railed 5 to 7.5 MHz short slips once every few
+       microseconds yet reads M in most windows, so lock is declared and never lost.
+     - high
+     - Lock and loss of lock are judged on phase through the detector's late flag (64 clean
+       cycles for lock, 4 flags in 16 cycles for loss). cal_fail when the search ends at code 0
+       or 15 still more than a band from target.
+     - *later*: logic bench railed-loop and unreachable-target cases
+   * - R4
+     - The detector reset was an AND of up and dn into the active-low RESET_B, so both flops
+       stayed cleared and the pump never acted.
+     - high
+     - A NAND of up and dn, through the delay and gated by en, drives RESET_B.
+     - ``pfd`` bench (up and dn pulses at zero error) and ``loop_tran`` (net up time and the
+       charge on C1 follow the injected error)
+   * - R5
+     - The pump sees the whole overlap of up and dn (0.40 to 0.50 ns at tt, about 0.93 ns at
+       slow). With 5% up/down mismatch the static phase error reaches 47 ps at slow.
+     - high
+     - Budget the whole overlap (0.35 ns at tt, 0.6 ns at slow), match up and down within 2%
+       over the vtune window and the two paths within 5 ps, for at most 17 ps.
+     - ``pfd`` bench prints overlap_ns at tt; *later*: ``pfdcp`` rows static_phase_error and
+       static_phase_error_mismatch
+   * - R6
+     - Phase margin fell below 55 degrees at slow, where the filter RC grows by 1.35, and the
+       varactors' 0.25 to 0.45 pF on vtune pulled the third pole to 13 MHz.
+     - high
+     - C2 = 2.2 pF, and C3 counts the varactor load (0.4 to 0.5 pF in all).
+     - ``nahvel_lpf`` holds the table's values with the MIM part of C3 sized against the
+       varactor load from the ``vco`` bench; ``benches/loop_behavioural.sp`` checks bandwidth and
+       phase margin of these values; *later*: ``model`` rows at every corner
+   * - R7
+     - Trim set for K_VCO at vmid while the loop locks wherever 3.2 GHz falls in the band. With a
+       tanh C-V the gain drops to 97 MHz/V 25 MHz from vmid and the bandwidth to 0.57 MHz.
+     - medium
+     - K_VCO within 20% over about 0.8 band step either side of vmid, and the model evaluates
+       the loop at the lock point of each code.
+     - *later*: ``model`` rows bandwidth_min and bandwidth_max
+   * - R8
+     - vmid from a resistive divider charged C1 through 9 kOhm in 1.26 us, so the first count
+       ran 30 MHz low.
+     - medium
+     - During preset the pump's buffer takes vmid and drives vctrl. The first trial waits 128
+       reference cycles.
+     - ``cp`` bench prints preset_settle_ns (vctrl within 5 mV of vmid) against the 1.28 us wait
+   * - R9
+     - Preset was released at an arbitrary phase, up to 10 ns off, which needs a frequency
+       excursion beyond a band's reach and slips cycles at slow.
+     - medium
+     - Divider and detector are held in reset after the search and released with preset on one
+       reference edge, so the loop closes with about 1 ns of error.
+     - ``loop_settle`` starts from a 1 ns error and prints first_error_ps; *later*: logic bench
+       closing sequence
+   * - R10
+     - A band 1.5 steps wide overlaps by 33.9%, and a 0.6% MSB error or a 4.8% loss of varactor
+       swing uses the whole margin above 30%.
+     - medium
+     - Each band at least 2 steps wide at the worst corner, the bank built from identical unit
+       cells.
+     - ``nahvel_vco`` bank of unit cells; *later*: ``vco`` row band_overlap at every corner
+   * - R11
+     - A behavioural oscillator at 3.2 GHz needs 800,000 steps for 5 us of settling, over 15
+       minutes a corner.
+     - medium
+     - Oscillator and divide-by-32 become one phase accumulator driven by vtune.
+     - ``loop_settle`` prints time_points
+   * - C1
+     - The late flag sampled up alone. When the divider leads by 3 ns, the reference edge
+       resets dn within the 1 ns window, so late stays low and lock is declared with a 3 ns
+       error.
+     - high
+     - A second flop samples dn about 1 ns after the divided edge and is re-sampled on the
+       delayed reference clock; late is the OR of both flags.
+     - ``pfd`` bench prints late_lead and late_lag; *later*: logic bench lock cases of both signs
+   * - C2
+     - No bench checked that the converter receives a usable 3.2 GHz clock. The output buffer is
+       outside the loop, so a collapsed output at slow would pass every row.
+     - high
+     - ``loop_tran`` counts the oscillator periods at the output of the converter's clkinv_16,
+       with crossings of 20% and 80% of vdd required in every period.
+     - ``loop_tran`` holds_lock, count_min and count_max
+   * - C3
+     - A trim table set per corner passes bandwidth at every corner, yet a chip has one table.
+       With the typical table, slow gives 0.66 MHz and fast 1.47 MHz.
+     - high
+     - One reset table (or an on-chip gain measurement) used by the model at every corner, with
+       K_VCO taken over the whole range of lock voltages.
+     - *later*: ``model`` rows bandwidth_min and bandwidth_max
+   * - C4
+     - A code chosen 0.8 band step off target at -40 C needs vtune near 1.2 V. Warmed to 125 C
+       the varactor threshold falls by about 0.15 V and the loop needs 1.35 V, outside the window.
+     - medium
+     - Bands wide enough for search error plus drift over temperature and supply, and a bench
+       that keeps the code chosen at one temperature extreme and reads vtune at the other.
+     - *later*: temperature-drift bench
