@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all venv netlists lock test check ci loop plots clean
+.PHONY: all venv netlists lock test check ci loop behavioural plots clean
 
 all: netlists
 
@@ -44,6 +44,12 @@ ci: test check
 # MAIN JOB: THE LOOP AT TT
 loop: $(VENV)/.done netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/nahvel.toml loop_settle --corner tt
+
+# Pump and filter values on behavioural blocks, no PDK needed
+behavioural: $(VENV)/.done
+	@mkdir -p build/behavioural
+	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
+	$(PYTHON) -c "from nahvel import lock; r = lock.analyse('build/behavioural/loop_behavioural.txt', 1.8, div='v(div)', start=5e-9); print({k: round(float(v), 4) for k, v in r.items() if k in ('locked', 'settling_us', 'final_error_ps', 'vtune_final_v')})"
 
 # The plots in doc/ come from the tt run that `make loop` leaves.
 plots: $(VENV)/.done

@@ -3,6 +3,7 @@
 .include ../build/xschem/nahvel_div2.spice
 .include ../build/xschem/nahvel_c2c.spice
 .include ../build/xschem/nahvel_tspc16.spice
+.include ../build/xschem/nahvel_bias.spice
 .param vdd=1.8
 .param fin=3.2e9 amp=0.4 cm=0.9
 
@@ -20,11 +21,18 @@ vtn tank_n 0 sin({cm} {amp} {fin} 0 0 180)
 rtp tank_p inp 200
 rtn tank_n inn 200
 
-* BIAS STAND-IN
-* These 50 uA sources stand in for the ib_c2c0, ib_div and ib_c2c1 outputs of the bias block.
-iout vdd_out ibias_out 50u
-idiv vdd_div ibias_div 50u
-ibuf vdd_buf ibias_buf 50u
+* BIAS
+* The bias cell runs from its own supply, so that the power figures hold only the cells under test.
+* Outputs that feed no cell here end in diode-connected nfet_01v8 like the receiving blocks' own.
+vbias vdd_bias 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en_a 50
+xen1 en_a 0 0 vdd_bias vdd_bias en_b sky130_fd_sc_hd__inv_2
+xen2 en_b 0 0 vdd_bias vdd_bias en sky130_fd_sc_hd__inv_4
+xbias vdd_bias 0 en ib_vco ibias_div ibias_out ibias_buf ib_cp icp_ref vmid nahvel_bias
+xvco_diode ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xicp_diode icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * CONVERTER CLOCK PATH
 vmo inp out_inp 0

@@ -60,6 +60,11 @@ xdnb2 ndnb 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_4
 xcp vddcp 0 up upb dn dnb vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid nahvel_cp
 xlpf 0 vctrl vtune nahvel_lpf
 
+* VARACTOR STAND-IN
+* Stands in for the oscillator varactors on vtune (about 0.2 pF), gates at the tank common mode.
+vtank tank 0 {vdd/2}
+xvar vtune tank vtune 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 nrd=0.006 nrs=0.006 sa=0 sb=0 sd=0 mult=1 m=1
+
 * VCTRL HOLD
 * The switch holds vctrl for the current measurements and opens for the preset run.
 vhold hold 0 dc 0.85
@@ -85,6 +90,7 @@ set dn5 = $curplot
 alter @vdn[dc] = 0
 alter @vdnb[dc] = vdd_now
 dc vhold 0.45 1.25 0.4
+set rest = $curplot
 
 let iup = {$up5}.vhold#branch
 let idn = -{$dn5}.vhold#branch
@@ -150,7 +156,8 @@ alter @vupb[pwl] = [ 0 $&vdd_now 5n $&vdd_now 5.05n 0 5.35n 0 5.4n $&vdd_now ]
 alter @vdn[pwl] = [ 0 0 20n 0 20.05n $&vdd_now 20.35n $&vdd_now 20.4n 0 ]
 alter @vdnb[pwl] = [ 0 $&vdd_now 20n $&vdd_now 20.05n 0 20.35n 0 20.4n $&vdd_now ]
 tran 5p 35n
-let idle_error = v(xcp.idle) - v(vctrl)
+* Excursions are taken from the resting offset at 0.85 V, so a buffer offset is not counted twice.
+let idle_error = v(xcp.idle) - v(vctrl) - {$rest}.offset[1]
 let idle_dip_mv = 1000 * minimum(idle_error)
 let idle_peak_mv = 1000 * maximum(idle_error)
 let idle_out = abs(idle_error) gt 5m

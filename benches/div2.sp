@@ -2,6 +2,7 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/nahvel_div2.spice
 .include ../build/xschem/nahvel_c2c.spice
+.include ../build/xschem/nahvel_bias.spice
 .param vdd=1.8
 .param fin=3.2e9 amp=0.4 cm=0.9
 
@@ -18,10 +19,20 @@ rtn tank_n source_n 200
 vmp source_p inp 0
 vmn source_n inn 0
 
-* BIAS STAND-IN
-* These 50 uA sources stand in for the ib_div and ib_c2c1 outputs of the bias block.
-idiv vdd_div ibias_div 50u
-ibuf vdd_buf ibias_buf 50u
+* BIAS
+* The bias cell runs from its own supply, so that the power figures hold only the cells under test.
+* Outputs that feed no cell here end in diode-connected nfet_01v8 like the receiving blocks' own.
+vbias vdd_bias 0 {vdd}
+ven en_source 0 {vdd}
+ren en_source en_a 50
+xen1 en_a 0 0 vdd_bias vdd_bias en_b sky130_fd_sc_hd__inv_2
+xen2 en_b 0 0 vdd_bias vdd_bias en sky130_fd_sc_hd__inv_4
+xbias vdd_bias 0 en ib_vco bias_div ib_c2c0 ibias_buf ib_cp icp_ref vmid nahvel_bias
+vmb bias_div ibias_div 0
+xvco_diode ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xc2c_diode ib_c2c0 ib_c2c0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xcp_diode ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xicp_diode icp_ref icp_ref 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * DIVIDER AND ITS LOAD
 xdut vdd_div 0 inp inn outp outn ibias_div nahvel_div2
@@ -67,6 +78,7 @@ echo "ratio = $&ratio"
 
 meas tran idd avg i(vdiv) from=$&settle to=$&stop
 meas tran supply avg v(vdd_div) from=$&settle to=$&stop
+meas tran ibias avg i(vmb) from=$&settle to=$&stop
 meas tran out_high max v(outp) from=$&settle to=$&stop
 meas tran out_low min v(outp) from=$&settle to=$&stop
 meas tran out_mean avg v(outp) from=$&settle to=$&stop
@@ -76,6 +88,8 @@ let out_cm_v = out_mean
 echo "power_mw = $&power_mw"
 echo "out_cm_v = $&out_cm_v"
 echo "out_swing_v = $&out_swing_v"
+let ibias_ua = ibias*1e6
+echo "ibias_ua = $&ibias_ua"
 
 * INPUT CAPACITANCE
 * Fundamental of the current into inp against its voltage, over the same 32 periods.

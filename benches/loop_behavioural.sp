@@ -1,6 +1,6 @@
 * Nahvel loop on behavioural blocks, for the pump and filter values
-.param vdd=1.8 vmid=0.9 icp=104u n=32 fref=100meg
-.param kvco=150meg fmid=3.21g phase0=0.1
+.param vdd=1.8 vmid=0.9 icp=64u n=32 fref=100meg
+.param kvco=377meg fmid=3.217g phase0=0.1
 
 * REFERENCE AND DIVIDED CLOCK
 bref ref 0 v = {vdd}/2*(1+tanh(20*sin(2*3.141592653589793*fref*time)))
@@ -31,8 +31,8 @@ gpump 0 vctrl cur = '{icp}*(v(vup)-v(vdn))'
 r1 vctrl n1 12k
 c1 n1 0 60p
 c2 vctrl 0 2.2p
-r3 vctrl vtune 12k
-c3 vtune 0 0.45p
+r3 vctrl vtune 4k
+c3 vtune 0 1.55p
 .ic v(vctrl)={vmid} v(n1)={vmid} v(vtune)={vmid}
 
 .options method=trap

@@ -12,21 +12,27 @@ from nahvel import lock, measure, oscillator, spice, testbed
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
-RUN_US = 4.0
-VARACTOR_F = 0.2e-12         # small-signal varactor load on vtune at vmid, from the vco bench at tt
+RUN_US = 3.0
+STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
+VARACTOR_F = 0.55e-12        # varactor load on vtune while oscillating, from the vco bench at tt
 
 
-def accumulator(curve):
-    """Phase error against an ideal 100 MHz clock, in cycles, on a 1 F integrator."""
+def accumulator(curve, vmid):
+    """Phase error against an ideal 100 MHz clock, in cycles, on a 1 F integrator.
+
+    The integrator starts at minus the phase that vtune at vmid gathers before the first edge,
+    so the first divided edge is PHASE_ERROR_S late whatever the band's frequency at vmid.
+    """
     frequency = curve.spice_expression("vtune")
     period = testbed.REF_PERIOD
     first = FIRST_EDGE_S + PHASE_ERROR_S
+    head_start = -(curve(vmid) / RATIO - 1 / period) * first
     # The complement is built here, so the kit inverter gives a rising edge when the
     # accumulated phase passes a whole cycle.
     return (
         f"gphase 0 phase cur = '({frequency})/{RATIO} - {1 / period:.6g}'\n"
         "cphase phase 0 1\n"
-        ".ic v(phase)=0\n"
+        f".ic v(phase)={head_start:.6g}\n"
         f"bdivb divb 0 v = '{{vdd}}/2*(1 - tanh(20*sin(2*3.141592653589793*"
         f"((time - {first:.6g})/{period:.6g} + v(phase)))))'\n"
         "xdiv_inv divb 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_2\n"
@@ -48,18 +54,18 @@ def deck(corner, curve, vmid):
     trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
         testbed.supplies(),
-        testbed.reference(FIRST_EDGE_S - 0.1e-9),
+        testbed.reference(FIRST_EDGE_S + 0.08e-9),
         testbed.control_edge("en_pfd", [(0, 0), (FIRST_EDGE_S - 3e-9, 0), (FIRST_EDGE_S - 2.95e-9, 1)]),
         "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
         diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
         "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
         f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
         "xlpf 0 vctrl vtune nahvel_lpf\n",
-        accumulator(curve),
+        accumulator(curve, vmid),
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
         ".options method=trap\n",
         ".control\n",
-        f"tran 5p {RUN_US}u 0 100p\n",
+        f"tran 5p {RUN_US}u 0 {STEP_PS}p\n",
         "set wr_singlescale\nset wr_vecnames\n",
         "wrdata settle.txt v(ref) v(fdiv) v(vtune)\n",
         "rusage tranpoints\n",

@@ -10,12 +10,15 @@ TARGET_HZ = 3.2e9
 RATIO = 32
 INJECTED_S = 50e-12          # divider late, so the pump must charge up
 RESET_RELEASE_S = 4e-9
-SETTLE_S = 16e-9             # oscillator amplitude and divider settle before the measured cycles
+SETTLE_S = 40e-9             # oscillator, varactor charge and divider settle before the measured cycles
 CYCLES = 10
-PROBE_NS = 40
+PROBE_NS = 50
+PROBES = 4
+TOLERANCE_HZ = 0.5e6         # 1.6 ps a cycle of drift at most
+COARSE_POINTS = (0.45, 0.85, 1.25)
 
 
-def deck(corner, vtune, ref_delay, en_time, stop_ns, enable_pfd):
+def deck(corner, vtune, tank_cm, ref_delay, en_time, stop_ns, enable_pfd):
     pfd_edge = [(0, 0), (en_time, 0), (en_time + 50e-12, 1)] if enable_pfd else [(0, 0)]
     return "".join([
         testbed.supplies(),
@@ -24,37 +27,62 @@ def deck(corner, vtune, ref_delay, en_time, stop_ns, enable_pfd):
         testbed.control_edge("en_pfd", pfd_edge),
         testbed.control_edge("div_rstn", [(0, 0), (RESET_RELEASE_S, 0), (RESET_RELEASE_S + 50e-12, 1)]),
         f".ic v(vtune)={vtune:.6f} v(xpll.vctrl)={vtune:.6f} v(xpll.xlpf.zero)={vtune:.6f}\n",
-        oscillator.tank_kick(corner.vdd),
+        oscillator.tank_kick(tank_cm),
         ".options method=trap\n",
         ".control\n",
         f"tran 2p {stop_ns:.3f}n 0 6.25p\n",
         "set wr_singlescale\nset wr_vecnames\n",
-        "wrdata wave.txt v(ref) v(fdiv) v(conv_clk) v(xpll.up) v(xpll.dn) v(xpll.xlpf.zero) v(vtune) i(vdd)\n",
+        "wrdata wave.txt v(ref) v(fdiv) v(conv_clk) v(xpll.up) v(xpll.dn) v(xpll.xlpf.zero) v(vtune) i(vdd)"
+        " v(xpll.tankp) v(xpll.tankn)\n",
         "rusage tranpoints\n",
         "echo \"done = 1\"\n",
         ".endc\n",
     ])
 
 
-def lock_voltage(corner):
-    """vtune for 3.2 GHz: a coarse curve over the window, then two points close by."""
-    coarse = oscillator.Curve(oscillator.FIT_POINTS, oscillator.tuning(corner))
-    guess = coarse.voltage_for(TARGET_HZ)
-    near = (guess - 0.02, guess + 0.02)
-    frequencies = oscillator.tuning(corner, points=near)
-    slope = (frequencies[1] - frequencies[0]) / (near[1] - near[0])
-    return near[0] + (TARGET_HZ - frequencies[0]) / slope, slope
+def first_guess(corner, tank_cm):
+    """vtune for 3.2 GHz and the gain there, from three points with vtune held by a source."""
+    frequencies = oscillator.tuning(corner, points=COARSE_POINTS, tank_cm=tank_cm)
+    if not (frequencies[0] < TARGET_HZ < frequencies[-1]):
+        raise measure.MeasureError(
+            f"3.2 GHz lies outside {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz at the preset band")
+    vtune = float(np.interp(TARGET_HZ, frequencies, COARSE_POINTS))
+    segment = min(np.searchsorted(frequencies, TARGET_HZ), len(COARSE_POINTS) - 1)
+    gain = (frequencies[segment] - frequencies[segment - 1]) / (COARSE_POINTS[segment] - COARSE_POINTS[segment - 1])
+    return vtune, gain
+
+
+def probe(corner, vtune, tank_cm):
+    """The loop held open: the oscillator's frequency and the divided edges."""
+    text = spice.run(corner, "probe", deck(corner, vtune, tank_cm, 0.0, 0.0, PROBE_NS, enable_pfd=False))
+    spice.figures(text, ["done"])
+    wave = measure.read_wrdata(corner.folder / "wave.txt", ["v(ref)", "v(fdiv)", "v(xpll.tankp)", "v(xpll.tankn)"])
+    frequency = oscillator.frequency(corner.folder / "wave.txt", SETTLE_S - 4e-9, PROBE_NS * 1e-9)
+    return frequency, wave
 
 
 def main():
     corner = spice.Corner()
     vdd = corner.vdd
-    vtune, gain = lock_voltage(corner)
+    tank_cm = oscillator.common_mode(corner)
+    vtune, gain = first_guess(corner, tank_cm)
 
-    # PROBE RUN: where the divided edges fall, with the detector held off
-    text = spice.run(corner, "probe", deck(corner, vtune, 0.0, 0.0, PROBE_NS, enable_pfd=False))
-    spice.figures(text, ["done"])
-    wave = measure.read_wrdata(corner.folder / "wave.txt", ["v(ref)", "v(fdiv)"])
+    # PROBE RUNS: the loop held open with vtune on the filter, until the oscillator sits at 3.2 GHz
+    # vtune held by a source read 4.8 MHz away from the same vtune on the filter at tt, and the
+    # varactors' charge at start-up takes some tens of ns to leave vtune, so the correction is
+    # made with the filter in place and after that settling.
+    previous = None
+    for attempt in range(PROBES):
+        frequency, wave = probe(corner, vtune, tank_cm)
+        print(f"probe {attempt}: vtune {vtune:.5f} V, {frequency / 1e6:.3f} MHz", file=sys.stderr)
+        if abs(frequency - TARGET_HZ) <= TOLERANCE_HZ:
+            break
+        if previous is not None and previous[1] != frequency:
+            gain = (frequency - previous[1]) / (vtune - previous[0])
+        previous = (vtune, frequency)
+        vtune += (TARGET_HZ - frequency) / gain
+    else:
+        raise measure.MeasureError(f"the open loop runs at {frequency / 1e6:.2f} MHz after {PROBES} probes")
     fdiv_edges = measure.crossings(wave["time"], wave["v(fdiv)"], vdd / 2, "rise")
     ref_edges = measure.crossings(wave["time"], wave["v(ref)"], vdd / 2, "rise")
     fdiv_edges = fdiv_edges[fdiv_edges > SETTLE_S]
@@ -67,7 +95,7 @@ def main():
     stop_ns = (target + (CYCLES + 0.3) * testbed.REF_PERIOD) * 1e9
 
     # MEASURED RUN
-    text = spice.run(corner, "loop_tran", deck(corner, vtune, ref_delay, en_time, stop_ns, enable_pfd=True))
+    text = spice.run(corner, "loop_tran", deck(corner, vtune, tank_cm, ref_delay, en_time, stop_ns, enable_pfd=True))
     spice.figures(text, ["done"])
     steps = spice.time_points(text)
     wave = measure.read_wrdata(corner.folder / "wave.txt")
@@ -90,6 +118,8 @@ def main():
     # CORRECTION: NET UP TIME AND THE CHARGE ON C1
     up_widths = measure.pulse_widths(time, wave["v(xpll.up)"], vdd / 2)
     dn_widths = measure.pulse_widths(time, wave["v(xpll.dn)"], vdd / 2)
+    if up_widths.size < CYCLES or dn_widths.size < CYCLES:
+        raise measure.MeasureError(f"{up_widths.size} up and {dn_widths.size} dn pulses in {CYCLES} cycles")
     net_up_ps = (up_widths.sum() - dn_widths.sum()) * 1e12 / CYCLES
     c1 = wave["v(xpll.xlpf.zero)"]
     start, stop = ref_edges[0] - 1e-9, ref_edges[-1]
@@ -109,6 +139,8 @@ def main():
     print(f"correction_mv = {correction_mv:.4f}")
     print(f"vtune_lock_v = {vtune:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
+    print(f"f_open_mhz = {frequency / 1e6:.2f}")
+    print(f"probes = {attempt + 1}")
     print(f"power_mw = {power_mw:.3f}")
     print(f"time_points = {steps}")
     return 0

@@ -1,7 +1,7 @@
 Nahvel phase-frequency detector at 100 MHz
 
 .param tdiv=0 enlevel={vdd}
-.param cgate=10f cwire=8f
+.param cgate_p=16f cgate_n=5f cwire=8f
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -26,11 +26,12 @@ xe2 en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_2
 xdut vdd vss ref div en up upb dn dnb late nahvel_pfd
 
 * PUMP GATE STAND-INS
-* One steering gate of the pump on each output until the pump netlist exists.
-Cg_up up 0 {cgate}
-Cg_upb upb 0 {cgate}
-Cg_dn dn 0 {cgate}
-Cg_dnb dnb 0 {cgate}
+* One pump steering gate on each output (PMOS W=10 on up and upb, NMOS W=3 on dn and dnb).
+Cg_up up 0 {cgate_p}
+Cg_upb upb 0 {cgate_p}
+Cg_dn dn 0 {cgate_n}
+Cg_dnb dnb 0 {cgate_n}
+* wire estimate, 50 um to the pump
 Cw_up up 0 {cwire}
 Cw_upb upb 0 {cwire}
 Cw_dn dn 0 {cwire}

@@ -14,6 +14,7 @@ Vclk clk_src 0 pulse(0 {vdd} 0.2n 40p 40p {0.5/fclk-40p} {1/fclk})
 Rclk clk_src clk_in 50
 xc1 clk_in vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_2
 xc2 clk_n vss vss vdd vdd clk_drv sky130_fd_sc_hd__inv_4
+* clock charge probe
 Vcin clk_drv clk 0
 
 * RESET
@@ -27,6 +28,7 @@ xdut vdut vss clk rstn out nahvel_tspc16
 * LOAD
 * wire estimate, 120 um to the detector
 Cw_fdiv out 0 {cwire}
+* detector with its reference idle
 xpfd vdd vss vss out vdd pfd_up pfd_upb pfd_dn pfd_dnb pfd_late nahvel_pfd
 
 .options method=trap

@@ -61,9 +61,10 @@ built yet and stands in ``signoff/pending`` until it is.
        varactors' 0.25 to 0.45 pF on vtune pulled the third pole to 13 MHz.
      - high
      - C2 = 2.2 pF, and C3 counts the varactor load (0.4 to 0.5 pF in all).
-     - ``nahvel_lpf`` holds the table's values with the MIM part of C3 sized against the
-       varactor load from the ``vco`` bench; ``benches/loop_behavioural.sp`` checks bandwidth and
-       phase margin of these values; *later*: ``model`` rows at every corner
+     - ``nahvel_lpf`` holds R1, C1 and C2 of the table. The varactors alone put 0.55 pF on vtune,
+       so C3 is a 1 pF MIM plus that load with R3 at 4 kOhm, which keeps the third pole near
+       26 MHz and grounds the varactors' common node. ``scripts/loop_linear.py`` gives 57 to 61
+       degrees over 150 to 450 MHz/V at the preset current; *later*: ``model`` rows at every corner
    * - R7
      - Trim set for K_VCO at vmid while the loop locks wherever 3.2 GHz falls in the band. With a
        tanh C-V the gain drops to 97 MHz/V 25 MHz from vmid and the bandwidth to 0.57 MHz.

@@ -24,8 +24,13 @@ def analyse(path, vdd, ref="v(ref)", div="v(div)", vtune="v(vtune)", start=0.0, 
     if div_edges.size < cycles + 1:
         raise measure.MeasureError(f"only {div_edges.size} divided edges in the run")
     errors = measure.edge_errors(ref_edges, div_edges)
-    vtune_at_edges = np.interp(div_edges, time, wave[vtune.lower()])
-    locked, final_error, drift = measure.lock_state(errors, vtune_at_edges, cycles=cycles)
+    # vtune is averaged over each reference cycle, since the pump's own pulses ride on it at the edges
+    cycle_bounds = ref_edges[ref_edges <= time[-1]]
+    vtune_cycles = np.array([
+        measure.average(time, wave[vtune.lower()], start, stop)
+        for start, stop in zip(cycle_bounds[:-1], cycle_bounds[1:])
+    ])
+    locked, final_error, drift = measure.lock_state(errors, vtune_cycles, cycles=cycles)
     try:
         settled = measure.settling_time(div_edges, errors)
     except measure.MeasureError:
@@ -35,10 +40,11 @@ def analyse(path, vdd, ref="v(ref)", div="v(div)", vtune="v(vtune)", start=0.0, 
         "settling_us": settled * 1e6,
         "final_error_ps": final_error * 1e12,
         "vtune_drift_mv": drift * 1e3,
-        "vtune_final_v": vtune_at_edges[-1],
+        "vtune_final_v": vtune_cycles[-1],
         "first_error_ps": errors[0] * 1e12,
         "cycles": int(div_edges.size),
         "times": div_edges,
         "errors": errors,
-        "vtune": vtune_at_edges,
+        "vtune": np.interp(div_edges, time, wave[vtune.lower()]),
+        "vtune_cycles": vtune_cycles,
     }

@@ -5,13 +5,19 @@ import numpy as np
 from nahvel import measure, spice, testbed
 
 FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
-RUN_NS = 8.0
-WINDOW_NS = 4.0
+RUN_NS = 14.0
+WINDOW_NS = 5.0
+KICK_V = 0.02
 
 
-def tank_kick(vdd):
-    """A small differential start on the tank so that the oscillator needs no noise to start."""
-    return f".ic v(xpll.tankp)={vdd / 2 + 0.05:.4f} v(xpll.tankn)={vdd / 2 - 0.05:.4f}\n"
+def tank_kick(common_mode):
+    """A 40 mV differential start around the tank's own common mode.
+
+    A start away from the common mode drags the tail's bias node through the pair, and the
+    frequency then creeps by about 1% over 100 ns while that node recovers.
+    """
+    return (f".ic v(xpll.tankp)={common_mode + KICK_V:.4f} "
+            f"v(xpll.tankn)={common_mode - KICK_V:.4f}\n")
 
 
 def frequency(path, start, stop):
@@ -26,15 +32,28 @@ def frequency(path, start, stop):
     return (rises.size - 1) / (rises[-1] - rises[0])
 
 
-def tuning_deck(corner, points, band):
-    """Each point holds vtune from a source and runs the oscillator with the loop open."""
-    lines = [
+def open_loop(band, vtune):
+    """The IP with the loop open and vtune held by a source."""
+    return "".join([
         testbed.supplies(),
         testbed.pll(band=band, en_cp="lo", en_pfd="lo", div_rstn="lo"),
         "vref_hold ref 0 0\n",
         "vtune_src vtune 0 {vt}\n",
-        f".param vt={points[0]}\n",
-        tank_kick(corner.vdd),
+        f".param vt={vtune}\n",
+    ])
+
+
+def common_mode(corner, band=testbed.PRESET_BAND, vtune=0.85):
+    """The tank's common mode at the operating point, before it oscillates."""
+    body = open_loop(band, vtune) + ".control\nop\necho \"tank_cm = $&v(xpll.tankp)\"\n.endc\n"
+    return spice.figures(spice.run(corner, "tank_cm", body), ["tank_cm"])["tank_cm"]
+
+
+def tuning_deck(corner, points, band, tank_cm, name="tune"):
+    """Each point holds vtune from a source and runs the oscillator with the loop open."""
+    lines = [
+        open_loop(band, points[0]),
+        tank_kick(tank_cm),
         ".options method=trap\n",
         ".control\n",
         "set wr_singlescale\nset wr_vecnames\n",
@@ -42,20 +61,22 @@ def tuning_deck(corner, points, band):
     for index, point in enumerate(points):
         lines.append(f"alterparam vt={point}\nreset\n")
         lines.append(f"tran 5p {RUN_NS}n 0 5p\n")
-        lines.append(f"wrdata tune{index}.txt v(xpll.tankp) v(xpll.tankn)\n")
+        lines.append(f"wrdata {name}{index}.txt v(xpll.tankp) v(xpll.tankn)\n")
         lines.append(f"echo \"vt{index} = {point}\"\n")
     lines.append(".endc\n")
     return "".join(lines)
 
 
-def tuning(corner, band=testbed.PRESET_BAND, points=FIT_POINTS):
-    """Frequency at each vtune point, in Hz, from one ngspice run."""
-    text = spice.run(corner, "tuning", tuning_deck(corner, points, band))
+def tuning(corner, band=testbed.PRESET_BAND, points=FIT_POINTS, tank_cm=None, name="tune"):
+    """Frequency at each vtune point, in Hz, from one ngspice run named after name."""
+    if tank_cm is None:
+        tank_cm = common_mode(corner, band)
+    text = spice.run(corner, name, tuning_deck(corner, points, band, tank_cm, name))
     spice.figures(text, [f"vt{index}" for index in range(len(points))])
     stop = RUN_NS * 1e-9
     start = stop - WINDOW_NS * 1e-9
     return np.array([
-        frequency(corner.folder / f"tune{index}.txt", start, stop) for index in range(len(points))
+        frequency(corner.folder / f"{name}{index}.txt", start, stop) for index in range(len(points))
     ])
 
 

@@ -1,7 +1,7 @@
 """Deck fragments shared by the loop benches: ties, control edges, the reference and the load."""
 
-PRESET_BAND = 7            # 3.2 GHz nearest vmid at tt
-PRESET_TRIM = 5            # 13 pump units, 104 uA
+PRESET_BAND = 6            # 3.2 GHz nearest vmid at tt (band 6 reads 3217 MHz at 0.9 V)
+PRESET_TRIM = 0            # 8 pump units, 64 uA: about 1.2 MHz with the 300 to 400 MHz/V of band 6
 REF_PERIOD = 10e-9
 ICP_UNIT = 8e-6
 

@@ -20,10 +20,10 @@ FIRST_EDGE_S = 20e-9
 
 def tuning_points(folder):
     """vtune points and frequencies of the tuning runs left in the folder."""
-    log = (folder / "tuning.log").read_text()
+    log = (folder / "tune.log").read_text()
     points = {int(index): float(value) for index, value in re.findall(r"^vt(\d+) = ([-+0-9.eE]+)", log, re.M)}
     if not points:
-        raise measure.MeasureError(f"{folder / 'tuning.log'} names no tuning point")
+        raise measure.MeasureError(f"{folder / 'tune.log'} names no tuning point")
     stop = oscillator.RUN_NS * 1e-9
     start = stop - oscillator.WINDOW_NS * 1e-9
     volts = np.array([points[index] for index in sorted(points)])

@@ -23,18 +23,18 @@ C {lab_pin.sym} -200 -510 0 0 {name=l9 lab=amp_p}
 C {lab_pin.sym} -200 -450 0 0 {name=l10 lab=gate_p}
 C {lab_pin.sym} -220 -480 0 0 {name=l11 lab=vss}
 T {33 k, gate DC at the trip point} -180 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=MAp1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -250 0 0 {name=MAp1 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 -220 0 0 {name=l12 lab=amp_p}
 C {lab_pin.sym} -420 -250 0 0 {name=l13 lab=gate_p}
 C {lab_pin.sym} -380 -280 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} -380 -250 0 0 {name=l15 lab=vdd}
-T {same ratio as the restore stage} -360 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -50 0 0 {name=MAp2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {twice the restore stage, same trip} -360 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 -50 0 0 {name=MAp2 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -380 -80 0 0 {name=l16 lab=amp_p}
 C {lab_pin.sym} -420 -50 0 0 {name=l17 lab=gate_p}
 C {lab_pin.sym} -380 -20 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} -380 -50 0 0 {name=l19 lab=vss}
-T {small gate load on the input} -360 -70 0 0 0.2 0.2 {}
+T {twice the restore stage, same trip} -360 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -480 0 0 {name=Cn model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 -510 0 0 {name=l20 lab=gate_n}
 C {lab_pin.sym} 200 -450 0 0 {name=l21 lab=inn}
@@ -44,18 +44,18 @@ C {lab_pin.sym} 400 -510 0 0 {name=l22 lab=amp_n}
 C {lab_pin.sym} 400 -450 0 0 {name=l23 lab=gate_n}
 C {lab_pin.sym} 380 -480 0 0 {name=l24 lab=vss}
 T {33 k, gate DC at the trip point} 420 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MAn1 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -250 0 0 {name=MAn1 L=0.15 W=2.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 -220 0 0 {name=l25 lab=amp_n}
 C {lab_pin.sym} 180 -250 0 0 {name=l26 lab=gate_n}
 C {lab_pin.sym} 220 -280 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 220 -250 0 0 {name=l28 lab=vdd}
-T {same ratio as the restore stage} 240 -270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 0 {name=MAn2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {twice the restore stage, same trip} 240 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -50 0 0 {name=MAn2 L=0.15 W=1 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 -80 0 0 {name=l29 lab=amp_n}
 C {lab_pin.sym} 180 -50 0 0 {name=l30 lab=gate_n}
 C {lab_pin.sym} 220 -20 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 220 -50 0 0 {name=l32 lab=vss}
-T {small gate load on the input} 240 -70 0 0 0.2 0.2 {}
+T {twice the restore stage, same trip} 240 -70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -400 250 0 0 {name=MT1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -380 220 0 0 {name=l33 lab=ibias}
 C {lab_pin.sym} -420 250 0 0 {name=l34 lab=ibias}

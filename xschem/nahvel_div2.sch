@@ -29,13 +29,13 @@ C {lab_pin.sym} 20 -230 0 0 {name=l14 lab=mn}
 C {lab_pin.sym} -20 -200 0 0 {name=l15 lab=outn}
 C {lab_pin.sym} 20 -170 0 0 {name=l16 lab=master_track}
 C {lab_pin.sym} 20 -200 0 0 {name=l17 lab=vss}
-T {full tail at 0.25 V input} 40 -220 0 0 0.2 0.2 {}
+T {steers the tail on 0.25 V} 40 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MM2 L=0.15 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 0 {name=l18 lab=mp}
 C {lab_pin.sym} 280 -200 0 0 {name=l19 lab=outp}
 C {lab_pin.sym} 320 -170 0 0 {name=l20 lab=master_track}
 C {lab_pin.sym} 320 -200 0 0 {name=l21 lab=vss}
-T {full tail at 0.25 V input} 340 -220 0 0 0.2 0.2 {}
+T {steers the tail on 0.25 V} 340 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MM3 L=0.15 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 0 {name=l22 lab=mn}
 C {lab_pin.sym} 580 -200 0 0 {name=l23 lab=mp}
@@ -65,7 +65,7 @@ C {lab_pin.sym} 470 270 0 0 {name=l38 lab=master_tail}
 C {lab_pin.sym} 430 300 0 0 {name=l39 lab=ibias}
 C {lab_pin.sym} 470 330 0 0 {name=l40 lab=vss}
 C {lab_pin.sym} 470 300 0 0 {name=l41 lab=vss}
-T {12 x ibias at 0.15 V vdsat} 490 280 0 0 0.2 0.2 {}
+T {12 x ibias, wide for tail headroom} 490 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 -420 0 0 {name=RS1 W=2 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -450 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 1500 -390 0 0 {name=l43 lab=outn}
@@ -81,13 +81,13 @@ C {lab_pin.sym} 1420 -230 0 0 {name=l48 lab=outn}
 C {lab_pin.sym} 1380 -200 0 0 {name=l49 lab=mp}
 C {lab_pin.sym} 1420 -170 0 0 {name=l50 lab=slave_track}
 C {lab_pin.sym} 1420 -200 0 0 {name=l51 lab=vss}
-T {full tail at 0.25 V input} 1440 -220 0 0 0.2 0.2 {}
+T {steers the tail on 0.25 V} 1440 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 -200 0 0 {name=MS2 L=0.15 W=4 nf=1 mult=3 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 -230 0 0 {name=l52 lab=outp}
 C {lab_pin.sym} 1680 -200 0 0 {name=l53 lab=mn}
 C {lab_pin.sym} 1720 -170 0 0 {name=l54 lab=slave_track}
 C {lab_pin.sym} 1720 -200 0 0 {name=l55 lab=vss}
-T {full tail at 0.25 V input} 1740 -220 0 0 0.2 0.2 {}
+T {steers the tail on 0.25 V} 1740 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -200 0 0 {name=MS3 L=0.15 W=4 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -230 0 0 {name=l56 lab=outn}
 C {lab_pin.sym} 1980 -200 0 0 {name=l57 lab=outp}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1870 270 0 0 {name=l72 lab=slave_tail}
 C {lab_pin.sym} 1830 300 0 0 {name=l73 lab=ibias}
 C {lab_pin.sym} 1870 330 0 0 {name=l74 lab=vss}
 C {lab_pin.sym} 1870 300 0 0 {name=l75 lab=vss}
-T {12 x ibias at 0.15 V vdsat} 1890 280 0 0 0.2 0.2 {}
+T {12 x ibias, wide for tail headroom} 1890 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -300 500 0 0 {name=MB1 L=0.5 W=4 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -280 470 0 0 {name=l76 lab=ibias}
 C {lab_pin.sym} -320 500 0 0 {name=l77 lab=ibias}

@@ -21,12 +21,14 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 520 320 0 0 {name=C2 model=cap_mim_m3_1 W=33 L
 C {lab_pin.sym} 520 290 0 0 {name=l9 lab=vctrl}
 C {lab_pin.sym} 520 350 0 0 {name=l10 lab=vss}
 T {2.2 pF} 480 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 780 320 0 0 {name=R3 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 780 320 0 0 {name=R3 W=1.41 L=16.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 780 290 0 0 {name=l11 lab=vctrl}
 C {lab_pin.sym} 780 350 0 0 {name=l12 lab=vtune}
 C {lab_pin.sym} 760 320 0 0 {name=l13 lab=vss}
-T {12 k, third pole} 740 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=C3 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
+T {4 k, third pole near 26 MHz with C3} 740 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 320 0 0 {name=C3 model=cap_mim_m3_1 W=22.3 L=22.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 290 0 0 {name=l14 lab=vtune}
 C {lab_pin.sym} 1040 350 0 0 {name=l15 lab=vss}
-T {0.25 pF, varactors add about 0.2 pF} 1000 370 0 0 0.2 0.2 {}
+T {1 pF, AC ground for the varactors' common node} 1000 370 0 0 0.2 0.2 {}
+T {C3 in the loop is this MIM plus the varactor gates (0.55 pF at tt), 1.55 pF in all.
+The varactors pump a 2f ripple into vtune, which R3 alone does not hold down.} 1000 400 0 0 0.2 0.2 {}

@@ -18,13 +18,13 @@ C {sky130_stdcells/conb_1.sym} -200 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} -140 -320 0 0 {name=l1 lab=one}
 C {lab_pin.sym} -140 -280 0 0 {name=l2 lab=zero}
 T {D tie} -260 -370 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_2.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_4.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 -20 0 0 {name=l3 lab=ref}
 C {lab_pin.sym} -90 0 0 0 {name=l4 lab=one}
 C {lab_pin.sym} -90 20 0 0 {name=l5 lab=rb}
 C {lab_pin.sym} 90 -20 0 0 {name=l6 lab=qu}
 T {up flop} -60 -70 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_2.sym} 0 600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_4.sym} 0 600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 580 0 0 {name=l7 lab=div}
 C {lab_pin.sym} -90 600 0 0 {name=l8 lab=one}
 C {lab_pin.sym} -90 620 0 0 {name=l9 lab=rb}
@@ -40,186 +40,226 @@ C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=qd}
 C {lab_pin.sym} 320 1040 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 480 1000 0 0 {name=l16 lab=rb}
 T {reset on both high or en low} 340 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mu1 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mu1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=qun}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=qu}
 C {lab_pin.sym} 1020 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vdd}
 T {inverting arm, delay as gate} 1040 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mu2 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mu2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l21 lab=qun}
 C {lab_pin.sym} 980 200 0 0 {name=l22 lab=qu}
 C {lab_pin.sym} 1020 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l24 lab=vss}
 T {inverting arm, delay as gate} 1040 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mu3 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mu3 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l25 lab=qup}
 C {lab_pin.sym} 1280 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l27 lab=qu}
 C {lab_pin.sym} 1320 0 0 0 {name=l28 lab=vss}
 T {pass arm, matches inverter delay} 1340 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mu4 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mu4 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l29 lab=qup}
 C {lab_pin.sym} 1280 200 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1320 170 0 0 {name=l31 lab=qu}
 C {lab_pin.sym} 1320 200 0 0 {name=l32 lab=vdd}
 T {pass arm, matches inverter delay} 1340 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=Mu5 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=Mu5 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 0 {name=l33 lab=up}
 C {lab_pin.sym} 980 500 0 0 {name=l34 lab=qun}
 C {lab_pin.sym} 1020 470 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1020 500 0 0 {name=l36 lab=vdd}
 T {drives pump gate and wire} 1040 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=Mu6 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 700 0 0 {name=Mu6 L=0.15 W=3.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 670 0 0 {name=l37 lab=up}
 C {lab_pin.sym} 980 700 0 0 {name=l38 lab=qun}
 C {lab_pin.sym} 1020 730 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1020 700 0 0 {name=l40 lab=vss}
 T {drives pump gate and wire} 1040 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=Mu7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 0 {name=Mu7 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 530 0 0 {name=l41 lab=upb}
 C {lab_pin.sym} 1280 500 0 0 {name=l42 lab=qup}
 C {lab_pin.sym} 1320 470 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1320 500 0 0 {name=l44 lab=vdd}
 T {drives pump gate and wire} 1340 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=Mu8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 700 0 0 {name=Mu8 L=0.15 W=3.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 670 0 0 {name=l45 lab=upb}
 C {lab_pin.sym} 1280 700 0 0 {name=l46 lab=qup}
 C {lab_pin.sym} 1320 730 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1320 700 0 0 {name=l48 lab=vss}
 T {drives pump gate and wire} 1340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=Mu9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=Mu9 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l49 lab=upb}
 C {lab_pin.sym} 1580 500 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 1620 470 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 500 0 0 {name=l52 lab=vdd}
 T {weak latch, aligns crossing} 1640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MuA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MuA L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 1580 700 0 0 {name=l54 lab=up}
 C {lab_pin.sym} 1620 730 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 700 0 0 {name=l56 lab=vss}
 T {weak latch, aligns crossing} 1640 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=MuB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=MuB L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 0 {name=l57 lab=up}
 C {lab_pin.sym} 1880 500 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 1920 470 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1920 500 0 0 {name=l60 lab=vdd}
 T {weak latch, aligns crossing} 1940 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MuC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MuC L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 670 0 0 {name=l61 lab=up}
 C {lab_pin.sym} 1880 700 0 0 {name=l62 lab=upb}
 C {lab_pin.sym} 1920 730 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1920 700 0 0 {name=l64 lab=vss}
 T {weak latch, aligns crossing} 1940 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Md1 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Md1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 0 {name=l65 lab=qdn}
 C {lab_pin.sym} 2180 0 0 0 {name=l66 lab=qd}
 C {lab_pin.sym} 2220 -30 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l68 lab=vdd}
 T {inverting arm, delay as gate} 2240 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Md2 L=0.15 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Md2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 0 {name=l69 lab=qdn}
 C {lab_pin.sym} 2180 200 0 0 {name=l70 lab=qd}
 C {lab_pin.sym} 2220 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2220 200 0 0 {name=l72 lab=vss}
 T {inverting arm, delay as gate} 2240 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Md3 L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Md3 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l73 lab=qdp}
 C {lab_pin.sym} 2480 0 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 2520 30 0 0 {name=l75 lab=qd}
 C {lab_pin.sym} 2520 0 0 0 {name=l76 lab=vss}
 T {pass arm, matches inverter delay} 2540 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=Md4 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=Md4 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 230 0 0 {name=l77 lab=qdp}
 C {lab_pin.sym} 2480 200 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 2520 170 0 0 {name=l79 lab=qd}
 C {lab_pin.sym} 2520 200 0 0 {name=l80 lab=vdd}
 T {pass arm, matches inverter delay} 2540 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Md5 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Md5 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 530 0 0 {name=l81 lab=dn}
 C {lab_pin.sym} 2180 500 0 0 {name=l82 lab=qdn}
 C {lab_pin.sym} 2220 470 0 0 {name=l83 lab=vdd}
 C {lab_pin.sym} 2220 500 0 0 {name=l84 lab=vdd}
 T {drives pump gate and wire} 2240 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=Md6 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 700 0 0 {name=Md6 L=0.15 W=3.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 670 0 0 {name=l85 lab=dn}
 C {lab_pin.sym} 2180 700 0 0 {name=l86 lab=qdn}
 C {lab_pin.sym} 2220 730 0 0 {name=l87 lab=vss}
 C {lab_pin.sym} 2220 700 0 0 {name=l88 lab=vss}
 T {drives pump gate and wire} 2240 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 500 0 0 {name=Md7 L=0.15 W=2.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 500 0 0 {name=Md7 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 530 0 0 {name=l89 lab=dnb}
 C {lab_pin.sym} 2480 500 0 0 {name=l90 lab=qdp}
 C {lab_pin.sym} 2520 470 0 0 {name=l91 lab=vdd}
 C {lab_pin.sym} 2520 500 0 0 {name=l92 lab=vdd}
 T {drives pump gate and wire} 2540 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 700 0 0 {name=Md8 L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 700 0 0 {name=Md8 L=0.15 W=3.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 670 0 0 {name=l93 lab=dnb}
 C {lab_pin.sym} 2480 700 0 0 {name=l94 lab=qdp}
 C {lab_pin.sym} 2520 730 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2520 700 0 0 {name=l96 lab=vss}
 T {drives pump gate and wire} 2540 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=Md9 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=Md9 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 530 0 0 {name=l97 lab=dnb}
 C {lab_pin.sym} 2780 500 0 0 {name=l98 lab=dn}
 C {lab_pin.sym} 2820 470 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 2820 500 0 0 {name=l100 lab=vdd}
 T {weak latch, aligns crossing} 2840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MdA L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MdA L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 0 {name=l101 lab=dnb}
 C {lab_pin.sym} 2780 700 0 0 {name=l102 lab=dn}
 C {lab_pin.sym} 2820 730 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2820 700 0 0 {name=l104 lab=vss}
 T {weak latch, aligns crossing} 2840 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 500 0 0 {name=MdB L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 500 0 0 {name=MdB L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 530 0 0 {name=l105 lab=dn}
 C {lab_pin.sym} 3080 500 0 0 {name=l106 lab=dnb}
 C {lab_pin.sym} 3120 470 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 3120 500 0 0 {name=l108 lab=vdd}
 T {weak latch, aligns crossing} 3140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MdC L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MdC L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 670 0 0 {name=l109 lab=dn}
 C {lab_pin.sym} 3080 700 0 0 {name=l110 lab=dnb}
 C {lab_pin.sym} 3120 730 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 3120 700 0 0 {name=l112 lab=vss}
 T {weak latch, aligns crossing} 3140 660 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1400 0 0 {name=x10 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1400 0 0 {name=l113 lab=ref}
-C {lab_pin.sym} 40 1400 0 0 {name=l114 lab=ref_d1}
-T {about 1 ns with x11} -60 1330 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 1400 0 0 {name=x11 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 160 1400 0 0 {name=l115 lab=ref_d1}
-C {lab_pin.sym} 240 1400 0 0 {name=l116 lab=ref_d}
-T {about 1 ns with x10} 140 1330 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 0 1800 0 0 {name=x12 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1800 0 0 {name=l117 lab=div}
-C {lab_pin.sym} 40 1800 0 0 {name=l118 lab=div_d1}
-T {about 1 ns with x13} -60 1730 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 1800 0 0 {name=x13 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 160 1800 0 0 {name=l119 lab=div_d1}
-C {lab_pin.sym} 240 1800 0 0 {name=l120 lab=div_d}
-T {about 1 ns with x12} 140 1730 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MX0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 -30 0 0 {name=l113 lab=vss}
+C {lab_pin.sym} 3380 0 0 0 {name=l114 lab=up}
+C {lab_pin.sym} 3420 30 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 3420 0 0 0 {name=l116 lab=vss}
+T {dummy of pump NMOS steering} 3440 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=MX1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -30 0 0 {name=l117 lab=vss}
+C {lab_pin.sym} 3680 0 0 0 {name=l118 lab=upb}
+C {lab_pin.sym} 3720 30 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 3720 0 0 0 {name=l120 lab=vss}
+T {dummy of pump NMOS steering} 3740 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3400 400 0 0 {name=MY0 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 430 0 0 {name=l121 lab=vdd}
+C {lab_pin.sym} 3380 400 0 0 {name=l122 lab=dn}
+C {lab_pin.sym} 3420 370 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 3420 400 0 0 {name=l124 lab=vdd}
+T {dummy of pump PMOS steering} 3440 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 400 0 0 {name=MY1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 430 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 3680 400 0 0 {name=l126 lab=dnb}
+C {lab_pin.sym} 3720 370 0 0 {name=l127 lab=vdd}
+C {lab_pin.sym} 3720 400 0 0 {name=l128 lab=vdd}
+T {dummy of pump PMOS steering} 3740 360 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -800 1400 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -840 1400 0 0 {name=l129 lab=ref}
+C {lab_pin.sym} -760 1400 0 0 {name=l130 lab=ref_d1}
+T {one of four, about 1 ns} -860 1330 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -600 1400 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -640 1400 0 0 {name=l131 lab=ref_d1}
+C {lab_pin.sym} -560 1400 0 0 {name=l132 lab=ref_d2}
+T {one of four, about 1 ns} -660 1330 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -400 1400 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 1400 0 0 {name=l133 lab=ref_d2}
+C {lab_pin.sym} -360 1400 0 0 {name=l134 lab=ref_d3}
+T {one of four, about 1 ns} -460 1330 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -200 1400 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -240 1400 0 0 {name=l135 lab=ref_d3}
+C {lab_pin.sym} -160 1400 0 0 {name=l136 lab=ref_d}
+T {one of four, about 1 ns} -260 1330 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -800 1800 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -840 1800 0 0 {name=l137 lab=div}
+C {lab_pin.sym} -760 1800 0 0 {name=l138 lab=div_d1}
+T {one of four, about 1 ns} -860 1730 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -600 1800 0 0 {name=x31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -640 1800 0 0 {name=l139 lab=div_d1}
+C {lab_pin.sym} -560 1800 0 0 {name=l140 lab=div_d2}
+T {one of four, about 1 ns} -660 1730 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -400 1800 0 0 {name=x32 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -440 1800 0 0 {name=l141 lab=div_d2}
+C {lab_pin.sym} -360 1800 0 0 {name=l142 lab=div_d3}
+T {one of four, about 1 ns} -460 1730 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} -200 1800 0 0 {name=x33 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -240 1800 0 0 {name=l143 lab=div_d3}
+C {lab_pin.sym} -160 1800 0 0 {name=l144 lab=div_d}
+T {one of four, about 1 ns} -260 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 600 1400 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 510 1380 0 0 {name=l121 lab=ref_d}
-C {lab_pin.sym} 510 1400 0 0 {name=l122 lab=qu}
-C {lab_pin.sym} 510 1420 0 0 {name=l123 lab=en}
-C {lab_pin.sym} 690 1380 0 0 {name=l124 lab=late_up}
+C {lab_pin.sym} 510 1380 0 0 {name=l145 lab=ref_d}
+C {lab_pin.sym} 510 1400 0 0 {name=l146 lab=qu}
+C {lab_pin.sym} 510 1420 0 0 {name=l147 lab=en}
+C {lab_pin.sym} 690 1380 0 0 {name=l148 lab=late_up}
 T {up still high} 540 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 600 1800 0 0 {name=x15 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 510 1780 0 0 {name=l125 lab=div_d}
-C {lab_pin.sym} 510 1800 0 0 {name=l126 lab=qd}
-C {lab_pin.sym} 510 1820 0 0 {name=l127 lab=en}
-C {lab_pin.sym} 690 1780 0 0 {name=l128 lab=late_div}
+C {lab_pin.sym} 510 1780 0 0 {name=l149 lab=div_d}
+C {lab_pin.sym} 510 1800 0 0 {name=l150 lab=qd}
+C {lab_pin.sym} 510 1820 0 0 {name=l151 lab=en}
+C {lab_pin.sym} 690 1780 0 0 {name=l152 lab=late_div}
 T {dn still high} 540 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 1000 1800 0 0 {name=x16 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 910 1780 0 0 {name=l129 lab=ref_d}
-C {lab_pin.sym} 910 1800 0 0 {name=l130 lab=late_div}
-C {lab_pin.sym} 910 1820 0 0 {name=l131 lab=en}
-C {lab_pin.sym} 1090 1780 0 0 {name=l132 lab=late_dn}
+C {lab_pin.sym} 910 1780 0 0 {name=l153 lab=ref_d}
+C {lab_pin.sym} 910 1800 0 0 {name=l154 lab=late_div}
+C {lab_pin.sym} 910 1820 0 0 {name=l155 lab=en}
+C {lab_pin.sym} 1090 1780 0 0 {name=l156 lab=late_dn}
 T {into reference domain} 940 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/or2_1.sym} 1400 1600 0 0 {name=x17 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1340 1580 0 0 {name=l133 lab=late_up}
-C {lab_pin.sym} 1340 1620 0 0 {name=l134 lab=late_dn}
-C {lab_pin.sym} 1460 1600 0 0 {name=l135 lab=late}
+C {lab_pin.sym} 1340 1580 0 0 {name=l157 lab=late_up}
+C {lab_pin.sym} 1340 1620 0 0 {name=l158 lab=late_dn}
+C {lab_pin.sym} 1460 1600 0 0 {name=l159 lab=late}
 T {either side} 1340 1530 0 0 0.2 0.2 {}

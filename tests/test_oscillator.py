@@ -1,0 +1,107 @@
+import numpy as np
+import pytest
+
+from nahvel import measure, oscillator, spice, testbed
+
+
+def write_tank(path, frequency, stop=14e-9, step=2e-12):
+    time = np.arange(0, stop, step)
+    tankp = 1.2 + 0.6 * np.sin(2 * np.pi * frequency * time)
+    tankn = 1.2 - 0.6 * np.sin(2 * np.pi * frequency * time)
+    with open(path, "w") as handle:
+        handle.write(" time v(xpll.tankp) v(xpll.tankn)\n")
+        np.savetxt(handle, np.column_stack([time, tankp, tankn]))
+
+
+def test_frequency_known_answer(tmp_path):
+    path = tmp_path / "tune0.txt"
+    write_tank(path, 3.2e9)
+    assert oscillator.frequency(path, 9e-9, 14e-9) == pytest.approx(3.2e9, rel=1e-4)
+    write_tank(path, 1.6e9)
+    assert oscillator.frequency(path, 9e-9, 14e-9) == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_frequency_dead_oscillator_fails(tmp_path):
+    path = tmp_path / "tune0.txt"
+    time = np.arange(0, 14e-9, 2e-12)
+    with open(path, "w") as handle:
+        handle.write(" time v(xpll.tankp) v(xpll.tankn)\n")
+        np.savetxt(handle, np.column_stack([time, np.full_like(time, 1.2), np.full_like(time, 1.2)]))
+    with pytest.raises(measure.MeasureError):
+        oscillator.frequency(path, 9e-9, 14e-9)
+
+
+def test_curve_inverse_and_gain():
+    points = oscillator.FIT_POINTS
+    frequencies = [3.1e9 + 200e6 * (v - 0.45) for v in points]
+    curve = oscillator.Curve(points, frequencies)
+    assert curve.voltage_for(3.2e9) == pytest.approx(0.95, abs=1e-3)
+    assert curve.gain(0.85) == pytest.approx(200e6, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        curve.voltage_for(3.4e9)
+
+
+def test_curve_rejects_falling_tuning():
+    with pytest.raises(measure.MeasureError):
+        oscillator.Curve((0.45, 0.85, 1.25, 1.5), (3.2e9, 3.1e9, 3.3e9, 3.4e9))
+
+
+def test_curve_expression_matches_polynomial():
+    curve = oscillator.Curve((0.45, 0.65, 0.85, 1.05, 1.25), (3.0e9, 3.1e9, 3.17e9, 3.21e9, 3.23e9))
+    expression = curve.spice_expression("vtune").replace("v(vtune)", "x")
+    value = eval(expression, {"x": 0.9})
+    assert value == pytest.approx(curve(0.9), rel=1e-9)
+
+
+def test_ties_bit_order():
+    tied = testbed.ties(band=6, trim=1)
+    assert [tied[f"b{index}"] for index in range(4)] == ["lo", "hi", "hi", "lo"]
+    assert [tied[f"trim{index}"] for index in range(4)] == ["hi", "lo", "lo", "lo"]
+
+
+def test_figures_parse_and_missing():
+    text = "noise\nlocked = 1\nsettling_us = 2.5e0\nstep = abc\n"
+    found = spice.figures(text, ["locked", "settling_us"])
+    assert found == {"locked": 1.0, "settling_us": 2.5}
+    with pytest.raises(spice.SimulationError):
+        spice.figures(text, ["locked", "power_mw"])
+
+
+def test_time_points():
+    assert spice.time_points("Transient timepoints = 20657\n") == 20657
+    with pytest.raises(spice.SimulationError):
+        spice.time_points("no report here")
+
+
+def test_corner_needs_signoff_environment(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.Corner(environ={})
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    environ = {
+        "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "absent.spice"),
+        "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+    }
+    with pytest.raises(spice.SimulationError):
+        spice.Corner(environ=environ)
+
+
+def corner_in(tmp_path):
+    for name in ("header.spice", "cells.spice"):
+        (tmp_path / name).write_text("* empty\n")
+    return spice.Corner(environ={
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+    })
+
+
+def test_run_reports_figures(tmp_path):
+    corner = corner_in(tmp_path)
+    text = spice.run(corner, "divider", "v1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.control\nop\necho \"half = $&v(b)\"\n.endc\n")
+    assert spice.figures(text, ["half"])["half"] == pytest.approx(0.5)
+
+
+def test_run_fails_on_a_broken_deck(tmp_path):
+    corner = corner_in(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.run(corner, "broken", "x1 a b nosuchcell\n.control\nop\n.endc\n")

@@ -19,3 +19,87 @@ schematic simulation unless an entry says otherwise.
   now also requires the steady copy to run.
 - **No follower headroom for icp_ref.** An NMOS follower cannot force vdd/2 across the resistor
   and still leave the mirror room at 1.71 V, so a PMOS pass device under the op amp forces it.
+
+## Oscillator (nahvel_vco, nahvel_coil)
+
+- **Time step collapse at start.** A 0.3 V differential `.ic` across the tank drove about 150 mA
+  through the coil's 4 Ohm at time zero. A 20 mV start is enough and starts cleanly.
+- **Start-up probe latched.** The midpoint of the differential probe was tied to ground through
+  an inductor, which pinned the tank at 0 V and held the core in a latched operating point.
+  The midpoint now floats.
+- **A false 60 uA on vtune.** The varactor current was averaged over a window that was not a
+  whole number of periods. Over whole periods it is below 1 uA.
+- **Start-up margin 2.98 at slow with W = 40 um bank switches.** Switch loss dominates at code 15,
+  so the switches went to W = 60 um (margin 3.06).
+- **Varactor C-V midpoint below the vtune window.** The midpoint sits near the tank common mode
+  less the threshold (about 0.4 V). Wide low-Vt PMOS raise the common mode to 1.18 V at tt, which
+  only partly recentres it. K_VCO still falls from about 220 MHz/V at 0.7 V to about 90 MHz/V at
+  1.1 V, so the flatness budget of 20% over 0.8 band step is not met.
+- **Supply pushing of -166 to -298 MHz/V.** The tank common mode is vdd less the PMOS pair's Vsg,
+  so the varactor bias moves with vdd. The NMOS-tail core cannot fix this. A regulated oscillator
+  supply or a PMOS-top source is needed, and is open.
+
+## Divider and buffers (nahvel_div2, nahvel_c2c)
+
+- **div2 tail starved at a 0.8 V tank common mode.** With regular-Vt clock devices the tail node
+  sat at 0.05 to 0.09 V, so the tank set the current. A low-Vt clock pair and a longer tail fixed it.
+- **div2 followed its input below 200 mV at 3.2 GHz.** The hold pair was weaker than the data
+  pair, so the latches never regenerated. A hold pair of 5 units against 3 divides down to 70 mV.
+- **c2c stuck at slow.** The cross-coupled inverters were 0.6 of the restore stage and latched.
+  They are minimum size now.
+- **c2c stuck at ss and -40 C, first stage.** A first stage with an ibias-fed tail self-biased away
+  from the restore stage's trip point. The first stage is now two copies of the restore inverter.
+- **c2c stuck at ss and -40 C, driver.** The cold PMOS could not swing 160 fF within half a 3.2 GHz
+  period into the low trip point of the clkinv_16. The pre-driver and driver are PMOS-heavy with
+  low-Vt NMOS.
+- **A multi-finger device read a fifth of its current.** One early run showed nf = 2 carrying far
+  less than nf = 1. A later comparison (W = 6 nf = 2 against W = 3 mult = 2, 2.85 mA each) showed no
+  difference, so the cause was in that run's netlist. The two cells use nf = 1 with the kit's mult.
+
+## Divide-by-16 and detector (nahvel_tspc16, nahvel_pfd)
+
+- **False late flag at zero error at slow.** Two dlygate4sd3_1 cells gave only about 0.6 ns in
+  simulation (0.27 to 0.37 ns a cell at every corner), shorter than clock-to-Q plus overlap at slow.
+  Four cells a chain give 1.1 to 1.5 ns.
+- **Crossing skew of 10 to 23 ps at slow and fast.** The P/N ratio of the splitter's inverters
+  moves with the corner. Sharper edges (dfrtp_4, larger drivers) and a cross-coupled latch at half
+  the driver strength brought it under 5 ps with equal loads.
+- **up/dn path mismatch of 14 to 15 ps against the pump's real gates.** up and upb drive PMOS
+  W = 10 um gates, dn and dnb NMOS W = 3 um gates. A dummy gate of the other kind on each output
+  brought it to about 4 ps. The crossing skew with these loads is up to 8.7 ps at fast and is open.
+
+## Pump and filter (nahvel_cp, nahvel_lpf)
+
+- **vctrl 14 mV off vmid after preset.** A single-stage buffer had a gain of about 17 into the
+  12 kOhm R1. A class-A output stage with Miller compensation was added, and the buffer senses vctrl
+  itself during preset.
+- **Pump currents 7% low.** The icp_in diode ran at Vds = Vgs (0.7 V) while the sinks ran at 0.2 V.
+  A cascode in the diode's drain matches them.
+- **UP current fell 3.3% across the vtune window.** The short PMOS source sat at the edge of triode.
+  Longer sources, L = 0.5 um cascodes and 0.22 V across the sources fixed it.
+- **Buffer offset of 5 to 10 mV.** The output PMOS and the folded mirror had different lengths, so
+  their Vsg differed. Length and current density are matched now.
+- **UP current 8% high at ff and 125 C.** The low-Vt mirror's Vsg fell to 0.32 V and starved the
+  wide-swing cascode. The mirror is regular-Vt now.
+- **Off trim branches leaked 0.4 uA a unit at ff and 125 C** through the off low-Vt cascodes. The
+  trims switch the regular-Vt source gates instead.
+- **Up/down mismatch up to 4.2% with mismatch.** Four times the unit area and a 4-unit conversion
+  branch bring it to 1.6% worst in 8 samples at tt.
+- **Slow preset with larger buffer input pairs.** The bigger gates are switched onto the
+  high-impedance vmid at preset, which gave 479 ns and a 122 mV overshoot at ss and -40 C. The
+  pairs were halved again. The buffer offset with mismatch (sigma 2.8 mV, worst 9.5 mV in 8 samples)
+  is open.
+- **C3 sized for a 0.2 pF varactor load.** The oscillator's varactors put 0.55 pF on vtune, more than
+  the whole 0.4 to 0.5 pF planned for C3. Removing the MIM part left the varactors' common node with
+  no AC ground, and the varactors pumped a 2f ripple of some tens of mV into vtune (77 mV pp was
+  seen with 0.25 pF). A 1 pF MIM now grounds that node and R3 went from 12 kOhm to 4 kOhm, so the
+  third pole stays near 26 MHz with C3 at 1.55 pF in all. The linear check gives 58.6 degrees at
+  377 MHz/V and 64 uA (scripts/loop_linear.py).
+
+## Loop benches
+
+- **The oscillator crept by 35 MHz over the first 100 ns of loop_tran.** The tank was started
+  100 mV apart around vdd/2, far from its own common mode of 1.22 V, which dragged the tail's bias
+  node 27 mV off its diode. The node recovered over about 100 ns through the tail's 9.5 pF of gate,
+  so the divider ran 900 ps early by the tenth cycle. The tank now starts 40 mV apart around its own
+  operating point, and the frequency settles within 10 ns (1.8 MHz of creep over the next 100 ns).
