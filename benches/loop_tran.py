@@ -135,6 +135,7 @@ def main():
     print(f"count_max = {int(counts.max())}")
     print(f"error_first_ps = {errors[0] * 1e12:.2f}")
     print(f"error_last_ps = {errors[-1] * 1e12:.2f}")
+    print(f"error_walk_ps = {(errors[-1] - errors[0]) * 1e12:.2f}")
     print(f"net_up_ps = {net_up_ps:.3f}")
     print(f"correction_mv = {correction_mv:.4f}")
     print(f"vtune_lock_v = {vtune:.4f}")
