@@ -22,7 +22,50 @@ the band and the pump trim are held at preset levels (band 6, trim 0) by a kit t
 
 ## Results
 
-RESULTS
+Every figure below comes from the schematics (no layout is drawn yet), in the `signoff run
+signoff/nahvel.toml` that `.ci/run` makes. The bench that printed it is named in the last column.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| bank_low (MHz) | at most 3200 | 2840.2 | 2722.1 | 2918.3 | `vco` |
+| bank_high (MHz) | at least 3200 | 3565.8 | 3496.3 | 3598.3 | `vco` |
+| band_overlap (%) | at least 30 | 81.3 | 79.9 | 83.4 | `vco` |
+| startup_margin | at least 2.5, slow | | 3.06 | | `vco_startup` |
+| lock_tt, lock | 1 | 1 | 0 (pending) | 1 | `loop_settle` |
+| lock_transistors_tt, lock_transistors | 1 | 1 | no lock voltage (pending) | 1 | `loop_tran` |
+| power (mW) | at most 40, tt | 13.14 | | | `loop_tran` |
+
+At slow the preset band 6 tops out at 3192 MHz, so neither loop bench can lock there until the
+band search of the control logic picks the band. The other rows of the specification (reference
+spur, static phase error, the model's bandwidth, phase margin, lock time and jitter, the model's
+agreement, and the logic) wait for parts that are not built yet and stand in `signoff/pending`.
+
+| Loop figure at tt | Value | Bench |
+|---|---|---|
+| Settling from a 1.00 ns error to within 50 ps | 1.61 us | `loop_settle` |
+| Final edge error, vtune drift over the last 20 cycles | -10.7 ps, 0.09 mV | `loop_settle` |
+| Oscillator at vmid, gain at vmid (fitted at the preset band) | 3217.1 MHz, 377 MHz/V | `loop_settle` |
+| Time points of the 3 us settling run | 66,828 | `loop_settle` |
+| Divider error over ten cycles from a 50 ps start, net up time a cycle | 50.5 to 97.7 ps, 136.9 ps | `loop_tran` |
+| Oscillator periods a reference cycle at the converter's clock pin | 32 in every cycle | `loop_tran` |
+
+The project adds its own rows for the block benches, each held at every corner.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| late_lead, late_lag (divider 3 ns ahead or behind) | 1 | 1, 1 | 1, 1 | 1, 1 | `pfd` |
+| late_zero | 0 | 0 | 0 | 0 | `pfd` |
+| pfd_overlap_tt, pfd_overlap (ns) | 0.35 at tt, 0.6 | 0.326 | 0.461 | 0.242 | `pfd` |
+| preset_settle (ns) | at most 1280 | 98.8 | 102.5 | 84.9 | `cp` |
+| div2_ratio, tspc16_ratio | 2, 16 | 2, 16 | 2, 16 | 2, 16 | `div2`, `tspc16` |
+| converter_clock (periods missed) | 0 | 0 | 0 | 0 | `c2c` |
+| bias_startup, bias_startup_fast | 1 | 1, 1 | 1, 1 | 1, 1 | `bias` |
+
+The plots in `doc/` come from the `loop_settle` run at tt: the lock transient
+(`doc/lock_transient_tt.png`) and the oscillator's tuning curve at the preset band with vtune held
+by a source (`doc/tuning_preset_tt.png`).
+
+![lock transient](doc/lock_transient_tt.png)
 
 ## Set-up and the two commands
 

@@ -103,3 +103,13 @@ schematic simulation unless an entry says otherwise.
   node 27 mV off its diode. The node recovered over about 100 ns through the tail's 9.5 pF of gate,
   so the divider ran 900 ps early by the tenth cycle. The tank now starts 40 mV apart around its own
   operating point, and the frequency settles within 10 ns (1.8 MHz of creep over the next 100 ns).
+- **vtune held by a source is not vtune on the filter.** At the preset band the open loop with vtune
+  on the filter ran 17 MHz above the frequency that a source on vtune gave at the same voltage
+  (32 MHz before C3 had its MIM), and the varactors' charge at start-up leaves vtune over some tens
+  of ns through R1 and C2. loop_tran therefore starts from the curve taken with a source, then
+  corrects vtune on probe runs of the open loop with the filter in place, after 40 ns of settling,
+  until the oscillator is within 0.5 MHz of 3.2 GHz (2 to 4 probes at tt).
+- **Lock judged on a noisy vtune.** loop_settle first sampled vtune at the divided edges, where the
+  pump's own pulses ride on it, and read a 2.09 mV drift in lock. vtune is now averaged over each
+  reference cycle. With a 100 ps step limit the cycle averages still wandered by about 2 mV, so the
+  step limit is 50 ps (66,828 time points for 3 us at tt).
