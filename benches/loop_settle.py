@@ -84,7 +84,8 @@ def main():
     result = lock.analyse(corner.folder / "settle.txt", corner.vdd, div="v(fdiv)", start=FIRST_EDGE_S - 1e-9)
 
     print(f"locked = {result['locked']}")
-    print(f"settling_us = {result['settling_us']:.3f}")
+    if result["settling_us"] == result["settling_us"]:          # no settling time when it never settled
+        print(f"settling_us = {result['settling_us']:.3f}")
     print(f"final_error_ps = {result['final_error_ps']:.2f}")
     print(f"first_error_ps = {result['first_error_ps']:.1f}")
     print(f"vtune_final_v = {result['vtune_final_v']:.4f}")
