@@ -1,10 +1,11 @@
 Design review of the plan
 =========================
 
-The plan was read, before any circuit was drawn, by reviewers who had no part in it and were
-given only the requirements and the plan. They worked concrete cases through it by hand and
-reported faults that they could show. A second reading of the plan later added cases C1 to C4.
-The plan carries every fix below. No limit of the specification was eased.
+Before any circuit was drawn, the plan was checked against the requirements by working concrete
+cases through it by hand (headroom, range, stability and start-up at the worst corner, the
+logic's sequences and the CPU time of the longest run). Only faults that could be shown with a
+failing case were kept. A second reading of the plan added cases C1 to C4. The plan carries every
+fix below, and no limit of the specification was eased.
 
 Each row names the test or run that covers it. A run marked *later* belongs to a part that is not
 built yet and stands in ``signoff/pending`` until it is.
@@ -46,16 +47,16 @@ built yet and stands in ``signoff/pending`` until it is.
        stayed cleared and the pump never acted.
      - high
      - A NAND of up and dn, through the delay and gated by en, drives RESET_B.
-     - ``pfd`` bench (up and dn pulses at zero error) and ``loop_tran`` (net up time and the
-       charge on C1 follow the injected error)
+     - ``pfd`` bench (equal up and dn pulses at zero error) and ``loop_tran`` (net up time of
+       137 ps a cycle and 0.91 mV more on C1 after a 50 ps late start at tt)
    * - R5
      - The pump sees the whole overlap of up and dn (0.40 to 0.50 ns at tt, about 0.93 ns at
        slow). With 5% up/down mismatch the static phase error reaches 47 ps at slow.
      - high
      - Budget the whole overlap (0.35 ns at tt, 0.6 ns at slow), match up and down within 2%
        over the vtune window and the two paths within 5 ps, for at most 17 ps.
-     - ``pfd`` bench prints overlap_ns at tt; *later*: ``pfdcp`` rows static_phase_error and
-       static_phase_error_mismatch
+     - project rows pfd_overlap_tt (0.326 ns at tt) and pfd_overlap (0.461 ns at slow);
+       *later*: ``pfdcp`` rows static_phase_error and static_phase_error_mismatch
    * - R6
      - Phase margin fell below 55 degrees at slow, where the filter RC grows by 1.35, and the
        varactors' 0.25 to 0.45 pF on vtune pulled the third pole to 13 MHz.
@@ -78,15 +79,16 @@ built yet and stands in ``signoff/pending`` until it is.
      - medium
      - During preset the pump's buffer takes vmid and drives vctrl. The first trial waits 128
        reference cycles.
-     - ``cp`` bench prints preset_settle_ns (vctrl within 5 mV of vmid) against the 1.28 us wait
+     - project row preset_settle: vctrl within 5 mV of vmid in 99 ns at tt and 103 ns at slow,
+       against the 1.28 us wait
    * - R9
      - Preset was released at an arbitrary phase, up to 10 ns off, which needs a frequency
        excursion beyond a band's reach and slips cycles at slow.
      - medium
      - Divider and detector are held in reset after the search and released with preset on one
        reference edge, so the loop closes with about 1 ns of error.
-     - ``loop_settle`` starts from a 1 ns error and prints first_error_ps; *later*: logic bench
-       closing sequence
+     - ``loop_settle`` starts from a 1.00 ns error (first_error_ps) and settles in 1.61 us at tt;
+       *later*: logic bench closing sequence
    * - R10
      - A band 1.5 steps wide overlaps by 33.9%, and a 0.6% MSB error or a 4.8% loss of varactor
        swing uses the whole margin above 30%.
@@ -99,7 +101,7 @@ built yet and stands in ``signoff/pending`` until it is.
        minutes a corner.
      - medium
      - Oscillator and divide-by-32 become one phase accumulator driven by vtune.
-     - ``loop_settle`` prints time_points
+     - ``loop_settle`` prints time_points: 66,828 for 3 us at tt, about 22 minutes a corner
    * - C1
      - The late flag sampled up alone. When the divider leads by 3 ns, the reference edge
        resets dn within the 1 ns window, so late stays low and lock is declared with a 3 ns
@@ -107,14 +109,16 @@ built yet and stands in ``signoff/pending`` until it is.
      - high
      - A second flop samples dn about 1 ns after the divided edge and is re-sampled on the
        delayed reference clock; late is the OR of both flags.
-     - ``pfd`` bench prints late_lead and late_lag; *later*: logic bench lock cases of both signs
+     - project rows late_lead, late_lag and late_zero at every corner; *later*: logic bench lock
+       cases of both signs on the real detector
    * - C2
      - No bench checked that the converter receives a usable 3.2 GHz clock. The output buffer is
        outside the loop, so a collapsed output at slow would pass every row.
      - high
      - ``loop_tran`` counts the oscillator periods at the output of the converter's clkinv_16,
        with crossings of 20% and 80% of vdd required in every period.
-     - ``loop_tran`` holds_lock, count_min and count_max
+     - ``loop_tran`` rows lock_transistors_tt and lock_transistors (32 periods counted at the
+       clkinv_16 output in every cycle); project row converter_clock on the ``c2c`` bench
    * - C3
      - A trim table set per corner passes bandwidth at every corner, yet a chip has one table.
        With the typical table, slow gives 0.66 MHz and fast 1.47 MHz.
