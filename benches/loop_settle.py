@@ -14,7 +14,7 @@ PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
 RUN_US = 3.0
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
-VARACTOR_F = 0.55e-12        # varactor load on vtune while oscillating, from the vco bench at tt
+VARACTOR_F = 0.55e-12        # varactor load on vtune while oscillating at tt, not refitted at each corner
 
 
 def accumulator(curve, vmid):

@@ -3,7 +3,6 @@
 PRESET_BAND = 6            # 3.2 GHz nearest vmid at tt (band 6 reads 3217 MHz at 0.9 V)
 PRESET_TRIM = 0            # 8 pump units, 64 uA: about 1.2 MHz with the 300 to 400 MHz/V of band 6
 REF_PERIOD = 10e-9
-ICP_UNIT = 8e-6
 
 
 def level(bit):

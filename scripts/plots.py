@@ -13,9 +13,8 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.loop_settle import FIRST_EDGE_S  # noqa: E402
 from nahvel import lock, measure, oscillator  # noqa: E402
-
-FIRST_EDGE_S = 20e-9
 
 
 def tuning_points(folder):

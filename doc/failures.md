@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Figures come from
-schematic simulation unless an entry says otherwise.
+Each entry is a failure met while designing, with its cause and the fix. Every figure comes from
+a schematic simulation in the block's own testbench (benches/BLOCK.sp, at tt unless a corner is
+named) or, for the last section, in the loop bench named there. None comes from a layout.
 
 ## Bias (nahvel_bias)
 
