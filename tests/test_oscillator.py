@@ -9,7 +9,7 @@ def write_tank(path, frequency, stop=14e-9, step=2e-12):
     tankp = 1.2 + 0.6 * np.sin(2 * np.pi * frequency * time)
     tankn = 1.2 - 0.6 * np.sin(2 * np.pi * frequency * time)
     with open(path, "w") as handle:
-        handle.write(" time v(xpll.tankp) v(xpll.tankn)\n")
+        handle.write(" time v(tankp) v(tankn)\n")
         np.savetxt(handle, np.column_stack([time, tankp, tankn]))
 
 
@@ -25,7 +25,7 @@ def test_frequency_dead_oscillator_fails(tmp_path):
     path = tmp_path / "tune0.txt"
     time = np.arange(0, 14e-9, 2e-12)
     with open(path, "w") as handle:
-        handle.write(" time v(xpll.tankp) v(xpll.tankn)\n")
+        handle.write(" time v(tankp) v(tankn)\n")
         np.savetxt(handle, np.column_stack([time, np.full_like(time, 1.2), np.full_like(time, 1.2)]))
     with pytest.raises(measure.MeasureError):
         oscillator.frequency(path, 9e-9, 14e-9)
@@ -51,6 +51,45 @@ def test_curve_expression_matches_polynomial():
     expression = curve.spice_expression("vtune").replace("v(vtune)", "x")
     value = eval(expression, {"x": 0.9})
     assert value == pytest.approx(curve(0.9), rel=1e-9)
+
+
+def test_search_keeps_the_nearer_of_the_last_pair():
+    frequencies = {code: 3.505e9 - 45e6 * code for code in range(16)}
+    band, counted = oscillator.search(lambda code: oscillator.count(frequencies[code]))
+    assert band == 7
+    assert set(counted) == {8, 4, 6, 7}
+    frequencies = {code: 3.47e9 - 45e6 * code for code in range(16)}
+    band, counted = oscillator.search(lambda code: oscillator.count(frequencies[code]))
+    assert band == 6
+    assert set(counted) == {8, 4, 6, 5}
+
+
+def test_search_ends_of_the_bank():
+    band, counted = oscillator.search(lambda code: 300)
+    assert band == 15
+    band, counted = oscillator.search(lambda code: 200)
+    assert band == 0
+    assert 0 in counted
+
+
+def test_count_is_both_edges_over_the_window():
+    assert oscillator.count(3.2e9) == 256
+    assert oscillator.count(3.2e9 - 1e6) == 255
+    assert oscillator.count(1.6e9) == 128
+
+
+def test_charge_step_cancels_the_ripple():
+    frequency = 3.2e9
+    time = np.arange(0, 60e-9, 1e-12)
+    differential = np.sin(2 * np.pi * frequency * time)
+    step = 30e-9
+    # 25 fC delivered over 1 ns, riding on a 300 uA ripple at twice the tank frequency
+    ramp = np.where((time > step) & (time < step + 1e-9), 25e-15 / 1e-9, 0.0)
+    current = ramp + 300e-6 * np.sin(2 * np.pi * 2 * frequency * time + 0.3)
+    assert oscillator.charge_step(time, differential, current, step) == pytest.approx(25e-15, rel=0.02)
+    assert oscillator.charge_step(time, differential, -current, step) == pytest.approx(-25e-15, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        oscillator.charge_step(time[:20000], differential[:20000], current[:20000], step)
 
 
 def test_ties_bit_order():
