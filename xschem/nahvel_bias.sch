@@ -180,11 +180,52 @@ C {lab_pin.sym} 1640 1300 0 0 {name=l106 lab=gp}
 C {lab_pin.sym} 1680 1330 0 0 {name=l107 lab=icp_ref}
 C {lab_pin.sym} 1680 1300 0 0 {name=l108 lab=vdd}
 T {icp_ref copy of M45} 1700 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1920 1300 0 0 {name=R40 W=0.35 L=112 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1920 1270 0 0 {name=l109 lab=fb}
-C {lab_pin.sym} 1920 1330 0 0 {name=l110 lab=vss}
-C {lab_pin.sym} 1900 1300 0 0 {name=l111 lab=vss}
-T {112 k, vdd/2 gives 8 uA} 1960 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1920 1300 0 0 {name=R40 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1920 1270 0 0 {name=lr0a lab=fb}
+C {lab_pin.sym} 1920 1330 0 0 {name=lr0b lab=icpr1}
+C {lab_pin.sym} 1900 1300 0 0 {name=lr0c lab=vss}
+T {unit of R1 (W 1.41, L 51), nine in series, 108 k: vdd/2 gives 8.3 uA and tracks R1} 1960 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1600 0 0 {name=R41 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1570 0 0 {name=lr1a lab=icpr1}
+C {lab_pin.sym} 0 1630 0 0 {name=lr1b lab=icpr2}
+C {lab_pin.sym} -20 1600 0 0 {name=lr1c lab=vss}
+T {ICP_REF RESISTOR, CONTINUED} 0 1520 0 0 0.3 0.3 {}
+T {R1's unit} 40 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 260 1600 0 0 {name=R42 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 260 1570 0 0 {name=lr2a lab=icpr2}
+C {lab_pin.sym} 260 1630 0 0 {name=lr2b lab=icpr3}
+C {lab_pin.sym} 240 1600 0 0 {name=lr2c lab=vss}
+T {R1's unit} 300 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 520 1600 0 0 {name=R43 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 520 1570 0 0 {name=lr3a lab=icpr3}
+C {lab_pin.sym} 520 1630 0 0 {name=lr3b lab=icpr4}
+C {lab_pin.sym} 500 1600 0 0 {name=lr3c lab=vss}
+T {R1's unit} 560 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 780 1600 0 0 {name=R44 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 780 1570 0 0 {name=lr4a lab=icpr4}
+C {lab_pin.sym} 780 1630 0 0 {name=lr4b lab=icpr5}
+C {lab_pin.sym} 760 1600 0 0 {name=lr4c lab=vss}
+T {R1's unit} 820 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 1600 0 0 {name=R45 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1040 1570 0 0 {name=lr5a lab=icpr5}
+C {lab_pin.sym} 1040 1630 0 0 {name=lr5b lab=icpr6}
+C {lab_pin.sym} 1020 1600 0 0 {name=lr5c lab=vss}
+T {R1's unit} 1080 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1300 1600 0 0 {name=R46 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1300 1570 0 0 {name=lr6a lab=icpr6}
+C {lab_pin.sym} 1300 1630 0 0 {name=lr6b lab=icpr7}
+C {lab_pin.sym} 1280 1600 0 0 {name=lr6c lab=vss}
+T {R1's unit} 1340 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1560 1600 0 0 {name=R47 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1560 1570 0 0 {name=lr7a lab=icpr7}
+C {lab_pin.sym} 1560 1630 0 0 {name=lr7b lab=icpr8}
+C {lab_pin.sym} 1540 1600 0 0 {name=lr7c lab=vss}
+T {R1's unit} 1600 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1820 1600 0 0 {name=R48 W=1.41 L=51 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1820 1570 0 0 {name=lr8a lab=icpr8}
+C {lab_pin.sym} 1820 1630 0 0 {name=lr8b lab=vss}
+C {lab_pin.sym} 1800 1600 0 0 {name=lr8c lab=vss}
+T {R1's unit} 1860 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2180 1300 0 0 {name=C40 model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2180 1270 0 0 {name=l112 lab=vdd}
 C {lab_pin.sym} 2180 1330 0 0 {name=l113 lab=gp}
