@@ -67,6 +67,36 @@ by a source (`doc/tuning_preset_tt.png`).
 
 ![lock transient](doc/lock_transient_tt.png)
 
+## Registers
+
+The control logic `nahvel_ctrl` holds its registers on APB (pclk domain, 32-bit words, byte
+addresses, no wait states). A read or write of an unused address returns pslverr. Settings cross
+into the reference domain through two flops and are taken only when two successive samples agree,
+so they should be changed while the sequencer is off or followed by a restart.
+
+| Address | Register | Field | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|---|
+| 0x00 | CTRL | enable | 0 | 1 | RW | Runs the sequencer; low turns every block off |
+| | | restart | 1 | 0 | W | Writing 1 starts the band search again; reads 0 |
+| | | manual | 2 | 0 | RW | Skips the search and closes the loop on the manual band and trim |
+| | | irq_enable | 3 | 1 | RW | Lets the sticky loss of lock drive irq |
+| | | band | 7:4 | 0 | RW | Manual band |
+| | | trim | 11:8 | 0 | RW | Manual pump trim |
+| 0x04 | STATUS | lock | 0 | 0 | RO | Lock, as on the lock pin |
+| | | lost | 1 | 0 | W1C | Sticky loss of lock (late flags, a count off target or a lost reference) |
+| | | ref_lost | 2 | 0 | RO | The reference has been missing for 16 fdiv cycles |
+| | | cal_fail | 3 | 0 | RO | The search ended at code 0 or 15 more than one band from target |
+| | | band | 7:4 | 8 | RO | Band driven to the oscillator |
+| | | trim | 11:8 | 0 | RO | Trim driven to the pump |
+| | | state | 15:12 | 0 | RO | Sequencer state: 0 off, 1 bias, 2 oscillator, 3 wait, 4 count, 5 decide, 6 hold, 7 locking, 8 locked, 9 failed |
+| 0x08 | COUNT | count | 10:0 | 0 | RO | Both fdiv edges over the last window of 128 reference cycles (target 256) |
+| | | rising | 25:16 | 0 | RO | Rising fdiv edges over the last window (128 in lock) |
+| 0x0C | WINDOW | settle | 7:0 | 32 | RW | Reference cycles of preset before each count after the first |
+| | | first | 15:8 | 128 | RW | Reference cycles of preset before the first count, while C1 charges |
+| | | lock_cycles | 23:16 | 64 | RW | Consecutive cycles without late that declare lock |
+| | | tolerance | 28:24 | 4 | RW | Counts from target that code 0 or 15 may miss by before cal_fail |
+| 0x40 + 4i | TRIM i | trim | 3:0 | table | RW | Pump trim of band i (i = 0 to 15), reset from `rtl/nahvel_trim_table.svh` |
+
 ## Set-up and the two commands
 
 Both commands set up a fresh machine themselves (a Python venv in `build/` with pinned NumPy,
