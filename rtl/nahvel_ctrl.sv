@@ -141,7 +141,6 @@ module nahvel_ctrl (
   nahvel_reset_sync u_ref_reset  (.clk(ref_clk), .presetn, .rstn(ref_rstn));
   nahvel_reset_sync u_fdiv_reset (.clk(fdiv),    .presetn, .rstn(fdiv_rstn));
 
-  // ---------------------------------------------------------------------------------------------
   // FDIV DOMAIN
 
   // Gray counters, one on each fdiv edge
@@ -191,7 +190,6 @@ module nahvel_ctrl (
       end
     end
 
-  // ---------------------------------------------------------------------------------------------
   // REFERENCE DOMAIN
 
   always_ff @(posedge ref_clk or negedge ref_rstn)
@@ -492,7 +490,6 @@ module nahvel_ctrl (
                       state_next == S_LOCKING || state_next == S_LOCKED;
     end
 
-  // ---------------------------------------------------------------------------------------------
   // APB DOMAIN
 
   logic        lock_ref_p, cal_fail_p;

@@ -101,9 +101,14 @@ async def power_up_fast(dut):
 
 # SEARCH AGAINST BAND BOUNDARIES (design review R2)
 
+def at_vmid(code):
+    """Frequency in MHz of a code at tt with vtune held at vmid, as the search counts it."""
+    return plant.Oscillator(tuning("tt"), 1.8).frequency(code, 0.9) / 1e6
+
+
 async def boundary(dut, name, lower, shift):
     table = tuning("tt")
-    edge_mhz = (table[lower][1] + table[lower + 1][1]) / 2 * (1 + shift)
+    edge_mhz = (at_vmid(lower) + at_vmid(lower + 1)) / 2 * (1 + shift)
     loop = Loop(dut, "tt", ref_ps=ref_period_ps(edge_mhz))
     await loop.start()
     status = await loop.wait_state({S_HOLD, S_LOCKING, S_LOCKED, S_FAIL}, SEARCH_LIMIT_US)
@@ -116,11 +121,12 @@ async def boundary(dut, name, lower, shift):
 
 
 def boundaries():
-    table = tuning("tt")
-    centre = min(range(plant.CODES - 1), key=lambda code: abs((table[code][1] + table[code + 1][1]) / 2 - 3200))
+    """The boundary under the first trial's decision, and the one nearest 3.2 GHz."""
+    centre = min(range(plant.CODES - 1), key=lambda code: abs((at_vmid(code) + at_vmid(code + 1)) / 2 - 3200))
     return [7, centre if centre != 7 else 4]
 
 
+# Each side of a boundary by about one count (0.3% is 9.6 MHz at 3.2 GHz)
 for _lower in boundaries():
     for _label, _shift in (("below", -0.003), ("on", 0.0), ("above", 0.003)):
         async def _case(dut, lower=_lower, label=_label, shift=_shift):
