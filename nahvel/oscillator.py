@@ -164,9 +164,9 @@ def count(frequency_hz):
 def search(counts_of, target=int(TARGET_HZ / COUNT_HZ)):
     """The band the control logic's search keeps, from the count of each code it tries.
 
-    Binary from the MSB: a count above target keeps the trial bit (more capacitance). The search
-    ends between a fast code and the next, slower one, and a fifth trial counts whichever of the
-    pair is not counted yet; the nearer of the two is kept, the faster on a tie.
+    Binary from the MSB: a count above target keeps the trial bit (more capacitance). A fifth
+    trial counts the neighbour of the fourth trial's code across the target, and the nearer of
+    the two is kept, the fourth on a tie, as nahvel_ctrl does.
     """
     counted = {}
 
@@ -175,13 +175,18 @@ def search(counts_of, target=int(TARGET_HZ / COUNT_HZ)):
             counted[code] = counts_of(code)
         return counted[code]
 
-    code = 0
+    result = 0
     for bit in (8, 4, 2, 1):
-        if counted_code(code | bit) > target:
-            code |= bit
-    pair = [candidate for candidate in (code, code + 1) if candidate <= 15]
-    distances = [abs(counted_code(candidate) - target) for candidate in pair]
-    return pair[int(np.argmin(distances))], counted
+        fourth = result | bit
+        fast = counted_code(fourth) > target
+        if fast:
+            result = fourth
+    if fast and fourth == 15:
+        return fourth, counted
+    fifth = fourth + 1 if fast else fourth - 1
+    if abs(counted_code(fourth) - target) <= abs(counted_code(fifth) - target):
+        return fourth, counted
+    return fifth, counted
 
 
 def search_at(corner, tank_cm=None):

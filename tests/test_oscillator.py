@@ -64,10 +64,19 @@ def test_search_keeps_the_nearer_of_the_last_pair():
     assert set(counted) == {8, 4, 6, 5}
 
 
+def test_search_tie_keeps_the_fourth_trial():
+    # codes 6 and 7 count 257 and 255; the fourth trial is 7 (slow), so 7 stays
+    counts = {8: 250, 4: 262, 6: 257, 7: 255}
+    assert oscillator.search(counts.__getitem__)[0] == 7
+    # codes 5 and 6 count 257 and 255; the fourth trial is 5 (fast), so 5 stays
+    counts = {8: 250, 4: 262, 6: 255, 5: 257}
+    assert oscillator.search(counts.__getitem__)[0] == 5
+
+
 def test_search_ends_of_the_bank():
     band, counted = oscillator.search(lambda code: 300)
     assert band == 15
-    band, counted = oscillator.search(lambda code: 200)
+    band, counted = oscillator.search(lambda code: 240 - code)
     assert band == 0
     assert 0 in counted
 
