@@ -4,10 +4,10 @@ import numpy as np
 
 from nahvel import measure, spice
 
-RUN_NS = 30.0
-WINDOW_NS = 10.0
+RUN_NS = 10.0
+WINDOW_NS = 4.0
 STEP_PS = 5
-KICK_V = 0.02
+KICK_V = 0.01
 TARGET_HZ = 3.2e9
 WINDOW_V = (0.45, 1.25)
 FIT_POINTS = (0.45, 0.65, 0.85, 1.05, 1.25)
@@ -22,7 +22,7 @@ def bits(band):
 
 
 def fixture(band, drive="vctrl"):
-    """The oscillator with its loads and wires as in the IP, the rest of the loop left out.
+    """The oscillator with the loads and wires of the vco bench, the rest of the loop left out.
 
     vtune comes from a source on the filter's vctrl, so R3 and C3 set it as in the IP. With
     drive="vtune" the source sits on vtune itself, for the varactor load.
@@ -39,20 +39,16 @@ def fixture(band, drive="vctrl"):
         f"xvco vdd 0 tankp tankn vtune {bits(band)} ib_vco hi nahvel_vco\n"
         "xcoil 0 tankp tankn nahvel_coil\n"
         "xdiv2 vdd 0 tankp tankn div2p div2n ib_div nahvel_div2\n"
-        "xc2cdiv vdd 0 div2p div2n clk_div ib_c2c0 nahvel_c2c\n"
-        "xtspc vdd 0 clk_div lo fdiv nahvel_tspc16\n"
         "xc2cout vdd 0 tankp tankn clk_out ib_c2c1 nahvel_c2c\n"
-        "xconv clk_out 0 0 vddb vddb conv_clk sky130_fd_sc_hd__clkinv_16\n"
-        "cwconv clk_out 0 100f\n"
-        # wire estimates of the top level
-        "cwib_vco ib_vco 0 20f\ncwib_div ib_div 0 20f\ncwib_c2c0 ib_c2c0 0 20f\ncwib_c2c1 ib_c2c1 0 20f\n"
-        "cwvtune vtune 0 10f\ncwtankp tankp 0 15f\ncwtankn tankn 0 15f\n"
-        "cwdiv2p div2p 0 10f\ncwdiv2n div2n 0 10f\ncwclk_div clk_div 0 10f\n"
+        # next stages as capacitors: the divider's buffer, the converter's clkinv_16 and its wire
+        "cdiv2p div2p 0 20f\ncdiv2n div2n 0 20f\ncclk clk_out 0 130f\n"
+        # wire estimates
+        "cwib_vco ib_vco 0 20f\ncwvtune vtune 0 10f\ncwtankp tankp 0 15f\ncwtankn tankn 0 15f\n"
     )
 
 
 def tank_kick(common_mode):
-    """A 40 mV differential start around the tank's own common mode.
+    """A 20 mV differential start around the tank's own common mode.
 
     A start away from the common mode drags the tail's bias node through the pair, and the
     frequency then creeps for about 100 ns while that node recovers.
