@@ -34,11 +34,30 @@ named) or, for the last section, in the loop bench named there. None comes from 
   so the switches went to W = 60 um (margin 3.06).
 - **Varactor C-V midpoint below the vtune window.** The midpoint sits near the tank common mode
   less the threshold (about 0.4 V). Wide low-Vt PMOS raise the common mode to 1.18 V at tt, which
-  only partly recentres it. K_VCO still falls from about 220 MHz/V at 0.7 V to about 90 MHz/V at
-  1.1 V, so the flatness budget of 20% over 0.8 band step is not met.
-- **Supply pushing of -166 to -298 MHz/V.** The tank common mode is vdd less the PMOS pair's Vsg,
-  so the varactor bias moves with vdd. The NMOS-tail core cannot fix this. A regulated oscillator
-  supply or a PMOS-top source is needed, and is open.
+  only partly recentres it. K_VCO fell from about 220 MHz/V at 0.7 V to about 90 MHz/V at 1.1 V.
+  Fixed by the AC-coupled varactor below.
+- **Supply pushing of -166 to -298 MHz/V.** The varactors' gates sat on the tank, whose common
+  mode is vdd less the PMOS pair's Vsg, so their bias moved with vdd and pushing equalled K_VCO.
+  Each varactor gate is now AC-coupled to the tank through 3.6 pF of MIM and biased through about
+  22 kOhm from vref, a stack of a level device and a one-finger replica of the varactor, so the
+  C-V transition follows the nfet_01v8 threshold. The bank's bit inverters run from vref, so an
+  off unit's plates no longer sit at vdd.
+- **AC-coupled varactor at W 240 gave about 380 MHz/V.** With the gates no longer tied to the
+  tank's common mode the whole swing reaches the varactor. The width went to 140 a side.
+- **Replica stack with no headroom.** A C-V transition centred at 0.85 V puts vref near 1.65 V,
+  which leaves the stack's PMOS mirror no room at 1.71 V. The level was lowered so that the
+  transition sits near 0.7 V (vref about 1.5 V), and the tank swing spreads it over the window.
+- **Pushing still 75 to 236 MHz/V after the AC coupling (first attempt on the pushing row).** At
+  tt vref rose 10 mV for a 100 mV supply step (the PMOS mirror's output resistance), and the rest
+  followed the tank's common mode, which still moves with vdd (NMOS drain junctions, the divider's
+  and buffer's inputs, and a 1.3% larger swing). At slow the mirror probably leaves saturation.
+  The largest gain at lock was 248 to 250 MHz/V against 240 (vco bench, tt, slow, fast).
+- **A 10 ns run reads vtune 18 mV high at its end.** The varactors' start-up charge settles
+  through R3 and C3. The frequency still agrees with a 50 ns run within 0.16% and the gain within
+  0.6% at code 8 and tt, so the bench keeps 10 ns runs read over the last 4 ns.
+- **Plain ngspice stops at ss and 125 C.** The bias cell's XM22 (pfet_01v8, L 20, W 0.42) fails a
+  model parameter check (negative Pclm) in a plain run of the kit's library, while the same deck
+  runs under signoff. Slow cases are run through signoff.
 
 ## Divider and buffers (nahvel_div2, nahvel_c2c)
 
@@ -114,3 +133,19 @@ named) or, for the last section, in the loop bench named there. None comes from 
   pump's own pulses ride on it, and read a 2.09 mV drift in lock. vtune is now averaged over each
   reference cycle. With a 100 ps step limit the cycle averages still wandered by about 2 mV, so the
   step limit is 50 ps (66,828 time points for 3 us at tt).
+
+## Control logic (nahvel_ctrl)
+
+- **A port named ref.** ref is a SystemVerilog keyword, so the reference input is ref_clk.
+- **Icarus has no inside operator.** Those comparisons are written out.
+- **A lost first APB write.** The bench wrote before the pclk reset synchroniser released, so the
+  write was dropped. The bench now waits four pclk cycles after reset release.
+- **Plant edge times ran backwards.** Edge times kept as floats were compared with simulator
+  times rounded to picoseconds. The plant now schedules from the simulator's own time.
+- **An undriven enable crashed the plant.** The divider task read en_vco as X at time 0. X and Z
+  now read as low.
+- **The quadratic tuning curve bends over between the window and the rail.** At tt code 0 fell
+  from 3566 to 3520 MHz above 1.25 V, which would tune the wrong way. The plant holds the curve
+  at its peak.
+- **signoff sim shortens its summary.** The tuning-case generator reads the deck's own run.log.
+
