@@ -65,10 +65,10 @@ set num_threads=1
 
 * METHOD
 * Frequency is the mean rate of the differential tank's rising zero crossings over the last
-* window_ns of a run_ns run at a step of 5 ps.
+* window_ns of a run_ns run at a step of 6.25 ps, about 50 steps a cycle.
 let run_ns = 10
 let window_ns = 4
-let step = 5e-12
+let step = 6.25e-12
 
 * JOBS
 * Jobs 0 to 79 are five runs a code (0.45, 0.85 and 1.25 V, then 0.85 V at vdd +50 mV and
