@@ -6,7 +6,7 @@ from nahvel import measure, spice
 
 RUN_NS = 10.0
 WINDOW_NS = 4.0
-STEP_PS = 5
+STEP_PS = 6.25
 KICK_V = 0.01
 TARGET_HZ = 3.2e9
 WINDOW_V = (0.45, 1.25)

@@ -52,9 +52,29 @@ named) or, for the last section, in the loop bench named there. None comes from 
   followed the tank's common mode, which still moves with vdd (NMOS drain junctions, the divider's
   and buffer's inputs, and a 1.3% larger swing). At slow the mirror probably leaves saturation.
   The largest gain at lock was 248 to 250 MHz/V against 240 (vco bench, tt, slow, fast).
+- **The largest gain at lock over 240 MHz/V (second attempt on the gain rows).** The varactors
+  went from W 140 to W 128 a side. The largest gain at lock is now 227 to 236 MHz/V at every
+  corner, but the least reads 130 MHz/V at slow (code 7 reaches 3.2 GHz only near 1.2 V, where the
+  gain falls) against 150. The gain is not flat over the window, so the least-gain row depends on
+  where the bands fall at each corner. Open.
+- **Pushing with an ideal regulated rail (second attempt on the pushing row, a bound).** Short
+  runs at tt, code 6, 0.85 V put the PMOS pair and its body on an ideal rail. A rail at 1.45 V
+  left the tank at 0.83 V, too low for the divider, and starved vref's mirror (-420 MHz/V). With
+  vref's mirror back on vdd, an ideal 1.5 V rail still left -44 MHz/V: ib_vco moves 15%/V with
+  vdd in the beta-multiplier core (-19 to -26 MHz/V), and vref's mirror has only 0.27 V across it
+  (-15 to -18 MHz/V). No regulator was drawn, because a perfect one leaves about nine times the
+  limit. The fix needs a supply-independent ib_vco (a cascoded core) and a varactor bias far below
+  vdd (the varactor turned round, gate on vtune and source and drain biased low), which flips
+  the sign of K_VCO and the loop's polarity. Open.
+- **Varactor gate above its rating.** At ff, -40 C and 1.85 V, code 0 and vtune 0.45 V, the gate
+  peaks 2.02 V above the substrate (1.55 V to source and drain) with vref at 1.52 V. Open, and
+  removed by the low varactor bias above.
 - **A 10 ns run reads vtune 18 mV high at its end.** The varactors' start-up charge settles
-  through R3 and C3. The frequency still agrees with a 50 ns run within 0.16% and the gain within
-  0.6% at code 8 and tt, so the bench keeps 10 ns runs read over the last 4 ns.
+  through R3 and C3, and each varactor's gate node settles through its 22 kOhm and about 4 pF
+  (about 90 ns). The frequency agrees with a 50 ns run within 0.07 to 0.16%, and the gain within
+  0.6% at code 8 but 7.6% high at code 7 (227.8 against 211.6 MHz/V, tt). Every bench reads the
+  oscillator the same way (10 ns runs at 6.25 ps, the last 4 ns), so they agree with each other;
+  the gain's error against a long run is open.
 - **Plain ngspice stops at ss and 125 C.** The bias cell's XM22 (pfet_01v8, L 20, W 0.42) fails a
   model parameter check (negative Pclm) in a plain run of the kit's library, while the same deck
   runs under signoff. Slow cases are run through signoff.
