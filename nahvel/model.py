@@ -1,0 +1,285 @@
+"""Phase-domain model of the loop: detector and pump, third-order filter, oscillator, divider."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy import optimize, signal
+
+RATIO = 32
+REFERENCE_HZ = 100e6
+TARGET_HZ = RATIO * REFERENCE_HZ
+REFERENCE_PERIOD_S = 1 / REFERENCE_HZ
+BANDWIDTH_WINDOW_HZ = (0.7e6, 1.4e6)
+
+RIPPLE_PP_V = 20e-3
+RIPPLE_HZ = 1e6
+
+LOCK_ERROR_S = 50e-12
+CLOSING_ERROR_S = 1e-9
+BIAS_WAIT_CYCLES = 64
+FIRST_TRIAL_WAIT_CYCLES = 128
+TRIAL_WAIT_CYCLES = 32
+SEARCH_TRIALS = 5
+COUNT_CYCLES = 128
+RELEASE_CYCLES = 1
+LOCK_DETECT_CYCLES = 64
+SETTLING_HORIZON_S = 40e-6
+
+
+class ModelError(Exception):
+    """A loop parameter is missing, not a number or out of its physical range."""
+
+
+def positive(name, value, allow_zero=False):
+    if value is None or not math.isfinite(value):
+        raise ModelError(f"{name} is not a number: {value}")
+    if value < 0 or (value == 0 and not allow_zero):
+        raise ModelError(f"{name} must be {'at least' if allow_zero else 'above'} zero, not {value}")
+    return float(value)
+
+
+# LOOP FILTER
+
+@dataclass(frozen=True)
+class Filter:
+    """R1 in series with C1 and C2 from vctrl, then R3 to vtune and C3 from vtune.
+
+    C3 is the filter's own capacitor plus the varactor load on vtune.
+    """
+
+    r1: float
+    c1: float
+    c2: float
+    r3: float
+    c3: float
+
+    def __post_init__(self):
+        positive("R1", self.r1)
+        positive("C1", self.c1)
+        positive("C2", self.c2, allow_zero=True)
+        positive("R3", self.r3, allow_zero=True)
+        positive("C3", self.c3, allow_zero=True)
+
+    def with_load(self, capacitance):
+        """The same filter with capacitance added to C3."""
+        return Filter(self.r1, self.c1, self.c2, self.r3, self.c3 + positive("load", capacitance, True))
+
+    def transimpedance(self):
+        """Z(s) = vtune / i_pump as (numerator, denominator), highest power first.
+
+        Y(vctrl) = sC1/(1 + sR1C1) + sC2 + sC3/(1 + sR3C3) and vtune = vctrl/(1 + sR3C3), so
+        Z(s) = (1 + sR1C1) / (s D(s)) with
+        D(s) = C1(1 + sR3C3) + C2(1 + sR1C1)(1 + sR3C3) + C3(1 + sR1C1).
+        """
+        zero = np.array([self.r1 * self.c1, 1.0])
+        pole = np.array([self.r3 * self.c3, 1.0])
+        d = (np.polyadd(np.polyadd(self.c1 * pole, self.c2 * np.polymul(zero, pole)), self.c3 * zero))
+        return zero, np.polymul(d, [1.0, 0.0])
+
+
+# OPEN LOOP
+
+@dataclass(frozen=True)
+class Loop:
+    """Icp in A, K_VCO in Hz/V, the filter with its load, the divide ratio."""
+
+    current: float
+    kvco: float
+    filter: Filter
+    ratio: int = RATIO
+
+    def __post_init__(self):
+        positive("Icp", self.current)
+        positive("K_VCO", self.kvco)
+        positive("N", self.ratio)
+
+    def open_loop(self):
+        """G(s) = Icp/(2 pi) * Z(s) * 2 pi K_VCO/s / N, as (numerator, denominator)."""
+        z_num, z_den = self.filter.transimpedance()
+        detector = self.current / (2 * np.pi)
+        oscillator = 2 * np.pi * self.kvco
+        return detector * oscillator * z_num, self.ratio * np.polymul(z_den, [1.0, 0.0])
+
+    def gain(self, frequency):
+        numerator, denominator = self.open_loop()
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        return np.polyval(numerator, s) / np.polyval(denominator, s)
+
+    def unity_gain_hz(self):
+        """Frequency at which |G| falls through 1 (the loop bandwidth of the rows)."""
+        def excess(log_frequency):
+            return np.log(abs(self.gain(10.0 ** log_frequency)))
+        low, high = 0.0, 11.0
+        if excess(low) < 0 or excess(high) > 0:
+            raise ModelError("the open loop does not cross unity between 1 Hz and 100 GHz")
+        return 10.0 ** optimize.brentq(excess, low, high, xtol=1e-10)
+
+    def phase_margin_deg(self):
+        crossover = self.unity_gain_hz()
+        numerator, denominator = self.open_loop()
+        s = 2j * np.pi * crossover
+        # Each polynomial's phase is taken separately, so the s^2 of a type-2 loop never wraps
+        phase = np.angle(np.polyval(numerator, s)) - np.angle(np.polyval(np.trim_zeros(denominator, "b"), s))
+        poles_at_origin = len(denominator) - len(np.trim_zeros(denominator, "b"))
+        return 180.0 + np.degrees(phase) - 90.0 * poles_at_origin
+
+    # CLOSED LOOP
+
+    def closed_loop(self):
+        """Output phase over reference phase, G/(1 + G), divided by N."""
+        numerator, denominator = self.open_loop()
+        return numerator, np.polyadd(denominator, numerator)
+
+    def error_transfer(self):
+        """1/(1 + G): edge error over a phase step at the divider or the oscillator."""
+        numerator, denominator = self.open_loop()
+        return denominator, np.polyadd(denominator, numerator)
+
+    def closed_loop_3db_hz(self):
+        """Highest frequency at which |G/(1 + G)| falls to 1/sqrt(2), peaking included."""
+        numerator, denominator = self.closed_loop()
+
+        def excess(log_frequency):
+            s = 2j * np.pi * 10.0 ** log_frequency
+            return abs(np.polyval(numerator, s) / np.polyval(denominator, s)) - 1 / np.sqrt(2)
+        grid = np.linspace(0.0, 11.0, 2201)
+        values = np.array([excess(point) for point in grid])
+        above = np.nonzero(values >= 0)[0]
+        if above.size == 0 or above[-1] == grid.size - 1:
+            raise ModelError("the closed loop has no -3 dB point between 1 Hz and 100 GHz")
+        last = above[-1]
+        return 10.0 ** optimize.brentq(excess, grid[last], grid[last + 1], xtol=1e-10)
+
+    # TIME RESPONSE
+
+    def phase_step_error(self, times, step_s):
+        """Edge error after a step of step_s at the divider (positive: divider late)."""
+        return step_s * step_response(*self.error_transfer(), times)
+
+    def frequency_step_error(self, times, offset_hz):
+        """Edge error after the oscillator starts offset_hz away from its locked frequency.
+
+        A fast oscillator moves the divided edges early at offset/f0 seconds a second, a ramp
+        that 1/(1 + G) shapes. 1/(s(1 + G)) is proper because G's denominator holds s^2.
+        """
+        numerator, denominator = self.error_transfer()
+        if numerator[-1] != 0:
+            raise ModelError("the open loop is not type 2")
+        response = step_response(numerator[:-1], denominator, times)
+        return -offset_hz / (self.ratio * REFERENCE_HZ) * response
+
+    def supply_jitter_pp_s(self, pushing, ripple_pp=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ):
+        """Peak-to-peak time deviation of the output for a sine of ripple_pp on vdd.
+
+        The pushing turns the ripple into a frequency deviation of amplitude |Kp| A, whose phase
+        has amplitude |Kp| A / f_m and a time amplitude of that over 2 pi f0; 1/(1 + G) shapes it.
+        """
+        if pushing is None or not math.isfinite(pushing):
+            raise ModelError(f"pushing is not a number: {pushing}")
+        open_loop_pp = free_running_jitter_pp_s(pushing, ripple_pp, ripple_hz, self.ratio * REFERENCE_HZ)
+        return open_loop_pp * abs(1 / (1 + self.gain(ripple_hz)))
+
+
+def step_response(numerator, denominator, times, unit=1e-6):
+    """Step response of a rational transfer, sampled at times (s).
+
+    Time runs in microseconds inside, since the coefficients in seconds span some 40 decades.
+    """
+    def rescaled(polynomial):
+        polynomial = np.trim_zeros(np.asarray(polynomial, dtype=float), "f")
+        powers = np.arange(polynomial.size - 1, -1, -1)
+        return polynomial / unit ** powers
+    times = np.asarray(times, dtype=float)
+    _, response = signal.step(signal.lti(rescaled(numerator), rescaled(denominator)), T=times / unit)
+    return response
+
+
+def free_running_jitter_pp_s(pushing, ripple_pp=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ, carrier_hz=TARGET_HZ):
+    """Time deviation of an oscillator alone, pushing in Hz/V, for a sine of ripple_pp on vdd."""
+    amplitude = positive("ripple", ripple_pp) / 2
+    deviation = abs(pushing) * amplitude
+    return 2 * deviation / (positive("ripple frequency", ripple_hz) * 2 * np.pi * carrier_hz)
+
+
+# SETTLING AND LOCK TIME
+
+def settling_s(loop, lock_offset_v, horizon=SETTLING_HORIZON_S, closing_error=CLOSING_ERROR_S,
+               limit=LOCK_ERROR_S):
+    """Time from release until every edge error stays within limit, worse sign of the closing error.
+
+    The oscillator starts at vmid, lock_offset_v = v_lock - vmid away from its lock voltage, so
+    its frequency offset is -K_VCO (v_lock - vmid), a step that the loop must slew out. The sign of the closing phase error is not
+    known, so both signs are run and the longer settling is kept.
+    """
+    times = np.arange(0.0, horizon, REFERENCE_PERIOD_S)
+    ramp = loop.frequency_step_error(times, -loop.kvco * lock_offset_v)
+    worst = 0.0
+    for sign in (1, -1):
+        errors = ramp + loop.phase_step_error(times, sign * closing_error)
+        outside = np.nonzero(np.abs(errors) > limit)[0]
+        if outside.size and outside[-1] == times.size - 1:
+            raise ModelError(f"the edge error is still over {limit * 1e12:.0f} ps after {horizon * 1e6:.0f} us")
+        settled = times[outside[-1] + 1] if outside.size else 0.0
+        worst = max(worst, settled)
+    return worst
+
+
+@dataclass(frozen=True)
+class LockTime:
+    """Lock after reset release, piece by piece, in seconds."""
+
+    bias: float
+    search: float
+    release: float
+    settling: float
+    detection: float
+
+    @property
+    def total(self):
+        return self.bias + self.search + self.release + self.settling + self.detection
+
+
+def lock_time(loop, lock_offset_v):
+    cycles = REFERENCE_PERIOD_S
+    search = (FIRST_TRIAL_WAIT_CYCLES + (SEARCH_TRIALS - 1) * TRIAL_WAIT_CYCLES
+              + SEARCH_TRIALS * COUNT_CYCLES)
+    return LockTime(
+        bias=BIAS_WAIT_CYCLES * cycles,
+        search=search * cycles,
+        release=RELEASE_CYCLES * cycles,
+        settling=settling_s(loop, lock_offset_v),
+        detection=LOCK_DETECT_CYCLES * cycles,
+    )
+
+
+# TRIM TABLE
+
+def trim_cost(bandwidths):
+    """Worst distance in log terms from the middle of the bandwidth window."""
+    middle = math.sqrt(BANDWIDTH_WINDOW_HZ[0] * BANDWIDTH_WINDOW_HZ[1])
+    return max(abs(math.log(bandwidth / middle)) for bandwidth in bandwidths)
+
+
+def choose_trim(cases, current_of):
+    """The trim that holds the unity-gain frequency of every case nearest the window's middle.
+
+    cases are (K_VCO, filter, current scale) and current_of(trim) the nominal pump current;
+    the lower trim wins a tie.
+    """
+    if not cases:
+        raise ModelError("no case to choose a trim for")
+    costs = []
+    for trim in range(16):
+        bandwidths = [Loop(current_of(trim) * scale, kvco, loop_filter).unity_gain_hz()
+                      for kvco, loop_filter, scale in cases]
+        costs.append(trim_cost(bandwidths))
+    return int(np.argmin(costs))
+
+
+def fill_from_neighbours(entries):
+    """Entries left as None take the entry of the nearest code that has one, the lower on a tie."""
+    known = [code for code, entry in enumerate(entries) if entry is not None]
+    if not known:
+        raise ModelError("no code holds the target at any corner")
+    return [entries[min(known, key=lambda other: (abs(other - code), other))] for code in range(len(entries))]
