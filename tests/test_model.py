@@ -176,3 +176,62 @@ def test_codes_without_cases_take_the_nearest_entry():
     assert model.fill_from_neighbours([9, None, 5]) == [9, 9, 5]
     with pytest.raises(model.ModelError):
         model.fill_from_neighbours([None, None])
+
+
+# TRIM TABLE GENERATOR
+
+def trim_table():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "scripts" / "trim_table.py"
+    spec = importlib.util.spec_from_file_location("trim_table", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def linear_table(kvco, code_step=45e6, top=3.5e9):
+    """Sixteen codes, each linear in vtune with the same K_VCO, 45 MHz apart."""
+    return [[top - code_step * code + kvco * (voltage - 0.85) for voltage in (0.45, 0.85, 1.25)]
+            for code in range(16)]
+
+
+def write_case(path, table):
+    import json
+    path.write_text(json.dumps({"corner": "tt", "vtune_v": [0.45, 0.85, 1.25],
+                                "frequency_mhz": [[value / 1e6 for value in row] for row in table]}))
+
+
+def test_trim_case_reader(tmp_path):
+    script = trim_table()
+    path = tmp_path / "tuning_tt.json"
+    with pytest.raises(script.CaseError, match="missing"):
+        script.read_case(path)
+    write_case(path, linear_table(200e6))
+    assert script.read_case(path)[6][1] == pytest.approx(3.5e9 - 6 * 45e6)
+    write_case(path, linear_table(200e6)[:15])
+    with pytest.raises(script.CaseError):
+        script.read_case(path)
+    path.write_text('{"vtune_v": [0.45, 0.85, 1.25], "frequency_mhz": "none"}')
+    with pytest.raises(script.CaseError):
+        script.read_case(path)
+
+
+def test_trim_locks_and_entries():
+    script = trim_table()
+    supplies = {"tt": 1.8, "slow": 1.71, "fast": 1.89}
+    table = linear_table(200e6)
+    points = script.lock_points(table)
+    # code 6 runs 3230 MHz at 0.85 V, so 3.2 GHz lies 0.15 V lower
+    assert points[6][0] == pytest.approx(0.7, abs=1e-3)
+    assert points[6][1] == pytest.approx(200e6, rel=1e-6)
+    assert points[0] is None and points[15] is None
+    entries, report = script.derive({"tt": table}, supplies)
+    held = [code for code in range(16) if points[code] is not None]
+    assert all(entries[code] == entries[held[0]] for code in range(held[0]))
+    assert all(entries[code] == entries[held[-1]] for code in range(held[-1] + 1, 16))
+    # a steeper oscillator needs less current
+    steep, _ = script.derive({"tt": linear_table(300e6)}, supplies)
+    assert steep[held[1]] < entries[held[1]]
+    for corner, vtune, kvco, bandwidth in report[held[1]]:
+        assert 0.7e6 < bandwidth < 1.4e6
