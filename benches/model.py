@@ -1,0 +1,97 @@
+"""The loop's phase-domain model, with every block measured at this corner."""
+
+import sys
+
+import numpy as np
+
+from nahvel import blocks, measure, model, oscillator, spice, trim
+
+BAND_POINTS = (0.45, 0.65, 1.05, 1.25)     # vmid comes from the search's own run
+
+
+def band_curve(corner, band, vmid, frequency_vmid, tank_cm):
+    frequencies = oscillator.tuning(corner, band, points=BAND_POINTS, tank_cm=tank_cm, name="band")
+    points = np.array(BAND_POINTS + (vmid,))
+    values = np.append(frequencies, frequency_vmid)
+    order = np.argsort(points)
+    return oscillator.Curve(points[order], values[order])
+
+
+def main():
+    corner = spice.Corner()
+    vmid = corner.vdd / 2
+
+    # OSCILLATOR
+    band, counted, at_vmid = oscillator.search_at(corner)
+    tank_cm = oscillator.common_mode(corner, band)
+    bank = blocks.Bank(band, band_curve(corner, band, vmid, at_vmid[band], tank_cm))
+
+    def measure_point(code, vtune):
+        return oscillator.tuning(corner, code, points=(vtune,), tank_cm=tank_cm, name=f"probe{code}")[0]
+
+    codes = blocks.walk(bank, measure_point, vmid, {code: at_vmid[code] for code in counted})
+    locks = {code: bank.lock_voltage(code) for code in codes}
+    gains = {code: bank.gain(code) for code in codes}
+    varactor = oscillator.varactor_load(corner, band, locks[band], tank_cm)
+    push = blocks.pushing(corner, band, locks[band], tank_cm)
+
+    # PUMP AND FILTER
+    entries = trim.read()
+    currents = blocks.pump_currents(corner, [(f"c{code}", entries[code], locks[code]) for code in codes])
+    own_filter = blocks.loop_filter(corner)
+    loaded = own_filter.with_load(varactor)
+
+    # MODEL
+    loops = {code: model.Loop(float(np.mean(currents[f"c{code}"])), gains[code], loaded) for code in codes}
+    bandwidths = {code: loop.unity_gain_hz() for code, loop in loops.items()}
+    margins = {code: loop.phase_margin_deg() for code, loop in loops.items()}
+    closed = {code: loop.closed_loop_3db_hz() for code, loop in loops.items()}
+    pieces = model.lock_time(loops[band], locks[band] - vmid)
+    supply = loops[band].supply_jitter_pp_s(push)
+
+    print(f"bandwidth_min_mhz = {min(bandwidths.values()) / 1e6:.4f}")
+    print(f"bandwidth_max_mhz = {max(bandwidths.values()) / 1e6:.4f}")
+    print(f"phase_margin_min_deg = {min(margins.values()):.2f}")
+    print(f"closed_loop_3db_min_mhz = {min(closed.values()) / 1e6:.4f}")
+    print(f"closed_loop_3db_max_mhz = {max(closed.values()) / 1e6:.4f}")
+    print(f"lock_time_us = {pieces.total * 1e6:.3f}")
+    print(f"lock_bias_us = {pieces.bias * 1e6:.3f}")
+    print(f"lock_search_us = {pieces.search * 1e6:.3f}")
+    print(f"lock_release_us = {pieces.release * 1e6:.3f}")
+    print(f"lock_settling_us = {pieces.settling * 1e6:.3f}")
+    print(f"lock_detection_us = {pieces.detection * 1e6:.3f}")
+    print(f"supply_jitter_pp_ps = {supply * 1e12:.3f}")
+    print(f"supply_jitter_open_loop_pp_ps = {model.free_running_jitter_pp_s(push) * 1e12:.3f}")
+
+    # MEASURED BLOCKS
+    print(f"band = {band}")
+    print(f"codes_held = {len(codes)}")
+    print(f"code_lowest = {min(codes)}")
+    print(f"code_highest = {max(codes)}")
+    for code in codes:
+        up, down = currents[f"c{code}"]
+        print(f"c{code}_trim = {entries[code]}")
+        print(f"c{code}_vlock_v = {locks[code]:.4f}")
+        print(f"c{code}_kvco_mhz_per_v = {gains[code] / 1e6:.2f}")
+        print(f"c{code}_up_ua = {up * 1e6:.3f}")
+        print(f"c{code}_dn_ua = {down * 1e6:.3f}")
+        print(f"c{code}_bandwidth_mhz = {bandwidths[code] / 1e6:.4f}")
+        print(f"c{code}_phase_margin_deg = {margins[code]:.2f}")
+    for code, frequency in sorted(at_vmid.items()):
+        print(f"search_c{code}_mhz = {frequency / 1e6:.2f}")
+    print(f"r1_kohm = {own_filter.r1 / 1e3:.4f}")
+    print(f"c1_pf = {own_filter.c1 * 1e12:.4f}")
+    print(f"c2_pf = {own_filter.c2 * 1e12:.4f}")
+    print(f"r3_kohm = {own_filter.r3 / 1e3:.4f}")
+    print(f"c3_mim_pf = {own_filter.c3 * 1e12:.4f}")
+    print(f"varactor_pf = {varactor * 1e12:.4f}")
+    print(f"pushing_mhz_per_v = {push / 1e6:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, spice.SimulationError, model.ModelError, trim.TableError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        sys.exit(1)
