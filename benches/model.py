@@ -32,17 +32,21 @@ def main():
     codes = blocks.walk(bank, measure_point, vmid, {code: at_vmid[code] for code in counted})
     locks = {code: bank.lock_voltage(code) for code in codes}
     gains = {code: bank.gain(code) for code in codes}
-    varactor = oscillator.varactor_load(corner, band, locks[band], tank_cm)
+
+    def measure_load(code, vtune):
+        return oscillator.varactor_load(corner, code, vtune, tank_cm, name=f"load{code}")
+
+    varactors, measured_loads = blocks.varactor_loads(measure_load, locks, band)
     push = blocks.pushing(corner, band, locks[band], tank_cm)
 
     # PUMP AND FILTER
     entries = trim.read()
     currents = blocks.pump_currents(corner, [(f"c{code}", entries[code], locks[code]) for code in codes])
     own_filter = blocks.loop_filter(corner)
-    loaded = own_filter.with_load(varactor)
 
     # MODEL
-    loops = {code: model.Loop(float(np.mean(currents[f"c{code}"])), gains[code], loaded) for code in codes}
+    loops = {code: model.Loop(float(np.mean(currents[f"c{code}"])), gains[code], own_filter.with_load(varactors[code]))
+             for code in codes}
     bandwidths = {code: loop.unity_gain_hz() for code, loop in loops.items()}
     margins = {code: loop.phase_margin_deg() for code, loop in loops.items()}
     closed = {code: loop.closed_loop_3db_hz() for code, loop in loops.items()}
@@ -75,6 +79,7 @@ def main():
         print(f"c{code}_kvco_mhz_per_v = {gains[code] / 1e6:.2f}")
         print(f"c{code}_up_ua = {up * 1e6:.3f}")
         print(f"c{code}_dn_ua = {down * 1e6:.3f}")
+        print(f"c{code}_varactor_pf = {varactors[code] * 1e12:.4f}")
         print(f"c{code}_bandwidth_mhz = {bandwidths[code] / 1e6:.4f}")
         print(f"c{code}_phase_margin_deg = {margins[code]:.2f}")
     for code, frequency in sorted(at_vmid.items()):
@@ -84,7 +89,7 @@ def main():
     print(f"c2_pf = {own_filter.c2 * 1e12:.4f}")
     print(f"r3_kohm = {own_filter.r3 / 1e3:.4f}")
     print(f"c3_mim_pf = {own_filter.c3 * 1e12:.4f}")
-    print(f"varactor_pf = {varactor * 1e12:.4f}")
+    print(f"varactor_runs = {len(measured_loads)}")
     print(f"pushing_mhz_per_v = {push / 1e6:.3f}")
     return 0
 

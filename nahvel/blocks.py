@@ -42,7 +42,7 @@ def filter_deck():
 
 
 def read_print(path, names):
-    """Columns of an ngspice print table, keyed by name, the scale first as 'frequency'."""
+    """Columns of an ngspice print table keyed by name, and its sweep as 'scale'."""
     try:
         lines = open(path).read().splitlines()
     except OSError as error:
@@ -59,7 +59,9 @@ def read_print(path, names):
         raise measure.MeasureError(f"{path} has a value that is not a number") from error
     if not np.all(np.isfinite(data)):
         raise measure.MeasureError(f"{path} holds a value that is not finite")
-    return {name: data[:, index] for index, name in enumerate(header[1:])}
+    columns = {name: data[:, index + 1] for index, name in enumerate(names)}
+    columns["scale"] = data[:, 0]
+    return columns
 
 
 def fit_filter(frequency, ctrl, tune):
@@ -108,7 +110,7 @@ def loop_filter(corner):
     spice.figures(text, ["done"])
     names = ["ctrl_re", "ctrl_im", "tune_re", "tune_im"]
     columns = read_print(corner.folder / "lpf.txt", names)
-    return fit_filter(columns["frequency"], columns["ctrl_re"] + 1j * columns["ctrl_im"],
+    return fit_filter(columns["scale"], columns["ctrl_re"] + 1j * columns["ctrl_im"],
                       columns["tune_re"] + 1j * columns["tune_im"])
 
 
@@ -272,3 +274,27 @@ def pushing(corner, band, vtune, tank_cm, name="push"):
     start = stop - oscillator.WINDOW_NS * 1e-9
     high, low = (oscillator.frequency(corner.folder / f"{name}{index}.txt", start, stop) for index in range(2))
     return (high - low) / (2 * PUSH_STEP_V)
+
+
+LOAD_SPREAD = 0.1
+
+
+def varactor_loads(measure_load, locks, band):
+    """Varactor load on vtune at every code's lock voltage, from as few runs as the load allows.
+
+    measure_load(code, vtune) runs one code at its lock voltage. The codes at the lowest and the
+    highest lock voltage are run; where their loads differ by more than LOAD_SPREAD, the search's
+    band is run too. Codes between take the load interpolated in vtune.
+    """
+    low = min(locks, key=locks.get)
+    high = max(locks, key=locks.get)
+    measured = {locks[code]: measure_load(code, locks[code]) for code in {low, high}}
+    values = list(measured.values())
+    if max(values) - min(values) > LOAD_SPREAD * min(values) and locks[band] not in measured:
+        measured[locks[band]] = measure_load(band, locks[band])
+    voltages = sorted(measured)
+    for vtune in voltages:
+        if not measured[vtune] > 0:
+            raise measure.MeasureError(f"the varactor load at {vtune:.3f} V is {measured[vtune]:.3g} F")
+    loads = [measured[vtune] for vtune in voltages]
+    return {code: float(np.interp(vtune, voltages, loads)) for code, vtune in locks.items()}, measured

@@ -67,6 +67,7 @@ def test_print_table_garbled_or_missing(tmp_path):
     path.write_text("Index   frequency       a       b\n---\n0\t1.0e3\t2.0\t3.0\n1\t2.0e3\t4.0\t5.0\n")
     columns = blocks.read_print(path, ["a", "b"])
     assert list(columns["b"]) == [3.0, 5.0]
+    assert list(columns["scale"]) == [1.0e3, 2.0e3]
     with pytest.raises(measure.MeasureError):
         blocks.read_print(path, ["b", "a"])
 
@@ -172,3 +173,28 @@ def test_walk_fails_when_the_band_misses_the_target():
     bank = band_of(0)
     with pytest.raises(measure.MeasureError):
         blocks.walk(bank, lambda code, vtune: tank(code, vtune), 0.9, {0: tank(0, 0.9), 1: tank(1, 0.9)})
+
+
+# VARACTOR LOAD
+
+def test_varactor_loads_interpolate_and_add_the_band_when_they_spread():
+    runs = []
+
+    def steep(code, vtune):
+        runs.append(code)
+        return 2e-12 - 1.5e-12 * (vtune - 0.5) / 0.6
+
+    locks = {2: 0.5, 5: 0.8, 7: 0.95, 8: 1.1}
+    loads, measured = blocks.varactor_loads(steep, locks, 7)
+    assert sorted(runs) == [2, 7, 8]
+    assert loads[5] == pytest.approx(2e-12 - 1.5e-12 * 0.3 / 0.6, rel=1e-6)
+    assert loads[2] > loads[8]
+    runs.clear()
+    loads, measured = blocks.varactor_loads(lambda code, vtune: runs.append(code) or 0.6e-12, locks, 7)
+    assert sorted(runs) == [2, 8]
+    assert loads[5] == pytest.approx(0.6e-12)
+    runs.clear()
+    blocks.varactor_loads(steep, {8: 1.1, 7: 0.95, 5: 0.8, 2: 0.5}, 7)
+    assert sorted(runs) == [2, 7, 8]
+    with pytest.raises(measure.MeasureError):
+        blocks.varactor_loads(lambda code, vtune: -1e-15, locks, 7)
