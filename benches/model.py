@@ -36,7 +36,7 @@ def main():
     def measure_load(code, vtune):
         return oscillator.varactor_load(corner, code, vtune, tank_cm, name=f"load{code}")
 
-    varactors, measured_loads = blocks.varactor_loads(measure_load, locks, band)
+    varactors, measured_loads = blocks.varactor_loads(measure_load, locks)
     push = blocks.pushing(corner, band, locks[band], tank_cm)
 
     # PUMP AND FILTER

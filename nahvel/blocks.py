@@ -152,19 +152,34 @@ def pump_deck(cases):
 def pump_currents(corner, cases):
     """Up and down current in A for each (name, trim, vctrl), as {name: (up, down)}.
 
-    The held source takes the pump's current, so the up current is the source's own current
-    and the down current its negative.
+    Each trim runs at the lowest and the highest vctrl of its cases, and the cases between take
+    the current interpolated in vctrl, since the buffered pump moves by well under 1% over the
+    window. The held source takes the pump's current, so the up current is the source's own
+    current and the down current its negative.
     """
     if not cases:
         raise measure.MeasureError("no pump case to run")
-    deck, names = pump_deck(cases)
+    ends = {}
+    for _, trim, vctrl in cases:
+        low, high = ends.get(trim, (vctrl, vctrl))
+        ends[trim] = (min(low, vctrl), max(high, vctrl))
+    runs = sorted({(trim, vctrl) for trim, pair in ends.items() for vctrl in pair})
+    tags = {run: f"t{run[0]}_{index}" for index, run in enumerate(runs)}
+    deck, names = pump_deck([(tags[run], run[0], run[1]) for run in runs])
     found = spice.figures(spice.run(corner, "pump_op", deck), names)
-    currents = {}
-    for name, _, _ in cases:
-        up, down = found[f"{name}_up"], -found[f"{name}_dn"]
+    measured = {}
+    for run, tag in tags.items():
+        up, down = found[f"{tag}_up"], -found[f"{tag}_dn"]
         if up <= 0 or down <= 0:
-            raise measure.MeasureError(f"pump {name}: up {up:.3g} A, down {down:.3g} A, not both sourcing and sinking")
-        currents[name] = (up, down)
+            raise measure.MeasureError(f"pump at trim {run[0]} and {run[1]:.3f} V: up {up:.3g} A, "
+                                       f"down {down:.3g} A, not both sourcing and sinking")
+        measured[run] = (up, down)
+    currents = {}
+    for name, trim, vctrl in cases:
+        voltages = sorted(set(ends[trim]))
+        ups = [measured[trim, vtune][0] for vtune in voltages]
+        downs = [measured[trim, vtune][1] for vtune in voltages]
+        currents[name] = (float(np.interp(vctrl, voltages, ups)), float(np.interp(vctrl, voltages, downs)))
     return currents
 
 
@@ -276,22 +291,18 @@ def pushing(corner, band, vtune, tank_cm, name="push"):
     return (high - low) / (2 * PUSH_STEP_V)
 
 
-LOAD_SPREAD = 0.1
+def varactor_loads(measure_load, locks):
+    """Varactor load on vtune at every code's lock voltage, as {code: F}, and the runs behind it.
 
-
-def varactor_loads(measure_load, locks, band):
-    """Varactor load on vtune at every code's lock voltage, from as few runs as the load allows.
-
-    measure_load(code, vtune) runs one code at its lock voltage. The codes at the lowest and the
-    highest lock voltage are run; where their loads differ by more than LOAD_SPREAD, the search's
-    band is run too. Codes between take the load interpolated in vtune.
+    measure_load(code, vtune) runs one code at its lock voltage. Only the codes at the lowest and
+    the highest lock voltage are run, and the codes between take the load interpolated linearly in
+    vtune. Where the load falls steeply with vtune, as on the first oscillator (1.9 pF at 0.56 V,
+    0.66 pF at 0.93 V and 0.55 pF at 1.07 V at tt), a middle code reads somewhat high, which
+    lowers its phase margin rather than raising it.
     """
     low = min(locks, key=locks.get)
     high = max(locks, key=locks.get)
     measured = {locks[code]: measure_load(code, locks[code]) for code in {low, high}}
-    values = list(measured.values())
-    if max(values) - min(values) > LOAD_SPREAD * min(values) and locks[band] not in measured:
-        measured[locks[band]] = measure_load(band, locks[band])
     voltages = sorted(measured)
     for vtune in voltages:
         if not measured[vtune] > 0:

@@ -81,14 +81,37 @@ def test_pump_directions_and_signs(tmp_path, monkeypatch):
     assert "xcp_c6_dn vdd 0 lo hi hi lo vctrl_c6_dn" in deck
     assert "hi lo hi lo hi lo vmid_c6_up nahvel_cp" in deck          # trim 5, LSB first, en high, preset low
     corner = corner_in(tmp_path)
-    monkeypatch.setattr(spice, "run", lambda *args: "c6_up = 1.04e-04\nc6_dn = -0.96e-04\n")
+    monkeypatch.setattr(spice, "run", lambda *args: "t5_0_up = 1.04e-04\nt5_0_dn = -0.96e-04\n")
     assert blocks.pump_currents(corner, [("c6", 5, 0.9)])["c6"] == pytest.approx((104e-6, 96e-6))
-    monkeypatch.setattr(spice, "run", lambda *args: "c6_up = -1.04e-04\nc6_dn = -0.96e-04\n")
+    monkeypatch.setattr(spice, "run", lambda *args: "t5_0_up = -1.04e-04\nt5_0_dn = -0.96e-04\n")
     with pytest.raises(measure.MeasureError):
         blocks.pump_currents(corner, [("c6", 5, 0.9)])
-    monkeypatch.setattr(spice, "run", lambda *args: "c6_up = 1.04e-04\n")
+    monkeypatch.setattr(spice, "run", lambda *args: "t5_0_up = 1.04e-04\n")
     with pytest.raises(spice.SimulationError):
         blocks.pump_currents(corner, [("c6", 5, 0.9)])
+
+
+def test_pump_runs_the_ends_of_each_trim(tmp_path, monkeypatch):
+    corner = corner_in(tmp_path)
+    decks = []
+
+    def run(corner, name, deck):
+        decks.append(deck)
+        return ("t0_0_up = 1.00e-04\nt0_0_dn = -1.00e-04\nt0_1_up = 1.10e-04\nt0_1_dn = -0.90e-04\n"
+                "t3_2_up = 2.00e-04\nt3_2_dn = -2.00e-04\n")
+
+    monkeypatch.setattr(spice, "run", run)
+    cases = [("c5", 0, 0.9), ("c2", 0, 0.5), ("c4", 0, 0.7), ("c9", 3, 1.0)]
+    found = blocks.pump_currents(corner, cases)
+    assert found["c2"] == pytest.approx((100e-6, 100e-6))
+    assert found["c5"] == pytest.approx((110e-6, 90e-6))
+    assert found["c4"] == pytest.approx((105e-6, 95e-6))
+    assert found["c9"] == pytest.approx((200e-6, 200e-6))
+    assert decks[0].count("nahvel_cp\n") == 6
+    assert "vhold_t0_0_up vctrl_t0_0_up 0 0.5000" in decks[0]
+    assert "vhold_t0_1_up vctrl_t0_1_up 0 0.9000" in decks[0]
+    reordered = blocks.pump_currents(corner, cases[::-1])
+    assert reordered == found
 
 
 # PUSHING
@@ -177,7 +200,7 @@ def test_walk_fails_when_the_band_misses_the_target():
 
 # VARACTOR LOAD
 
-def test_varactor_loads_interpolate_and_add_the_band_when_they_spread():
+def test_varactor_loads_run_the_ends_and_interpolate():
     runs = []
 
     def steep(code, vtune):
@@ -185,16 +208,15 @@ def test_varactor_loads_interpolate_and_add_the_band_when_they_spread():
         return 2e-12 - 1.5e-12 * (vtune - 0.5) / 0.6
 
     locks = {2: 0.5, 5: 0.8, 7: 0.95, 8: 1.1}
-    loads, measured = blocks.varactor_loads(steep, locks, 7)
-    assert sorted(runs) == [2, 7, 8]
-    assert loads[5] == pytest.approx(2e-12 - 1.5e-12 * 0.3 / 0.6, rel=1e-6)
-    assert loads[2] > loads[8]
-    runs.clear()
-    loads, measured = blocks.varactor_loads(lambda code, vtune: runs.append(code) or 0.6e-12, locks, 7)
+    loads, measured = blocks.varactor_loads(steep, locks)
     assert sorted(runs) == [2, 8]
-    assert loads[5] == pytest.approx(0.6e-12)
+    assert loads[2] == pytest.approx(2e-12) and loads[8] == pytest.approx(0.5e-12)
+    assert loads[5] == pytest.approx(2e-12 - 1.5e-12 * 0.3 / 0.6, rel=1e-6)
     runs.clear()
-    blocks.varactor_loads(steep, {8: 1.1, 7: 0.95, 5: 0.8, 2: 0.5}, 7)
-    assert sorted(runs) == [2, 7, 8]
+    assert blocks.varactor_loads(steep, {8: 1.1, 7: 0.95, 5: 0.8, 2: 0.5})[0] == loads
+    assert sorted(runs) == [2, 8]
+    runs.clear()
+    loads, measured = blocks.varactor_loads(steep, {6: 0.9})
+    assert runs == [6] and len(measured) == 1
     with pytest.raises(measure.MeasureError):
-        blocks.varactor_loads(lambda code, vtune: -1e-15, locks, 7)
+        blocks.varactor_loads(lambda code, vtune: -1e-15, locks)
