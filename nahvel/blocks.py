@@ -34,7 +34,7 @@ def filter_deck():
         # source currents flow into the + node, so the admittance is their negative
         "let ctrl_re = -real(i(vctrl_a))\nlet ctrl_im = -imag(i(vctrl_a))\n",
         "let tune_re = -real(i(vtune_b))\nlet tune_im = -imag(i(vtune_b))\n",
-        "set width=400\nset nobreak\n",
+        "set width=400\nset nobreak\nset numdgt=12\n",
         "print ctrl_re ctrl_im tune_re tune_im > lpf.txt\n",
         "echo \"done = 1\"\n",
         ".endc\n",
