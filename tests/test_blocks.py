@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nahvel import blocks, measure, model, oscillator, spice
+from nahvel import blocks, measure, oscillator, spice
 
 VALUES = dict(r1=12e3, c1=60e-12, c2=2.2e-12, r3=4e3, c3=1e-12)
 
