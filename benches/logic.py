@@ -17,6 +17,7 @@ EXPECTED = [
     *(f"power_up_{corner}" for corner in CORNERS),
     *(f"trim_from_table_{corner}" for corner in CORNERS),
     *(f"close_on_one_edge_{corner}" for corner in CORNERS),
+    *(f"lock_time_agrees_{corner}" for corner in CORNERS),
     "ref_lost_drops_lock", "ref_lost_flagged", "relock_after_ref", "sticky_cleared",
     "trim_entry_written", "apb_unmapped_error",
     "count_rise_at_sampling_edge", "count_fall_at_sampling_edge",
@@ -117,9 +118,9 @@ def main():
     print(f"failures = {len(failures)}")
     print(f"checks = {len(set(checks) | set(EXPECTED)) + len(crashed)}")
     for corner in CORNERS:
-        name = f"lock_time_{corner}_us"
-        if name in figures:
-            print(f"{name} = {figures[name]}")
+        for name in (f"lock_time_{corner}_us", f"model_lock_time_{corner}_us"):
+            if name in figures:
+                print(f"{name} = {figures[name]}")
     if "reset_unknown_outputs" in figures:
         print(f"reset_unknown_outputs = {int(figures['reset_unknown_outputs'])}")
     if "test_reset" in crashed or "reset_unknown_outputs" not in figures:

@@ -16,6 +16,7 @@ RIPPLE_PP_V = 20e-3
 RIPPLE_HZ = 1e6
 
 LOCK_ERROR_S = 50e-12
+LATE_S = 1e-9                # the detector flags an edge error beyond this
 CLOSING_ERROR_S = 1e-9
 BIAS_WAIT_CYCLES = 64
 FIRST_TRIAL_WAIT_CYCLES = 128
@@ -227,7 +228,12 @@ def settling_s(loop, lock_offset_v, horizon=SETTLING_HORIZON_S, closing_error=CL
 
 @dataclass(frozen=True)
 class LockTime:
-    """Lock after reset release, piece by piece, in seconds."""
+    """Lock after reset release, piece by piece, in seconds.
+
+    Lock is reached once the edge error stays within 50 ps and the lock flag is up. The flag
+    rises 64 clean cycles after the last late flag, so detection is what it adds beyond the
+    settling, if anything.
+    """
 
     bias: float
     search: float
@@ -244,12 +250,14 @@ def lock_time(loop, lock_offset_v):
     cycles = REFERENCE_PERIOD_S
     search = (FIRST_TRIAL_WAIT_CYCLES + (SEARCH_TRIALS - 1) * TRIAL_WAIT_CYCLES
               + SEARCH_TRIALS * COUNT_CYCLES)
+    settling = settling_s(loop, lock_offset_v)
+    flag = settling_s(loop, lock_offset_v, limit=LATE_S) + LOCK_DETECT_CYCLES * cycles
     return LockTime(
         bias=BIAS_WAIT_CYCLES * cycles,
         search=search * cycles,
         release=RELEASE_CYCLES * cycles,
-        settling=settling_s(loop, lock_offset_v),
-        detection=LOCK_DETECT_CYCLES * cycles,
+        settling=settling,
+        detection=max(0.0, flag - settling),
     )
 
 

@@ -5,12 +5,15 @@ import re
 
 import numpy as np
 
+from nahvel import model
+
 TUNING_VOLTAGES = (0.45, 0.85, 1.25)
 CODES = 16
 RATIO = 32
 RAIL_MARGIN_V = 0.1
 UNIT_CURRENT = 8e-6          # pump current is (8 + trim) units
 LATE_S = 1e-9                # detector flags a pulse longer than this
+CLOSING_S = 1e-9             # the divider's first edge lands about 1 ns after its reference edge
 
 # Filter, with the varactor load beside C3
 R1 = 12e3
@@ -103,6 +106,23 @@ class Oscillator:
         a, b, c = self.coefficients[code]
         return (a * vtune + b) * vtune + c
 
+    def lock(self, code, target):
+        """vtune at which a code runs at target, and the tuning gain there in Hz/V."""
+        low, high = self.spans[code]
+        grid = np.linspace(low, high, 2001)
+        frequencies = np.array([self.frequency(code, vtune) for vtune in grid])
+        if not frequencies[0] <= target <= frequencies[-1]:
+            raise PlantError(f"code {code} does not reach {target / 1e9:.4f} GHz")
+        vtune = float(np.interp(target, frequencies, grid))
+        a, b, _ = self.coefficients[code]
+        return vtune, 2 * a * vtune + b
+
+    def loop(self, code, trim, target):
+        """The phase-domain model of this plant locked at target, and its lock voltage."""
+        vtune, gain = self.lock(code, target)
+        return model.Loop((8 + trim) * UNIT_CURRENT, gain,
+                          model.Filter(R1, C1, C2, R3, C3 + C_VARACTOR)), vtune
+
 
 # LOOP FILTER
 
@@ -179,6 +199,7 @@ class Plant:
         self.up = self.dn = False
         self.since = 0.0
         self.late_pending = False
+        self.errors = []         # (time, edge error) of each detector cycle, positive: divider late
 
     def current(self):
         if not (self.en_cp and self.en_pfd) or self.preset:
@@ -208,6 +229,7 @@ class Plant:
             return
         if self.dn:
             self.dn = False
+            self.errors.append((time, self.since - time))
             if time - self.since > LATE_S:
                 self.late_pending = True
         elif not self.up:
@@ -220,9 +242,17 @@ class Plant:
             return
         if self.up:
             self.up = False
+            self.errors.append((time, time - self.since))
         elif not self.dn:
             self.dn = True
             self.since = time
+
+    def settled(self, limit=50e-12):
+        """Time of the edge after which every edge error stays within limit, or None."""
+        outside = [index for index, (_, error) in enumerate(self.errors) if abs(error) > limit]
+        if not self.errors or (outside and outside[-1] == len(self.errors) - 1):
+            return None
+        return self.errors[outside[-1] + 1][0] if outside else self.errors[0][0]
 
     def late(self, time):
         """The detector's late flag, sampled LATE_S after a reference edge."""

@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import re
 import pathlib
 import subprocess
 import sys
@@ -21,16 +22,20 @@ def main():
     for corner in args.corners:
         out = f"build/tuning/{corner}"
         command = ["signoff", "sim", "signoff/nahvel.toml", "vco", "--corner", corner, "--out", out]
+        # signoff sim exits non-zero when a row of the bench misses (pushing does today), so the
+        # run is judged by its own log: every oscillator run must have swung.
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        if result.returncode != 0:
-            sys.stderr.write(result.stdout + result.stderr)
-            sys.exit(f"tuning_cases: the vco bench failed at {corner}")
 
         # The summary on stdout is cut short, so the figures come from the deck's own log.
         logs = sorted((ROOT / out).glob(f"**/vco/{corner}/run.log"))
         if len(logs) != 1:
+            sys.stderr.write(result.stdout + result.stderr)
             sys.exit(f"tuning_cases: expected one run.log of the vco bench at {corner}, found {len(logs)}")
-        codes = plant.parse_tuning(logs[0].read_text())
+        text = logs[0].read_text()
+        if not re.search(r"^\s*failed_runs\s*=\s*0\s*$", text, re.M):
+            sys.stderr.write(result.stdout + result.stderr)
+            sys.exit(f"tuning_cases: the vco bench at {corner} has failed runs or none reported")
+        codes = plant.parse_tuning(text)
         case = {
             "corner": corner,
             "generated_by": "python3 scripts/tuning_cases.py " + corner,

@@ -98,8 +98,10 @@ def test_settling_and_lock_time_pieces():
     pieces = model.lock_time(loop, 0.1)
     assert pieces.bias == pytest.approx(0.64e-6)
     assert pieces.search == pytest.approx(8.96e-6)
-    assert pieces.detection == pytest.approx(0.64e-6)
-    assert pieces.total == pytest.approx(0.64e-6 + 8.96e-6 + 10e-9 + above + 0.64e-6)
+    flag = model.settling_s(loop, 0.1, limit=model.LATE_S) + 0.64e-6
+    assert model.settling_s(loop, 0.1, limit=model.LATE_S) < above
+    assert pieces.detection == pytest.approx(max(0.0, flag - above))
+    assert pieces.total == pytest.approx(0.64e-6 + 8.96e-6 + 10e-9 + max(above, flag))
 
 
 def test_settling_that_never_ends_fails():

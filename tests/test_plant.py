@@ -173,3 +173,32 @@ def test_time_never_runs_backwards():
     loop.settle(5e-9)
     with pytest.raises(plant.PlantError):
         loop.settle(4e-9)
+
+
+# LOCK FIGURES FOR THE MODEL
+
+def test_lock_voltage_and_gain_known_answer():
+    oscillator = plant.Oscillator(table(), 1.8)
+    # code 6 runs at 3230 MHz at 0.85 V; its quadratic passes 3200 MHz below vmid
+    vtune, gain = oscillator.lock(6, 3.2e9)
+    assert oscillator.frequency(6, vtune) == pytest.approx(3.2e9, rel=1e-5)
+    assert 0.45 < vtune < 0.85
+    a, b, _ = oscillator.coefficients[6]
+    assert gain == pytest.approx(2 * a * vtune + b)
+    assert gain > 0
+    with pytest.raises(plant.PlantError):
+        oscillator.lock(0, 3.2e9)
+
+
+def test_edge_errors_carry_their_sign_and_settle():
+    loop = loop_with_pump()
+    loop.reference_edge(10e-9)
+    loop.divider_edge(10.3e-9)
+    loop.divider_edge(19.8e-9)
+    loop.reference_edge(20e-9)
+    assert [round(error * 1e12) for _, error in loop.errors] == [300, -200]
+    assert loop.settled() is None
+    loop.reference_edge(30e-9)
+    loop.divider_edge(30.01e-9)
+    assert loop.settled() == pytest.approx(30.01e-9)
+    assert loop.settled(limit=400e-12) == pytest.approx(10.3e-9)

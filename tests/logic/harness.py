@@ -162,7 +162,7 @@ class Loop:
                 cycles = int((start - anchor) * frequency) + 1
                 edge = anchor + cycles / frequency
             else:
-                edge = start + plant.RATIO / self.plant.frequency()
+                edge = start + plant.CLOSING_S + plant.RATIO / self.plant.frequency()
             level = 0
             while True:
                 wait = max(1, round(edge * 1e12) - now_ps())

@@ -5,9 +5,11 @@ from cocotb.triggers import Timer
 
 from harness import (COUNT, CTRL, REF_PS, S_FAIL, S_HOLD, S_LOCKED, S_LOCKING, STATUS, TRIM, Loop,
                      figure, high, record, trim_entry, tuning)
-from nahvel import plant
+from nahvel import model, plant
 
 LOCK_LIMIT_US = 25.0
+AGREEMENT = 0.10             # the bench's lock time against the model's
+SETTLE_WATCH_US = 6.0        # the plant runs on after the flag until its error settles
 SEARCH_LIMIT_US = 14.0
 RAIL_MISS_MHZ = 20.0         # a railed band misses 3.2 GHz by this much even at the rail
 
@@ -30,8 +32,19 @@ async def power_up(dut, corner):
               and inside and status["state"] == S_LOCKED)
     record(f"power_up_{corner}", passed,
            f"lock {locked_us} us after release, band {status['band']}, target {target:.1f} MHz inside {inside}")
-    if locked_us is not None:
-        figure(f"lock_time_{corner}_us", round(locked_us, 4))
+    # Lock: the edge error within 50 ps for good, and the flag up
+    await Timer(round(SETTLE_WATCH_US * 1e6), "ps")
+    settled = loop.plant.settled()
+    if locked_us is not None and settled is not None:
+        bench_us = max(locked_us, (settled * 1e12 - loop.release_ps) * 1e-6)
+        phase_model, vtune = loop.plant.oscillator.loop(status["band"], status["trim"], plant.RATIO * 1e6 / loop.ref_ps * 1e6)
+        model_us = model.lock_time(phase_model, vtune - loop.vdd / 2).total * 1e6
+        figure(f"lock_time_{corner}_us", round(bench_us, 4))
+        figure(f"model_lock_time_{corner}_us", round(model_us, 4))
+        record(f"lock_time_agrees_{corner}", abs(bench_us - model_us) <= AGREEMENT * model_us,
+               f"bench {bench_us:.3f} us, model {model_us:.3f} us, flag {locked_us:.3f} us")
+    else:
+        record(f"lock_time_agrees_{corner}", False, f"flag {locked_us} us, settled {settled}")
 
     entry = trim_entry(status["band"])
     record(f"trim_from_table_{corner}", status["trim"] == entry and int(dut.trim.value) == entry,
