@@ -133,3 +133,101 @@ built yet and stands in ``signoff/pending`` until it is.
      - Bands wide enough for search error plus drift over temperature and supply, and a bench
        that keeps the code chosen at one temperature extreme and reads vtune at the other.
      - *later*: temperature-drift bench
+
+Review of the first loop
+========================
+
+The first loop's netlists, decks, logs and waveforms were read at tt, slow and fast, and the
+oscillator was run again at code 6 and tt with longer runs and with 1 pF on vtune. The revised
+plan then went to one more reading. No limit of the specification was eased. The runs named
+below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The vco bench fed vtune through a bare resistor and read within 5 ns of start, so it gave
+       193 MHz/V at code 6 and vmid where the loop's own tuning runs gave 377 MHz/V.
+     - high
+     - Every bench reads the oscillator one way: vtune through ``nahvel_lpf`` from a source on
+       vctrl, 10 ns runs at a 6.25 ps step read over the last 4 ns. The vco bench and
+       ``nahvel/oscillator.py`` (the loop benches and the model) use the same circuit and loads.
+     - ``vco`` prints f_preset_vmid_mhz and kvco_preset_vmid_mhz_per_v; ``loop_settle`` prints
+       f_vmid_mhz and kvco_vmid_mhz_per_v of its own band
+   * - F2
+     - K_VCO of 326 to 424 MHz/V at vmid and about 90 MHz/V near 1.1 V; the crossover was
+       already 1.3 to 1.5 MHz at the lowest pump current.
+     - high
+     - Varactors AC-coupled and biased from a threshold replica, W 128 a side; budget 150 to
+       240 MHz/V at the lock voltage of every code that holds 3.2 GHz.
+     - project rows kvco_lock_min and kvco_lock_max on ``vco``; ``model`` rows bandwidth_min,
+       bandwidth_max
+   * - F3
+     - Pushing equalled K_VCO (-166 to -298 MHz/V), about 300 ps pp for 20 mV at 1 MHz.
+     - high
+     - Varactor bias from vref, off bank plates on vref. Two attempts recorded in
+       doc/failures.md; the tank's common mode, ib_vco and vref still follow vdd.
+     - project row pushing on ``vco`` (pending); ``model`` row supply_jitter_stretch
+   * - F4
+     - loop_tran's divided edge walked 47 ps (tt) and 123 ps (fast) in ten cycles in the
+       direction of the injected error.
+     - medium
+     - See F13.
+     - ``loop_tran`` prints error_walk_idle_ps and correction_ps
+   * - F5
+     - The varactor works in inversion while the specification names an accumulation varactor.
+     - low
+     - The nfet_01v8's body is the substrate, so no accumulation device exists in it. README says
+       so, and the schematic's notes too.
+     - README
+   * - F6
+     - icp_ref's resistor was 0.35 um wide and R1 1.41 um, so Icp times R1 drifted with the
+       resistor corners.
+     - medium
+     - icp_ref's resistor is nine units of R1 (W 1.41, L 51).
+     - ``bias`` prints icp_ref_ua; ``model`` bandwidth rows at slow and fast
+   * - F7
+     - loop_settle used the varactor load fitted at tt at every corner.
+     - low
+     - The load is measured at each corner from the charge a step on vtune draws.
+     - ``loop_settle`` prints varactor_pf
+   * - F8
+     - The plan took K_VCO as growing with the cube of frequency across the bank; at 3.2 GHz the
+       tank's capacitance is the same in every band, so only the lock voltage matters.
+     - medium
+     - "Every code" is every code that holds 3.2 GHz, each at its own lock voltage and trim.
+     - ``model`` walks the bank from the search's band
+   * - F9
+     - Neither bias in the revised plan kept the tuning on the window.
+     - high
+     - AC coupling from vref, a stack of a level device and a one-finger varactor replica.
+     - ``vco`` rows at tt, slow and fast; ``drift``
+   * - F10
+     - One trim entry absorbs only about 1.8 to 1 of K_VCO spread.
+     - high
+     - K_VCO budget at every lock voltage; one table that the model derives from the tuning
+       cases of all three corners (``scripts/trim_table.py``).
+     - ``model`` rows bandwidth_min and bandwidth_max at every corner
+   * - F11
+     - Off bank units held their plates at vdd, and the PMOS pair's n-well sat at vdd.
+     - medium
+     - Bit inverters run from vref. The PMOS pair's source is vdd, so its body is on its source.
+     - project row pushing (pending)
+   * - F12
+     - The varactor's threshold falls 0.17 V from -40 to 125 C, so a code chosen cold can need
+       1.38 V hot.
+     - medium
+     - The replica bias tracks the threshold; bands at least 2.5 steps wide.
+     - project row band_width on ``vco``; ``drift`` rows
+   * - F13
+     - A start within 0.3 MHz does not bound loop_tran's walk, since the oscillator creeps
+       1.8 MHz over its first 100 ns.
+     - medium
+     - The acting and idle runs start from one state, and the correction is their difference.
+     - ``loop_tran``
