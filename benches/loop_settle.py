@@ -1,23 +1,24 @@
-"""Settling from the preset codes with a 1 ns phase error.
+"""Settling from the band the search picks, its trim entry and a 1 ns phase error.
 
 Detector, pump, filter and bias are transistors. The oscillator and the divide-by-32 are one
-phase accumulator driven by vtune, fitted to short oscillator runs at this corner, whose
+phase accumulator driven by vtune, fitted to the oscillator fixture at this corner, whose
 100 MHz clock enters the detector through a kit inverter.
 """
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from nahvel import lock, measure, oscillator, spice, testbed
+from nahvel import lock, measure, oscillator, spice, testbed, trim
 
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
 RUN_US = 3.0
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
-VARACTOR_F = 0.55e-12        # varactor load on vtune while oscillating at tt, not refitted at each corner
+WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
 
-def accumulator(curve, vmid):
+def accumulator(curve, vmid, varactor_f):
     """Phase error against an ideal 100 MHz clock, in cycles, on a 1 F integrator.
 
     The integrator starts at minus the phase that vtune at vmid gathers before the first edge,
@@ -37,7 +38,8 @@ def accumulator(curve, vmid):
         f"((time - {first:.6g})/{period:.6g} + v(phase)))))'\n"
         "xdiv_inv divb 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_2\n"
         "cwfdiv fdiv 0 30f\n"
-        f"cvaractor vtune 0 {VARACTOR_F:.4g}\n"
+        f"cvaractor vtune 0 {varactor_f:.4g}\n"
+        f"cwvtune vtune 0 {WIRE_F:.4g}\n"
     )
 
 
@@ -49,8 +51,8 @@ def diode_loads(nets):
     )
 
 
-def deck(corner, curve, vmid):
-    tied = testbed.ties()
+def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
+    tied = testbed.ties(trim=trim_code)
     trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
         testbed.supplies(),
@@ -61,11 +63,11 @@ def deck(corner, curve, vmid):
         "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
         f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
         "xlpf 0 vctrl vtune nahvel_lpf\n",
-        accumulator(curve, vmid),
+        accumulator(curve, vmid, varactor_f),
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
-        ".options method=trap\n",
+        ".options method=trap klu\n",
         ".control\n",
-        f"tran 5p {RUN_US}u 0 {STEP_PS}p\n",
+        f"tran 5p {run_us}u 0 {STEP_PS}p\n",
         "set wr_singlescale\nset wr_vecnames\n",
         "wrdata settle.txt v(ref) v(fdiv) v(vtune)\n",
         "rusage tranpoints\n",
@@ -74,15 +76,50 @@ def deck(corner, curve, vmid):
     ])
 
 
+def fit(corner, band, vmid, f_vmid):
+    """The band's tuning curve and the varactor load at vmid, in two runs side by side.
+
+    The search has already read the band at vmid, so that point takes the place of the nearest
+    fit point.
+    """
+    nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
+    points = [point for point in oscillator.FIT_POINTS if point != nearest]
+    # Both runs would write the same tank_cm deck, so the common modes are found first.
+    tune_cm = oscillator.common_mode(corner, band)
+    load_cm = oscillator.common_mode(corner, band, vmid)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        tuning = pool.submit(oscillator.tuning, corner, band, points=tuple(points), tank_cm=tune_cm)
+        load = pool.submit(oscillator.varactor_load, corner, band, vmid, tank_cm=load_cm)
+        frequencies = list(tuning.result())
+        varactor_f = load.result()
+    ordered = sorted(zip(points + [vmid], frequencies + [f_vmid]))
+    curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
+    return curve, varactor_f
+
+
 def main():
     corner = spice.Corner()
-    curve = oscillator.Curve(oscillator.FIT_POINTS, oscillator.tuning(corner))
     vmid = corner.vdd / 2
-    text = spice.run(corner, "loop_settle", deck(corner, curve, vmid))
+
+    # BAND AND TRIM
+    band, counted, frequencies = oscillator.search_at(corner)
+    trim_code = trim.read()[band]
+    curve, varactor_f = fit(corner, band, vmid, frequencies[band])
+    if varactor_f <= 0:
+        raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
+
+    # SETTLING RUN
+    text = spice.run(corner, "loop_settle", deck(corner, curve, vmid, varactor_f, trim_code))
     spice.figures(text, ["done"])
     steps = spice.time_points(text)
     result = lock.analyse(corner.folder / "settle.txt", corner.vdd, div="v(fdiv)", start=FIRST_EDGE_S - 1e-9)
 
+    print(f"band = {band}")
+    print(f"trim = {trim_code}")
+    print(f"search_count = {counted[band]}")
+    print(f"f_vmid_mhz = {curve(vmid) / 1e6:.1f}")
+    print(f"kvco_vmid_mhz_per_v = {curve.gain(vmid) / 1e6:.1f}")
+    print(f"varactor_pf = {varactor_f * 1e12:.4f}")
     print(f"locked = {result['locked']}")
     if result["settling_us"] == result["settling_us"]:          # no settling time when it never settled
         print(f"settling_us = {result['settling_us']:.3f}")
@@ -90,8 +127,6 @@ def main():
     print(f"first_error_ps = {result['first_error_ps']:.1f}")
     print(f"vtune_final_v = {result['vtune_final_v']:.4f}")
     print(f"vtune_drift_mv = {result['vtune_drift_mv']:.3f}")
-    print(f"f_vmid_mhz = {curve(vmid) / 1e6:.1f}")
-    print(f"kvco_vmid_mhz_per_v = {curve.gain(vmid) / 1e6:.1f}")
     print(f"time_points = {steps}")
     return 0
 
@@ -99,6 +134,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError) as error:
+    except (measure.MeasureError, spice.SimulationError, trim.TableError) as error:
         print(f"loop_settle failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,15 +1,14 @@
 """Deck fragments shared by the loop benches: ties, control edges, the reference and the load."""
 
-PRESET_BAND = 6            # 3.2 GHz nearest vmid at tt (band 6 reads 3217 MHz at 0.9 V)
-PRESET_TRIM = 0            # 8 pump units, 64 uA: about 1.2 MHz with the 300 to 400 MHz/V of band 6
 REF_PERIOD = 10e-9
+EDGE_S = 100e-12           # reference source rise and fall
 
 
 def level(bit):
     return "hi" if bit else "lo"
 
 
-def ties(band=PRESET_BAND, trim=PRESET_TRIM):
+def ties(band, trim):
     """Band and trim held by a kit tie cell, as the control logic will hold them."""
     nets = {f"b{index}": level((band >> index) & 1) for index in range(4)}
     nets.update({f"trim{index}": level((trim >> index) & 1) for index in range(4)})
@@ -29,9 +28,29 @@ def control_edge(name, times_levels, supply="vddb"):
 
 def reference(delay, period=REF_PERIOD, supply="vddb", node="ref"):
     """The 100 MHz reference: a 50 Ohm pulse source into a kit inverter pair."""
-    high = period / 2 - 100e-12
+    high = period / 2 - EDGE_S
+    source = f"pulse(0 {{vdd}} {delay:.6g} {EDGE_S:.6g} {EDGE_S:.6g} {high:.6g} {period:.6g})"
+    return reference_chain(source, supply, node)
+
+
+def reference_pulses(rises, period=REF_PERIOD, supply="vddb", node="ref"):
+    """The reference as a PWL of single pulses, each rising through mid-supply at its time in rises.
+
+    A PWL lets a run hold the reference still for a while and then start it at a chosen phase.
+    """
+    high = period / 2 - EDGE_S
+    points = ["0 0"]
+    for rise in sorted(rises):
+        start = rise - EDGE_S / 2
+        points.append(f"{start:.6g} 0 {start + EDGE_S:.6g} {{vdd}} {start + EDGE_S + high:.6g} {{vdd}} "
+                      f"{start + 2 * EDGE_S + high:.6g} 0")
+    return reference_chain(f"pwl({' '.join(points)})", supply, node)
+
+
+def reference_chain(source, supply, node):
+    """A 50 Ohm source into a kit inverter pair."""
     return (
-        f"vref_src ref_src 0 pulse(0 {{vdd}} {delay:.6g} 100p 100p {high:.6g} {period:.6g})\n"
+        f"vref_src ref_src 0 {source}\n"
         f"rref_src ref_src ref_a 50\n"
         f"xref_i1 ref_a 0 0 {supply} {supply} ref_b sky130_fd_sc_hd__inv_2\n"
         f"xref_i2 ref_b 0 0 {supply} {supply} {node} sky130_fd_sc_hd__inv_4\n"
@@ -55,7 +74,7 @@ def converter_load(node="clk_out"):
     )
 
 
-def pll(band=PRESET_BAND, trim=PRESET_TRIM, en_cp="hi", en_pfd="en_pfd", preset="lo", div_rstn="div_rstn"):
+def pll(band, trim, en_cp="hi", en_pfd="en_pfd", preset="lo", div_rstn="div_rstn"):
     """The whole IP with the converter's clock input as its load."""
     tied = ties(band, trim)
     bits = " ".join(tied[f"b{index}"] for index in range(4))

@@ -55,7 +55,7 @@ def tuning_plot(folder, output):
     axis.axhline(3.2, color="grey", lw=0.5, ls="--")
     axis.set_xlabel("vtune (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title("oscillator at the preset band, tt (schematic)", fontsize=9)
+    axis.set_title("oscillator fixture at the band the search picks, tt (schematic)", fontsize=9)
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
