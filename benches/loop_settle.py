@@ -6,14 +6,13 @@ phase accumulator driven by vtune, fitted to the oscillator fixture at this corn
 """
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from nahvel import lock, measure, oscillator, spice, testbed, trim
 
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
-RUN_US = 3.0
+RUN_US = 1.5                 # settles within 0.3 us at tt; the rest covers the other corners and the last 20 cycles
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
@@ -52,7 +51,7 @@ def diode_loads(nets):
 
 
 def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
-    tied = testbed.ties(trim=trim_code)
+    tied = testbed.ties(0, trim_code)           # the band is the accumulator's, not a tie
     trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
         testbed.supplies(),
@@ -77,21 +76,15 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
 
 
 def fit(corner, band, vmid, f_vmid):
-    """The band's tuning curve and the varactor load at vmid, in two runs side by side.
+    """The band's tuning curve and the varactor load at vmid.
 
     The search has already read the band at vmid, so that point takes the place of the nearest
     fit point.
     """
     nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
     points = [point for point in oscillator.FIT_POINTS if point != nearest]
-    # Both runs would write the same tank_cm deck, so the common modes are found first.
-    tune_cm = oscillator.common_mode(corner, band)
-    load_cm = oscillator.common_mode(corner, band, vmid)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        tuning = pool.submit(oscillator.tuning, corner, band, points=tuple(points), tank_cm=tune_cm)
-        load = pool.submit(oscillator.varactor_load, corner, band, vmid, tank_cm=load_cm)
-        frequencies = list(tuning.result())
-        varactor_f = load.result()
+    frequencies = list(oscillator.tuning(corner, band, points=tuple(points)))
+    varactor_f = oscillator.varactor_load(corner, band, vmid)
     ordered = sorted(zip(points + [vmid], frequencies + [f_vmid]))
     curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
     return curve, varactor_f
