@@ -6,7 +6,6 @@ process and supply.
 """
 
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -60,7 +59,7 @@ def direction(chosen_at, read_at, searched):
     band, _, _ = searched[chosen_at.temp]
     vmid = read_at.vdd / 2
     frequencies = list(oscillator.tuning(read_at, band, points=POINTS, name=f"drift{band}"))
-    read_band, _, read_frequencies = searched[read_at.temp]
+    _, _, read_frequencies = searched[read_at.temp]
     points = list(POINTS)
     if band in read_frequencies:
         points.append(vmid)
@@ -73,17 +72,10 @@ def main():
     cold = AtTemperature(corner, COLD_C, "cold")
     hot = AtTemperature(corner, HOT_C, "hot")
 
-    # SEARCH AT EACH END
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = {place.temp: pool.submit(oscillator.search_at, place) for place in (cold, hot)}
-        searched = {temp: run.result() for temp, run in runs.items()}
-
-    # LOCK VOLTAGE AT THE OTHER END
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        cold_hot = pool.submit(direction, cold, hot, searched)
-        hot_cold = pool.submit(direction, hot, cold, searched)
-        band_cold, v_cold_hot = cold_hot.result()
-        band_hot, v_hot_cold = hot_cold.result()
+    # SEARCH AT EACH END, THEN THE LOCK VOLTAGE AT THE OTHER
+    searched = {place.temp: oscillator.search_at(place) for place in (cold, hot)}
+    band_cold, v_cold_hot = direction(cold, hot, searched)
+    band_hot, v_hot_cold = direction(hot, cold, searched)
 
     print(f"band_cold = {band_cold}")
     print(f"band_hot = {band_hot}")

@@ -12,7 +12,7 @@ from nahvel import lock, measure, oscillator, spice, testbed, trim
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
-RUN_US = 1.5                 # settles within 0.3 us at tt; the rest covers the other corners and the last 20 cycles
+RUN_US = 2.5                 # slow still trails by 80 ps at 1.5 us (tau about 0.9 us); tt settles within 0.3 us
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
@@ -66,6 +66,7 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
         ".options method=trap klu\n",
         ".control\n",
+        "save v(ref) v(fdiv) v(vtune)\n",            # every node kept cost about a fifth more time
         f"tran 5p {run_us}u 0 {STEP_PS}p\n",
         "set wr_singlescale\nset wr_vecnames\n",
         "wrdata settle.txt v(ref) v(fdiv) v(vtune)\n",

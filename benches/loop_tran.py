@@ -45,6 +45,7 @@ def loop_deck(band, trim_code, vtune, tank_cm, rises, pfd_on_s, stop_s, name):
         oscillator.tank_kick(tank_cm).replace("v(tank", "v(xpll.tank"),
         ".options method=trap klu\n",
         ".control\n",
+        f"save {COLUMNS}\n",
         f"tran 2p {stop_s:.6g} 0 {STEP_PS}p\n",
         "set wr_singlescale\nset wr_vecnames\n",
         f"wrdata {name}.txt {COLUMNS}\n",
@@ -72,6 +73,7 @@ def floating_deck(band, vtune, tank_cm, stop_s):
         f".ic v(vtune)={vtune:.6f} v(vctrl)={vtune:.6f} v(xlpf.zero)={vtune:.6f}\n",
         oscillator.tank_kick(tank_cm),
         ".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n",
+        "save v(tankp) v(tankn) v(fdiv) v(ref)\n",
         f"tran 2p {stop_s:.6g} 0 {STEP_PS}p\n",
         "wrdata floating.txt v(tankp) v(tankn) v(fdiv) v(ref)\necho \"done = 1\"\n.endc\n",
     ])
