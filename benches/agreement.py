@@ -8,6 +8,7 @@ from benches import loop_settle
 from nahvel import blocks, lock, measure, model, oscillator, spice, trim
 
 SPAN_S = 3e-6
+STEP_PS = 100                # edge errors only; the lock run's 50 ps serves its vtune drift
 WIRE_F = loop_settle.WIRE_F
 
 
@@ -18,7 +19,10 @@ def trajectories(result, loop):
     if times[inside][-1] < 0.9 * SPAN_S:
         raise measure.MeasureError(f"the run covers {times[-1] * 1e6:.2f} us of the step, not {SPAN_S * 1e6:.1f}")
     step = result["errors"][0]
-    return times[inside], result["errors"][inside], loop.phase_step_error(times[inside], step), step
+    # the step response wants an even grid, so it runs at 1 ns and is read at the divided edges
+    grid = np.arange(0.0, times[inside][-1] + 2e-9, 1e-9)
+    predicted = np.interp(times[inside], grid, loop.phase_step_error(grid, step))
+    return times[inside], result["errors"][inside], predicted, step
 
 
 def step_error_pct(measured, predicted, step):
@@ -39,13 +43,16 @@ def main():
     # BAND, CURVE AND LOCK VOLTAGE
     band, counted, frequencies = oscillator.search_at(corner)
     trim_code = trim.read()[band]
-    curve, _ = loop_settle.fit(corner, band, vmid, frequencies[band])
+    nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
+    points = [point for point in oscillator.FIT_POINTS if point != nearest]
+    ordered = sorted(zip(points + [vmid], list(oscillator.tuning(corner, band, points=tuple(points))) + [frequencies[band]]))
+    curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
     vlock = curve.voltage_for(oscillator.TARGET_HZ)
     varactor_f = oscillator.varactor_load(corner, band, vlock, name="load_lock")
 
     # TRANSISTOR STEP: in lock at vlock, the first divided edge 1 ns late
     run_us = (loop_settle.FIRST_EDGE_S + SPAN_S) * 1e6 + 0.05
-    text = spice.run(corner, "agreement", loop_settle.deck(corner, curve, vlock, varactor_f, trim_code, run_us))
+    text = spice.run(corner, "agreement", loop_settle.deck(corner, curve, vlock, varactor_f, trim_code, run_us, STEP_PS))
     spice.figures(text, ["done"])
     result = lock.analyse(corner.folder / "settle.txt", corner.vdd, div="v(fdiv)",
                           start=loop_settle.FIRST_EDGE_S - 1e-9)

@@ -7,12 +7,15 @@ phase accumulator driven by vtune, fitted to the oscillator fixture at this corn
 
 import sys
 
-from nahvel import lock, measure, oscillator, spice, testbed, trim
+from nahvel import lock, measure, model, oscillator, spice, testbed, trim
 
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
-RUN_US = 2.5                 # slow still trails by 80 ps at 1.5 us (tau about 0.9 us); tt settles within 0.3 us
+SHORTEST_US = 1.5
+LONGEST_US = 4.0
+TAIL_US = 0.5                # the 20 cycles lock is judged on, and some room
+NOMINAL_FILTER = model.Filter(12e3, 60e-12, 2.2e-12, 4e3, 1e-12)    # sizes the run only
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
@@ -50,7 +53,7 @@ def diode_loads(nets):
     )
 
 
-def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
+def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
     tied = testbed.ties(0, trim_code)           # the band is the accumulator's, not a tie
     trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
@@ -67,7 +70,7 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us=RUN_US):
         ".options method=trap klu\n",
         ".control\n",
         "save v(ref) v(fdiv) v(vtune)\n",            # every node kept cost about a fifth more time
-        f"tran 5p {run_us}u 0 {STEP_PS}p\n",
+        f"tran 5p {run_us:.4g}u 0 {step_ps}p\n",
         "set wr_singlescale\nset wr_vecnames\n",
         "wrdata settle.txt v(ref) v(fdiv) v(vtune)\n",
         "rusage tranpoints\n",
@@ -91,6 +94,19 @@ def fit(corner, band, vmid, f_vmid):
     return curve, varactor_f
 
 
+def run_length_us(curve, vmid, varactor_f, trim_code):
+    """Long enough for the model's settling of this loop from vmid, and the cycles lock is read on.
+
+    The model takes the filter's nominal values and the table's pump current, so it only sizes
+    the run; lock is read from the transistor run itself.
+    """
+    vlock = curve.voltage_for(oscillator.TARGET_HZ)
+    loop = model.Loop(trim.pump_current(trim_code), float(curve.gain(vlock)),
+                      NOMINAL_FILTER.with_load(varactor_f + WIRE_F))
+    settling_us = model.settling_s(loop, vlock - vmid) * 1e6
+    return min(LONGEST_US, max(SHORTEST_US, 1.3 * settling_us + TAIL_US))
+
+
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
@@ -103,7 +119,8 @@ def main():
         raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
 
     # SETTLING RUN
-    text = spice.run(corner, "loop_settle", deck(corner, curve, vmid, varactor_f, trim_code))
+    run_us = run_length_us(curve, vmid, varactor_f, trim_code)
+    text = spice.run(corner, "loop_settle", deck(corner, curve, vmid, varactor_f, trim_code, run_us))
     spice.figures(text, ["done"])
     steps = spice.time_points(text)
     result = lock.analyse(corner.folder / "settle.txt", corner.vdd, div="v(fdiv)", start=FIRST_EDGE_S - 1e-9)
@@ -121,6 +138,7 @@ def main():
     print(f"first_error_ps = {result['first_error_ps']:.1f}")
     print(f"vtune_final_v = {result['vtune_final_v']:.4f}")
     print(f"vtune_drift_mv = {result['vtune_drift_mv']:.3f}")
+    print(f"run_us = {run_us:.3f}")
     print(f"time_points = {steps}")
     return 0
 
@@ -128,6 +146,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError, trim.TableError) as error:
+    except (measure.MeasureError, spice.SimulationError, trim.TableError, model.ModelError) as error:
         print(f"loop_settle failed: {error}", file=sys.stderr)
         sys.exit(1)

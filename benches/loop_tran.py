@@ -63,8 +63,7 @@ def floating_deck(band, vtune, tank_cm, stop_s):
     same filter, start, divider release and time step, so it sees the same creep and the same
     divided edges at a quarter of the cost.
     """
-    body = oscillator.fixture(band).replace("vctrl_src vctrl 0 {vt}\n", "")
-    body = body.replace("xtspc vdd 0 clk_div lo fdiv nahvel_tspc16", "xtspc vdd 0 clk_div div_rstn fdiv nahvel_tspc16")
+    body = oscillator.fixture(band, divider_reset="div_rstn").replace("vctrl_src vctrl 0 {vt}\n", "")
     return "".join([
         body,
         "xpfd vdd 0 ref fdiv lo up upb dn dnb late nahvel_pfd\ncwfdiv fdiv 0 30f\ncwref ref 0 20f\n",

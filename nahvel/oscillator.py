@@ -21,11 +21,13 @@ def bits(band):
     return " ".join("hi" if (band >> index) & 1 else "lo" for index in range(4))
 
 
-def fixture(band, drive="vctrl"):
+def fixture(band, drive="vctrl", divider_reset=None):
     """The oscillator with the loads and wires of the vco bench, the rest of the loop left out.
 
     vtune comes from a source on the filter's vctrl, so R3 and C3 set it as in the IP. With
-    drive="vtune" the source sits on vtune itself, for the varactor load.
+    drive="vtune" the source sits on vtune itself, for the varactor load. With divider_reset
+    naming a net, the divider's buffer and the divide-by-16 (reset by that net, out on fdiv)
+    take the place of the capacitors that stand in for them.
     """
     filter_line = "xlpf 0 vctrl vtune nahvel_lpf\nvctrl_src vctrl 0 {vt}\n"
     if drive == "vtune":
@@ -41,9 +43,19 @@ def fixture(band, drive="vctrl"):
         "xdiv2 vdd 0 tankp tankn div2p div2n ib_div nahvel_div2\n"
         "xc2cout vdd 0 tankp tankn clk_out ib_c2c1 nahvel_c2c\n"
         # next stages as capacitors: the divider's buffer, the converter's clkinv_16 and its wire
-        "cdiv2p div2p 0 20f\ncdiv2n div2n 0 20f\ncclk clk_out 0 130f\n"
+        + (divider_chain(divider_reset) if divider_reset else "cdiv2p div2p 0 20f\ncdiv2n div2n 0 20f\n")
+        + "cclk clk_out 0 130f\n"
         # wire estimates
         "cwib_vco ib_vco 0 20f\ncwvtune vtune 0 10f\ncwtankp tankp 0 15f\ncwtankn tankn 0 15f\n"
+    )
+
+
+def divider_chain(reset):
+    """The divider's buffer and the divide-by-16 as in the top level, with its wires."""
+    return (
+        "xc2cdiv vdd 0 div2p div2n clk_div ib_c2c0 nahvel_c2c\n"
+        f"xtspc vdd 0 clk_div {reset} fdiv nahvel_tspc16\n"
+        "cwdiv2p div2p 0 10f\ncwdiv2n div2n 0 10f\ncwclk_div clk_div 0 10f\ncwib_c2c0 ib_c2c0 0 20f\n"
     )
 
 

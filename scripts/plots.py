@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.loop_settle import FIRST_EDGE_S  # noqa: E402
-from nahvel import lock, measure, oscillator  # noqa: E402
+from nahvel import lock, measure, oscillator, plant  # noqa: E402
 
 
 def tuning_points(folder):
@@ -61,6 +61,24 @@ def tuning_plot(folder, output):
     figure.savefig(output, dpi=90)
 
 
+def bank_plot(case, output):
+    """Every code's tuning curve at tt, a quadratic through the vco bench's three points."""
+    _, rows = plant.load_tuning(case)
+    volts = np.array(plant.TUNING_VOLTAGES)
+    grid = np.linspace(volts[0], volts[-1], 100)
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for code, row in enumerate(rows):
+        coefficients = np.polyfit(volts, row, 2)
+        axis.plot(grid, np.polyval(coefficients, grid) / 1e3, lw=1, color=plt.cm.viridis(code / 15))
+        axis.text(grid[-1] + 0.01, row[-1] / 1e3, str(code), fontsize=6, va="center")
+    axis.axhline(3.2, color="grey", lw=0.5, ls="--")
+    axis.set_xlabel("vtune (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title("every bank code at tt, vco bench (schematic)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="run folder of loop_settle at tt")
@@ -69,6 +87,8 @@ def main():
     arguments = parser.parse_args()
     lock_plot(arguments.folder, arguments.vdd, arguments.out / "lock_transient_tt.png")
     tuning_plot(arguments.folder, arguments.out / "tuning_preset_tt.png")
+    bank_plot(Path(__file__).resolve().parent.parent / "tests" / "cases" / "tuning_tt.json",
+              arguments.out / "tuning_bank_tt.png")
     return 0
 
 

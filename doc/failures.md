@@ -75,6 +75,14 @@ named) or, for the last section, in the loop bench named there. None comes from 
   0.6% at code 8 but 7.6% high at code 7 (227.8 against 211.6 MHz/V, tt). Every bench reads the
   oscillator the same way (10 ns runs at 6.25 ps, the last 4 ns), so they agree with each other;
   the gain's error against a long run is open.
+- **The oscillator slows by about 7% from -40 to 125 C at a fixed vtune.** In the drift bench at
+  fast silicon, code 8 at vmid runs at 3297 MHz cold and 3062 MHz hot, so the search picks code
+  11 cold and code 3 hot, and neither code reaches 3.2 GHz inside the window at the other end
+  (drift rows, 0.45 to 1.25 V). The replica bias was meant to hold the varactor's C-V transition
+  on the window as the threshold falls, but something larger moves the tank. The tank's common
+  mode rises from 1.32 to 1.42 V and the bias currents grow with temperature, so the swing that
+  the AC-coupled varactors average over grows too; which part dominates has not been measured.
+  Open.
 - **Plain ngspice stops at ss and 125 C.** The bias cell's XM22 (pfet_01v8, L 20, W 0.42) fails a
   model parameter check (negative Pclm) in a plain run of the kit's library, while the same deck
   runs under signoff. Slow cases are run through signoff.
