@@ -12,7 +12,7 @@ from nahvel import lock, measure, oscillator, spice, testbed, trim
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
-RUN_US = 2.5                 # slow still trails by 80 ps at 1.5 us (tau about 0.9 us); tt settles within 0.3 us
+RUN_US = 3.0                 # slow settles to -50 ps only at 2.3 us (tail of about 0.9 us after a -0.5 ns undershoot)
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
