@@ -58,7 +58,7 @@ cclk clkout 0 130f
 * The tank starts 20 mV apart around its own common mode (cm, from an operating point of the
 * same supply), and every other node starts at its DC value.
 .ic v(tankp)={cm+0.01} v(tankn)={cm-0.01}
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1

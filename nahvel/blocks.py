@@ -276,7 +276,7 @@ def pushing(corner, band, vtune, tank_cm, name="push"):
     fixture = fixture.replace(supplies, "vdd vdd 0 {vdd+dvdd}\nvddb vddb 0 {vdd+dvdd}\n")
     steps = (PUSH_STEP_V, -PUSH_STEP_V)
     lines = [fixture, f".param vt={vtune:.4f} dvdd=0\n", oscillator.tank_kick(tank_cm),
-             ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"]
+             ".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"]
     for index, step in enumerate(steps):
         lines.append(f"alterparam dvdd={step}\nreset\n")
         lines.append(f"tran {oscillator.STEP_PS}p {oscillator.RUN_NS}n 0 {oscillator.STEP_PS}p\n")

@@ -88,8 +88,8 @@ def frequency(path, start, stop):
 
 
 def tuning_deck(points, band, tank_cm, name):
-    lines = [fixture(band), f".param vt={points[0]}\n", tank_kick(tank_cm), ".options method=trap\n",
-             ".control\n", "set wr_singlescale\nset wr_vecnames\n"]
+    lines = [fixture(band), f".param vt={points[0]}\n", tank_kick(tank_cm), ".options method=trap klu\n",
+             ".control\n", "set wr_singlescale\nset wr_vecnames\n", "save v(tankp) v(tankn)\n"]
     for index, point in enumerate(points):
         lines.append(f"alterparam vt={point}\nreset\n")
         lines.append(f"tran {STEP_PS}p {RUN_NS}n 0 {STEP_PS}p\n")
@@ -122,7 +122,7 @@ def load_deck(band, vtune, tank_cm, name):
                                              f"vtune_src vtune 0 pwl(0 {low} {ramp:.4g} {low} {ramp + 1e-9:.4g} {high})"),
         f".param vt={vtune}\n",
         tank_kick(tank_cm),
-        ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n",
+        ".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n",
         f"tran {STEP_PS}p {2 * RUN_NS}n 0 {STEP_PS}p\n",
         f"wrdata {name}.txt v(tankp) v(tankn) i(vtune_src)\n",
         "echo \"done = 1\"\n.endc\n",
