@@ -17,11 +17,26 @@ These runs are not part of CI.
 | c2c | divider-clock duty (%) | 46.8 | 49.6 |
 | cp | up/down mismatch over the vtune window (%) | 0.41 | 0.61 |
 | cp | preset settling (ns) | 247, with 36 mV of overshoot | not recorded |
-| vco_startup | least start-up margin | 3.75 | 3.57 |
+| vco_startup | least start-up margin (first cut) | 3.75 | 3.57 |
+| vco_startup | least start-up margin (W 128 varactors) | 3.74 | 3.95 |
+| vco | bank (MHz), least overlap (%) | 2972 to 3891, 75.9 | 2826 to 3409, 79.4 |
+| vco | least band width (steps) | 3.78 | 4.48 |
+| vco | gain at lock, least and largest (MHz/V) | 142.7 and 235.6 | 156.4 and 230.5 |
+| vco | largest pushing (MHz/V) | 162.7 | 301.0 |
+| pfd | overlap (ns), late_lead, late_lag, late_zero | 0.445, 1, 1, 0 | 0.295, 1, 1, 0 |
+| pfd | complementary crossings up, dn (ps); up to dn path skew (ps) | 15.2, 16.0; 7.4 | 3.3, 2.5; 2.8 |
+| tspc16 | ratio, highest toggle rate (GHz) | 16, 4.0 | 16, 6.3 |
 
 The bias outputs follow temperature (a constant-gm core), so every block that mirrors them must
 work from about 33 to 79 uA. Every block above still works there. The pump's preset rings at the
 cold crossing, because the buffer's input capacitance meets vmid's own RC, but it settles well
 inside the first trial's wait of 1.28 us.
 
-Not run yet at the crossings: pfd, tspc16, vco.
+Every row figure above holds at both crossings except two of the oscillator's, which miss at the
+sign-off corners too and stand in signoff/pending: the gain at lock falls to 142.7 MHz/V at the
+cold crossing (row kvco_lock_min, 150) and pushing reaches 301 MHz/V at the hot one (row
+pushing, 5). Two budgets of the plan, not rows, are missed at slow and cold: the detector's
+complementary outputs cross 15 ps apart (5 ps planned) and its up and dn paths differ by 7.4 ps
+(5 ps planned). They bear on the static phase error, which the pfdcp bench reads once it is built.
+The pfd, tspc16 and vco runs above are the benches under signoff sim on the schematics, with the
+oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut's.

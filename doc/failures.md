@@ -177,3 +177,44 @@ named) or, for the last section, in the loop bench named there. None comes from 
   at its peak.
 - **signoff sim shortens its summary.** The tuning-case generator reads the deck's own run.log.
 
+## Phase-domain model (nahvel/model.py, nahvel/blocks.py)
+
+- **gt is an operator in ngspice.** A vector named gt turned a print into a comparison that
+  printed 1. The filter deck's vectors have whole-word names.
+- **The filter fit lost digits.** ngspice prints about 7 digits, and the vctrl admittance less
+  1/R3 cancels to parts per million at 1 kHz, so a 6 pF C1 fitted 0.16% off and the fault copy
+  would have crashed the bench. The deck sets numdgt to 12.
+- **A DC sweep of the pump took 11.6 CPU-minutes.** Operating points at the ends of each trim's
+  lock voltages take 46 s, and the codes between are interpolated, since the buffered pump moves
+  by well under 1% over the window.
+- **One varactor-load run was not enough on the first oscillator.** The load fell from 2.2 pF to
+  0.55 pF across the window, so the bench measures it at the lowest and highest lock voltages.
+- **Two signoff sim runs of one bench in one folder clash.** The second exits 2 and empties the
+  corner's folder. Runs by hand go to their own --out folders.
+- **The plant's lock time ran 1.7 us ahead of the model's.** The plant closed the loop with tens
+  of picoseconds of error and the logic bench timed the lock flag, while the model settled from a
+  1 ns closing error to 50 ps. The plant's first divided edge now lands 1 ns late, as the loop
+  benches start, and both take lock as the later of the flag and the error staying within 50 ps.
+  They agree within 3% at every corner (logic bench).
+
+## Loop benches (loop_settle, loop_tran, drift)
+
+- **snload crashed on a KLU snapshot.** Starting the acting and idle runs of loop_tran from one
+  saved state worked only without KLU, which makes the whole IP 1.55 times slower. The two runs
+  now go side by side from one start on KLU.
+- **The old loop_tran never kicked the tank.** Its .ic named tankp at the top, while the tank is
+  xpll.tankp inside the IP, so ngspice ignored it. The decks kick the xpll nodes now.
+- **The whole IP's open loop creeps.** The varactors' start-up charge lifts vtune by about 17 mV,
+  which drains into C1 over about 44 ns (-3.8 MHz over 140 ns at tt), while the fixture with a
+  source on vctrl crept +1.1 MHz. A floating-filter run of the fixture with the IP's start and
+  time step now predicts the frequency of the measured window, and the idle run's walk at tt is
+  0.23 ps over ten cycles.
+- **Fixture and IP must share a time step.** At 5 ps against 6.25 ps trapezoidal integration
+  moved the frequency by about 1.5 MHz, so every oscillator run uses 6.25 ps.
+- **The fixture lost its divider chain.** When the fixture took the vco bench's capacitor
+  stand-ins, loop_tran's floating run had no fdiv. The fixture takes the divider's buffer and the
+  divide-by-16 back when a bench asks for them.
+- **loop_settle at slow did not lock in 2.5 us** on the second-round oscillator (-89.6 ps at the
+  end; the bandwidth there is 0.71 MHz). The run is now sized from the model's settling of the
+  same loop, 1.3 times it plus 0.5 us, between 1.5 and 4 us.
+
