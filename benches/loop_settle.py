@@ -7,15 +7,14 @@ phase accumulator driven by vtune, fitted to the oscillator fixture at this corn
 
 import sys
 
-from nahvel import lock, measure, model, oscillator, spice, testbed, trim
+from nahvel import blocks, lock, measure, model, oscillator, spice, testbed, trim
 
 RATIO = 32
 PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
 SHORTEST_US = 1.5
-LONGEST_US = 4.0
+LONGEST_US = 4.5
 TAIL_US = 0.5                # the 20 cycles lock is judged on, and some room
-NOMINAL_FILTER = model.Filter(12e3, 60e-12, 2.2e-12, 4e3, 1e-12)    # sizes the run only
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 
@@ -94,17 +93,19 @@ def fit(corner, band, vmid, f_vmid):
     return curve, varactor_f
 
 
-def run_length_us(curve, vmid, varactor_f, trim_code):
+def run_length_us(corner, curve, vmid, varactor_f, trim_code):
     """Long enough for the model's settling of this loop from vmid, and the cycles lock is read on.
 
-    The model takes the filter's nominal values and the table's pump current, so it only sizes
-    the run; lock is read from the transistor run itself.
+    The model takes this corner's filter and pump current, measured here, so it only sizes the
+    run; lock is read from the transistor run itself. At slow a run sized from the nominal
+    filter ended 3 ps short of lock.
     """
     vlock = curve.voltage_for(oscillator.TARGET_HZ)
-    loop = model.Loop(trim.pump_current(trim_code), float(curve.gain(vlock)),
-                      NOMINAL_FILTER.with_load(varactor_f + WIRE_F))
+    up, down = blocks.pump_currents(corner, [("band", trim_code, vlock)])["band"]
+    loop = model.Loop((up + down) / 2, float(curve.gain(vlock)),
+                      blocks.loop_filter(corner).with_load(varactor_f + WIRE_F))
     settling_us = model.settling_s(loop, vlock - vmid) * 1e6
-    return min(LONGEST_US, max(SHORTEST_US, 1.3 * settling_us + TAIL_US))
+    return min(LONGEST_US, max(SHORTEST_US, 1.15 * settling_us + TAIL_US))
 
 
 def main():
@@ -119,7 +120,7 @@ def main():
         raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
 
     # SETTLING RUN
-    run_us = run_length_us(curve, vmid, varactor_f, trim_code)
+    run_us = run_length_us(corner, curve, vmid, varactor_f, trim_code)
     text = spice.run(corner, "loop_settle", deck(corner, curve, vmid, varactor_f, trim_code, run_us))
     spice.figures(text, ["done"])
     steps = spice.time_points(text)

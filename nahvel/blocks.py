@@ -268,17 +268,25 @@ def walk(bank, measure_point, vmid, counted):
 
 
 def pushing(corner, band, vtune, tank_cm, name="push"):
-    """Frequency change over vdd + and - PUSH_STEP_V at vtune, in Hz/V."""
+    """Frequency change over vdd + and - PUSH_STEP_V at vtune, in Hz/V.
+
+    Each supply starts the tank around its own common mode, found by an operating point at that
+    supply, as the vco bench does: a start 50 mV off it drags the tail's bias node and the 10 ns
+    run then reads a creeping frequency. tank_cm is kept for the call's form and not used.
+    """
     fixture = oscillator.fixture(band)
     supplies = "vdd vdd 0 {vdd}\nvddb vddb 0 {vdd}\n"
     if fixture.count(supplies) != 1:
         raise measure.MeasureError("the oscillator fixture no longer feeds vdd and vddb as expected")
     fixture = fixture.replace(supplies, "vdd vdd 0 {vdd+dvdd}\nvddb vddb 0 {vdd+dvdd}\n")
     steps = (PUSH_STEP_V, -PUSH_STEP_V)
-    lines = [fixture, f".param vt={vtune:.4f} dvdd=0\n", oscillator.tank_kick(tank_cm),
+    kick = oscillator.KICK_V
+    lines = [fixture, f".param vt={vtune:.4f} dvdd=0 cm=1\n",
+             f".ic v(tankp)={{cm+{kick}}} v(tankn)={{cm-{kick}}}\n",
              ".options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"]
     for index, step in enumerate(steps):
-        lines.append(f"alterparam dvdd={step}\nreset\n")
+        lines.append(f"alterparam dvdd={step}\nreset\nop\nlet common = v(tankp)\n")
+        lines.append("alterparam cm = $&common\nreset\n")
         lines.append(f"tran {oscillator.STEP_PS}p {oscillator.RUN_NS}n 0 {oscillator.STEP_PS}p\n")
         lines.append(f"wrdata {name}{index}.txt v(tankp) v(tankn)\n")
         lines.append(f"echo \"dvdd{index} = {step}\"\n")

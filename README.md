@@ -15,57 +15,25 @@ the currents switch. The supply is 1.8 V within 5%, over -40 to 125 C.
  BIAS (beta multiplier with start-up) -> currents for every block, vmid, icp reference
 ```
 
-Every block is a transistor-level xschem schematic on the SKY130 PDK. The coil is a pi model
-(2 nH, Q = 10 at 3.2 GHz) because the PDK has no inductor model. Nothing is drawn yet, and the
-control logic, the phase-domain model and the bring-up code are not written yet. In this first loop
-the band and the pump trim are held at preset levels (band 6, trim 0) by a kit tie cell.
+Every analog block is a transistor-level xschem schematic on the SKY130 PDK. The coil is a pi model
+(2 nH, Q = 10 at 3.2 GHz) because the PDK has no inductor model. Each varactor is an nfet_01v8
+whose gate is AC-coupled to the tank and biased from vref, a stack of a level device and a
+one-finger replica of the varactor, so that its C-V transition follows the threshold. The
+nfet_01v8's body is the substrate, so the varactor works in inversion: the specification names an
+accumulation varactor, and no accumulation device can be made from an nfet_01v8. The control logic
+`nahvel_ctrl` (SystemVerilog) powers the blocks up in turn, picks the band by a binary search on
+counts of the divided clock, sets the pump trim of that band from a table that the phase-domain
+model derives, and judges lock on the detector's late flag. Nothing is drawn yet, and the noise
+estimate, the logic's flow and the bring-up code are not written yet.
 
 ## Results
 
-Every figure below comes from the schematics (no layout is drawn yet), in the `signoff run
-signoff/nahvel.toml` that `.ci/run` makes. The bench that printed it is named in the last column.
+Every figure below comes from the last `signoff run signoff/nahvel.toml` that `.ci/run` made
+(RUN_NOTE). Figures of the `vco`, block and loop benches come from the schematics (no layout is
+drawn yet). The `model` figures come from the phase-domain model fed with block simulations of the
+schematics at that corner, and the `logic` figures from Icarus around the RTL and a plant.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| bank_low (MHz) | at most 3200 | 2840.2 | 2722.1 | 2918.3 | `vco` |
-| bank_high (MHz) | at least 3200 | 3565.8 | 3496.3 | 3598.3 | `vco` |
-| band_overlap (%) | at least 30 | 81.3 | 79.9 | 83.4 | `vco` |
-| startup_margin | at least 2.5, slow | | 3.06 | | `vco_startup` |
-| lock_tt, lock | 1 | 1 | 0 (pending) | 1 | `loop_settle` |
-| lock_transistors_tt, lock_transistors | 1 | 1 | no lock voltage (pending) | 1 | `loop_tran` |
-| power (mW) | at most 40, tt | 13.14 | | | `loop_tran` |
-
-At slow the preset band 6 tops out at 3192 MHz, so neither loop bench can lock there until the
-band search of the control logic picks the band. The other rows of the specification (reference
-spur, static phase error, the model's bandwidth, phase margin, lock time and jitter, the model's
-agreement, and the logic) wait for parts that are not built yet and stand in `signoff/pending`.
-
-| Loop figure at tt | Value | Bench |
-|---|---|---|
-| Settling from a 1.00 ns error to within 50 ps | 1.61 us | `loop_settle` |
-| Final edge error, vtune drift over the last 20 cycles | -10.7 ps, 0.09 mV | `loop_settle` |
-| Oscillator at vmid, gain at vmid (fitted at the preset band) | 3217.1 MHz, 377 MHz/V | `loop_settle` |
-| Time points of the 3 us settling run | 66,828 | `loop_settle` |
-| Divider error over ten cycles from a 50 ps start, net up time a cycle | 50.5 to 97.7 ps, 136.9 ps | `loop_tran` |
-| Oscillator periods a reference cycle at the converter's clock pin | 32 in every cycle | `loop_tran` |
-
-The project adds its own rows for the block benches, each held at every corner.
-
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| late_lead, late_lag (divider 3 ns ahead or behind) | 1 | 1, 1 | 1, 1 | 1, 1 | `pfd` |
-| late_zero | 0 | 0 | 0 | 0 | `pfd` |
-| pfd_overlap_tt, pfd_overlap (ns) | 0.35 at tt, 0.6 | 0.326 | 0.461 | 0.242 | `pfd` |
-| preset_settle (ns) | at most 1280 | 98.8 | 102.5 | 84.9 | `cp` |
-| div2_ratio, tspc16_ratio | 2, 16 | 2, 16 | 2, 16 | 2, 16 | `div2`, `tspc16` |
-| converter_clock (periods missed) | 0 | 0 | 0 | 0 | `c2c` |
-| bias_startup, bias_startup_fast | 1 | 1, 1 | 1, 1 | 1, 1 | `bias` |
-
-The plots in `doc/` come from the `loop_settle` run at tt: the lock transient
-(`doc/lock_transient_tt.png`) and the oscillator's tuning curve at the preset band with vtune held
-by a source (`doc/tuning_preset_tt.png`).
-
-![lock transient](doc/lock_transient_tt.png)
+RESULTS_TABLES
 
 ## Registers
 
@@ -100,20 +68,24 @@ so they should be changed while the sequencer is off or followed by a restart.
 ## Set-up and the two commands
 
 Both commands set up a fresh machine themselves (a Python venv in `build/` with pinned NumPy,
-SciPy, matplotlib and pytest, and the xschem netlists of every cell).
+SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 
 | Command | What it does |
 |---|---|
 | `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`). |
-| `make ci` | The tests: pytest on the measurement code, then `signoff run signoff/nahvel.toml` at every corner. `.ci/run` calls it. |
+| `make ci` | The tests: pytest on the measurement and model code, then `signoff run signoff/nahvel.toml` at every corner. `.ci/run` calls it. |
 
 `make behavioural` runs the loop on behavioural blocks (no PDK) to check the pump and filter
-values, and `make plots` redraws the two plots in `doc/` from the run that `make loop` leaves.
+values, and `make plots` redraws the plots in `doc/` from the run that `make loop` leaves.
+`python3 scripts/tuning_cases.py tt slow fast` runs the vco bench at each corner and writes the
+tuning cases in `tests/cases/` that the logic bench's plant and the trim table use, and
+`python3 scripts/trim_table.py` derives the trim table `rtl/nahvel_trim_table.svh` from them.
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/nahvel.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. The
-project also needs ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`.
+project also needs ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
+CI_TIME_NOTE
 
 ## Repository
 
@@ -121,9 +93,10 @@ project also needs ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`.
 |---|---|
 | `xschem/` | One schematic a leaf cell, with the reason for each size beside its device |
 | `spice/nahvel_pll.spice` | Hand-written top level with the coil and estimated wire loads |
-| `benches/` | Block testbenches (ngspice decks) and the two loop benches (Python commands) |
-| `nahvel/` | Measurement and deck code used by the loop benches |
-| `scripts/` | The plots and a linear check of the loop values |
-| `tests/` | pytest tests of the measurement code |
+| `rtl/` | The control logic `nahvel_ctrl` and its generated trim table |
+| `benches/` | Block testbenches (ngspice decks), the loop, model, agreement and drift benches and the logic bench (Python commands) |
+| `nahvel/` | Oscillator fixture and search, measurements, the phase-domain model and the logic bench's plant |
+| `scripts/` | Plots, the tuning cases, the trim table and a linear check of the loop values |
+| `tests/` | pytest tests, the cocotb tests of the logic (`tests/logic/`), the tuning cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design failures and plots |
+| `doc/` | Design review, design failures, crossings and plots |

@@ -189,6 +189,10 @@ named) or, for the last section, in the loop bench named there. None comes from 
   by well under 1% over the window.
 - **One varactor-load run was not enough on the first oscillator.** The load fell from 2.2 pF to
   0.55 pF across the window, so the bench measures it at the lowest and highest lock voltages.
+- **The model's pushing read 2.5 times the vco bench's.** Both supplies started the tank around
+  the common mode of the nominal supply, 50 mV off its own, which drags the tail's bias node, so
+  the 10 ns runs read a creeping frequency (-235 MHz/V at tt, code 8). Each supply now finds its
+  own common mode first, as the vco bench does (-62 MHz/V at the same code and vtune).
 - **Two signoff sim runs of one bench in one folder clash.** The second exits 2 and empties the
   corner's folder. Runs by hand go to their own --out folders.
 - **The plant's lock time ran 1.7 us ahead of the model's.** The plant closed the loop with tens
