@@ -7,8 +7,9 @@ logic's sequences and the CPU time of the longest run). Only faults that could b
 failing case were kept. A second reading of the plan added cases C1 to C4. The plan carries every
 fix below, and no limit of the specification was eased.
 
-Each row names the test or run that covers it. A run marked *later* belongs to a part that is not
-built yet and stands in ``signoff/pending`` until it is.
+Each row names the test or run that covers it, with figures from the last CI run on the
+schematics. A run marked *later* belongs to a part that is not built yet and stands in
+``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -26,14 +27,16 @@ built yet and stands in ``signoff/pending`` until it is.
      - high
      - Two free-running Gray counters on fdiv (one on each edge), sampled on the falling
        reference edge. Only the rising-edge counter watches for loss of lock.
-     - *later*: logic bench, oscillator at each end of the bank
+     - logic bench cases count_bank_top, count_bank_bottom, count_rise_at_sampling_edge,
+       count_fall_at_sampling_edge and count_drifting_across_sampling_edge
    * - R2
      - One count of a 128-cycle window was 25 MHz, half a band step, and the search kept the last
        code that read fast. A band 1.5 steps wide then leaves the loop railed 13 to 45 MHz short.
      - high
      - Count both fdiv edges (12.5 MHz a count), add a fifth trial on the neighbouring code, and
        make every band at least 2 steps wide at the worst corner.
-     - *later*: logic bench sweep of the target across band edges; ``vco`` row band_overlap
+     - logic bench cases boundary_* (a target below, on and above two band boundaries); ``vco``
+       row band_overlap (73.1% least, at slow)
    * - R3
      - Lock judged on window counts. A loop railed 5 to 7.5 MHz short slips once every few
        microseconds yet reads M in most windows, so lock is declared and never lost.
@@ -41,7 +44,8 @@ built yet and stands in ``signoff/pending`` until it is.
      - Lock and loss of lock are judged on phase through the detector's late flag (64 clean
        cycles for lock, 4 flags in 16 cycles for loss). cal_fail when the search ends at code 0
        or 15 still more than a band from target.
-     - *later*: logic bench railed-loop and unreachable-target cases
+     - logic bench cases railed_band_slow_side, railed_band_fast_side, divider_leading_3ns,
+       divider_lagging_3ns, unreachable_80mhz and unreachable_125mhz
    * - R4
      - The detector reset was an AND of up and dn into the active-low RESET_B, so both flops
        stayed cleared and the pump never acted.
@@ -65,14 +69,16 @@ built yet and stands in ``signoff/pending`` until it is.
      - ``nahvel_lpf`` holds R1, C1 and C2 of the table. The varactors alone put 0.55 pF on vtune,
        so C3 is a 1 pF MIM plus that load with R3 at 4 kOhm, which keeps the third pole near
        26 MHz and grounds the varactors' common node. ``scripts/loop_linear.py`` gives 57 to 61
-       degrees over 150 to 450 MHz/V at the preset current; *later*: ``model`` rows at every corner
+       degrees over 150 to 450 MHz/V at the preset current; ``model`` row phase_margin, 56.17 to
+       57.91 degrees over the corners
    * - R7
      - Trim set for K_VCO at vmid while the loop locks wherever 3.2 GHz falls in the band. With a
        tanh C-V the gain drops to 97 MHz/V 25 MHz from vmid and the bandwidth to 0.57 MHz.
      - medium
      - K_VCO within 20% over about 0.8 band step either side of vmid, and the model evaluates
        the loop at the lock point of each code.
-     - *later*: ``model`` rows bandwidth_min and bandwidth_max
+     - ``model`` rows bandwidth_min and bandwidth_max, each code at its own lock voltage (0.713
+       to 1.267 MHz)
    * - R8
      - vmid from a resistive divider charged C1 through 9 kOhm in 1.26 us, so the first count
        ran 30 MHz low.
@@ -88,20 +94,21 @@ built yet and stands in ``signoff/pending`` until it is.
      - Divider and detector are held in reset after the search and released with preset on one
        reference edge, so the loop closes with about 1 ns of error.
      - ``loop_settle`` starts from a 1.00 ns error (first_error_ps) and settles in 1.61 us at tt;
-       *later*: logic bench closing sequence
+       logic bench cases close_on_one_edge_tt, _slow and _fast
    * - R10
      - A band 1.5 steps wide overlaps by 33.9%, and a 0.6% MSB error or a 4.8% loss of varactor
        swing uses the whole margin above 30%.
      - medium
      - Each band at least 2 steps wide at the worst corner, the bank built from identical unit
        cells.
-     - ``nahvel_vco`` bank of unit cells; *later*: ``vco`` row band_overlap at every corner
+     - ``nahvel_vco`` bank of unit cells; ``vco`` rows band_overlap and band_width at every corner
    * - R11
      - A behavioural oscillator at 3.2 GHz needs 800,000 steps for 5 us of settling, over 15
        minutes a corner.
      - medium
      - Oscillator and divide-by-32 become one phase accumulator driven by vtune.
-     - ``loop_settle`` prints time_points: 66,828 for 3 us at tt, about 22 minutes a corner
+     - ``loop_settle`` prints time_points: 55,002 for 2.47 us at tt; its run is sized from the
+       model's settling at each corner (1.78 to 3.75 us)
    * - C1
      - The late flag sampled up alone. When the divider leads by 3 ns, the reference edge
        resets dn within the 1 ns window, so late stays low and lock is declared with a 3 ns
@@ -109,8 +116,9 @@ built yet and stands in ``signoff/pending`` until it is.
      - high
      - A second flop samples dn about 1 ns after the divided edge and is re-sampled on the
        delayed reference clock; late is the OR of both flags.
-     - project rows late_lead, late_lag and late_zero at every corner; *later*: logic bench lock
-       cases of both signs on the real detector
+     - project rows late_lead, late_lag and late_zero at every corner; logic bench cases
+       divider_leading_3ns and divider_lagging_3ns on the plant's late flag. The logic with the
+       drawn detector's own late flag is not simulated yet
    * - C2
      - No bench checked that the converter receives a usable 3.2 GHz clock. The output buffer is
        outside the loop, so a collapsed output at slow would pass every row.
@@ -125,14 +133,15 @@ built yet and stands in ``signoff/pending`` until it is.
      - high
      - One reset table (or an on-chip gain measurement) used by the model at every corner, with
        K_VCO taken over the whole range of lock voltages.
-     - *later*: ``model`` rows bandwidth_min and bandwidth_max
+     - One reset table from ``scripts/trim_table.py`` over the tuning cases of all three corners;
+       ``model`` rows bandwidth_min and bandwidth_max at every corner (0.713 to 1.267 MHz)
    * - C4
      - A code chosen 0.8 band step off target at -40 C needs vtune near 1.2 V. Warmed to 125 C
        the varactor threshold falls by about 0.15 V and the loop needs 1.35 V, outside the window.
      - medium
      - Bands wide enough for search error plus drift over temperature and supply, and a bench
        that keeps the code chosen at one temperature extreme and reads vtune at the other.
-     - *later*: temperature-drift bench
+     - ``drift`` rows drift_lock_min and drift_lock_max at slow and fast (pending, see F12)
 
 Review of the first loop
 ========================
@@ -158,16 +167,16 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - Every bench reads the oscillator one way: vtune through ``nahvel_lpf`` from a source on
        vctrl, 10 ns runs at a 6.25 ps step read over the last 4 ns. The vco bench and
        ``nahvel/oscillator.py`` (the loop benches and the model) use the same circuit and loads.
-     - ``vco`` prints f_preset_vmid_mhz and kvco_preset_vmid_mhz_per_v; ``loop_settle`` prints
-       f_vmid_mhz and kvco_vmid_mhz_per_v of its own band
+     - ``vco`` reads 3208.3 MHz and 213.8 MHz/V at code 8 and vmid at tt; ``loop_settle``'s own
+       runs at band 8 read 3209.6 MHz and 217.3 MHz/V (0.04% and 1.6% apart)
    * - F2
      - K_VCO of 326 to 424 MHz/V at vmid and about 90 MHz/V near 1.1 V; the crossover was
        already 1.3 to 1.5 MHz at the lowest pump current.
      - high
      - Varactors AC-coupled and biased from a threshold replica, W 128 a side; budget 150 to
        240 MHz/V at the lock voltage of every code that holds 3.2 GHz.
-     - project rows kvco_lock_min and kvco_lock_max on ``vco``; ``model`` rows bandwidth_min,
-       bandwidth_max
+     - project rows kvco_lock_min (129.9 MHz/V at slow, pending) and kvco_lock_max on ``vco``;
+       ``model`` rows bandwidth_min and bandwidth_max (0.713 to 1.267 MHz)
    * - F3
      - Pushing equalled K_VCO (-166 to -298 MHz/V), about 300 ps pp for 20 mV at 1 MHz.
      - high
@@ -179,7 +188,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        direction of the injected error.
      - medium
      - See F13.
-     - ``loop_tran`` prints error_walk_idle_ps and correction_ps
+     - ``loop_tran``: the idle run walks 0.23, -15.29 and -0.40 ps at tt, slow and fast
    * - F5
      - The varactor works in inversion while the specification names an accumulation varactor.
      - low
@@ -196,7 +205,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - loop_settle used the varactor load fitted at tt at every corner.
      - low
      - The load is measured at each corner from the charge a step on vtune draws.
-     - ``loop_settle`` prints varactor_pf
+     - ``loop_settle`` reads 0.645, 0.733 and 0.494 pF at tt, slow and fast
    * - F8
      - The plan took K_VCO as growing with the cube of frequency across the bank; at 3.2 GHz the
        tank's capacitance is the same in every band, so only the lock voltage matters.
@@ -207,7 +216,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - Neither bias in the revised plan kept the tuning on the window.
      - high
      - AC coupling from vref, a stack of a level device and a one-finger varactor replica.
-     - ``vco`` rows at tt, slow and fast; ``drift``
+     - ``vco`` rows at tt, slow and fast; ``drift`` rows (pending: the oscillator slows by
+       about 7% from -40 to 125 C for a cause not yet found)
    * - F10
      - One trim entry absorbs only about 1.8 to 1 of K_VCO spread.
      - high
@@ -224,10 +234,12 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        1.38 V hot.
      - medium
      - The replica bias tracks the threshold; bands at least 2.5 steps wide.
-     - project row band_width on ``vco``; ``drift`` rows
+     - project row band_width on ``vco`` (3.42 steps at slow); ``drift`` rows (pending)
    * - F13
      - A start within 0.3 MHz does not bound loop_tran's walk, since the oscillator creeps
        1.8 MHz over its first 100 ns.
      - medium
-     - The acting and idle runs start from one state, and the correction is their difference.
-     - ``loop_tran``
+     - The acting and idle runs start from one state, which a floating-filter run of the
+       oscillator fixture places at 3.2 GHz, and the correction is their difference.
+     - ``loop_tran`` rows lock_transistors at every corner: corrections of -10.20, -10.25 and
+       -7.64 ps against a 50 ps late start

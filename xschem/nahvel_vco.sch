@@ -118,7 +118,7 @@ C {lab_pin.sym} 20 1170 0 0 {name=l61 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} -20 1200 0 0 {name=l62 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 1230 0 0 {name=l63 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 20 1200 0 0 {name=l64 sig_type=std_logic lab=vss}
-T {sets 150 to 240 MHz/V at lock} 60 1240 0 0 0.2 0.2 {}
+T {W 128 for 150 to 240 MHz/V at lock; 130 at slow, code 7} 60 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1200 0 0 {name=Mvarn L=0.5 W=128 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l65 sig_type=std_logic lab=vtune}
 C {lab_pin.sym} 380 1200 0 0 {name=l66 sig_type=std_logic lab=gn}

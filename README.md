@@ -29,11 +29,93 @@ estimate, the logic's flow and the bring-up code are not written yet.
 ## Results
 
 Every figure below comes from the last `signoff run signoff/nahvel.toml` that `.ci/run` made
-(RUN_NOTE). Figures of the `vco`, block and loop benches come from the schematics (no layout is
+(at commit a45276e; the documents after it change no simulated file). Figures of the `vco`, block and loop benches come from the schematics (no layout is
 drawn yet). The `model` figures come from the phase-domain model fed with block simulations of the
 schematics at that corner, and the `logic` figures from Icarus around the RTL and a plant.
 
-RESULTS_TABLES
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| bank_low (MHz) | at most 3200 | 2905.0 | 2794.3 | 2993.1 | `vco` |
+| bank_high (MHz) | at least 3200 | 3628.1 | 3558.9 | 3671.7 | `vco` |
+| band_overlap (%) | at least 30 | 77.7 | 73.1 | 81.3 | `vco` |
+| startup_margin | at least 2.5, slow | | 3.30 | | `vco_startup` |
+| bandwidth_min (MHz) | at least 0.7 | 0.966 | 0.713 | 1.038 | `model` |
+| bandwidth_max (MHz) | at most 1.4 | 1.267 | 1.035 | 1.204 | `model` |
+| phase_margin (deg) | at least 55 | 56.63 | 56.17 | 57.91 | `model` |
+| lock_time (us) | at most 25 | 11.32 | 12.44 | 10.72 | `model` |
+| supply_jitter_stretch (ps pp, stretch) | at most 5 | 58.8 | 163.6 | 50.1 | `model` |
+| model_agreement (%) | at most 20 | 5.11 | 8.49 | 6.50 | `agreement` |
+| lock_tt, lock | 1 | 1 | 1 | 1 | `loop_settle` |
+| lock_transistors_tt, lock_transistors | 1 | 1 | 1 | 1 | `loop_tran` |
+| power (mW) | at most 40, tt | 13.24 | | | `loop_tran` |
+| logic_bench (failed checks), logic_reset (unknown outputs) | 0, 0 | 0, 0 | | | `logic` |
+
+The rows of the detector and pump bench (reference spur, static phase error with and without
+mismatch), the random jitter estimate and the logic's flow wait for parts that are not built yet
+and stand in `signoff/pending`. The supply-jitter stretch row is missed by far, because the
+oscillator's pushing is (see below).
+
+The project's own rows on the oscillator, with the review finding each one carries:
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| kvco_lock_min (MHz/V, F2, F10) | at least 150 | 183.8 | **129.9** | 178.4 | `vco` |
+| kvco_lock_max (MHz/V, F2, F10) | at most 240 | 226.7 | 232.7 | 225.2 | `vco` |
+| pushing (MHz/V, F3, F11) | at most 5 | **95.7** | **235.5** | **76.1** | `vco` |
+| band_width (steps, F12) | at least 2.5 | 4.12 | 3.42 | 4.94 | `vco` |
+| drift_lock_min, drift_lock_max (V, F12) | 0.45 to 1.25 | | **-0.33, 2.47** | **-0.20, 2.82** | `drift` |
+
+Three rows in bold are missed and stand in `signoff/pending`, each with its attempts in
+`doc/failures.md`. Pushing stays near K_VCO's own order because the tank's common mode, the
+oscillator's bias current and vref's mirror all still follow vdd. The oscillator also slows by
+about 7% from -40 to 125 C at a fixed vtune, far more than the varactor's threshold explains, so
+a band chosen at one end of the temperature range cannot reach 3.2 GHz at the other (the drift
+voltages beyond the window are extrapolated from the band's curve). The least gain at slow falls
+where code 7 locks near the top of the window.
+
+| Loop figure | tt | slow | fast | Bench |
+|---|---|---|---|---|
+| Band the search picks, its trim entry | 8, 3 | 5, 3 | 11, 3 | `loop_settle` |
+| Oscillator at vmid and gain there (fitted at that band) | 3209.6 MHz, 217.3 MHz/V | 3223.8 MHz, 225.7 MHz/V | 3201.5 MHz, 212.6 MHz/V | `loop_settle` |
+| Varactor load on vtune at vmid (pF) | 0.645 | 0.733 | 0.494 | `loop_settle` |
+| Settling from a 1 ns error at vmid to within 50 ps (us) | 1.54 | 3.15 | 0.91 | `loop_settle` |
+| Final edge error (ps), vtune drift over the last 20 cycles (mV) | -23.9, 1.06 | -40.5, 0.30 | -17.0, 0.68 | `loop_settle` |
+| Oscillator periods a reference cycle at the converter's clock pin | 32 in every cycle | 32 in every cycle | 32 in every cycle | `loop_tran` |
+| Walk of the divided edge with the pump idle, ten cycles (ps) | 0.23 | -15.29 | -0.40 | `loop_tran` |
+| Correction against the idle run from a 50 ps late start (ps) | -10.20 | -10.25 | -7.64 | `loop_tran` |
+| Lock time of the logic bench and of the model for its plant (us) | 11.47, 11.33 | 11.85, 11.72 | 10.82, 11.13 | `logic` |
+| Closed loop -3 dB frequency, least and greatest over the codes (MHz) | 1.55, 2.12 | 1.11, 1.74 | 1.67, 1.92 | `model` |
+
+The vco bench reads 3208.3 MHz and 213.8 MHz/V at code 8 and vmid at tt, and loop_settle's own
+tuning runs at the same code read 3209.6 MHz and 217.3 MHz/V, 0.04% and 1.6% apart (one method
+for every bench: vtune through the loop filter, 10 ns runs at a 6.25 ps step read over the last
+4 ns). The gain of a 10 ns run reads up to 7.6% above that of a 50 ns run, because each
+varactor's gate node settles through its bias resistor over about 90 ns.
+
+The project adds its own rows for the block benches, each held at every corner.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| late_lead, late_lag (divider 3 ns ahead or behind) | 1 | 1, 1 | 1, 1 | 1, 1 | `pfd` |
+| late_zero | 0 | 0 | 0 | 0 | `pfd` |
+| pfd_overlap_tt, pfd_overlap (ns) | 0.35 at tt, 0.6 | 0.326 | 0.461 | 0.242 | `pfd` |
+| preset_settle (ns) | at most 1280 | 98.8 | 102.5 | 84.9 | `cp` |
+| div2_ratio, tspc16_ratio | 2, 16 | 2, 16 | 2, 16 | 2, 16 | `div2`, `tspc16` |
+| converter_clock (periods missed) | 0 | 0 | 0 | 0 | `c2c` |
+| bias_startup, bias_startup_fast | 1 | 1, 1 | 1, 1 | 1, 1 | `bias` |
+
+Two planted faults are caught: C1 of the loop filter drawn with 2 units instead of 20
+(`tests/faults/lpf_c1_units.patch`, row phase_margin) and a band search that keeps its trial bit
+on the wrong sense of the count (`tests/faults/search_sense.patch`, row logic_bench).
+
+The plots in `doc/` come from the same run: the lock transient of `loop_settle` at tt
+(`doc/lock_transient_tt.png`), the tuning curve of its band (`doc/tuning_preset_tt.png`), and the
+tuning curves of every bank code at tt from the vco bench through `scripts/tuning_cases.py`
+(`doc/tuning_bank_tt.png`).
+
+![lock transient](doc/lock_transient_tt.png)
+
+![tuning curves of every code](doc/tuning_bank_tt.png)
 
 ## Registers
 
@@ -85,7 +167,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 `signoff/nahvel.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. The
 project also needs ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
-CI_TIME_NOTE
+
+The last `.ci/run` in a clean clone with an empty HOME took 1883 s (31.4 minutes) on this
+machine's 8 cores, over the aim of 30 minutes. Most of it goes to `loop_settle`, `agreement` and
+`loop_tran`, which take 11 to 24 minutes a corner each while every core is busy, since the
+transistor settling deck costs 14 to 25 ms a time point.
 
 ## Repository
 

@@ -221,4 +221,8 @@ named) or, for the last section, in the loop bench named there. None comes from 
 - **loop_settle at slow did not lock in 2.5 us** on the second-round oscillator (-89.6 ps at the
   end; the bandwidth there is 0.71 MHz). The run is now sized from the model's settling of the
   same loop, 1.3 times it plus 0.5 us, between 1.5 and 4 us.
+- **CI over its 30 minutes.** The last clean-clone run took 31.4 minutes on 8 cores. The settling
+  deck of loop_settle and agreement (transistor detector, pump, filter and bias) costs 14 to 25 ms
+  a time point when every core is busy, so a 2.5 to 3.8 us run takes 15 to 24 minutes, and
+  loop_tran's two runs of 132 ns of the whole IP take about 16. Open.
 
