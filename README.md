@@ -29,8 +29,8 @@ estimate, the logic's flow and the bring-up code are not written yet.
 ## Results
 
 Every figure below comes from the last `signoff run signoff/nahvel.toml` that `.ci/run` made
-(at commit a45276e; the documents after it change no simulated file). Figures of the `vco`, block and loop benches come from the schematics (no layout is
-drawn yet). The `model` figures come from the phase-domain model fed with block simulations of the
+(at commit a45276e; the commits after it change no simulated file). Figures of the `vco`, block
+and loop benches come from the schematics (no layout is drawn yet). The `model` figures come from the phase-domain model fed with block simulations of the
 schematics at that corner, and the `logic` figures from Icarus around the RTL and a plant.
 
 | Row | Limit | tt | slow | fast | Bench |
