@@ -43,10 +43,7 @@ def main():
     # BAND, CURVE AND LOCK VOLTAGE
     band, counted, frequencies = oscillator.search_at(corner)
     trim_code = trim.read()[band]
-    nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
-    points = [point for point in oscillator.FIT_POINTS if point != nearest]
-    ordered = sorted(zip(points + [vmid], list(oscillator.tuning(corner, band, points=tuple(points))) + [frequencies[band]]))
-    curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
+    curve = oscillator.band_curve(corner, band, vmid, frequencies[band])
     vlock = curve.voltage_for(oscillator.TARGET_HZ)
     varactor_f = oscillator.varactor_load(corner, band, vlock, name="load_lock")
 

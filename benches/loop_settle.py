@@ -79,18 +79,9 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
 
 
 def fit(corner, band, vmid, f_vmid):
-    """The band's tuning curve and the varactor load at vmid.
-
-    The search has already read the band at vmid, so that point takes the place of the nearest
-    fit point.
-    """
-    nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
-    points = [point for point in oscillator.FIT_POINTS if point != nearest]
-    frequencies = list(oscillator.tuning(corner, band, points=tuple(points)))
-    varactor_f = oscillator.varactor_load(corner, band, vmid)
-    ordered = sorted(zip(points + [vmid], frequencies + [f_vmid]))
-    curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
-    return curve, varactor_f
+    """The band's tuning curve and the varactor load at vmid."""
+    curve = oscillator.band_curve(corner, band, vmid, f_vmid)
+    return curve, oscillator.varactor_load(corner, band, vmid)
 
 
 def run_length_us(corner, curve, vmid, varactor_f, trim_code):

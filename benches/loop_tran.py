@@ -42,7 +42,7 @@ def loop_deck(band, trim_code, vtune, tank_cm, rises, pfd_on_s, stop_s, name):
         testbed.control_edge("en_pfd", enable),
         reset_release(),
         f".ic v(vtune)={vtune:.6f} v(xpll.vctrl)={vtune:.6f} v(xpll.xlpf.zero)={vtune:.6f}\n",
-        oscillator.tank_kick(tank_cm).replace("v(tank", "v(xpll.tank"),
+        oscillator.tank_kick(tank_cm, prefix="xpll."),
         ".options method=trap klu\n",
         ".control\n",
         f"save {COLUMNS}\n",
@@ -82,11 +82,7 @@ def floating_deck(band, vtune, tank_cm, stop_s):
 
 def curve_guess(corner, band, vmid, f_vmid, tank_cm):
     """vtune for 3.2 GHz on the band's curve, and the gain there."""
-    nearest = min(oscillator.FIT_POINTS, key=lambda point: abs(point - vmid))
-    points = [point for point in oscillator.FIT_POINTS if point != nearest]
-    frequencies = list(oscillator.tuning(corner, band, points=tuple(points), tank_cm=tank_cm))
-    ordered = sorted(zip(points + [vmid], frequencies + [f_vmid]))
-    curve = oscillator.Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
+    curve = oscillator.band_curve(corner, band, vmid, f_vmid, tank_cm)
     guess = curve.voltage_for(TARGET_HZ)
     return guess, curve.gain(guess)
 

@@ -6,15 +6,6 @@ import numpy as np
 
 from nahvel import blocks, measure, model, oscillator, spice, trim
 
-BAND_POINTS = (0.45, 0.65, 1.05, 1.25)     # vmid comes from the search's own run
-
-
-def band_curve(corner, band, vmid, frequency_vmid, tank_cm):
-    frequencies = oscillator.tuning(corner, band, points=BAND_POINTS, tank_cm=tank_cm, name="band")
-    points = np.array(BAND_POINTS + (vmid,))
-    values = np.append(frequencies, frequency_vmid)
-    order = np.argsort(points)
-    return oscillator.Curve(points[order], values[order])
 
 
 def main():
@@ -24,7 +15,7 @@ def main():
     # OSCILLATOR
     band, counted, at_vmid = oscillator.search_at(corner)
     tank_cm = oscillator.common_mode(corner, band)
-    bank = blocks.Bank(band, band_curve(corner, band, vmid, at_vmid[band], tank_cm))
+    bank = blocks.Bank(band, oscillator.band_curve(corner, band, vmid, at_vmid[band], tank_cm, name="band"))
 
     def measure_point(code, vtune):
         return oscillator.tuning(corner, code, points=(vtune,), tank_cm=tank_cm, name=f"probe{code}")[0]

@@ -59,13 +59,14 @@ def divider_chain(reset):
     )
 
 
-def tank_kick(common_mode):
+def tank_kick(common_mode, prefix=""):
     """A 20 mV differential start around the tank's own common mode.
 
     A start away from the common mode drags the tail's bias node through the pair, and the
     frequency then creeps for about 100 ns while that node recovers.
     """
-    return f".ic v(tankp)={common_mode + KICK_V:.4f} v(tankn)={common_mode - KICK_V:.4f}\n"
+    return (f".ic v({prefix}tankp)={common_mode + KICK_V:.4f} "
+            f"v({prefix}tankn)={common_mode - KICK_V:.4f}\n")
 
 
 def common_mode(corner, band, vtune=0.85):
@@ -110,6 +111,16 @@ def tuning(corner, band, points=FIT_POINTS, tank_cm=None, name="tune"):
     return np.array([
         frequency(corner.folder / f"{name}{index}.txt", start, stop) for index in range(len(points))
     ])
+
+
+def band_curve(corner, band, vmid, frequency_vmid, tank_cm=None, name="tune"):
+    """The band's curve through FIT_POINTS, with the search's own reading at vmid in place of
+    the fit point nearest it."""
+    nearest = min(FIT_POINTS, key=lambda point: abs(point - vmid))
+    points = [point for point in FIT_POINTS if point != nearest]
+    frequencies = list(tuning(corner, band, points=tuple(points), tank_cm=tank_cm, name=name))
+    ordered = sorted(zip(points + [vmid], frequencies + [frequency_vmid]))
+    return Curve([point for point, _ in ordered], [frequency for _, frequency in ordered])
 
 
 # VARACTOR LOAD ON VTUNE

@@ -22,6 +22,7 @@ C2 = 2.2e-12
 R3 = 4e3
 C3 = 1e-12
 C_VARACTOR = 0.55e-12
+NOMINAL_FILTER = model.Filter(R1, C1, C2, R3, C3 + C_VARACTOR)
 PRESET_TIME_CONSTANT_S = 20e-9   # the buffer brings the filter to vmid within about 100 ns
 
 
@@ -120,8 +121,7 @@ class Oscillator:
     def loop(self, code, trim, target):
         """The phase-domain model of this plant locked at target, and its lock voltage."""
         vtune, gain = self.lock(code, target)
-        return model.Loop((8 + trim) * UNIT_CURRENT, gain,
-                          model.Filter(R1, C1, C2, R3, C3 + C_VARACTOR)), vtune
+        return model.Loop((8 + trim) * UNIT_CURRENT, gain, NOMINAL_FILTER), vtune
 
 
 # LOOP FILTER

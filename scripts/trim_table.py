@@ -1,7 +1,6 @@
 """Write rtl/nahvel_trim_table.svh, the pump trim of every band code, from the tuning cases."""
 
 import argparse
-import json
 import sys
 import tomllib
 from pathlib import Path
@@ -9,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from nahvel import measure, model, oscillator, trim  # noqa: E402
+from nahvel import measure, model, oscillator, plant, trim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 LIMITS = ROOT / "signoff" / "nahvel.limits.toml"
@@ -17,9 +16,10 @@ CORNERS = ("tt", "slow", "fast")
 VOLTAGES = (0.45, 0.85, 1.25)
 CODES = 16
 
-# The drawn filter at its nominal values with the varactor load of tt. The model bench measures
-# both at every corner; this table only needs them to rank the sixteen trims.
-NOMINAL_FILTER = model.Filter(r1=12e3, c1=60e-12, c2=2.2e-12, r3=4e3, c3=1e-12 + 0.55e-12)
+# The drawn filter at its nominal values with the varactor load of tt, as the logic bench's plant
+# has it. The model bench measures both at every corner; this table only needs them to rank the
+# sixteen trims.
+NOMINAL_FILTER = plant.NOMINAL_FILTER
 
 
 class CaseError(Exception):
@@ -29,20 +29,13 @@ class CaseError(Exception):
 def read_case(path):
     """Frequencies in Hz, one row of three points a code, from tests/cases/tuning_CORNER.json."""
     path = Path(path)
+    if not path.exists():
+        raise CaseError(f"{path} is missing: write it with scripts/tuning_cases.py")
     try:
-        case = json.loads(path.read_text())
-    except FileNotFoundError as error:
-        raise CaseError(f"{path} is missing: write it with scripts/tuning_cases.py") from error
-    except (OSError, json.JSONDecodeError) as error:
-        raise CaseError(f"cannot read {path}: {error}") from error
-    try:
-        voltages = tuple(float(value) for value in case["vtune_v"])
-        table = [[float(value) * 1e6 for value in row] for row in case["frequency_mhz"]]
-    except (KeyError, TypeError, ValueError) as error:
-        raise CaseError(f"{path} has no vtune_v and frequency_mhz of numbers") from error
-    if voltages != VOLTAGES or len(table) != CODES or any(len(row) != len(VOLTAGES) for row in table):
-        raise CaseError(f"{path} must hold {len(VOLTAGES)} points at {VOLTAGES} V for {CODES} codes")
-    return table
+        _, table = plant.load_tuning(path)
+    except plant.PlantError as error:
+        raise CaseError(str(error)) from error
+    return [[value * 1e6 for value in row] for row in table]
 
 
 def corner_supplies(path=LIMITS):
