@@ -29,10 +29,11 @@ estimate, the logic's flow and the bring-up code are not written yet.
 ## Results
 
 Every figure below comes from the last `signoff run signoff/nahvel.toml` that `.ci/run` made
-(at commit a45276e; the commits after it change documents, a schematic label and the
-sharing of bench code, not the decks that are simulated). Figures of the `vco`, block
-and loop benches come from the schematics (no layout is drawn yet). The `model` figures come from the phase-domain model fed with block simulations of the
-schematics at that corner, and the `logic` figures from Icarus around the RTL and a plant.
+(at commit a45276e; the commits after it change documents, a schematic label and the sharing of
+bench code, not the decks that are simulated). Figures of the `vco`, block and loop benches come
+from the schematics (no layout is drawn yet). The `model` figures come from the phase-domain model
+fed with block simulations of the schematics at that corner, and the `logic` figures from Icarus
+around the RTL and a plant.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
