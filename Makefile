@@ -7,9 +7,9 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all venv netlists lock test check ci loop behavioural plots clean
+.PHONY: all venv netlists layout lock test check ci loop behavioural plots clean
 
-all: netlists
+all: netlists layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +18,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/xschem $<
 	@grep -q '^\.subckt $*\b' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Each script draws its cell in Magic and writes build/layout/CELL.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/layout/nahvel_pfd.gds build/layout/nahvel_cp.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
 # LOCKED LIMITS
 lock:
@@ -56,4 +68,4 @@ plots: $(VENV)/.done
 	$(PYTHON) scripts/plots.py build/signoff/nahvel.sim.loop_settle/spec/loop_settle/tt
 
 clean:
-	rm -rf build/xschem build/signoff build/dev build/plots
+	rm -rf build/xschem build/layout build/signoff build/dev build/plots
