@@ -47,8 +47,14 @@ test: $(VENV)/.done netlists
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-check: $(VENV)/.done netlists
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml
+# Both configurations run at once, since each leaves cores idle in its tail.
+check: $(VENV)/.done netlists layout
+	@mkdir -p build
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml; models=$$?; \
+	wait $$drawn; drawn_status=$$?; \
+	echo; echo "== signoff/nahvel_pfdcp.toml"; cat build/check_pfdcp.log; \
+	test $$models -eq 0 && test $$drawn_status -eq 0
 
 # CONTINUOUS INTEGRATION: tests, then the whole sign-off
 ci: test check
