@@ -350,17 +350,17 @@ stackrow pmisc p $slots
 
 # BUFFER PMOS
 set slots {}
-set tp [list $PL 15 0.5 1 vbuf_p vdd tail_p]
-lappend slots [list [list $PL 15 0.5 1 vbuf_p vdd vbuf_p] $tp $tp]
+set tp [list $PL 15 0.5 3 vbuf_p vdd tail_p]
+lappend slots [list [list $PL 15 0.5 3 vbuf_p vdd vbuf_p] $tp $tp]
 set ia [list $PL 10 1 2 inn tail_p bottom_a]
 set ib [list $PL 10 1 2 inp tail_p bottom_b]
 set id [list $PL 10 1 2 vdd vdd vdd]
 lappend slots [list $id $ia $ib $ib $ia $id]
 foreach side {a b a b a b} {
     if {$side eq "a"} { set d mirror } else { set d stage1 }
-    lappend slots [list [list $PL 15 0.5 1 mirror vdd top_$side] [list $PL 15 0.35 1 vcp top_$side $d]]
+    lappend slots [list [list $PL 15 0.5 3 mirror vdd top_$side] [list $PL 15 0.35 3 vcp top_$side $d]]
 }
-set ou [list $PL 15 0.5 1 stage1 vdd idle]
+set ou [list $PL 15 0.5 3 stage1 vdd idle]
 lappend slots [list $ou $ou $ou $ou $ou $ou $ou $ou $ou $ou]
 stackrow pbuf p $slots
 
@@ -585,6 +585,7 @@ proc channelm4 {ch} {
             if {$kind eq "m4"} {
                 rect m4 [expr {$sx-38}] $sy [expr {$sx+38}] $ty
                 via3 $sx $ty
+                rect m3 [expr {$sx-50}] [expr {$ty-50}] [expr {$sx+50}] [expr {$ty+50}]
             } else {
                 vwire $sx $sy $ty
             }
