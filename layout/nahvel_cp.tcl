@@ -227,47 +227,29 @@ proc tapstrip {diff cont ty x1 net} {
 
 # Trunk columns at the left edge, one for each net that leaves its channel.
 set trunklist {}
+# vctrl and idle run on wide metal, alike, from the steering drains outwards.
+set wide {vctrl 160 idle 160}
+proc wideof {net} {
+    if {[dict exists $::wide $net]} { return [dict get $::wide $net] }
+    return 0
+}
 proc trunkx {net} {
     global trunklist
-    set i [lsearch $trunklist $net]
-    if {$i < 0} { lappend trunklist $net; set i [expr {[llength $trunklist]-1}] }
-    return [expr {$::trunkx0 + $i*160}]
-}
-
-# A channel: one metal2 track for each net that drops into it, reaching the
-# net's trunk when the net leaves the channel.
-proc channel {ch} {
-    global stubs
-    set ytop $::chantop($ch)
-    set nets {}
-    foreach s $stubs($ch) { set n [lindex $s 2]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
-    set nets [lsort $nets]
-    set i 0
-    foreach n $nets {
-        set ty [expr {$ytop - 75 - $i*150}]
-        set xs {}
-        foreach s $stubs($ch) {
-            lassign $s sx sy sn
-            if {$sn ne $n} continue
-            vwire $sx $sy $ty
-            via2 $sx $ty
-            lappend xs $sx
-        }
-        if {[lsearch $::trunknets $n] >= 0} {
-            set tx [trunkx $n]
-            lappend xs $tx
-            via2 $tx $ty
-            lappend ::trunkpts($n) $ty
-        }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs]-38}] [expr {$ty-32}] [expr {[tcl::mathfunc::max {*}$xs]+38}] [expr {$ty+32}]
-        incr i
+    if {[lsearch $trunklist $net] < 0} { lappend trunklist $net }
+    set x $::trunkx0
+    foreach n $trunklist {
+        set p [expr {160 + 2*[wideof $n]}]
+        if {$n eq $net} { return [expr {$x + $p/2}] }
+        set x [expr {$x + $p}]
     }
 }
 
 proc chanheight {ch} {
     set nets {}
     foreach s $::stubs($ch) { set n [lindex $s 2]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
-    return [expr {[llength $nets]*150}]
+    set h 0
+    foreach n $nets { incr h [expr {150 + [wideof $n]}] }
+    return $h
 }
 
 proc slotgates {slots} {
@@ -299,8 +281,8 @@ set trunkx0 [U 1]
 set xstart [U 60]
 
 # Port trunks come first, so that they lie in this order from the left edge.
-set trunklist {vdd vss up upb dn dnb vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
-set ports $trunklist
+set trunklist {vdd vss vctrl idle icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
+set ports {vdd vss vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
 set ycur 0
 
 set P sky130_fd_pr__pfet_01v8
@@ -562,22 +544,27 @@ foreach ch $channels {
         if {[lsearch $seen $n] < 0} { lappend seen $n; incr nch($n) }
     }
 }
-set trunknets $ports
+set trunknets [concat $ports idle]
 foreach n [lsort [array names nch]] {
     if {$nch($n) > 1 && [lsearch $trunknets $n] < 0} { lappend trunknets $n }
 }
 foreach n $trunknets { trunkx $n }
 if {[trunkx [lindex $trunklist end]] + 200 > $xstart} { error "trunks overrun the devices" }
 
+# The detector's four lines enter at the left edge. Each pair's tracks are
+# drawn to the same length, so that both lines of a pair see the same wire.
+set edgeports {up upb dn dnb}
+set partner {up upb upb up dn dnb dnb dn}
 proc channelm4 {ch} {
     global stubs
     set ytop $::chantop($ch)
     set nets {}
     foreach s $stubs($ch) { set n [lindex $s 2]; if {[lsearch $nets $n] < 0} { lappend nets $n } }
     set nets [lsort $nets]
-    set i 0
+    set ty $ytop
     foreach n $nets {
-        set ty [expr {$ytop - 75 - $i*150}]
+        set hw [expr {32 + [wideof $n]/2}]
+        set ty [expr {$ty - 75 - [wideof $n]/2}]
         set xs {}
         foreach s $stubs($ch) {
             lassign $s sx sy sn kind
@@ -592,14 +579,22 @@ proc channelm4 {ch} {
             via2 $sx $ty
             lappend xs $sx
         }
+        if {[lsearch $::edgeports $n] >= 0} {
+            set mate [dict get $::partner $n]
+            foreach s $stubs($ch) { if {[lindex $s 2] eq $mate} { lappend xs [lindex $s 0] } }
+            lappend xs 38
+            box values 0 [expr {$ty-32}] 120 [expr {$ty+32}]
+            label $n c m2
+            port make
+        }
         if {[lsearch $::trunknets $n] >= 0} {
             set tx [trunkx $n]
             lappend xs $tx
             via2 $tx $ty
             lappend ::trunkpts($n) $ty
         }
-        rect m2 [expr {[tcl::mathfunc::min {*}$xs]-38}] [expr {$ty-32}] [expr {[tcl::mathfunc::max {*}$xs]+38}] [expr {$ty+32}]
-        incr i
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs]-38}] [expr {$ty-$hw}] [expr {[tcl::mathfunc::max {*}$xs]+38}] [expr {$ty+$hw}]
+        set ty [expr {$ty - 75 - [wideof $n]/2}]
     }
 }
 foreach ch $channels { channelm4 $ch }
@@ -610,7 +605,8 @@ foreach n $trunknets {
     set ys $trunkpts($n)
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 38}]
     set y0 [expr {min([tcl::mathfunc::min {*}$ys] - 38, $y1 - 200)}]
-    vwire $tx $y0 $y1
+    set hw [expr {38 + [wideof $n]}]
+    rect m3 [expr {$tx-$hw}] $y0 [expr {$tx+$hw}] $y1
 }
 
 # PORTS
