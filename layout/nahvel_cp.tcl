@@ -1,12 +1,10 @@
-# Buffered charge pump, drawn with the kit's device generators and standard cells.
-# Coordinates are in Magic internal units (5 nm); U converts from um.
-
 set out build/layout
 set devdir $out/cp_dev
 file mkdir $devdir
 units internal
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
+# Every coordinate below is in Magic internal units of 5 nm; U converts from um.
 proc U {x} { return [expr {int(round($x * 200.0))}] }
 
 # PAINT HELPERS
