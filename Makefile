@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all venv netlists layout lock test check ci loop behavioural plots clean
+.PHONY: all venv netlists layout layout_plot lock test check ci loop behavioural plots clean
 
 all: netlists layout
 
@@ -30,6 +30,11 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
+
+# Both drawn cells side by side; needs a Python with the klayout module, and fails on a missing GDS.
+layout_plot:
+	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_plot.py $(LAYOUTS) --out doc/layout_pfdcp.png
 
 # LOCKED LIMITS
 lock:

@@ -332,38 +332,41 @@ port_label late metal3 $x_left [expr {$y_late-0.15}] [expr {$x_left+0.5}] [expr 
 
 # OUTPUT DRIVERS
 # Each pair is drawn as two mirrored halves about its axis, one column a stage:
-# NMOS on the bottom row against vss, PMOS on the top row against vdd.
+# NMOS on the bottom row against vss, PMOS on the top row against vdd. The
+# devices line up on the channel between the rows (NMOS diffusion tops at
+# y_n, PMOS bottoms at y_p), which keeps the gate and drain wires short.
 # Every device keeps its own guard ring; Magic refuses rings shared between subcells.
-set y_ptop 15.0
+set y_n 4.2
+set y_p 7.8
 set col 2.1
-set y_stub_in 6.3
-set y_up_h 5.3
-set y_qn 6.0
-set y_qin 7.0
+set y_up_h 5.0
+set y_qn 5.6
+set y_stub_in 6.2
+set y_qin 6.2
 set y_xa 7.6
 set y_xb 8.4
 
+# ring: the ring side facing the channel; far: the ring side facing the rail
 proc nfet {name w cx} {
-    box [um [expr {$cx-0.79}]] 0um [um [expr {$cx-0.79}]] 0um
+    global y_n
+    set fb [expr {$y_n-$w-0.475}]
+    box [um [expr {$cx-0.79}]] [um $fb] [um [expr {$cx-0.79}]] [um $fb]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l 0.15 nf 1 guard 1 topc 1 botc 0
-    # ring to vss
-    tie [expr {$cx-0.55}] 0
-    tie [expr {$cx+0.55}] 0
-    return [dict create cx $cx bot 0.475 top [expr {0.475+$w}] gate [expr {$w+0.75}] ring [expr {$w+1.26}]]
+    return [dict create cx $cx bot [expr {$y_n-$w}] top $y_n gate [expr {$y_n+0.275}] \
+        ring [expr {$y_n+0.785}] far $fb]
 }
 
 proc pfet {name w cx} {
-    global y_ptop
-    set fb [expr {$y_ptop-$w-1.31}]
+    global y_p
+    set fb [expr {$y_p-0.835}]
     box [um [expr {$cx-0.79}]] [um $fb] [um [expr {$cx-0.79}]] [um $fb]
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l 0.15 nf 1 guard 1 topc 0 botc 1
-    # ring to vdd
-    tie [expr {$cx-0.55}] $y_ptop
-    tie [expr {$cx+0.55}] $y_ptop
-    return [dict create cx $cx bot [expr {$fb+0.835}] top [expr {$fb+0.835+$w}] gate [expr {$fb+0.515}] ring $fb]
+    return [dict create cx $cx bot $y_p top [expr {$y_p+$w}] gate [expr {$y_p-0.32}] \
+        ring $fb far [expr {$y_p+$w+0.475}]]
 }
 
-# source strip to its rail; s is the side of the drain (-1 left, +1 right)
+# source strip to its rail, with the guard ring contacted where the strip
+# crosses it; s is the side of the drain (-1 left, +1 right)
 proc src_rail {dev s kind} {
     global y_vdd
     set cx [dict get $dev cx]
@@ -374,6 +377,7 @@ proc src_rail {dev s kind} {
     } else {
         rect metal1 $xa [expr {[dict get $dev top]-0.2}] $xb $y_vdd
     }
+    tie [expr {$cx-$s*0.22}] [dict get $dev far]
 }
 
 # both strips to the rail (load devices)
@@ -407,7 +411,7 @@ proc gates {ndev pdev s y_stub} {
 
 # one driver pair; load is "n" (gate-loaded NMOS) or "p" (nf 2 PMOS)
 proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
-    global col y_up_h y_qn y_qin y_xa y_xb y_top y_ptop
+    global col y_up_h y_qn y_qin y_xa y_xb y_top
     lassign $names inv_p inv_n pass_n pass_p out_pa out_na out_pb out_nb lat_pb lat_nb lat_pa lat_na load_a load_b
 
     set wl [expr {$load eq "p" ? 2.62 : $col}]
@@ -444,7 +448,7 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
     set y2 [expr {[dict get $p4 bot]+0.2}]
     via1 $xs $y1 h v
     via1 $xs $y2 h v
-    wire metal2 0.2 $xs $y1 $xs $y2
+    wire metal2 0.2 $xs [expr {min($y1,$in_y)}] $xs [expr {max($y2,$in_y)}]
     set gn [dict get $n4 gate]
     set gp [dict get $p4 gate]
     rect metal1 [expr {$cx-0.32}] [expr {$gn-0.115}] [expr {$cx+0.145}] [expr {$gn+0.115}]
@@ -509,8 +513,8 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
 
 # nf 2 PMOS load: every strip to vdd, both gate contacts to one metal2 wire
 proc load_p {name cx sign} {
-    global y_ptop y_vdd y_up_h
-    set fb [expr {$y_ptop-6.66}]
+    global y_p y_vdd y_up_h
+    set fb [expr {$y_p-0.83}]
     box [um [expr {$cx-1.05}]] [um $fb] [um [expr {$cx-1.05}]] [um $fb]
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w 5 l 0.15 nf 2 guard 1
     if {$sign < 0} {
@@ -518,9 +522,8 @@ proc load_p {name cx sign} {
         sideways
         select clear
     }
-    tie [expr {$cx-0.75}] $y_ptop
-    tie [expr {$cx+0.75}] $y_ptop
     set yc [expr {$fb+3.33}]
+    tie [expr {$cx-$sign*0.48}] [expr {$yc+3.33}]
     wire metal1 0.2 [expr {$cx-0.595}] $yc [expr {$cx+0.595}] $yc
     rect metal1 [expr {$cx-$sign*0.595}] $yc [expr {$cx-$sign*0.365}] $y_vdd
     set xt [expr {$cx+$sign*0.24}]
@@ -535,7 +538,7 @@ proc load_p {name cx sign} {
 }
 
 # P row well, one piece over both pairs
-rect nwell 26.9 7.425 61.75 15.265
+rect nwell 26.9 6.7 61.75 15.265
 
 set up_names {XMu1 XMu2 XMu3 XMu4 XMu5 XMu6 XMu7 XMu8 XMu9 XMuA XMuB XMuC XMX0 XMX1}
 set dn_names {XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8 XMd9 XMdA XMdB XMdC XMY0 XMY1}
