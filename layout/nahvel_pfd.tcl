@@ -271,7 +271,7 @@ lassign $rb(x15) xe y1
 lassign $rb(x14) xe y4
 wire metal2 0.26 $xe $y1 $xe $y4
 via2 $xe $y_en
-wire metal3 0.3 $x_left $y_en $xe $y_en
+wire metal3 0.3 [expr {$x_left+0.15}] $y_en $xe $y_en
 port_label en metal3 $x_left [expr {$y_en-0.15}] [expr {$x_left+0.5}] [expr {$y_en+0.15}] 5 input
 
 # qu: x2.Q, x5.A1, x14.D, and on to the up driver
@@ -327,7 +327,7 @@ path metal2 0.2 [list $xq $yq 25.8 $yq 25.8 6.0 $xa 6.0 $xa $ya]
 # late: x17.X to the port
 lassign [p x17 or2_X] xx y_late
 mcon $xx $y_late; via1 $xx $y_late v v; via2 $xx $y_late
-wire metal3 0.3 $x_left $y_late $xx $y_late
+wire metal3 0.3 [expr {$x_left+0.15}] $y_late $xx $y_late
 port_label late metal3 $x_left [expr {$y_late-0.15}] [expr {$x_left+0.5}] [expr {$y_late+0.15}] 10 output
 
 # OUTPUT DRIVERS
@@ -503,8 +503,8 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
     wire metal2 0.2 $xg(1) $y_xb $xg(1) $y_stub_b
 
     # outputs to the top edge on metal4
-    wire metal4 0.4 $xa $y_xa $xa $y_top
-    wire metal4 0.4 $xb $y_xb $xb $y_top
+    wire metal4 0.4 $xa $y_xa $xa [expr {$y_top-0.2}]
+    wire metal4 0.4 $xb $y_xb $xb [expr {$y_top-0.2}]
     port_label $out_a metal4 [expr {$xa-0.2}] [expr {$y_top-0.4}] [expr {$xa+0.2}] $y_top $label_index output
     port_label $out_b metal4 [expr {$xb-0.2}] [expr {$y_top-0.4}] [expr {$xb+0.2}] $y_top [expr {$label_index+1}] output
 
