@@ -1,6 +1,3 @@
-# nahvel_pfd: kit flip-flops and delay chains in five rows on the left, the
-# two mirrored output drivers on the right, outputs on metal4 at the top edge.
-
 drc off
 load nahvel_pfd -silent
 
