@@ -45,6 +45,7 @@ cw_clk clk 0 10f  $ wire estimate, 40 um
 
 .control
 set num_threads=1
+save v(inp) v(inn) v(outp) v(outn) i(vdiv) v(vdd_div) i(vmb) i(vmp)
 
 * DIVISION AT 3.2 GHZ
 * Output periods are counted at +-0.1 V differential, so a small or glitching output
@@ -133,6 +134,7 @@ foreach f 3.2e9 4e9 5e9 6e9 7e9 8e9 9e9 10e9 11e9 12e9 14e9 16e9
     set top_pass = $f
   else
     set passing = 0
+    break
   end
 end
 let max_toggle_ghz = $top_pass/1e9
@@ -169,6 +171,7 @@ foreach level 0.4 0.3 0.2 0.15 0.1 0.07 0.05 0.035 0.025
     set low_pass = $level
   else
     set passing = 0
+    break
   end
 end
 let min_amp_mv = $low_pass*1e3
