@@ -31,10 +31,11 @@ Cw_fdiv out 0 {cwire}
 * detector with its reference idle
 xpfd vdd vss vss out vdd pfd_up pfd_upb pfd_dn pfd_dnb pfd_late nahvel_pfd
 
-.options method=trap
+.options method=trap klu
 
 .control
 set num_threads=1
+save v(vdd) v(clk) v(rstn) v(out) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) i(vdut) i(vcin)
 
 * DIVISION AT 1.6 GHZ
 tran 2p 48n 0 12p
