@@ -44,7 +44,6 @@ xl1 late vss vss vdd vdd late_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vdd) v(up) v(upb) v(dn) v(dnb) v(late)
 
 * ZERO ERROR
 tran 2p 20n 0 3p
