@@ -62,7 +62,6 @@ cclk clkout 0 130f
 
 .control
 set num_threads=1
-save v(tankp) v(tankn) v(vdd) i(vcore)
 
 * METHOD
 * Frequency is the mean rate of the differential tank's rising zero crossings over the last
