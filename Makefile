@@ -23,8 +23,9 @@ build/xschem/%.spice: xschem/%.sch
 # Each script draws its cell in Magic and writes build/layout/CELL.gds.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/layout/nahvel_pfd.gds build/layout/nahvel_cp.gds
+EXTRACTED := build/pex/nahvel_pfd.spice build/pex/nahvel_cp.spice
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(EXTRACTED)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
@@ -32,6 +33,13 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no $@"; exit 1; }
 
 # Both drawn cells side by side; needs a Python with the klayout module, and fails on a missing GDS.
+# The netlists that the benches simulate: Magic's capacitance-only extraction with parallel
+# devices merged, under the schematic's port order.
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl scripts/pex.py
+	@mkdir -p build/pex
+	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	python3 scripts/pex.py $*
+
 layout_plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }
 	$(PYTHON_EXE) scripts/layout_plot.py $(LAYOUTS) --out doc/layout_pfdcp.png
@@ -79,4 +87,4 @@ plots: $(VENV)/.done
 	$(PYTHON) scripts/plots.py build/signoff/nahvel.sim.loop_settle/spec/loop_settle/tt
 
 clean:
-	rm -rf build/xschem build/layout build/signoff build/dev build/plots
+	rm -rf build/xschem build/layout build/pex build/signoff build/dev build/plots
