@@ -35,10 +35,10 @@ build/layout/%.gds: layout/%.tcl
 # Both drawn cells side by side; needs a Python with the klayout module, and fails on a missing GDS.
 # The netlists that the benches simulate: Magic's capacitance-only extraction with parallel
 # devices merged, under the schematic's port order.
-build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl scripts/pex.py
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice layout/extract.tcl nahvel/pex.py
 	@mkdir -p build/pex
 	cd build/pex && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
-	python3 scripts/pex.py $*
+	python3 -m nahvel.pex $*
 
 layout_plot:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is not set"; exit 1; }

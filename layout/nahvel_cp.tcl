@@ -592,6 +592,12 @@ proc channelm4 {ch} {
             lappend ::trunkpts($n) $ty
         }
         rect m2 [expr {[tcl::mathfunc::min {*}$xs]-38}] [expr {$ty-$hw}] [expr {[tcl::mathfunc::max {*}$xs]+38}] [expr {$ty+$hw}]
+        # Named tracks give the extracted netlist the schematic's names for inner nets.
+        if {[lsearch $::ports $n] < 0} {
+            set lx [lindex $xs 0]
+            box values [expr {$lx-38}] [expr {$ty-32}] [expr {$lx+38}] [expr {$ty+32}]
+            label $n c m2
+        }
         set ty [expr {$ty - 75 - [wideof $n]/2}]
     }
 }

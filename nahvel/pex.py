@@ -3,8 +3,21 @@ import sys
 from pathlib import Path
 
 
+COUPLING_KEPT_F = 0.3e-15   # smaller couplings go to ground at both ends
+UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+
 class NetlistError(Exception):
     pass
+
+
+def farads(text):
+    try:
+        if text[-1] in UNITS:
+            return float(text[:-1]) * UNITS[text[-1]]
+        return float(text)
+    except (ValueError, IndexError):
+        raise NetlistError(f"unreadable capacitance {text!r}") from None
 
 
 def subckt_ports(text, name):
@@ -16,11 +29,14 @@ def subckt_ports(text, name):
     return [port for port in match.group(1).split() if "=" not in port]
 
 
-def rewrite(extracted, schematic, cell):
+def rewrite(extracted, schematic, cell, ground="vss", kept_f=COUPLING_KEPT_F):
     """Magic's merged netlist under the schematic's name and port order.
 
     Magic writes a merged device's count as M=, which multiplies the instance but leaves the
     kit's mismatch at one unit's; the schematic gives such a device mult and m, so this does too.
+    Every coupling under kept_f is moved to ground at both of its ends. Each net keeps its
+    whole capacitance, and the solver no longer sees a nearly full matrix of small couplings,
+    which made the pump's bench run twice as long.
     """
     joined = re.sub(r"\n\+", " ", extracted)
     header = re.search(r"^\.subckt\s+(\S+)\s+(.*)$", joined, re.MULTILINE | re.IGNORECASE)
@@ -31,15 +47,33 @@ def rewrite(extracted, schematic, cell):
     if sorted(drawn) != sorted(wanted):
         raise NetlistError(f"ports differ: drawn {sorted(set(drawn) ^ set(wanted))}")
 
+    if ground not in wanted:
+        raise NetlistError(f"no port {ground} to ground small couplings on")
+
     lines = []
+    grounded = {}
     for line in joined.splitlines():
         if line.lower().startswith(".subckt"):
             line = f".subckt {cell} " + " ".join(wanted)
         elif line.lower().startswith(".ends"):
-            line = ".ends"
+            continue
         elif line[:1] in "Xx":
             line = re.sub(r"\bM=(\d+)\b", r"mult=\1 m=\1", line)
+        elif line[:1] in "Cc":
+            fields = line.split()
+            if len(fields) < 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            nets, value = fields[1:3], farads(fields[3])
+            if ground not in nets and value < kept_f:
+                for net in nets:
+                    grounded[net] = grounded.get(net, 0.0) + value
+                continue
         lines.append(line)
+
+    # SMALL COUPLINGS TO GROUND
+    for index, (net, value) in enumerate(sorted(grounded.items())):
+        lines.append(f"Cground{index} {net} {ground} {value * 1e15:.6g}f")
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
