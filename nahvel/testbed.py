@@ -26,34 +26,36 @@ def control_edge(name, times_levels, supply="vddb"):
     )
 
 
-def reference(delay, period=REF_PERIOD, supply="vddb", node="ref"):
+def reference(delay, period=REF_PERIOD, supply="vddb", node="ref", name="ref"):
     """The 100 MHz reference: a 50 Ohm pulse source into a kit inverter pair."""
     high = period / 2 - EDGE_S
     source = f"pulse(0 {{vdd}} {delay:.6g} {EDGE_S:.6g} {EDGE_S:.6g} {high:.6g} {period:.6g})"
-    return reference_chain(source, supply, node)
+    return reference_chain(source, supply, node, name)
 
 
-def reference_pulses(rises, period=REF_PERIOD, supply="vddb", node="ref"):
+def reference_pulses(rises, period=REF_PERIOD, supply="vddb", node="ref", name="ref", high=None):
     """The reference as a PWL of single pulses, each rising through mid-supply at its time in rises.
 
     A PWL lets a run hold the reference still for a while and then start it at a chosen phase.
+    high sets a pulse's flat top, half a period less an edge unless given.
     """
-    high = period / 2 - EDGE_S
+    if high is None:
+        high = period / 2 - EDGE_S
     points = ["0 0"]
     for rise in sorted(rises):
         start = rise - EDGE_S / 2
         points.append(f"{start:.6g} 0 {start + EDGE_S:.6g} {{vdd}} {start + EDGE_S + high:.6g} {{vdd}} "
                       f"{start + 2 * EDGE_S + high:.6g} 0")
-    return reference_chain(f"pwl({' '.join(points)})", supply, node)
+    return reference_chain(f"pwl({' '.join(points)})", supply, node, name)
 
 
-def reference_chain(source, supply, node):
-    """A 50 Ohm source into a kit inverter pair."""
+def reference_chain(source, supply, node, name="ref"):
+    """A 50 Ohm source into a kit inverter pair; name keeps a second chain (the divider's) apart."""
     return (
-        f"vref_src ref_src 0 {source}\n"
-        f"rref_src ref_src ref_a 50\n"
-        f"xref_i1 ref_a 0 0 {supply} {supply} ref_b sky130_fd_sc_hd__inv_2\n"
-        f"xref_i2 ref_b 0 0 {supply} {supply} {node} sky130_fd_sc_hd__inv_4\n"
+        f"v{name}_src {name}_src 0 {source}\n"
+        f"r{name}_src {name}_src {name}_a 50\n"
+        f"x{name}_i1 {name}_a 0 0 {supply} {supply} {name}_b sky130_fd_sc_hd__inv_2\n"
+        f"x{name}_i2 {name}_b 0 0 {supply} {supply} {node} sky130_fd_sc_hd__inv_4\n"
     )
 
 

@@ -1,0 +1,126 @@
+"""Net pump charge against phase offset, and the reference spur it leaves on vtune."""
+
+import numpy as np
+
+from nahvel import measure
+
+
+# CHARGE AGAINST OFFSET
+
+def charge(time, current, start, stop):
+    """Charge carried by current over [start, stop], in C."""
+    return measure.average(time, current, start, stop) * (stop - start)
+
+
+def ordered(offsets, charges):
+    """Offsets and charges as arrays sorted by offset, after checking them."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or charges.shape != offsets.shape:
+        raise measure.MeasureError("charge against offset needs two or more offsets, one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("an offset or a charge is not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise measure.MeasureError("two charges were measured at the same offset")
+    return offsets, charges
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge crosses zero, interpolated between the two offsets around it.
+
+    The charge must change sign exactly once, from negative to positive: a pump that pushes the
+    wrong way, never balances or balances twice gives no static phase error.
+    """
+    offsets, charges = ordered(offsets, charges)
+    exact = np.nonzero(charges == 0)[0]
+    signs = np.sign(charges)
+    changes = np.nonzero(signs[:-1] * signs[1:] < 0)[0]
+    if exact.size + changes.size != 1:
+        raise measure.MeasureError(
+            f"the net charge crosses zero {exact.size + changes.size} times over the offsets")
+    if exact.size:
+        index = exact[0]
+        if (index > 0 and charges[index - 1] > 0) or (index < charges.size - 1 and charges[index + 1] < 0):
+            raise measure.MeasureError("the net charge falls as the divider comes later")
+        return float(offsets[index])
+    index = changes[0]
+    if charges[index] > 0:
+        raise measure.MeasureError("the net charge falls as the divider comes later")
+    low, high = offsets[index], offsets[index + 1]
+    return float(low + (high - low) * -charges[index] / (charges[index + 1] - charges[index]))
+
+
+def slope(offsets, charges, low, high, tolerance=10e-12):
+    """Charge slope between the measured offsets nearest low and high, each within tolerance, in C/s."""
+    offsets, charges = ordered(offsets, charges)
+    first = int(np.argmin(np.abs(offsets - low)))
+    last = int(np.argmin(np.abs(offsets - high)))
+    if first >= last or abs(offsets[first] - low) > tolerance or abs(offsets[last] - high) > tolerance:
+        raise measure.MeasureError(f"no two measured offsets near {low * 1e12:.0f} and {high * 1e12:.0f} ps")
+    return float((charges[last] - charges[first]) / (offsets[last] - offsets[first]))
+
+
+def slope_ratio(offsets, charges, near=20e-12, far=200e-12):
+    """Slope of charge near zero offset over its slope across the wide offsets (1 without a dead zone)."""
+    wide = slope(offsets, charges, -far, far)
+    if not wide > 0:
+        raise measure.MeasureError(f"the net charge does not rise across +-{far * 1e12:.0f} ps")
+    return slope(offsets, charges, -near, near) / wide
+
+
+def worst_error(errors):
+    """The zero-charge offset farthest from zero, sign kept."""
+    return measure.worst(errors, key=abs)
+
+
+def worst_ratio(ratios):
+    """The lowest slope ratio, the deepest dead zone."""
+    return measure.worst(ratios, key=lambda ratio: -ratio)
+
+
+# RIPPLE AND SPUR
+
+def tone(time, value, frequency, start, stop, points_per_cycle=2000):
+    """Amplitude of the component of value at frequency over [start, stop], straight-line drift removed.
+
+    The window must hold two or more whole cycles. The drift is the line through the mean of each
+    cycle, which a periodic ripple does not move, where a line fitted to the samples would take
+    part of the tone with it. The waveform is resampled on an even grid by linear interpolation,
+    since a simulator's steps crowd around the edges.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise measure.MeasureError("a tone needs a waveform of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("time runs backwards")
+    if not (frequency > 0 and time[0] <= start < stop <= time[-1]):
+        raise measure.MeasureError(f"window {start}..{stop} lies outside the run {time[0]}..{time[-1]}")
+    cycles = (stop - start) * frequency
+    if round(cycles) < 2 or abs(cycles - round(cycles)) > 1e-6:
+        raise measure.MeasureError(f"the window holds {cycles:.4f} cycles, not two or more whole ones")
+    cycles = int(round(cycles))
+    count = cycles * points_per_cycle
+    grid = start + (stop - start) * np.arange(count) / count
+    samples = np.interp(grid, time, value)
+
+    # drift
+    means = samples.reshape(cycles, points_per_cycle).mean(axis=1)
+    centres = (np.arange(cycles) + 0.5) / frequency
+    samples = samples - np.polyval(np.polyfit(centres, means, 1), grid - start)
+
+    phasor = np.exp(-2j * np.pi * frequency * (grid - start))
+    return float(2 * np.abs(np.mean(samples * phasor)))
+
+
+def spur_dbc(gain_hz_per_v, amplitude_v, reference_hz):
+    """One sideband of narrow-band FM by a ripple of amplitude_v on a tuning gain, in dBc."""
+    if not (gain_hz_per_v > 0 and amplitude_v > 0 and reference_hz > 0):
+        raise measure.MeasureError(
+            f"a spur needs a positive gain, ripple and reference, not {gain_hz_per_v:.3g} Hz/V, "
+            f"{amplitude_v:.3g} V and {reference_hz:.3g} Hz")
+    return float(20 * np.log10(gain_hz_per_v * amplitude_v / (2 * reference_hz)))
