@@ -2,15 +2,17 @@
 
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from benches.loop_settle import WIRE_F, diode_loads
-from nahvel import measure, oscillator, pump, spice, testbed, trim
+from nahvel import measure, oscillator, plant, pump, spice, testbed, trim
 
 PERIOD = testbed.REF_PERIOD
 VTUNE_POINTS = (0.45, 0.85, 1.25)
 OFFSETS_PS = (-200, -20, 20, 200)
+SAMPLE_OFFSETS_PS = (-40, 40)  # a mismatch sample reads the static error alone
 NEAR_PS = 20
 FAR_PS = 200
 ENABLE_S = 2e-9
@@ -194,47 +196,68 @@ def spur_deck(trim_code, vlock, varactor_f, delay):
     return deck, stop
 
 
+def band_of_case(corner):
+    """The band the search picks on this corner's tuning case (the vco bench's counts in tests/cases)."""
+    _, table = plant.load_tuning(Path("tests") / "cases" / f"tuning_{corner.name}.json")
+    oscillator_model = plant.Oscillator(table, corner.vdd)
+    vmid = corner.vdd / 2
+    band, _ = oscillator.search(lambda code: oscillator.count(oscillator_model.frequency(code, vmid)))
+    return band
+
+
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
 
     # BAND, TRIM, GAIN AND LOCK VOLTAGE
-    # A mismatch sample runs all of this too, since signoff's documentation does not let a sample
-    # run print fewer figures than a corner run. One common mode serves every code, as in the
-    # model bench, which saves an operating point a code.
-    tank_cm = oscillator.common_mode(corner, 8)
-    band, counted, frequencies = oscillator.search_at(corner, tank_cm)
-    trim_code = trim.read()[band]            # the pump runs at the trim entry of the band the search picks
-    curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
-    vlock = curve.voltage_for(oscillator.TARGET_HZ)
-    gain = float(curve.gain(vlock))
-    varactor_f = oscillator.varactor_load(corner, band, vlock, tank_cm)
-    if varactor_f <= 0:
-        raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
+    # signoff reads the spur and the dead zone on the corner runs only, so a mismatch sample skips
+    # the oscillator and the spur run and reads the static error at +-20 ps alone. Its pump runs
+    # at the trim entry of the band that the search picks on the corner's tuning case, which is
+    # the band a corner run finds on its own oscillator.
+    if corner.sample:
+        band = band_of_case(corner)
+        trim_code = trim.read()[band]
+        offsets_ps = SAMPLE_OFFSETS_PS
+    else:
+        # One common mode serves every code, as in the model bench, which saves an operating
+        # point a code.
+        tank_cm = oscillator.common_mode(corner, 8)
+        band, counted, frequencies = oscillator.search_at(corner, tank_cm)
+        trim_code = trim.read()[band]        # the pump runs at the trim entry of the band the search picks
+        curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
+        vlock = curve.voltage_for(oscillator.TARGET_HZ)
+        gain = float(curve.gain(vlock))
+        varactor_f = oscillator.varactor_load(corner, band, vlock, tank_cm)
+        if varactor_f <= 0:
+            raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
+        offsets_ps = OFFSETS_PS
 
     # CHARGE AGAINST OFFSET
     skew = chain_skew(corner)
-    offsets_s = [offset * 1e-12 for offset in OFFSETS_PS]
+    offsets_s = [offset * 1e-12 for offset in offsets_ps]
     deck, windows = charge_deck(trim_code, VTUNE_POINTS, [offset - skew for offset in offsets_s])
     text = spice.run(corner, "charge", deck)
     spice.figures(text, ["done"])
     charge_points = transient_points(text)
     offsets, charges = charges_against_offset(corner.folder / "charge.txt", windows, corner.vdd)
     count = len(offsets_s)
+    print(f"band = {band}")
+    print(f"trim = {trim_code}")
     print(f"chain_skew_ps = {skew * 1e12:.2f}")
     errors, ratios, failures = [], [], []
     for index, vtune in enumerate(VTUNE_POINTS):
         measured = offsets[index * count:(index + 1) * count]
         charge = charges[index * count:(index + 1) * count]
         tag = f"{vtune * 1000:.0f}mv"
-        for planned, offset, value in zip(OFFSETS_PS, measured, charge):
+        for planned, offset, value in zip(offsets_ps, measured, charge):
             name = f"{tag}_{'m' if planned < 0 else 'p'}{abs(planned)}ps"
             print(f"offset_ps_{name} = {offset * 1e12:.2f}")
             print(f"charge_fc_{name} = {value * 1e15:.4f}")
-        ratios.append(pump.slope_ratio(measured, charge, NEAR_PS * 1e-12, FAR_PS * 1e-12))
-        slope = pump.slope(measured, charge, -FAR_PS * 1e-12, FAR_PS * 1e-12)
-        print(f"slope_ratio_{tag} = {ratios[-1]:.4f}")
-        print(f"charge_slope_fc_per_ps_{tag} = {slope * 1e3:.5f}")
+        if not corner.sample:
+            ratios.append(pump.slope_ratio(measured, charge, NEAR_PS * 1e-12, FAR_PS * 1e-12))
+            slope = pump.slope(measured, charge, -FAR_PS * 1e-12, FAR_PS * 1e-12)
+            print(f"slope_ratio_{tag} = {ratios[-1]:.4f}")
+            print(f"charge_slope_fc_per_ps_{tag} = {slope * 1e3:.5f}")
         # A pump that never balances over the offsets still prints its charges before the run fails
         try:
             errors.append(pump.zero_offset(measured, charge))
@@ -244,6 +267,11 @@ def main():
         print(f"zero_offset_ps_{tag} = {errors[-1] * 1e12:.2f}")
     if failures:
         raise measure.MeasureError("; ".join(failures))
+    print(f"static_phase_error_ps = {pump.worst_error(errors) * 1e12:.2f}")
+    if corner.sample:
+        print(f"time_points = {charge_points}")
+        return 0
+    print(f"dead_zone_slope_ratio = {pump.worst_ratio(ratios):.4f}")
 
     # SPUR IN LOCK
     # The zero-charge offset at the lock voltage is interpolated between the vtune points, which
@@ -260,14 +288,10 @@ def main():
     applied = measure.edge_errors(rises(wave["time"], wave["v(ref)"], corner.vdd),
                                   rises(wave["time"], wave["v(fdiv)"], corner.vdd))
 
-    print(f"band = {band}")
-    print(f"trim = {trim_code}")
     print(f"search_count = {counted[band]}")
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"varactor_pf = {varactor_f * 1e12:.4f}")
-    print(f"static_phase_error_ps = {pump.worst_error(errors) * 1e12:.2f}")
-    print(f"dead_zone_slope_ratio = {pump.worst_ratio(ratios):.4f}")
     print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")
     print(f"lock_offset_applied_ps = {np.mean(applied[-SPUR_READ_CYCLES:]) * 1e12:.2f}")
     print(f"ripple_uv = {ripple * 1e6:.3f}")
@@ -281,6 +305,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, spice.SimulationError, trim.TableError) as error:
+    except (measure.MeasureError, spice.SimulationError, trim.TableError, plant.PlantError) as error:
         print(f"pfdcp failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -32,6 +32,7 @@ class Corner:
             self.temp = float(environ["SIGNOFF_TEMP"])
         except KeyError as error:
             raise SimulationError(f"not run by signoff: {error.args[0]} is unset") from error
+        self.sample = environ.get("SIGNOFF_SEED", "") != ""          # a mismatch sample
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")

@@ -220,3 +220,14 @@ def test_varactor_loads_run_the_ends_and_interpolate():
     assert runs == [6] and len(measured) == 1
     with pytest.raises(measure.MeasureError):
         blocks.varactor_loads(lambda code, vtune: -1e-15, locks)
+
+
+def test_corner_knows_a_mismatch_sample(tmp_path):
+    corner = corner_in(tmp_path)
+    assert not corner.sample
+    environ = {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+        "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27",
+    }
+    assert not spice.Corner(environ=dict(environ, SIGNOFF_SEED="")).sample
+    assert spice.Corner(environ=dict(environ, SIGNOFF_SEED="3")).sample
