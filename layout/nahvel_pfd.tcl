@@ -77,7 +77,7 @@ set row_h 2.72
 set cell_w [dict create \
     tapvpwrvgnd_1 0.46 fill_1 0.46 fill_4 1.84 fill_8 3.68 \
     dfrtp_4 10.58 dfrtp_1 9.20 conb_1 1.38 inv_1 1.38 a21oi_2 3.22 \
-    dlygate4sd3_1 3.68 or2_1 2.30]
+    dlygate4sd3_1 3.68 or2_1 2.30 buf_2 1.84]
 set place [dict create]
 
 proc std {cell inst x row {mirror 0}} {
@@ -102,7 +102,7 @@ proc at {inst lx ly} {
 # pin points inside each cell's li1 pin, clear of its own metal1
 set pin [dict create \
     dfrtp_CLK {0.265 1.30} dfrtp_D {1.645 0.725} dfrtp_RB {4.07 0.70} \
-    dfrtp4_Q {10.235 1.20} dfrtp1_Q {9.005 1.12} conb_HI {0.345 1.0} \
+    dfrtp1_Q {9.005 1.12} state_Q {9.005 1.20} buf_X {1.23 1.20} conb_HI {0.345 1.0} \
     inv_A {0.485 1.195} inv_Y {0.935 1.185} \
     a21oi_A1 {1.12 1.16} a21oi_A2 {0.395 1.265} a21oi_B1 {2.9375 1.31} a21oi_Y {2.465 1.60} \
     dly_A {0.43 1.335} dly_X {3.455 1.16} \
@@ -128,10 +128,10 @@ std fill_8 fill_0a 15.18 0
 std fill_8 fill_0b 18.86 0
 std fill_4 fill_0c 22.54 0
 
-# row 1: divider flop and its late flag flop
-std dfrtp_4 x3 0.46 1
-std fill_8 fill_1a 11.04 1
-std fill_1 fill_1b 14.72 1
+# row 1: divider flop, its buffer and its late flag flop
+std dfrtp_1 x3 0.46 1
+std buf_2 x7 9.66 1
+std fill_8 fill_1a 11.50 1
 std dfrtp_1 x15 15.18 1
 
 # row 2: reset gate, enable inverter, tie cell, late flag gate
@@ -146,10 +146,10 @@ std fill_8 fill_2f 17.94 2
 std fill_1 fill_2e 21.62 2
 std or2_1 x17 22.08 2 1
 
-# row 3: reference flop and the second late flop
-std dfrtp_4 x2 0.46 3
-std fill_8 fill_3a 11.04 3
-std fill_1 fill_3b 14.72 3
+# row 3: reference flop, its buffer and the second late flop
+std dfrtp_1 x2 0.46 3
+std buf_2 x6 9.66 3
+std fill_8 fill_3a 11.50 3
 std dfrtp_1 x16 15.18 3
 
 # row 4: reference delay chain and the first late flop
@@ -271,26 +271,45 @@ via2 $xe $y_en
 wire metal3 0.3 [expr {$x_left+0.15}] $y_en $xe $y_en
 port_label en metal3 $x_left [expr {$y_en-0.15}] [expr {$x_left+0.5}] [expr {$y_en+0.15}] 5 input
 
-# qu: x2.Q, x5.A1, x14.D, and on to the up driver
-lassign [p x2 dfrtp4_Q] xq y_qu
+# flop Q to its buffer's A on li1 across the cell edge
+proc q_to_buffer {flop} {
+    lassign [at $flop 8.95 1.05] x1 y1
+    lassign [at $flop 9.50 1.35] x2 y2
+    rect li1 $x1 $y1 $x2 $y2
+}
+
+# up_state: x2.Q, x6.A, x5.A1
+q_to_buffer x2
+lassign [p x2 state_Q] xq y_qu
 lassign [p x5 a21oi_A1] xa ya
 mcon $xq $y_qu; via1 $xq $y_qu v v; via2 $xq $y_qu
 mcon $xa $ya; via1 $xa $ya v v
 wire metal2 0.2 $xa $ya $xa $y_qu
 via2 $xa $y_qu
+wire metal3 0.3 $xa $y_qu $xq $y_qu
+
+# qu: x6.X, x14.D, and on to the up driver
+lassign [p x6 buf_X] x_qu y_qu
+mcon $x_qu $y_qu; via1 $x_qu $y_qu v v; via2 $x_qu $y_qu
 lassign [p x14 dfrtp_D] xd yd
 mcon $xd $yd; via1 $xd $yd h h
 set xj 17.3
 via2 $xj $y_qu
 path metal2 0.2 [list $xj $y_qu $xj $yd $xd $yd]
 
-# qd: x3.Q, x5.A2, x15.D, and on to the dn driver
-lassign [p x3 dfrtp4_Q] xq y_qd
+# dn_state: x3.Q, x7.A, x5.A2
+q_to_buffer x3
+lassign [p x3 state_Q] xq y_qd
 lassign [p x5 a21oi_A2] xa ya
 mcon $xq $y_qd; via1 $xq $y_qd v v; via2 $xq $y_qd
 mcon $xa $ya; via1 $xa $ya v v
 wire metal2 0.2 $xa $ya $xa $y_qd
 via2 $xa $y_qd
+wire metal3 0.3 $xa $y_qd $xq $y_qd
+
+# qd: x7.X, x15.D, and on to the dn driver
+lassign [p x7 buf_X] x_qd y_qd
+mcon $x_qd $y_qd; via1 $x_qd $y_qd v v; via2 $x_qd $y_qd
 lassign [p x15 dfrtp_D] xd yd
 mcon $xd $yd; via1 $xd $yd v v
 via2 $xd $y_qd
@@ -543,9 +562,8 @@ lassign [pair 27.0 $up_names n $y_stub_in [expr {$y_stub_in+0.8}] $y_qu up upb 6
 lassign [pair 43.8 $dn_names p $y_stub_in $y_stub_in $y_qd dn dnb 8] x_dnin x_dnend
 
 # detector outputs to the driver inputs
-wire metal3 0.3 [lindex [p x2 dfrtp4_Q] 0] $y_qu $x_upin $y_qu
-wire metal3 0.3 [lindex [p x5 a21oi_A2] 0] $y_qd $x_dnin $y_qd
-wire metal3 0.3 [lindex [p x5 a21oi_A1] 0] $y_qu [lindex [p x2 dfrtp4_Q] 0] $y_qu
+wire metal3 0.3 $x_qu $y_qu $x_upin $y_qu
+wire metal3 0.3 $x_qd $y_qd $x_dnin $y_qd
 
 # SUPPLY PORTS
 port_label vdd metal1 $x_left [expr {$y_top-0.6}] [expr {$x_left+1.0}] $y_top 1 inout

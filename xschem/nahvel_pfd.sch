@@ -18,25 +18,33 @@ C {sky130_stdcells/conb_1.sym} -200 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd V
 C {lab_pin.sym} -140 -320 0 0 {name=l1 lab=one}
 C {lab_pin.sym} -140 -280 0 0 {name=l2 lab=zero}
 T {D tie} -260 -370 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_4.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 -20 0 0 {name=l3 lab=ref}
 C {lab_pin.sym} -90 0 0 0 {name=l4 lab=one}
 C {lab_pin.sym} -90 20 0 0 {name=l5 lab=rb}
-C {lab_pin.sym} 90 -20 0 0 {name=l6 lab=qu}
-T {up flop} -60 -70 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_4.sym} 0 600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 90 -20 0 0 {name=l6 lab=up_state}
+T {up flop, _1 for a light inner node and a short reset to Q} -60 -70 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 300 -20 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 -20 0 0 {name=l165 lab=up_state}
+C {lab_pin.sym} 340 -20 0 0 {name=l166 lab=qu}
+T {takes the driver and late flop load off the flop; _4 gave 60 ps more overlap} 200 -90 0 0 0.2 0.2 {}
+C {sky130_stdcells/dfrtp_1.sym} 0 600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -90 580 0 0 {name=l7 lab=div}
 C {lab_pin.sym} -90 600 0 0 {name=l8 lab=one}
 C {lab_pin.sym} -90 620 0 0 {name=l9 lab=rb}
-C {lab_pin.sym} 90 580 0 0 {name=l10 lab=qd}
-T {dn flop} -60 530 0 0 0.2 0.2 {}
+C {lab_pin.sym} 90 580 0 0 {name=l10 lab=dn_state}
+T {dn flop, as the up flop} -60 530 0 0 0.2 0.2 {}
+C {sky130_stdcells/buf_2.sym} 300 580 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 580 0 0 {name=l167 lab=dn_state}
+C {lab_pin.sym} 340 580 0 0 {name=l168 lab=qd}
+T {as the up buffer} 200 510 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 400 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 300 0 0 {name=l11 lab=en}
 C {lab_pin.sym} 440 300 0 0 {name=l12 lab=enb}
 T {enable polarity} 340 230 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21oi_2.sym} 400 1000 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 320 960 0 0 {name=l13 lab=qu}
-C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=qd}
+C {lab_pin.sym} 320 960 0 0 {name=l13 lab=up_state}
+C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=dn_state}
 C {lab_pin.sym} 320 1040 0 0 {name=l15 lab=enb}
 C {lab_pin.sym} 480 1000 0 0 {name=l16 lab=rb}
 T {reset on both high or en low} 340 930 0 0 0.2 0.2 {}
