@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 
-COUPLING_KEPT_F = 0.3e-15   # smaller couplings go to ground at both ends
+COUPLING_KEPT_F = 1e-15     # smaller couplings go to ground at both ends
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 

@@ -2,7 +2,8 @@
 
 Each entry is a failure met while designing, with its cause and the fix. Every figure comes from
 a schematic simulation in the block's own testbench (benches/BLOCK.sp, at tt unless a corner is
-named) or, for the last section, in the loop bench named there. None comes from a layout.
+named) or in the loop bench named there, except in the layout section, whose figures come from
+the drawn cells' extracted netlists where it says so.
 
 ## Bias (nahvel_bias)
 
@@ -226,3 +227,46 @@ named) or, for the last section, in the loop bench named there. None comes from 
   a time point when every core is busy, so a 2.5 to 3.8 us run takes 15 to 24 minutes, and
   loop_tran's two runs of 132 ns of the whole IP take about 16. Open.
 
+
+## Layout (nahvel_pfd, nahvel_cp)
+
+- **Top cell named after a path.** Magic's `save build/layout/nahvel_cp` renamed the cell to that
+  path, so the GDS had no top cell called nahvel_cp and extraction failed. The script now writes
+  the GDS first, then sets `cellname filepath` and saves.
+- **No generator for a res_high_po of W = 1.** The kit's resistor generators come in fixed widths
+  (0p35 to 5p73). The 0p69 generator with `w 1 wmax 1` draws W = 1, which Magic extracts as the
+  generic res_high_po. Its `nx` segments are left apart, so the script joins them on metal1.
+- **Cc wider than the MIM generator allows.** Cc is 31 x 31 um, past the generator's 30 um, so the
+  script passes `wmax 31 lmax 31`.
+- **Resistor ends on the wrong nets.** A coordinate `lassign` overwrote the loop variables that
+  held the resistors' end nets; extraction found 3 resistors against 4. The variables were renamed.
+- **NMOS steering pair drawn twice.** A repeated pair pattern gave W 6 against W 3; the match run
+  caught it and the repeat was removed.
+- **Metal3 pads under minimum area and p-diffusion too far from an n-tap.** The pads at the
+  capacitors' via drops were 0.38 um square (met3.6); they are 0.5 um now. The buffer's PMOS were
+  single W 15 fingers whose far end lay over 15 um from the row's n-tap strip (LU.3); they are three
+  W 5 fingers each.
+- **Shared guard rings in the detector.** One ring shared by neighbouring transistors gave 48
+  Magic errors (subcells that partly overlap); each device keeps its own ring on a 2.1 um pitch.
+- **A metal2 notch.** A 0.2 um wire between a via2 and a via1 pad left a spacing error; the wire is
+  0.28 um wide.
+- **Decap cells as filler.** LVS found two extra nfets and two extra pfet_hvt, because a decap's
+  gate is not on its source and drain, so it is no shorted dummy. Fill cells replace them.
+- **Drawn overlap 0.697 ns at slow against 0.6.** The kit flops' own extracted parasitics slowed
+  the reset loop far more than the wiring did: at tt, ref to qu went from 287 to 480 ps and the
+  reset to qu fall from 238 to 356 ps in the dfrtp_4, and removing every wire capacitor on rb, qu
+  and qd together saved only 119 ps. The dfrtp_4's reset pulls its inner node up through one
+  0.42 um PMOS against four output inverters. A dfrtp_1 alone was no faster (534 ps at tt in a
+  scratch deck), since its one output inverter then drove the whole driver load; a dfrtp_1 with a
+  buf_2 on Q gave 292 / 444 / 182 ps drawn (tt / slow / fast). A buf_1 was too weak to lift up
+  past half supply, and a buf_4 lengthened the overlap by 60 ps.
+- **Extracted pump four to five times slower to simulate.** Magic extracts each finger of each unit
+  as its own device (531 devices against 119 in the schematic), and 1,800 small couplings make
+  the pump's 92 nets nearly a full matrix. The project's own extraction (`make layout`,
+  layout/extract.tcl and nahvel/pex.py) merges parallel devices in Magic and moves each coupling
+  under 1 fF to ground at both ends, so that every net keeps its capacitance. The cp bench at tt
+  then took 146 s against 524 s (figures unchanged), and signoff checks that this netlist matches
+  the schematic and holds Magic's capacitance.
+- **Inner nets without names.** The merged netlist named the pump's inner nets after Magic's
+  coordinates, so the cp bench's probe of `xcp.idle` failed. Every routed track of the pump now
+  carries its net's label.
