@@ -11,7 +11,7 @@ from nahvel import measure, oscillator, plant, pump, spice, testbed, trim
 
 PERIOD = testbed.REF_PERIOD
 VTUNE_POINTS = (0.45, 0.85, 1.25)
-OFFSETS_PS = (-200, -20, 20, 200)
+OFFSETS_PS = (-200, -40, -20, 20, 40, 200)   # the static error reads between the two that bracket it
 SAMPLE_OFFSETS_PS = (-40, 40)  # a mismatch sample reads the static error alone
 NEAR_PS = 20
 FAR_PS = 200
@@ -104,8 +104,9 @@ def chain_skew(corner):
 def edge_plan(vtunes, offsets):
     """Edges, read windows and vctrl steps of one run through every vtune and offset.
 
-    Each offset gets one cycle. The pump's inner nodes recover within the cycle (a second cycle
-    at the same offset read within 0.15 fC at tt), and each vtune starts after a quiet wait.
+    Each offset gets one cycle. After each step of vctrl one cycle at zero offset is left unread:
+    the first cycle after a step read up to 4.7 fC away from the second at the same offset (tt,
+    1.25 V), while a second and a third agree within 0.15 fC.
     """
     references, dividers, windows, steps = [], [], [], []
     edge = FIRST_EDGE_S
@@ -114,6 +115,9 @@ def edge_plan(vtunes, offsets):
             step = windows[-1][1]
             steps.append((step, vtunes[index - 1], vtune))
             edge = step + RAMP_S + SETTLE_S + WINDOW_LEAD_S
+        references.append(edge)
+        dividers.append(edge)
+        edge += PERIOD
         for offset in offsets:
             references.append(edge)
             dividers.append(edge + offset)
