@@ -362,6 +362,9 @@ set y_qin 6.2
 set y_xa 7.6
 set y_xb 8.4
 
+# device widths, as in the schematic
+array set w {inv_n 1.5 inv_p 1.6 pass_n 0.8 pass_p 3.6 out_n 3.45 out_p 6 lat_n 1.6 lat_p 2.25}
+
 # ring: the ring side facing the channel; far: the ring side facing the rail
 proc nfet {name w cx} {
     global y_n
@@ -427,7 +430,7 @@ proc gates {ndev pdev s y_stub} {
 
 # one driver pair; load is "n" (gate-loaded NMOS) or "p" (nf 2 PMOS)
 proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
-    global col y_up_h y_qn y_qin y_xa y_xb y_top
+    global col y_up_h y_qn y_qin y_xa y_xb y_top w
     lassign $names inv_p inv_n pass_n pass_p out_pa out_na out_pb out_nb lat_pb lat_nb lat_pa lat_na load_a load_b
 
     set wl [expr {$load eq "p" ? 2.62 : $col}]
@@ -436,12 +439,12 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
     set c7 [expr {$x0+$wl+6*$col+$wl/2.0}]
 
     # devices, half A (s=-1) left of the axis, half B (s=+1) right
-    set n1 [nfet $lat_na 2.1 $c(1)];  set p1 [pfet $lat_pa 3 $c(1)]
-    set n2 [nfet $out_na 3.45 $c(2)]; set p2 [pfet $out_pa 6 $c(2)]
-    set n3 [nfet $inv_n 1.4 $c(3)];   set p3 [pfet $inv_p 1.6 $c(3)]
-    set n4 [nfet $pass_n 1.2 $c(4)];  set p4 [pfet $pass_p 1.6 $c(4)]
-    set n5 [nfet $out_nb 3.45 $c(5)]; set p5 [pfet $out_pb 6 $c(5)]
-    set n6 [nfet $lat_nb 2.1 $c(6)];  set p6 [pfet $lat_pb 3 $c(6)]
+    set n1 [nfet $lat_na $w(lat_n) $c(1)];  set p1 [pfet $lat_pa $w(lat_p) $c(1)]
+    set n2 [nfet $out_na $w(out_n) $c(2)];  set p2 [pfet $out_pa $w(out_p) $c(2)]
+    set n3 [nfet $inv_n $w(inv_n) $c(3)];   set p3 [pfet $inv_p $w(inv_p) $c(3)]
+    set n4 [nfet $pass_n $w(pass_n) $c(4)]; set p4 [pfet $pass_p $w(pass_p) $c(4)]
+    set n5 [nfet $out_nb $w(out_n) $c(5)];  set p5 [pfet $out_pb $w(out_p) $c(5)]
+    set n6 [nfet $lat_nb $w(lat_n) $c(6)];  set p6 [pfet $lat_pb $w(lat_p) $c(6)]
 
     # stages: sources to rails, drains joined, gates joined
     foreach k {1 2 3 5 6} s {-1 -1 -1 1 1} {
@@ -562,7 +565,11 @@ lassign [pair 27.0 $up_names n $y_stub_in [expr {$y_stub_in+0.8}] $y_qu up upb 6
 lassign [pair 43.8 $dn_names p $y_stub_in $y_stub_in $y_qd dn dnb 8] x_dnin x_dnend
 
 # detector outputs to the driver inputs
-wire metal3 0.3 $x_qu $y_qu $x_upin $y_qu
+# qu runs on past its input as an open stub, so that qu and qd load their buffers
+# alike. The stub runs over the denser up pair, so about half of qd's extra run
+# matches qd's capacitance (each fF between them skews up and dn by about 4 ps).
+set qu_stub [expr {($x_dnin - $x_upin)*0.48}]
+wire metal3 0.3 $x_qu $y_qu [expr {$x_upin + $qu_stub}] $y_qu
 wire metal3 0.3 $x_qd $y_qd $x_dnin $y_qd
 
 # SUPPLY PORTS

@@ -54,24 +54,24 @@ C {lab_pin.sym} 980 0 0 0 {name=l18 lab=qu}
 C {lab_pin.sym} 1020 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 1020 0 0 0 {name=l20 lab=vdd}
 T {inverting arm, delay as gate} 1040 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mu2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=Mu2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l21 lab=qun}
 C {lab_pin.sym} 980 200 0 0 {name=l22 lab=qu}
 C {lab_pin.sym} 1020 230 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l24 lab=vss}
-T {inverting arm, delay as gate} 1040 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mu3 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverting arm, fall sets the set-edge crossing} 1040 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=Mu3 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l25 lab=qup}
 C {lab_pin.sym} 1280 0 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 1320 30 0 0 {name=l27 lab=qu}
 C {lab_pin.sym} 1320 0 0 0 {name=l28 lab=vss}
-T {pass arm, matches inverter delay} 1340 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mu4 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pass arm, carries the reset edge} 1340 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=Mu4 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 230 0 0 {name=l29 lab=qup}
 C {lab_pin.sym} 1280 200 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 1320 170 0 0 {name=l31 lab=qu}
 C {lab_pin.sym} 1320 200 0 0 {name=l32 lab=vdd}
-T {pass arm, matches inverter delay} 1340 160 0 0 0.2 0.2 {}
+T {pass arm, carries the set edge; wide so it keeps up at ss and 125 C} 1340 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 500 0 0 {name=Mu5 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 530 0 0 {name=l33 lab=up}
 C {lab_pin.sym} 980 500 0 0 {name=l34 lab=qun}
@@ -96,54 +96,54 @@ C {lab_pin.sym} 1280 700 0 0 {name=l46 lab=qup}
 C {lab_pin.sym} 1320 730 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1320 700 0 0 {name=l48 lab=vss}
 T {drives pump gate and wire} 1340 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=Mu9 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 500 0 0 {name=Mu9 L=0.15 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l49 lab=upb}
 C {lab_pin.sym} 1580 500 0 0 {name=l50 lab=up}
 C {lab_pin.sym} 1620 470 0 0 {name=l51 lab=vdd}
 C {lab_pin.sym} 1620 500 0 0 {name=l52 lab=vdd}
-T {weak latch, aligns crossing} 1640 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MuA L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 1640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 700 0 0 {name=MuA L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 0 {name=l53 lab=upb}
 C {lab_pin.sym} 1580 700 0 0 {name=l54 lab=up}
 C {lab_pin.sym} 1620 730 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 700 0 0 {name=l56 lab=vss}
-T {weak latch, aligns crossing} 1640 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=MuB L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 1640 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 500 0 0 {name=MuB L=0.15 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 530 0 0 {name=l57 lab=up}
 C {lab_pin.sym} 1880 500 0 0 {name=l58 lab=upb}
 C {lab_pin.sym} 1920 470 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1920 500 0 0 {name=l60 lab=vdd}
-T {weak latch, aligns crossing} 1940 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MuC L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 1940 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 700 0 0 {name=MuC L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 670 0 0 {name=l61 lab=up}
 C {lab_pin.sym} 1880 700 0 0 {name=l62 lab=upb}
 C {lab_pin.sym} 1920 730 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 1920 700 0 0 {name=l64 lab=vss}
-T {weak latch, aligns crossing} 1940 660 0 0 0.2 0.2 {}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 1940 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 0 0 0 {name=Md1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 30 0 0 {name=l65 lab=qdn}
 C {lab_pin.sym} 2180 0 0 0 {name=l66 lab=qd}
 C {lab_pin.sym} 2220 -30 0 0 {name=l67 lab=vdd}
 C {lab_pin.sym} 2220 0 0 0 {name=l68 lab=vdd}
 T {inverting arm, delay as gate} 2240 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Md2 L=0.15 W=1.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 200 0 0 {name=Md2 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 170 0 0 {name=l69 lab=qdn}
 C {lab_pin.sym} 2180 200 0 0 {name=l70 lab=qd}
 C {lab_pin.sym} 2220 230 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 2220 200 0 0 {name=l72 lab=vss}
-T {inverting arm, delay as gate} 2240 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Md3 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {inverting arm, fall sets the set-edge crossing} 2240 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 0 0 0 {name=Md3 L=0.15 W=0.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 -30 0 0 {name=l73 lab=qdp}
 C {lab_pin.sym} 2480 0 0 0 {name=l74 lab=vdd}
 C {lab_pin.sym} 2520 30 0 0 {name=l75 lab=qd}
 C {lab_pin.sym} 2520 0 0 0 {name=l76 lab=vss}
-T {pass arm, matches inverter delay} 2540 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=Md4 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {pass arm, carries the reset edge} 2540 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2500 200 0 0 {name=Md4 L=0.15 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2520 230 0 0 {name=l77 lab=qdp}
 C {lab_pin.sym} 2480 200 0 0 {name=l78 lab=vss}
 C {lab_pin.sym} 2520 170 0 0 {name=l79 lab=qd}
 C {lab_pin.sym} 2520 200 0 0 {name=l80 lab=vdd}
-T {pass arm, matches inverter delay} 2540 160 0 0 0.2 0.2 {}
+T {pass arm, carries the set edge; wide so it keeps up at ss and 125 C} 2540 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 500 0 0 {name=Md5 L=0.15 W=6.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 530 0 0 {name=l81 lab=dn}
 C {lab_pin.sym} 2180 500 0 0 {name=l82 lab=qdn}
@@ -168,30 +168,30 @@ C {lab_pin.sym} 2480 700 0 0 {name=l94 lab=qdp}
 C {lab_pin.sym} 2520 730 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 2520 700 0 0 {name=l96 lab=vss}
 T {drives pump gate and wire} 2540 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=Md9 L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 500 0 0 {name=Md9 L=0.15 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 530 0 0 {name=l97 lab=dnb}
 C {lab_pin.sym} 2780 500 0 0 {name=l98 lab=dn}
 C {lab_pin.sym} 2820 470 0 0 {name=l99 lab=vdd}
 C {lab_pin.sym} 2820 500 0 0 {name=l100 lab=vdd}
-T {weak latch, aligns crossing} 2840 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MdA L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 2840 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 700 0 0 {name=MdA L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 670 0 0 {name=l101 lab=dnb}
 C {lab_pin.sym} 2780 700 0 0 {name=l102 lab=dn}
 C {lab_pin.sym} 2820 730 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 2820 700 0 0 {name=l104 lab=vss}
-T {weak latch, aligns crossing} 2840 660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 500 0 0 {name=MdB L=0.15 W=3.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 2840 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 500 0 0 {name=MdB L=0.15 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 530 0 0 {name=l105 lab=dn}
 C {lab_pin.sym} 3080 500 0 0 {name=l106 lab=dnb}
 C {lab_pin.sym} 3120 470 0 0 {name=l107 lab=vdd}
 C {lab_pin.sym} 3120 500 0 0 {name=l108 lab=vdd}
-T {weak latch, aligns crossing} 3140 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MdC L=0.15 W=2.1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 3140 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 700 0 0 {name=MdC L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3120 670 0 0 {name=l109 lab=dn}
 C {lab_pin.sym} 3080 700 0 0 {name=l110 lab=dnb}
 C {lab_pin.sym} 3120 730 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 3120 700 0 0 {name=l112 lab=vss}
-T {weak latch, aligns crossing} 3140 660 0 0 0.2 0.2 {}
+T {weak latch, under half the output stage; stronger pulled the crossings apart} 3140 660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 0 0 0 {name=MX0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3420 -30 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 3380 0 0 0 {name=l114 lab=up}
