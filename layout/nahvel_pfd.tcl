@@ -278,15 +278,20 @@ proc q_to_buffer {flop} {
     rect li1 $x1 $y1 $x2 $y2
 }
 
+# A flop's Q to its buffer and to the reset gate's input
+proc state_route {flop gate_pin} {
+    q_to_buffer $flop
+    lassign [p $flop state_Q] xq yq
+    lassign [p x5 $gate_pin] xa ya
+    mcon $xq $yq; via1 $xq $yq v v; via2 $xq $yq
+    mcon $xa $ya; via1 $xa $ya v v
+    wire metal2 0.2 $xa $ya $xa $yq
+    via2 $xa $yq
+    wire metal3 0.3 $xa $yq $xq $yq
+}
+
 # up_state: x2.Q, x6.A, x5.A1
-q_to_buffer x2
-lassign [p x2 state_Q] xq y_qu
-lassign [p x5 a21oi_A1] xa ya
-mcon $xq $y_qu; via1 $xq $y_qu v v; via2 $xq $y_qu
-mcon $xa $ya; via1 $xa $ya v v
-wire metal2 0.2 $xa $ya $xa $y_qu
-via2 $xa $y_qu
-wire metal3 0.3 $xa $y_qu $xq $y_qu
+state_route x2 a21oi_A1
 
 # qu: x6.X, x14.D, and on to the up driver
 lassign [p x6 buf_X] x_qu y_qu
@@ -298,14 +303,7 @@ via2 $xj $y_qu
 path metal2 0.2 [list $xj $y_qu $xj $yd $xd $yd]
 
 # dn_state: x3.Q, x7.A, x5.A2
-q_to_buffer x3
-lassign [p x3 state_Q] xq y_qd
-lassign [p x5 a21oi_A2] xa ya
-mcon $xq $y_qd; via1 $xq $y_qd v v; via2 $xq $y_qd
-mcon $xa $ya; via1 $xa $ya v v
-wire metal2 0.2 $xa $ya $xa $y_qd
-via2 $xa $y_qd
-wire metal3 0.3 $xa $y_qd $xq $y_qd
+state_route x3 a21oi_A2
 
 # qd: x7.X, x15.D, and on to the dn driver
 lassign [p x7 buf_X] x_qd y_qd
