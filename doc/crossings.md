@@ -40,3 +40,19 @@ complementary outputs cross 15 ps apart (5 ps planned) and its up and dn paths d
 (5 ps planned). They bear on the static phase error, which the pfdcp bench reads once it is built.
 The pfd, tspc16 and vco runs above are the benches under signoff sim on the schematics, with the
 oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut's.
+
+## Drawn detector and pump
+
+The drawn cells were run at the same two crossings with `signoff sim signoff/nahvel_pfdcp.toml`
+(`--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), which
+simulates their extracted netlists. The detector here is the drawn one with dfrtp_1 flops and a
+buf_2 on each output.
+
+| Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
+|---|---|---|---|
+| pfd (drawn) | overlap (ns), late_lead, late_lag, late_zero | 0.367, 1, 1, 0 | 0.241, 1, 1, 0 |
+| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 14.6, 16.6; 2.2 | 2.7, 3.4; 3.1 |
+
+The drawn detector meets its row (0.6 ns) at both crossings and its up and dn paths stay within
+3.1 ps of each other. The complementary crossings at the cold crossing are still 14.6 and 16.6
+ps apart against the 5 ps planned, as on the schematic before.
