@@ -7,8 +7,9 @@ logic's sequences and the CPU time of the longest run). Only faults that could b
 failing case were kept. A second reading of the plan added cases C1 to C4. The plan carries every
 fix below, and no limit of the specification was eased.
 
-Each row names the test or run that covers it, with figures from the last CI run on the
-schematics. A run marked *later* belongs to a part that is not built yet and stands in
+Each row names the test or run that covers it, with figures from the last CI run, on the
+schematics except for the detector and pump, which are drawn and simulated from their extraction.
+A run marked *later* belongs to a part that is not built yet and stands in
 ``signoff/pending`` until it is.
 
 .. list-table::
@@ -243,3 +244,21 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        oscillator fixture places at 3.2 GHz, and the correction is their difference.
      - ``loop_tran`` rows lock_transistors at every corner: corrections of -10.20, -10.25 and
        -7.64 ps against a 50 ps late start
+   * - F14
+     - Drawn, the detector's whole overlap reached 0.490 ns at tt and 0.697 ns at slow (0.35 and
+       0.6 allowed): the kit flops' own extracted parasitics slowed the reset-to-Q of the
+       dfrtp_4 far more than the wiring did.
+     - high
+     - dfrtp_1 flops, each with a buf_2 on Q so that the reset loop sees a light node; the
+       drivers resized for the buffers' edges, and one equal gate load on every output.
+     - ``pfd`` rows pfd_overlap_tt and pfd_overlap, and pfd_overlap_drawn in
+       ``signoff/nahvel_pfdcp.toml``, all on the drawn cell
+   * - F15
+     - Drawn, the pump balanced 64.5 / 95.3 / 66.9 ps away from zero offset (tt / slow / fast,
+       30 allowed). Both PMOS steering switches sat under threshold while up and upb crossed at
+       mid-supply, so the up current stalled into up_common and its charge went to idle.
+     - high
+     - Make-before-break steering: the pump drives its own steering gates, the PMOS pair's
+       crossing low and the NMOS pair's high, from one inv_2 on each of the detector's lines.
+     - ``pfdcp`` rows static_phase_error, dead_zone and reference_spur on the drawn cells;
+       static_phase_error_mismatch (pending: some 25 ps of spread at tt)

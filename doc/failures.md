@@ -270,3 +270,63 @@ the drawn cells' extracted netlists where it says so.
 - **Inner nets without names.** The merged netlist named the pump's inner nets after Magic's
   coordinates, so the cp bench's probe of `xcp.idle` failed. Every routed track of the pump now
   carries its net's label.
+- **Detector crossings after the buf_2.** The buffers' slower edges unbalanced the drivers'
+  inverting and pass arms: drawn crossings reached 11.1 / 7.0 ps at slow against 5 ps. A wider
+  pass PMOS (3.6 um) and a narrower pass NMOS (0.8 um), a lighter weak latch (a 50% stronger one
+  took a crossing from 6 to 17 ps) and an open metal3 stub on qu that matches qd's capacitance
+  (0.48 of qd's extra length, since the stub runs over the denser up pair; a stub of the full
+  length overshot by 1.2 fF, and each fF between qu and qd skews up against dn by about 4 ps)
+  brought the worst crossing to 6.3 ps.
+- **Dummy loads sized for a pump that changed.** The detector carried an NMOS W 3 on up and upb
+  and a PMOS W 10 on dn and dnb, each the twin of the pump's steering gate on the other line.
+  Once the pump took every line into an inv_2, the PMOS dummies only slowed dn against up. Every
+  output now carries one NMOS W 3, and the drawn crossings are 1.2 / 0.8, 3.9 / 3.4 and 2.0 /
+  2.2 ps (tt / slow / fast), with the up and dn paths 4.2, 5.1 and 3.6 ps apart.
+
+## Static phase error of the drawn detector and pump (pfdcp bench)
+
+- **Default charge tolerance.** With ngspice's chgtol (10 fC) the net charge of a cycle was off by
+  up to 4 fC (about 30 ps of offset), the charge against offset was not even monotonic, and the
+  spur run read five times the ripple. At 1 fC it was still 0.6 fC off; 0.1 fC repeats within
+  0.2 fC of 0.01 fC.
+- **Offsets planned at the sources.** The divider's stimulus chain carries 10 fF more wire, so the
+  planned +-20 ps landed at +20 / +60 ps at slow. A short run now times the two chains and
+  corrects the plan.
+- **The first cycle after a step of vctrl.** It read up to 4.7 fC away from the next cycle at the
+  same offset (tt, 1.25 V), which biased the wide slope of the dead-zone figure. One unread cycle
+  at zero offset now follows every step.
+- **34.8 / 61.6 / 37.6 ps on the schematic, 64.5 / 95.3 / 66.9 ps drawn (tt / slow / fast).** A
+  probe split vctrl and idle at the four steering drains. The down side delivered its charge
+  within 0.6 fC, the up side only 26.5 of its 31 fC. With vctrl at 0.85 V or below, up_common
+  sits near 1.05 V, so when up and upb cross at mid-supply both PMOS switches see a Vsg near
+  0.15 V: the up current stalls for tens of ps, charges up_common (140 fF in the schematic, with
+  188 fF more of wiring drawn) and that charge goes to idle. Three attempts on the switches moved
+  the error by a few ps only (schematic, tt, worst over vtune): PMOS switches of lvt type,
+  L 0.35, 31.9 ps; NMOS switches of twice the width, 37.3 ps; half-size dummy switches on the
+  complementary lines, 35.0 ps.
+- **Make-before-break steering.** The pump now drives its four steering gates itself: an inv_2 on
+  each of the detector's lines, then a nor2_4 with tied inputs for each PMOS gate (strong pull-down,
+  so the PMOS gates cross low and one switch always conducts) and a nand2_4 for each NMOS gate
+  (crossing high). On the drawn cells the error fell to -20.3 / 17.9 / 16.9 ps. Drivers drawn
+  inside the pump's device rows first put each of the detector's lines into two routing channels
+  (26 to 32 fF more, 11 to 13 fF between up and upb), and the detector made slow, partial pulses
+  (-72.6 / -120.8 ps at tt): the first stage now sits at the edge where the lines enter. Kit
+  gates of drive 1 or 2 could not swing 25 to 45 fF of link within a 200 ps pulse, so the switch
+  that should open never did and the pair only split the current.
+- **Mismatch.** With mismatch the balance moves by some 25 ps (tt, eight seeds by hand: -23.6,
+  21.2, -19.6, 33.0, 39.8 ps, and two samples past +-40 ps at 0.45 V), so the mismatch row
+  stands pending. The kit gates of the steering drivers and the detector's paths are the next
+  suspects. Seed 3 stops on a time step too small in the first read cycle at tt, in the pump and
+  in the detector alike; not yet understood.
+
+## CI time
+
+- **Extracted cells in the loop benches.** loop_settle at tt took 1127 s of CPU with Magic's full
+  coupling against 853 s on the schematics, and 919 s with couplings under 1 fF grounded.
+- **A 100 ps step in loop_settle.** It took 631 s at tt, but at slow vtune moved 2.05 mV over the
+  last 20 cycles (the lock criterion allows 2 mV), so the run stays at 50 ps.
+- **A 200 ps step in the agreement run.** 17% less CPU, but the step error moved from 5.11 to
+  8.74%, so it stays at 100 ps.
+- **Save lists.** No measurable gain on the oscillator, detector and pump decks, whose cost is
+  in the device equations; the divide-by-2 bench's sweeps now stop at their first failure and
+  the divide-by-16 bench runs KLU.
