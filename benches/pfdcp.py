@@ -262,12 +262,17 @@ def main():
             slope = pump.slope(measured, charge, -FAR_PS * 1e-12, FAR_PS * 1e-12)
             print(f"slope_ratio_{tag} = {ratios[-1]:.4f}")
             print(f"charge_slope_fc_per_ps_{tag} = {slope * 1e3:.5f}")
-        # A pump that never balances over the offsets still prints its charges before the run fails
+        # A pump that never balances over the offsets balances beyond them, on the line through
+        # the two offsets nearest its balance; one that pushes the wrong way fails the run.
         try:
             errors.append(pump.zero_offset(measured, charge))
-        except measure.MeasureError as error:
-            failures.append(f"at {vtune:.2f} V: {error}")
-            continue
+        except measure.MeasureError:
+            try:
+                errors.append(pump.extrapolated_zero(measured, charge))
+            except measure.MeasureError as error:
+                failures.append(f"at {vtune:.2f} V: {error}")
+                continue
+            print(f"zero_offset_extrapolated_{tag} = 1")
         print(f"zero_offset_ps_{tag} = {errors[-1] * 1e12:.2f}")
     if failures:
         raise measure.MeasureError("; ".join(failures))

@@ -52,6 +52,26 @@ def zero_offset(offsets, charges):
     return float(low + (high - low) * -charges[index] / (charges[index + 1] - charges[index]))
 
 
+def extrapolated_zero(offsets, charges):
+    """Offset of zero net charge beyond the measured offsets, on the line through the two nearest.
+
+    Serves a pump whose charge keeps one sign over every offset: the balance then lies past the
+    end whose charge is smallest, and the line through that end's two offsets must rise.
+    """
+    offsets, charges = ordered(offsets, charges)
+    if np.all(charges < 0):
+        pair = slice(-2, None)
+    elif np.all(charges > 0):
+        pair = slice(0, 2)
+    else:
+        raise measure.MeasureError("the net charge changes sign, so its zero lies inside the offsets")
+    (low, high), (first, second) = offsets[pair], charges[pair]
+    rise = (second - first) / (high - low)
+    if not rise > 0:
+        raise measure.MeasureError("the net charge falls as the divider comes later")
+    return float(low - first / rise)
+
+
 def slope(offsets, charges, low, high, tolerance=10e-12):
     """Charge slope between the measured offsets nearest low and high, each within tolerance, in C/s."""
     offsets, charges = ordered(offsets, charges)

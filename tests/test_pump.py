@@ -187,3 +187,19 @@ def test_spur_known_answer():
 def test_spur_without_gain_or_ripple_fails(gain, amplitude):
     with pytest.raises(measure.MeasureError):
         pump.spur_dbc(gain, amplitude, 100e6)
+
+
+def test_extrapolated_zero_beyond_either_end():
+    offsets, charges = line([-200, -40, 40, 200], 300.0)
+    assert pump.extrapolated_zero(offsets, charges) == pytest.approx(300e-12, abs=1e-15)
+    offsets, charges = line([-200, -40, 40, 200], -260.0)
+    assert pump.extrapolated_zero(offsets, charges) == pytest.approx(-260e-12, abs=1e-15)
+
+
+def test_extrapolated_zero_needs_one_sign_and_a_rise():
+    offsets, charges = line([-200, -20, 20, 200], 5.0)
+    with pytest.raises(measure.MeasureError):
+        pump.extrapolated_zero(offsets, charges)
+    offsets, charges = line([-200, -20, 20, 200], 400.0, slope=-SLOPE)
+    with pytest.raises(measure.MeasureError):
+        pump.extrapolated_zero(offsets, charges)
