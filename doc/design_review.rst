@@ -250,7 +250,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        dfrtp_4 far more than the wiring did.
      - high
      - dfrtp_1 flops, each with a buf_2 on Q so that the reset loop sees a light node; the
-       drivers resized for the buffers' edges, and one equal gate load on every output.
+       drivers resized for the buffers' edges.
      - ``pfd`` rows pfd_overlap_tt and pfd_overlap, and pfd_overlap_drawn in
        ``signoff/nahvel_pfdcp.toml``, all on the drawn cell
    * - F15
@@ -258,7 +258,9 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        30 allowed). Both PMOS steering switches sat under threshold while up and upb crossed at
        mid-supply, so the up current stalled into up_common and its charge went to idle.
      - high
-     - Make-before-break steering: the pump drives its own steering gates, the PMOS pair's
-       crossing low and the NMOS pair's high, from one inv_2 on each of the detector's lines.
-     - ``pfdcp`` rows static_phase_error, dead_zone and reference_spur on the drawn cells;
-       static_phase_error_mismatch (pending: some 25 ps of spread at tt)
+     - Open. Make-before-break drivers in the pump met the bench's row, but the closed loop on
+       the same cells then settled 50 to 77 ps early and missed lock, so they were taken out
+       (doc/failures.md). Next: find what the loop on its filter sees that the held-vctrl
+       measurement does not, then shrink up_common or steer on the cascodes' sources.
+     - ``pfdcp`` rows static_phase_error and static_phase_error_mismatch (pending); dead_zone
+       and reference_spur on the drawn cells

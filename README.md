@@ -23,8 +23,9 @@ nfet_01v8's body is the substrate, so the varactor works in inversion: the speci
 accumulation varactor, and no accumulation device can be made from an nfet_01v8. The control logic
 `nahvel_ctrl` (SystemVerilog) powers the blocks up in turn, picks the band by a binary search on
 counts of the divided clock, sets the pump trim of that band from a table that the phase-domain
-model derives, and judges lock on the detector's late flag. Nothing is drawn yet, and the noise
-estimate, the logic's flow and the bring-up code are not written yet.
+model derives, and judges lock on the detector's late flag. The detector and the pump are drawn
+in Magic (`layout/`), and every bench simulates them from their extraction. The noise estimate,
+the logic's flow and the bring-up code are not written yet.
 
 ## Results
 
@@ -106,6 +107,42 @@ The project adds its own rows for the block benches, each held at every corner.
 | converter_clock (periods missed) | 0 | 0 | 0 | 0 | `c2c` |
 | bias_startup, bias_startup_fast | 1 | 1, 1 | 1, 1 | 1, 1 | `bias` |
 
+### Drawn detector and pump
+
+The detector and the pump are drawn in Magic from the kit's device generators and standard cells,
+every wire placed by its script. The pump's up and down sources are unit arrays placed
+point-symmetrically with dummies at their ends, each unit's cascode beside it, and its steering
+pairs and the buffer's input pairs are interdigitated with dummies. The detector's two output
+drivers are mirrored halves, and up/upb and dn/dnb leave it as matched pairs on metal4.
+
+![layout of the detector (left) and the pump](doc/layout_pfdcp.png)
+
+Figures of `signoff run signoff/nahvel_pfdcp.toml` in the same CI run (drawn cells, extracted):
+
+| Cell | Size (um) | Area (um2) | Wiring (fF) | DRC (Magic, KLayout) | LVS |
+|---|---|---|---|---|---|
+| nahvel_pfd | @@PFDSIZE | @@PFDAREA | @@PFDWIRE | clean | matched |
+| nahvel_cp | @@CPSIZE | @@CPAREA | @@CPWIRE | clean | matched |
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+@@DRAWNROWS
+
+The rows of the `pfdcp` bench read the drawn detector and pump from their extraction, with the
+bias and the filter as schematics and the oscillator gain from its own short run at that corner
+(`signoff/nahvel.toml`):
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+@@PFDCPROWS
+
+The static phase error misses: the pump balances tens of ps from zero offset because both PMOS
+steering switches sit under threshold while up and upb cross at mid-supply, so the up current
+stalls into up_common and its charge goes to idle. Drivers in the pump that made the steering
+make-before-break met the row in this bench, but the closed loop on the same drawn cells then
+settled 50 to 77 ps early and missed lock, so they were taken out again (`doc/failures.md`,
+design review F15); the row stands in `signoff/pending` with its attempts.
+
 Two planted faults are caught: C1 of the loop filter drawn with 2 units instead of 20
 (`tests/faults/lpf_c1_units.patch`, row phase_margin) and a band search that keeps its trial bit
 on the wrong sense of the count (`tests/faults/search_sense.patch`, row logic_bench).
@@ -157,10 +194,16 @@ SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 | Command | What it does |
 |---|---|
 | `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`). |
-| `make ci` | The tests: pytest on the measurement and model code, then `signoff run signoff/nahvel.toml` at every corner. `.ci/run` calls it. |
+| `make ci` | The tests: pytest on the measurement and model code, then `signoff run` on both configurations at once: `signoff/nahvel.toml` (every row, at every corner) and `signoff/nahvel_pfdcp.toml` (the drawn detector and pump: DRC, LVS, extraction and their rows). `.ci/run` calls it. |
 
-`make behavioural` runs the loop on behavioural blocks (no PDK) to check the pump and filter
-values, and `make plots` redraws the plots in `doc/` from the run that `make loop` leaves.
+`make layout` draws the detector and the pump in Magic (`layout/nahvel_pfd.tcl`,
+`layout/nahvel_cp.tcl`) into `build/layout/`, and extracts each into `build/pex/` with
+`layout/extract.tcl` and `nahvel/pex.py`: capacitance only, parallel devices merged, couplings
+under 1 fF moved to ground at both ends (so every net keeps its capacitance), inner nets named
+from the script's labelled tracks and ports in the schematic's order. The benches simulate that
+netlist, and signoff checks that it matches the schematic and holds Magic's capacitance.
+`make layout_plot` redraws `doc/layout_pfdcp.png` from the GDS. `make behavioural` runs the
+loop on behavioural blocks (no PDK) to check the pump and filter values, and `make plots` redraws the plots in `doc/` from the run that `make loop` leaves.
 `python3 scripts/tuning_cases.py tt slow fast` runs the vco bench at each corner and writes the
 tuning cases in `tests/cases/` that the logic bench's plant and the trim table use, and
 `python3 scripts/trim_table.py` derives the trim table `rtl/nahvel_trim_table.svh` from them.
@@ -168,7 +211,8 @@ tuning cases in `tests/cases/` that the logic bench's plant and the trim table u
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/nahvel.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends
 `SIGNOFF OPEN` has failed only items that stand in `signoff/pending`, each with its reason. The
-project also needs ngspice, xschem, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`.
+project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK
+under `$PDK_ROOT`.
 
 The last `.ci/run` in a clean clone with an empty HOME took 1883 s (31.4 minutes) on this
 machine's 8 cores, over the aim of 30 minutes. Most of it goes to `loop_settle`, `agreement` and
@@ -180,11 +224,12 @@ transistor settling deck costs 14 to 25 ms a time point.
 | Path | Contents |
 |---|---|
 | `xschem/` | One schematic a leaf cell, with the reason for each size beside its device |
+| `layout/` | Magic scripts of the drawn detector and pump, and the extraction used for simulation |
 | `spice/nahvel_pll.spice` | Hand-written top level with the coil and estimated wire loads |
 | `rtl/` | The control logic `nahvel_ctrl` and its generated trim table |
 | `benches/` | Block testbenches (ngspice decks), the loop, model, agreement and drift benches and the logic bench (Python commands) |
 | `nahvel/` | Oscillator fixture and search, measurements, the phase-domain model and the logic bench's plant |
 | `scripts/` | Plots, the tuning cases, the trim table and a linear check of the loop values |
 | `tests/` | pytest tests, the cocotb tests of the logic (`tests/logic/`), the tuning cases (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
 | `doc/` | Design review, design failures, crossings and plots |

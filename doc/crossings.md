@@ -45,21 +45,20 @@ oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut
 
 The drawn cells were run at the same two crossings with `signoff sim signoff/nahvel_pfdcp.toml`
 (`--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), which
-simulates their extracted netlists. The detector here is the drawn one with dfrtp_1 flops and a
-buf_2 on each output.
+simulates their extracted netlists: the detector with dfrtp_1 flops and a buf_2 on each output,
+and the pump with its plain steering pairs.
 
 | Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
-| pfd (drawn) | overlap (ns), late_lead, late_lag, late_zero | 0.373, 1, 1, 0 | 0.244, 1, 1, 0 |
-| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 8.5, 8.0; 6.2 | 4.5, 4.8; 4.2 |
+| pfd (drawn) | overlap (ns), late_lead, late_lag, late_zero | 0.367, 1, 1, 0 | 0.241, 1, 1, 0 |
+| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 14.6, 16.6; 2.2 | 2.7, 3.4; 3.1 |
 | cp (drawn) | up/down mismatch over the vtune window (%), at trim 15 (%) | 0.33, 0.42 | 0.56, 0.61 |
 | cp (drawn) | buffer offset (mV), current with the pump off (nA) | 0.22, 0.0001 | 4.59, 459 |
-| cp (drawn) | preset settling (ns) | 756 | 90 |
+| cp (drawn) | preset settling (ns) | 717 | 90 |
 
-The drawn detector meets its row (0.6 ns) at both crossings. At the cold crossing its
-complementary outputs still cross 8.5 and 8.0 ps apart and its up and dn paths differ by 6.2 ps,
-against the 5 ps planned (15.2, 16.0 and 7.4 ps on the first schematic); at the sign-off corners
-all three stay within 5.1 ps. The drawn pump (with its make-before-break drivers) meets
-pump_mismatch_drawn at both crossings. Its preset settles in 756 ns at the cold crossing, inside
-the first trial's wait of 1.28 us but with less room than at the sign-off corners (128 ns at
-slow), and at the hot one the pump leaks 459 nA with its currents off.
+The drawn detector meets its row (0.6 ns) at both crossings and its up and dn paths stay within
+3.1 ps of each other. At the cold crossing its complementary outputs still cross 14.6 and 16.6 ps
+apart against the 5 ps planned, as on the schematic (15.2 and 16.0 ps); at the sign-off corners
+they stay within 6.3 ps. The drawn pump meets pump_mismatch_drawn at both crossings. Its preset settles in 717 ns at
+the cold crossing, inside the first trial's wait of 1.28 us but with far less room than at the
+sign-off corners, and at the hot one the pump leaks 459 nA with its currents off.

@@ -277,11 +277,10 @@ the drawn cells' extracted netlists where it says so.
   (0.48 of qd's extra length, since the stub runs over the denser up pair; a stub of the full
   length overshot by 1.2 fF, and each fF between qu and qd skews up against dn by about 4 ps)
   brought the worst crossing to 6.3 ps.
-- **Dummy loads sized for a pump that changed.** The detector carried an NMOS W 3 on up and upb
-  and a PMOS W 10 on dn and dnb, each the twin of the pump's steering gate on the other line.
-  Once the pump took every line into an inv_2, the PMOS dummies only slowed dn against up. Every
-  output now carries one NMOS W 3, and the drawn crossings are 1.2 / 0.8, 3.9 / 3.4 and 2.0 /
-  2.2 ps (tt / slow / fast), with the up and dn paths 4.2, 5.1 and 3.6 ps apart.
+- **Dummy loads sized for a pump that changed.** With the make-before-break pump below, every
+  detector output fed one inv_2, and the detector's PMOS dummies on dn and dnb only slowed dn
+  against up; one NMOS W 3 on every output brought the drawn crossings within 3.9 ps. The
+  change went out again with those drivers, so the detector keeps its twin dummies.
 
 ## Static phase error of the drawn detector and pump (pfdcp bench)
 
@@ -304,20 +303,30 @@ the drawn cells' extracted netlists where it says so.
   the error by a few ps only (schematic, tt, worst over vtune): PMOS switches of lvt type,
   L 0.35, 31.9 ps; NMOS switches of twice the width, 37.3 ps; half-size dummy switches on the
   complementary lines, 35.0 ps.
-- **Make-before-break steering.** The pump now drives its four steering gates itself: an inv_2 on
-  each of the detector's lines, then a nor2_4 with tied inputs for each PMOS gate (strong pull-down,
-  so the PMOS gates cross low and one switch always conducts) and a nand2_4 for each NMOS gate
-  (crossing high). On the drawn cells the error fell to -20.3 / 17.9 / 16.9 ps. Drivers drawn
-  inside the pump's device rows first put each of the detector's lines into two routing channels
-  (26 to 32 fF more, 11 to 13 fF between up and upb), and the detector made slow, partial pulses
-  (-72.6 / -120.8 ps at tt): the first stage now sits at the edge where the lines enter. Kit
-  gates of drive 1 or 2 could not swing 25 to 45 fF of link within a 200 ps pulse, so the switch
-  that should open never did and the pair only split the current.
-- **Mismatch.** With mismatch the balance moves by some 25 ps (tt, eight seeds by hand: -23.6,
-  21.2, -19.6, 33.0, 39.8 ps, and two samples past +-40 ps at 0.45 V), so the mismatch row
-  stands pending. The kit gates of the steering drivers and the detector's paths are the next
-  suspects. Seed 3 stops on a time step too small in the first read cycle at tt, in the pump and
-  in the detector alike; not yet understood.
+- **Make-before-break steering, taken out again.** The pump drove its own steering gates: an
+  inv_2 on each of the detector's lines, then a nor2_4 with tied inputs for each PMOS gate (strong
+  pull-down, so those gates cross low and one switch always conducts) and a nand2_4 for each NMOS
+  gate (crossing high). The pfdcp bench then read -20.3 / 17.9 / 16.9 ps on the drawn cells (tt /
+  slow / fast), inside the row. In the whole CI run that followed, the closed loop on the same
+  drawn cells settled 50.5, 75.7 and 44.9 ps early (loop_settle, mean of the last 20 cycles), so
+  lock missed at tt and slow, and the agreement run at fast jumped twice by about 500 ps within a
+  cycle (vtune fell from 938 to 723 mV in one reference period), which put the step error at
+  59.2%. A settling run at tt with chgtol at 1 fC settled 62 ps early, so the offset is no
+  artifact of the charge tolerance: the held-vctrl measurement of the bench misses something
+  that the loop on its filter sees. Not understood in the time; the drivers were taken out and the
+  static error stands pending. On the way, drivers drawn inside the pump's device rows put each
+  of the detector's lines into two routing channels (26 to 32 fF more, 11 to 13 fF between up and
+  upb) and the detector made slow, partial pulses (-72.6 / -120.8 ps at tt); kit gates of drive 1
+  or 2 could not swing 25 to 45 fF of link within a 200 ps pulse, so the switch that should open
+  never did and the pair only split the current.
+- **Mismatch.** With the make-before-break drivers the balance moved by some 25 ps with mismatch
+  (tt, eight seeds by hand: -23.6, 21.2, -19.6, 33.0, 39.8 ps, and two samples past +-40 ps at
+  0.45 V). Seed 3 stops on a time step too small in the first read cycle at tt, in the pump and in
+  the detector alike; not yet understood.
+- **A pump that never balances printed nothing.** A sample or a planted fault whose charge kept
+  one sign over every offset ended the run without a figure, which signoff counts as no value
+  rather than as a miss. The bench now extrapolates the balance on the line through the two
+  offsets nearest it, and says so in a figure of its own.
 
 ## CI time
 
