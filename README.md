@@ -29,12 +29,16 @@ the logic's flow and the bring-up code are not written yet.
 
 ## Results
 
-Every figure below comes from the last `signoff run signoff/nahvel.toml` that `.ci/run` made
-(at commit a45276e; the commits after it change documents, a schematic label and the sharing of
-bench code, not the decks that are simulated). Figures of the `vco`, block and loop benches come
-from the schematics (no layout is drawn yet). The `model` figures come from the phase-domain model
-fed with block simulations of the schematics at that corner, and the `logic` figures from Icarus
-around the RTL and a plant.
+The tables of this section up to the drawn cells carry the figures of the `signoff run
+signoff/nahvel.toml` that `.ci/run` made at commit a45276e, on the schematics, before the
+detector and the pump were drawn. The figures of the drawn cells below come from the clean-clone
+CI run at commit 8ba906e, which simulates the detector and the pump from their extraction and the
+other blocks from their schematics. That run's loop benches read, on the drawn cells: lock in
+loop_settle at every corner (final edge error -32.3 / -32.3 / -40.8 ps at tt / slow / fast),
+lock_transistors at every corner (correction -22.6 ps at tt, -11.6 ps at slow), and a model
+agreement of 49.3 / 11.9 / 52.0 %, which misses (see `signoff/pending`). The `model` figures come
+from the phase-domain model fed with block simulations at that corner, and the `logic` figures
+from Icarus around the RTL and a plant.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -121,12 +125,13 @@ Figures of `signoff run signoff/nahvel_pfdcp.toml` in the same CI run (drawn cel
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|---|
-| nahvel_pfd | @@PFDSIZE | @@PFDAREA | @@PFDWIRE | clean | matched |
-| nahvel_cp | @@CPSIZE | @@CPAREA | @@CPWIRE | clean | matched |
+| nahvel_pfd | 63.7 x 17.9 | 1,137 | 318.5 | clean | matched |
+| nahvel_cp | 251.4 x 316.1 | 79,447 | 5,595 | clean | matched |
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-@@DRAWNROWS
+| pfd_overlap_drawn (ns), detector alone | at most 0.6 | 0.288 | 0.436 | 0.178 | `pfd` |
+| pump_mismatch_drawn (%), pump alone | at most 2 | 0.261 | 0.310 | 0.313 | `cp` |
 
 The rows of the `pfdcp` bench read the drawn detector and pump from their extraction, with the
 bias and the filter as schematics and the oscillator gain from its own short run at that corner
@@ -134,14 +139,22 @@ bias and the filter as schematics and the oscillator gain from its own short run
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-@@PFDCPROWS
+| reference_spur (dBc) | at most -42 | -95.6 | -93.8 | -89.0 |
+| static_phase_error (ps) | within 30 | **61.8** | **78.5** | **47.2** |
+| static_phase_error_mismatch (ps, eight seeds a corner) | within 30 | **-46.3 to 95.1** | **-52.9 to 107.1** | **-49.9 to 69.9** |
+| dead_zone (slope near zero over slope at 200 ps) | at least 0.8 | 1.26 | 1.15 | 1.60 |
+
+The mismatch ranges leave out the samples that gave no usable figure: seed 3 stops on a time step
+too small at every corner, seed 8 at slow pushes the wrong way at 0.85 V, and seed 6 at tt and slow
+keeps one sign of charge with almost no slope between -40 and 40 ps, so the bench's extrapolation
+reads about -1.2e5 ps there.
 
 The static phase error misses: the pump balances tens of ps from zero offset because both PMOS
 steering switches sit under threshold while up and upb cross at mid-supply, so the up current
 stalls into up_common and its charge goes to idle. Drivers in the pump that made the steering
 make-before-break met the row in this bench, but the closed loop on the same drawn cells then
-settled 50 to 77 ps early and missed lock, so they were taken out again (`doc/failures.md`,
-design review F15); the row stands in `signoff/pending` with its attempts.
+settled 50 to 77 ps early and missed lock, so they were taken out again (`doc/failures.md`, design
+review F15); the row stands in `signoff/pending` with its attempts.
 
 Two planted faults are caught: C1 of the loop filter drawn with 2 units instead of 20
 (`tests/faults/lpf_c1_units.patch`, row phase_margin) and a band search that keeps its trial bit
@@ -214,10 +227,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK
 under `$PDK_ROOT`.
 
-The last `.ci/run` in a clean clone with an empty HOME took 1883 s (31.4 minutes) on this
-machine's 8 cores, over the aim of 30 minutes. Most of it goes to `loop_settle`, `agreement` and
-`loop_tran`, which take 11 to 24 minutes a corner each while every core is busy, since the
-transistor settling deck costs 14 to 25 ms a time point.
+A clean-clone `.ci/run` with an empty HOME on the drawn cells took 2963 s (49 minutes) on this
+machine's 8 cores, far over the aim of 30 minutes (the run before the cells were drawn took 1883
+s). The `pfdcp` bench adds about 2,000 core-seconds (three corner runs and 24 mismatch samples),
+the drawn cells make the loop benches about 8% slower, and `loop_settle`, `agreement` and
+`loop_tran` still take most of the rest; the cuts tried are in `doc/failures.md`.
 
 ## Repository
 

@@ -328,6 +328,15 @@ the drawn cells' extracted netlists where it says so.
   rather than as a miss. The bench now extrapolates the balance on the line through the two
   offsets nearest it, and says so in a figure of its own.
 
+- **Jumps in the agreement run with the drawn cells.** In the last CI run the agreement bench's
+  transistor step run (the loop_settle deck from lock at a 100 ps step) jumped by about 500 ps in
+  its second microsecond, once at tt and twice at fast, with vtune falling some 200 mV within one
+  reference period, so the step error reached 49.3 and 52.0% (5.1 and 6.5% on the schematics).
+  The same jumps came with the make-before-break pump and without it, so they follow the drawn
+  detector (dfrtp_1 flops and buf_2) or its extraction; loop_settle's runs of the same deck at a
+  50 ps step show no cycle-to-cycle change over 5.4 ps after 1 us. Cause not found yet; the row
+  stands pending.
+
 ## CI time
 
 - **Extracted cells in the loop benches.** loop_settle at tt took 1127 s of CPU with Magic's full
