@@ -156,9 +156,14 @@ make-before-break met the row in this bench, but the closed loop on the same dra
 settled 50 to 77 ps early and missed lock, so they were taken out again (`doc/failures.md`, design
 review F15); the row stands in `signoff/pending` with its attempts.
 
-Two planted faults are caught: C1 of the loop filter drawn with 2 units instead of 20
-(`tests/faults/lpf_c1_units.patch`, row phase_margin) and a band search that keeps its trial bit
-on the wrong sense of the count (`tests/faults/search_sense.patch`, row logic_bench).
+Four planted faults exist. Three are caught: C1 of the loop filter drawn with 2 units instead of 20
+(`tests/faults/lpf_c1_units.patch`, row phase_margin), a band search that keeps its trial bit on
+the wrong sense of the count (`tests/faults/search_sense.patch`, row logic_bench), and a via left
+out under the detector's complementary outputs (`tests/faults/pfd_layout_slip.patch`, LVS in
+`signoff/nahvel_pfdcp.toml`). The fourth, an idle buffer that senses vmid instead of vctrl in the
+pump's schematic and layout (`tests/faults/cp_idle_sense.patch`), makes the pump balance hundreds
+of ps away, but signoff counts no catch while static_phase_error already misses on the unpatched
+pump, so it stands in `signoff/pending`.
 
 The plots in `doc/` come from the same run: the lock transient of `loop_settle` at tt
 (`doc/lock_transient_tt.png`), the tuning curve of its band (`doc/tuning_preset_tt.png`), and the
