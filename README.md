@@ -232,8 +232,9 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK
 under `$PDK_ROOT`.
 
-A clean-clone `.ci/run` with an empty HOME on the drawn cells took 2963 s (49 minutes) on this
-machine's 8 cores, far over the aim of 30 minutes (the run before the cells were drawn took 1883
+The last clean-clone `.ci/run` with an empty HOME (commit 8ba906e, drawn cells) took 3584 s (60
+minutes) on this machine's 8 cores, far over the aim of 30 minutes, and ended SIGNOFF FAIL on
+model_agreement, which now stands in `signoff/pending` (the run before the cells were drawn took 1883
 s). The `pfdcp` bench adds about 2,000 core-seconds (three corner runs and 24 mismatch samples),
 the drawn cells make the loop benches about 8% slower, and `loop_settle`, `agreement` and
 `loop_tran` still take most of the rest; the cuts tried are in `doc/failures.md`.
