@@ -63,6 +63,12 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+# Inner net named on its own wire, so that the extracted netlist keeps the schematic's name
+proc net_label {name layer x y} {
+    cbox $x $y 0.1 0.1
+    label $name FreeSans 0.1 0 0 0 c $layer
+}
+
 proc port_label {name layer x1 y1 x2 y2 index class} {
     rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.2 0 0 0 c $layer
@@ -77,7 +83,7 @@ set row_h 2.72
 set cell_w [dict create \
     tapvpwrvgnd_1 0.46 fill_1 0.46 fill_4 1.84 fill_8 3.68 \
     dfrtp_4 10.58 dfrtp_1 9.20 conb_1 1.38 inv_1 1.38 a21oi_2 3.22 \
-    dlygate4sd3_1 3.68 or2_1 2.30 buf_2 1.84]
+    dlygate4sd3_1 3.68 or2_1 2.30 buf_2 1.84 o21ai_1 1.84]
 set place [dict create]
 
 proc std {cell inst x row {mirror 0}} {
@@ -104,6 +110,7 @@ set pin [dict create \
     dfrtp_CLK {0.265 1.30} dfrtp_D {1.645 0.725} dfrtp_RB {4.07 0.70} \
     dfrtp1_Q {9.005 1.12} state_Q {9.005 1.20} buf_X {1.23 1.20} conb_HI {0.345 1.0} \
     inv_A {0.485 1.195} inv_Y {0.935 1.185} \
+    o21ai_A1 {0.28 1.16} o21ai_A2 {0.78 1.16} o21ai_B1 {1.63 1.475} o21ai_Y {1.14 1.645} \
     a21oi_A1 {1.12 1.16} a21oi_A2 {0.395 1.265} a21oi_B1 {2.9375 1.31} a21oi_Y {2.465 1.60} \
     dly_A {0.43 1.335} dly_X {3.455 1.16} \
     or2_A {1.1425 1.045} or2_B {0.3225 1.045} or2_X {2.0225 1.335}]
@@ -134,16 +141,16 @@ std buf_2 x7 9.66 1
 std fill_8 fill_1a 11.50 1
 std dfrtp_1 x15 15.18 1
 
-# row 2: reset gate, enable inverter, tie cell, late flag gate
+# row 2: reset gate, its hold gate and delay, tie cell, late flag gate
 std conb_1 x1 0.46 2
 std fill_1 fill_2a 1.84 2
 std a21oi_2 x5 2.30 2
-std inv_1 x4 5.52 2 1
-std fill_8 fill_2b 6.90 2
-std fill_8 fill_2c 10.58 2
-std fill_8 fill_2d 14.26 2
-std fill_8 fill_2f 17.94 2
-std fill_1 fill_2e 21.62 2
+std o21ai_1 x4 5.52 2
+std dlygate4sd3_1 x8 7.36 2
+std fill_8 fill_2b 11.04 2
+std fill_8 fill_2c 14.72 2
+std fill_4 fill_2d 18.40 2
+std fill_4 fill_2f 20.24 2
 std or2_1 x17 22.08 2 1
 
 # row 3: reference flop, its buffer and the second late flop
@@ -252,15 +259,35 @@ lassign $rb(x3) xd yd
 wire metal2 0.26 $xd $yd $xu $yu
 wire metal2 0.26 $xd $yy $xy $yy
 
-# enb: x4.Y to x5.B1 on metal1
-lassign [p x4 inv_Y] xa ya
+# hold: x4.Y to x5.B1 on metal1 above x4's A1 and A2, and under the row's pins on metal2 to x8.A
+lassign [p x4 o21ai_Y] xa ya
 lassign [p x5 a21oi_B1] xb yb
-mcon $xa $ya; mcon $xb $yb
-rect metal1 $xb [expr {($ya+$yb)/2-0.15}] $xa [expr {($ya+$yb)/2+0.15}]
+lassign [p x8 dly_A] xda yda
+set y_hold_low 5.95
+mcon $xa $ya h; via1 $xa $ya h v
+mcon $xb $yb
+path metal1 0.26 [list $xb $yb $xb $ya $xa $ya]
+net_label hold metal1 [expr {($xa+$xb)/2}] $ya
+mcon $xda $yda; via1 $xda $yda v v
+path metal2 0.2 [list $xa $ya $xa $y_hold_low $xda $y_hold_low $xda $yda]
 
-# en: port, x4.A, late flop resets
+# rb on to x4.A1: the one load it gains, to keep its falling edge fast
+lassign [p x4 o21ai_A1] xa1 ya1
+mcon $xa1 $ya1; via1 $xa1 $ya1 v v
+path metal2 0.2 [list $xy $yy $xa1 $yy $xa1 $ya1]
+net_label rb metal2 [expr {($xy+$xa1)/2}] $yy
+
+# hold_late: x8.X, low in its pin, to x4.A2 on metal1 under the row's pins
+lassign [at x8 3.40 0.55] xa ya
+lassign [p x4 o21ai_A2] xb yb
+set y_late_low 5.99
+mcon $xa $ya; mcon $xb $yb
+path metal1 0.17 [list $xa $ya $xa $y_late_low $xb $y_late_low $xb $yb]
+net_label hold_late metal1 [expr {($xa+$xb)/2}] $y_late_low
+
+# en: port, x4.B1, late flop resets
 set y_en 7.5
-lassign [p x4 inv_A] xa ya
+lassign [p x4 o21ai_B1] xa ya
 mcon $xa $ya; via1 $xa $ya v v
 wire metal2 0.2 $xa $ya $xa $y_en
 via2 $xa $y_en

@@ -38,16 +38,22 @@ C {sky130_stdcells/buf_2.sym} 300 580 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR
 C {lab_pin.sym} 260 580 0 0 {name=l167 lab=dn_state}
 C {lab_pin.sym} 340 580 0 0 {name=l168 lab=qd}
 T {as the up buffer} 200 510 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 400 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 300 0 0 {name=l11 lab=en}
-C {lab_pin.sym} 440 300 0 0 {name=l12 lab=enb}
-T {enable polarity} 340 230 0 0 0.2 0.2 {}
+C {sky130_stdcells/o21ai_1.sym} 400 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 320 260 0 0 {name=l11 lab=rb}
+C {lab_pin.sym} 320 300 0 0 {name=l160 lab=hold_late}
+C {lab_pin.sym} 320 340 0 0 {name=l161 lab=en}
+C {lab_pin.sym} 480 300 0 0 {name=l12 lab=hold}
+T {hold = en low, or rb low and hold not yet through the delay: a reset pulse lasts at least the delay} 260 190 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 400 420 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 360 420 0 0 {name=l162 lab=hold}
+C {lab_pin.sym} 440 420 0 0 {name=l163 lab=hold_late}
+T {sd3: rb low 0.6 ns at tt; the flops' master latch needs more than 0.33 ns with CLK high. Fed from hold, so rb drives one gate more} 260 450 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21oi_2.sym} 400 1000 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 320 960 0 0 {name=l13 lab=up_state}
 C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=dn_state}
-C {lab_pin.sym} 320 1040 0 0 {name=l15 lab=enb}
+C {lab_pin.sym} 320 1040 0 0 {name=l15 lab=hold}
 C {lab_pin.sym} 480 1000 0 0 {name=l16 lab=rb}
-T {reset on both high or en low} 340 930 0 0 0.2 0.2 {}
+T {reset on both high, or hold} 340 930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mu1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=qun}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=qu}

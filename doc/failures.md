@@ -328,14 +328,27 @@ the drawn cells' extracted netlists where it says so.
   rather than as a miss. The bench now extrapolates the balance on the line through the two
   offsets nearest it, and says so in a figure of its own.
 
-- **Jumps in the agreement run with the drawn cells.** In the last CI run the agreement bench's
-  transistor step run (the loop_settle deck from lock at a 100 ps step) jumped by about 500 ps in
-  its second microsecond, once at tt and twice at fast, with vtune falling some 200 mV within one
-  reference period, so the step error reached 49.3 and 52.0% (5.1 and 6.5% on the schematics).
-  The same jumps came with the make-before-break pump and without it, so they follow the drawn
-  detector (dfrtp_1 flops and buf_2) or its extraction; loop_settle's runs of the same deck at a
-  50 ps step show no cycle-to-cycle change over 5.4 ps after 1 us. Cause not found yet; the row
-  stands pending.
+- **Jumps in the agreement run with the drawn cells: a reset too short for the flops.** In the
+  last CI run the agreement bench's transistor step run (the loop_settle deck from lock at a
+  100 ps step) jumped by about 500 ps in its second microsecond, once at tt and twice at fast:
+  vtune climbed 24 mV/ns for a whole reference period while ref and div were both low, so up
+  had stayed on from one edge to the next. A run of the drawn detector alone, 300 cycles with the
+  divider sliding from -30 to +30 ps at a 100 ps step, showed it: at tt the up flop was left set
+  3 times (and fired 85 short extra pulses), at fast once; the schematic detector likewise (2
+  times, 271 extra pulses at tt). At a 20 ps step the same runs were clean, so the reset had no
+  margin, and the integration step decided it. Cause: rb rose again as soon as the first flop's Q
+  fell (a rb pulse of 0.33 to 0.36 ns drawn at tt, 0.19 to 0.25 ns on the schematic), but
+  dfrtp_1 resets its master latch, while CLK is high, only through two series 0.42 um hvt PMOS;
+  Q falls through the slave's NAND long before, and when RESET_B is released the master sets the
+  slave again. Fix: an o21ai_1 and a dlygate4sd3_1 hold rb low until a reset has lasted the
+  delay (hold = en low, or rb low and hold not yet through the delay), fed from hold so that rb
+  gains only one gate input. The same 300-cycle runs on the drawn detector then gave no extra
+  pulse at tt, slow and fast, with rb low 1.05 to 1.11 ns (tt), 1.10 to 1.13 ns (slow) and 0.79
+  to 0.86 ns (fast). The overlap grew from 0.288 to 0.307 ns at tt (0.436 to 0.465 at slow, 0.178
+  to 0.193 at fast). The pfd bench now prints the reset pulse, held by the project row
+  pfd_reset_pulse at twice the 0.33 ns that failed. The extra pulses also add up charge that
+  the held-vctrl bench, at its own step, did not see, which may be part of the 40 to 80 ps by
+  which loop and pfdcp bench disagreed.
 
 ## CI time
 
