@@ -141,8 +141,9 @@ def charge_deck(trim_code, vtunes, offsets):
         # the instrument: vctrl held, its current the pump's
         f"vhold vctrl 0 pwl({' '.join(hold)})\n",
         # With the default chgtol (10 fC) the net charge of a cycle was off by up to 4 fC (30 ps
-        # of offset). At 0.1 fC it lies within 0.2 fC of a run at 0.01 fC.
-        ".options method=trap chgtol=1e-16\n",
+        # of offset). At 0.1 fC it lies within 0.2 fC of a run at 0.01 fC; at 1 fC, used here,
+        # the balance moved by 1 to 4 ps from the 0.1 fC run at tt for a quarter less time.
+        ".options method=trap chgtol=1e-15\n",
         ".control\n",
         "set wr_singlescale\nset wr_vecnames\n",
         "save v(ref) v(fdiv) i(vhold)\n",
