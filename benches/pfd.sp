@@ -1,7 +1,7 @@
 Nahvel phase-frequency detector at 100 MHz
 
 .param tdiv=0 enlevel={vdd}
-.param cgate_p=16f cgate_n=5f cwire=8f
+.param cwire=8f
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -25,12 +25,12 @@ xe2 en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_2
 
 xdut vdd vss ref div en up upb dn dnb late nahvel_pfd
 
-* PUMP GATE STAND-INS
-* One pump steering gate on each output (PMOS W=10 on up and upb, NMOS W=3 on dn and dnb).
-Cg_up up 0 {cgate_p}
-Cg_upb upb 0 {cgate_p}
-Cg_dn dn 0 {cgate_n}
-Cg_dnb dnb 0 {cgate_n}
+* PUMP INPUTS
+* The pump's steering drivers take each line into one kit inv_2.
+xpump_up up vss vss vdd vdd pump_up_n sky130_fd_sc_hd__inv_2
+xpump_upb upb vss vss vdd vdd pump_upb_n sky130_fd_sc_hd__inv_2
+xpump_dn dn vss vss vdd vdd pump_dn_n sky130_fd_sc_hd__inv_2
+xpump_dnb dnb vss vss vdd vdd pump_dnb_n sky130_fd_sc_hd__inv_2
 * wire estimate, 50 um to the pump
 Cw_up up 0 {cwire}
 Cw_upb upb 0 {cwire}

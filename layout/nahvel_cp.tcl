@@ -233,6 +233,7 @@ proc wideof {net} {
 }
 proc trunkx {net} {
     global trunklist
+    if {[dict exists $::local $net]} { return [dict get $::local $net] }
     if {[lsearch $trunklist $net] < 0} { lappend trunklist $net }
     set x $::trunkx0
     foreach n $trunklist {
@@ -276,10 +277,14 @@ proc stackrow {name well slots} {
 cellname create nahvel_cp
 load nahvel_cp
 set trunkx0 [U 1]
-set xstart [U 60]
+set xstart [U 74]
 
 # Port trunks come first, so that they lie in this order from the left edge.
 set trunklist {vdd vss vctrl idle icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
+# The steering nets climb on metal4 just left of the devices, not from the trunk columns, which
+# keeps their tracks short; their x is set once all trunks are known.
+set local [dict create]
+set localnets {up_common suo_gate sdo_gate sui_gate sdi_gate dn_common}
 set ports {vdd vss vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
 set ycur 0
 
@@ -309,25 +314,6 @@ foreach {row order} {
     stackrow $row p $slots
 }
 
-# STEERING, PRESET, TRIM AND BIAS PMOS
-# Dummies have every terminal on vdd so that LVS drops them.
-set dp [list $P 5 0.15 1 vdd vdd vdd]
-set so [list $P 5 0.15 1 upb up_common vctrl]
-set si [list $P 5 0.15 1 up up_common idle]
-set slots [list [list $dp $so $si $si $so $dp]]
-set o2 [list $P 5 0.15 1 holdb idle vctrl]
-lappend slots [list $o2 $o2 $o2 $o2]
-lappend slots [list [list $P 2 0.15 1 hold vctrl inp] [list $P 2 0.15 1 holdb vmid inp] \
-    [list $P 2 0.15 1 hold idle inn] [list $P 2 0.15 1 holdb vctrl inn]]
-lappend slots [list [list $P 0.42 0.15 1 en vdd stage1]]
-foreach k {0 1 2 3 4} g {run on0 on1 on2 on3} gb {runb on0b on1b on2b on3b} {
-    lappend slots [list [list $P 0.42 0.15 1 $gb vcn dn_gate$k] [list $P 0.42 0.15 1 $gb vbp up_gate$k] \
-        [list $P 0.42 0.15 1 $g vdd up_gate$k]]
-}
-lappend slots [list [list $P 0.42 0.15 1 enb vcn vcn_en] [list $P 0.42 0.15 1 enb ibias vbuf]]
-lappend slots [list [list $PL 12 0.5 1 vcp vcp_res vcp] [list $PL 12 0.5 1 vcp vcn_top vcn]]
-stackrow pmisc p $slots
-
 # BUFFER PMOS
 set slots {}
 set tp [list $PL 15 0.5 3 vbuf_p vdd tail_p]
@@ -344,62 +330,24 @@ set ou [list $PL 15 0.5 3 stage1 vdd idle]
 lappend slots [list $ou $ou $ou $ou $ou $ou $ou $ou $ou $ou]
 stackrow pbuf p $slots
 
-# STEERING, PRESET, TRIM AND BIAS NMOS
-set dn_ [list $N 1.5 0.15 1 vss vss vss]
-set so [list $N 1.5 0.15 1 dn dn_common vctrl]
-set si [list $N 1.5 0.15 1 dnb dn_common idle]
-set slots [list [list $dn_ $so $si $si $so $dn_]]
-set o1 [list $N 5 0.15 1 hold idle vctrl]
-lappend slots [list $o1 $o1]
-lappend slots [list [list $N 1 0.15 1 holdb vctrl inp] [list $N 1 0.15 1 hold vmid inp] \
-    [list $N 1 0.15 1 holdb idle inn] [list $N 1 0.15 1 hold vctrl inn]]
+# STEERING, PRESET, TRIM AND BIAS PMOS
+# Dummies have every terminal on vdd so that LVS drops them.
+set dp [list $P 5 0.15 1 vdd vdd vdd]
+set so [list $P 5 0.15 1 suo_gate up_common vctrl]
+set si [list $P 5 0.15 1 sui_gate up_common idle]
+set slots [list [list $dp $so $si $si $so $dp]]
+set o2 [list $P 5 0.15 1 holdb idle vctrl]
+lappend slots [list $o2 $o2 $o2 $o2]
+lappend slots [list [list $P 2 0.15 1 hold vctrl inp] [list $P 2 0.15 1 holdb vmid inp] \
+    [list $P 2 0.15 1 hold idle inn] [list $P 2 0.15 1 holdb vctrl inn]]
+lappend slots [list [list $P 0.42 0.15 1 en vdd stage1]]
 foreach k {0 1 2 3 4} g {run on0 on1 on2 on3} gb {runb on0b on1b on2b on3b} {
-    lappend slots [list [list $N 0.42 0.15 1 $g vcn dn_gate$k] [list $N 0.42 0.15 1 $gb vss dn_gate$k] \
-        [list $N 0.42 0.15 1 $g vbp up_gate$k]]
+    lappend slots [list [list $P 0.42 0.15 1 $gb vcn dn_gate$k] [list $P 0.42 0.15 1 $gb vbp up_gate$k] \
+        [list $P 0.42 0.15 1 $g vdd up_gate$k]]
 }
-lappend slots [list [list $N 0.42 0.15 1 en vcn vcn_en] [list $N 0.42 0.15 1 enb vss vcn_en]]
-lappend slots [list [list $N 0.42 0.15 1 en ibias vbuf] [list $N 0.42 0.15 1 enb vss vbuf]]
-lappend slots [list [list $N 4 0.5 1 vcn vcn_res vcn]]
-set na [list $NL 5 1 1 inn tail_n top_a]
-set nb [list $NL 5 1 1 inp tail_n top_b]
-set nd [list $NL 5 1 1 vss vss vss]
-lappend slots [list $nd $na $nb $nb $na $nd]
-stackrow nmisc n $slots
-
-# BUFFER NMOS
-set slots {}
-set ibd [list $N 10 2 2 ibias vss ibias]
-lappend slots [list $ibd $ibd $ibd $ibd $ibd]
-set tn [list $N 10 2 2 vbuf vss tail_n]
-lappend slots [list [list $N 10 2 2 vbuf vss vbuf_p] $tn $tn]
-foreach side {a b a b a b} {
-    if {$side eq "a"} { set d mirror } else { set d stage1 }
-    lappend slots [list [list $N 10 2 2 vbuf vss bottom_$side] [list $N 5 0.5 1 vcn bottom_$side $d]]
-}
-set sk [list $N 10 2 2 vbuf vss idle]
-lappend slots [list $sk $sk $sk $sk $sk $sk $sk $sk $sk $sk]
-stackrow nbuf n $slots
-
-# DOWN SOURCES
-# W8 L2 units as two W4 fingers with their cascodes; X is a dummy on vss.
-proc dnslot {u} {
-    global N
-    switch -- $u {
-        ref { return [list [list $N 8 2 2 icp_in vss ref_drain] [list $N 4 0.5 1 vcn ref_drain icp_in]] }
-        bcp { return [list [list $N 8 2 2 icp_in vss vcp] [list $N 4 0.5 1 vss vss vss]] }
-        cv  { return [list [list $N 8 2 2 icp_in vss conv] [list $N 4 0.5 1 vcn_en conv vbp]] }
-        X   { return [list [list $N 8 2 2 vss vss vss] [list $N 4 0.5 1 vss vss vss]] }
-        default { return [list [list $N 8 2 2 icp_in vss dn_mid$u] [list $N 4 0.5 1 dn_gate$u dn_mid$u dn_common]] }
-    }
-}
-foreach {row order} {
-    dna {X 0 4 3 cv 0 4 ref 2 1 4 0 cv 3 4 0 X}
-    dnb {X 0 4 3 cv 0 4 X 2 bcp 4 0 cv 3 4 0 X}
-} {
-    set slots {}
-    foreach u $order { lappend slots [dnslot $u] }
-    stackrow $row n $slots
-}
+lappend slots [list [list $P 0.42 0.15 1 enb vcn vcn_en] [list $P 0.42 0.15 1 enb ibias vbuf]]
+lappend slots [list [list $PL 12 0.5 1 vcp vcp_res vcp] [list $PL 12 0.5 1 vcp vcn_top vcn]]
+stackrow pmisc p $slots
 
 # CONTROL LOGIC
 # Each gate sits between a well tap and a fill_8, whose width takes the pin
@@ -407,10 +355,24 @@ foreach {row order} {
 set pinpos {
     nor2b_1 {A {1.14 1.195 R} B_N {0.21 1.0 L} Y {1.935 2.05 R}}
     inv_1   {A {0.485 1.195 L} Y {0.885 1.9 R}}
+    inv_2   {A {0.27 1.2 L} Y {0.69 1.9 R}}
+    nor2_4  {A {0.5 1.16 L} B {2.8 1.16 L} Y {2.8 1.62 R}}
+    nand2_4 {A {3.3 1.2 L} B {0.9 1.2 L} Y {1.52 2.0 R}}
     nand2_1 {A {1.1 1.2 R} B {0.26 1.19 L} Y {0.7 1.9 L}}
 }
-set cellw {nor2b_1 2.3 inv_1 1.38 nand2_1 1.38}
+set cellw {nor2b_1 2.3 inv_1 1.38 nand2_1 1.38 inv_2 1.38 nor2_4 4.14 nand2_4 4.14}
+# Steering drivers first, next to the edge, so that the detector's lines stay short. Each
+# driver's two inputs are tied: the NOR pulls the up pair's gates down strongly and up weakly,
+# the NAND does the opposite for the down pair.
 set gates {
+    {inv_2 A up Y up_n}
+    {inv_2 A upb Y upb_n}
+    {inv_2 A dn Y dn_n}
+    {inv_2 A dnb Y dnb_n}
+    {nor2_4 A upb_n B upb_n Y suo_gate}
+    {nor2_4 A up_n B up_n Y sui_gate}
+    {nand2_4 A dn_n B dn_n Y sdo_gate}
+    {nand2_4 A dnb_n B dnb_n Y sdi_gate}
     {nor2b_1 A preset B_N en Y run}
     {inv_1 A run Y runb}
     {nand2_1 A trim0 B run Y on0b}
@@ -473,6 +435,63 @@ foreach net {vss vdd} yc [list $y0 [expr {$y0 + [U 2.72]}]] {
     lappend trunkpts($net) $yc
 }
 set ycur [expr {$y0 - [U 0.24] - 600}]
+
+# STEERING, PRESET, TRIM AND BIAS NMOS
+set dn_ [list $N 1.5 0.15 1 vss vss vss]
+set so [list $N 1.5 0.15 1 sdo_gate dn_common vctrl]
+set si [list $N 1.5 0.15 1 sdi_gate dn_common idle]
+set slots [list [list $dn_ $so $si $si $so $dn_]]
+set o1 [list $N 5 0.15 1 hold idle vctrl]
+lappend slots [list $o1 $o1]
+lappend slots [list [list $N 1 0.15 1 holdb vctrl inp] [list $N 1 0.15 1 hold vmid inp] \
+    [list $N 1 0.15 1 holdb idle inn] [list $N 1 0.15 1 hold vctrl inn]]
+foreach k {0 1 2 3 4} g {run on0 on1 on2 on3} gb {runb on0b on1b on2b on3b} {
+    lappend slots [list [list $N 0.42 0.15 1 $g vcn dn_gate$k] [list $N 0.42 0.15 1 $gb vss dn_gate$k] \
+        [list $N 0.42 0.15 1 $g vbp up_gate$k]]
+}
+lappend slots [list [list $N 0.42 0.15 1 en vcn vcn_en] [list $N 0.42 0.15 1 enb vss vcn_en]]
+lappend slots [list [list $N 0.42 0.15 1 en ibias vbuf] [list $N 0.42 0.15 1 enb vss vbuf]]
+lappend slots [list [list $N 4 0.5 1 vcn vcn_res vcn]]
+set na [list $NL 5 1 1 inn tail_n top_a]
+set nb [list $NL 5 1 1 inp tail_n top_b]
+set nd [list $NL 5 1 1 vss vss vss]
+lappend slots [list $nd $na $nb $nb $na $nd]
+stackrow nmisc n $slots
+
+# BUFFER NMOS
+set slots {}
+set ibd [list $N 10 2 2 ibias vss ibias]
+lappend slots [list $ibd $ibd $ibd $ibd $ibd]
+set tn [list $N 10 2 2 vbuf vss tail_n]
+lappend slots [list [list $N 10 2 2 vbuf vss vbuf_p] $tn $tn]
+foreach side {a b a b a b} {
+    if {$side eq "a"} { set d mirror } else { set d stage1 }
+    lappend slots [list [list $N 10 2 2 vbuf vss bottom_$side] [list $N 5 0.5 1 vcn bottom_$side $d]]
+}
+set sk [list $N 10 2 2 vbuf vss idle]
+lappend slots [list $sk $sk $sk $sk $sk $sk $sk $sk $sk $sk]
+stackrow nbuf n $slots
+
+# DOWN SOURCES
+# W8 L2 units as two W4 fingers with their cascodes; X is a dummy on vss.
+proc dnslot {u} {
+    global N
+    switch -- $u {
+        ref { return [list [list $N 8 2 2 icp_in vss ref_drain] [list $N 4 0.5 1 vcn ref_drain icp_in]] }
+        bcp { return [list [list $N 8 2 2 icp_in vss vcp] [list $N 4 0.5 1 vss vss vss]] }
+        cv  { return [list [list $N 8 2 2 icp_in vss conv] [list $N 4 0.5 1 vcn_en conv vbp]] }
+        X   { return [list [list $N 8 2 2 vss vss vss] [list $N 4 0.5 1 vss vss vss]] }
+        default { return [list [list $N 8 2 2 icp_in vss dn_mid$u] [list $N 4 0.5 1 dn_gate$u dn_mid$u dn_common]] }
+    }
+}
+foreach {row order} {
+    dna {X 0 4 3 cv 0 4 ref 2 1 4 0 cv 3 4 0 X}
+    dnb {X 0 4 3 cv 0 4 X 2 bcp 4 0 cv 3 4 0 X}
+} {
+    set slots {}
+    foreach u $order { lappend slots [dnslot $u] }
+    stackrow $row n $slots
+}
 
 # RESISTORS AND MIM CAPACITORS
 # res_high_po W1 in series segments joined on metal1; both ends of an even
@@ -546,8 +565,10 @@ set trunknets [concat $ports idle]
 foreach n [lsort [array names nch]] {
     if {$nch($n) > 1 && [lsearch $trunknets $n] < 0} { lappend trunknets $n }
 }
-foreach n $trunknets { trunkx $n }
-if {[trunkx [lindex $trunklist end]] + 200 > $xstart} { error "trunks overrun the devices" }
+foreach n $trunknets { if {[lsearch $localnets $n] < 0} { trunkx $n } }
+set lx [expr {$xstart - 220}]
+foreach n [lreverse $localnets] { dict set local $n $lx; incr lx -320 }
+if {[trunkx [lindex $trunklist end]] + 200 > $lx + 320} { error "trunks overrun the devices" }
 
 # The detector's four lines enter at the left edge. Each pair's tracks are
 # drawn to the same length, so that both lines of a pair see the same wire.
@@ -589,6 +610,10 @@ proc channelm4 {ch} {
             set tx [trunkx $n]
             lappend xs $tx
             via2 $tx $ty
+            if {[dict exists $::local $n]} {
+                via3 $tx $ty
+                rect m3 [expr {$tx-50}] [expr {$ty-50}] [expr {$tx+50}] [expr {$ty+50}]
+            }
             lappend ::trunkpts($n) $ty
         }
         rect m2 [expr {[tcl::mathfunc::min {*}$xs]-38}] [expr {$ty-$hw}] [expr {[tcl::mathfunc::max {*}$xs]+38}] [expr {$ty+$hw}]
@@ -610,7 +635,8 @@ foreach n $trunknets {
     set y1 [expr {[tcl::mathfunc::max {*}$ys] + 38}]
     set y0 [expr {min([tcl::mathfunc::min {*}$ys] - 38, $y1 - 200)}]
     set hw [expr {38 + [wideof $n]}]
-    rect m3 [expr {$tx-$hw}] $y0 [expr {$tx+$hw}] $y1
+    if {[dict exists $local $n]} { set layer m4 } else { set layer m3 }
+    rect $layer [expr {$tx-$hw}] $y0 [expr {$tx+$hw}] $y1
 }
 
 # PORTS

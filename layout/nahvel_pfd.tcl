@@ -453,12 +453,12 @@ proc gates {ndev pdev s y_stub} {
     return $xs
 }
 
-# one driver pair; load is "n" (gate-loaded NMOS) or "p" (nf 2 PMOS)
-proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
+# one driver pair, with an NMOS gate load on each output
+proc pair {x0 names y_stub_a y_stub_b in_y out_a out_b label_index} {
     global col y_up_h y_qn y_qin y_xa y_xb y_top w
     lassign $names inv_p inv_n pass_n pass_p out_pa out_na out_pb out_nb lat_pb lat_nb lat_pa lat_na load_a load_b
 
-    set wl [expr {$load eq "p" ? 2.62 : $col}]
+    set wl $col
     set c0 [expr {$x0+$wl/2.0}]
     for {set k 1} {$k <= 6} {incr k} { set c($k) [expr {$x0+$wl+($k-1)*$col+$col/2.0}] }
     set c7 [expr {$x0+$wl+6*$col+$wl/2.0}]
@@ -511,29 +511,18 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
     wire metal2 0.2 $xq $y_qn $xg(5) $y_qn
 
     # loads at the outer columns
-    if {$load eq "n"} {
-        set na [nfet $load_a 3 $c0]
-        set nb [nfet $load_b 3 $c7]
-        both_rail $na n
-        both_rail $nb n
-        set xa [gates $na "" -1 $y_up_h]
-        set xb [gates $nb "" 1 $y_up_h]
-        set ya_top $y_xa
-        set yb_top $y_xb
-    } else {
-        set xa [load_p $load_a $c0 1]
-        set xb [load_p $load_b $c7 -1]
-        set ya_top ""
-        set yb_top ""
-    }
+    set na [nfet $load_a 3 $c0]
+    set nb [nfet $load_b 3 $c7]
+    both_rail $na n
+    both_rail $nb n
+    set xa [gates $na "" -1 $y_up_h]
+    set xb [gates $nb "" 1 $y_up_h]
 
     # output nets: both drains and the load gate on metal2 at y_up_h
     wire metal2 0.2 $xa $y_up_h $xd(2) $y_up_h
     wire metal2 0.2 $xb $y_up_h $xd(5) $y_up_h
-    if {$ya_top ne ""} {
-        wire metal2 0.2 $xa $y_up_h $xa $ya_top
-        wire metal2 0.2 $xb $y_up_h $xb $yb_top
-    }
+    wire metal2 0.2 $xa $y_up_h $xa $y_xa
+    wire metal2 0.2 $xb $y_up_h $xb $y_xb
 
     # cross-coupling: A's output to B's latch on metal3 at y_xa, B's to A's at y_xb;
     # the two stubs differ by the rise difference, so both wires have equal length
@@ -555,39 +544,13 @@ proc pair {x0 names load y_stub_a y_stub_b in_y out_a out_b label_index} {
     return [list $xs $c7]
 }
 
-# nf 2 PMOS load: every strip to vdd, both gate contacts to one metal2 wire
-proc load_p {name cx sign} {
-    global y_p y_vdd y_up_h
-    set fb [expr {$y_p-0.83}]
-    box [um [expr {$cx-1.05}]] [um $fb] [um [expr {$cx-1.05}]] [um $fb]
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w 5 l 0.15 nf 2 guard 1
-    if {$sign < 0} {
-        select cell $name
-        sideways
-        select clear
-    }
-    set yc [expr {$fb+3.33}]
-    tie [expr {$cx-$sign*0.48}] [expr {$yc+3.33}]
-    wire metal1 0.2 [expr {$cx-0.595}] $yc [expr {$cx+0.595}] $yc
-    rect metal1 [expr {$cx-$sign*0.595}] $yc [expr {$cx-$sign*0.365}] $y_vdd
-    set xt [expr {$cx+$sign*0.24}]
-    set xbt [expr {$cx-$sign*0.24}]
-    set yt [expr {$yc+2.84}]
-    set yb [expr {$yc-2.84}]
-    via1 $xt $yt h v
-    via1 $xbt $yb h v
-    wire metal2 0.2 $xbt $yb $xt $yb
-    wire metal2 0.2 $xt $y_up_h $xt $yt
-    return $xt
-}
-
 # P row well, one piece over both pairs
 rect nwell 26.9 6.7 61.75 15.265
 
 set up_names {XMu1 XMu2 XMu3 XMu4 XMu5 XMu6 XMu7 XMu8 XMu9 XMuA XMuB XMuC XMX0 XMX1}
 set dn_names {XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8 XMd9 XMdA XMdB XMdC XMY0 XMY1}
-lassign [pair 27.0 $up_names n $y_stub_in [expr {$y_stub_in+0.8}] $y_qu up upb 6] x_upin x_upend
-lassign [pair 43.8 $dn_names p $y_stub_in $y_stub_in $y_qd dn dnb 8] x_dnin x_dnend
+lassign [pair 27.0 $up_names $y_stub_in [expr {$y_stub_in+0.8}] $y_qu up upb 6] x_upin x_upend
+lassign [pair 43.8 $dn_names $y_stub_in [expr {$y_stub_in+0.8}] $y_qd dn dnb 8] x_dnin x_dnend
 
 # detector outputs to the driver inputs
 # qu runs on past its input as an open stub, so that qu and qd load their buffers

@@ -203,25 +203,25 @@ C {lab_pin.sym} 3420 -30 0 0 {name=l113 lab=vss}
 C {lab_pin.sym} 3380 0 0 0 {name=l114 lab=up}
 C {lab_pin.sym} 3420 30 0 0 {name=l115 lab=vss}
 C {lab_pin.sym} 3420 0 0 0 {name=l116 lab=vss}
-T {dummy of pump NMOS steering} 3440 -40 0 0 0.2 0.2 {}
+T {one gate load on every output, as the drivers were sized for} 3440 -40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3700 0 0 0 {name=MX1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3720 -30 0 0 {name=l117 lab=vss}
 C {lab_pin.sym} 3680 0 0 0 {name=l118 lab=upb}
 C {lab_pin.sym} 3720 30 0 0 {name=l119 lab=vss}
 C {lab_pin.sym} 3720 0 0 0 {name=l120 lab=vss}
-T {dummy of pump NMOS steering} 3740 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3400 400 0 0 {name=MY0 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3420 430 0 0 {name=l121 lab=vdd}
+T {one gate load on every output, as the drivers were sized for} 3740 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 400 0 0 {name=MY0 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3420 430 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 3380 400 0 0 {name=l122 lab=dn}
-C {lab_pin.sym} 3420 370 0 0 {name=l123 lab=vdd}
-C {lab_pin.sym} 3420 400 0 0 {name=l124 lab=vdd}
-T {dummy of pump PMOS steering} 3440 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3700 400 0 0 {name=MY1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3720 430 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 3420 370 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 3420 400 0 0 {name=l124 lab=vss}
+T {one gate load on every output, as the drivers were sized for} 3440 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 400 0 0 {name=MY1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 430 0 0 {name=l125 lab=vss}
 C {lab_pin.sym} 3680 400 0 0 {name=l126 lab=dnb}
-C {lab_pin.sym} 3720 370 0 0 {name=l127 lab=vdd}
-C {lab_pin.sym} 3720 400 0 0 {name=l128 lab=vdd}
-T {dummy of pump PMOS steering} 3740 360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3720 370 0 0 {name=l127 lab=vss}
+C {lab_pin.sym} 3720 400 0 0 {name=l128 lab=vss}
+T {one gate load on every output, as the drivers were sized for} 3740 360 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -800 1400 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -840 1400 0 0 {name=l129 lab=ref}
 C {lab_pin.sym} -760 1400 0 0 {name=l130 lab=ref_d1}
