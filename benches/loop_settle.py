@@ -2,7 +2,7 @@
 
 Detector, pump, filter and bias are transistors. The oscillator and the divide-by-32 are one
 phase accumulator driven by vtune, fitted to the oscillator fixture at this corner, whose
-100 MHz clock enters the detector through a kit inverter.
+100 MHz clock enters the detector through the same chain of kit inverters as the reference.
 """
 
 import sys
@@ -17,6 +17,7 @@ LONGEST_US = 4.5
 TAIL_US = 0.5                # the 20 cycles lock is judged on, and some room
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
+EDGE_GAIN = 37               # tanh gain: 60 ps from 20 to 80%, the reference source's edge
 
 
 def accumulator(curve, vmid, varactor_f):
@@ -24,45 +25,35 @@ def accumulator(curve, vmid, varactor_f):
 
     The integrator starts at minus the phase that vtune at vmid gathers before the first edge,
     so the first divided edge is PHASE_ERROR_S late whatever the band's frequency at vmid.
+    The divided clock rises when the accumulated phase passes a whole cycle, with the reference
+    source's edge (60 ps from 20 to 80%), and reaches the detector through the reference's own
+    chain of kit inverters: a slow edge from one inv_2 (190 ps against the reference's 25 ps)
+    had moved the loop's balance by some 50 ps from the pump's (doc/failures.md).
     """
     frequency = curve.spice_expression("vtune")
     period = testbed.REF_PERIOD
     first = FIRST_EDGE_S + PHASE_ERROR_S
     head_start = -(curve(vmid) / RATIO - 1 / period) * first
-    # The complement is built here, so the kit inverter gives a rising edge when the
-    # accumulated phase passes a whole cycle.
     return (
         f"gphase 0 phase cur = '({frequency})/{RATIO} - {1 / period:.6g}'\n"
         "cphase phase 0 1\n"
         f".ic v(phase)={head_start:.6g}\n"
-        f"bdivb divb 0 v = '{{vdd}}/2*(1 - tanh(20*sin(2*3.141592653589793*"
+        f"bdiv div_src 0 v = '{{vdd}}/2*(1 + tanh({EDGE_GAIN}*sin(2*3.141592653589793*"
         f"((time - {first:.6g})/{period:.6g} + v(phase)))))'\n"
-        "xdiv_inv divb 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_2\n"
-        "cwfdiv fdiv 0 30f\n"
-        f"cvaractor vtune 0 {varactor_f:.4g}\n"
+        + testbed.stimulus_chain("vddb", "fdiv", "div")
+        + f"cvaractor vtune 0 {varactor_f:.4g}\n"
         f"cwvtune vtune 0 {WIRE_F:.4g}\n"
     )
 
 
-def diode_loads(nets):
-    """The oscillator's and dividers' bias diodes, which this run leaves out."""
-    return "".join(
-        f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
-        for net in nets
-    )
-
-
 def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
-    tied = testbed.ties(0, trim_code)           # the band is the accumulator's, not a tie
-    trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
         testbed.supplies(),
-        testbed.reference(FIRST_EDGE_S + 0.08e-9),
+        # the reference source crosses mid-supply at FIRST_EDGE_S, as the divided clock's does
+        # at its planned time, and both run through equal chains
+        testbed.reference(FIRST_EDGE_S - testbed.EDGE_S / 2),
         testbed.control_edge("en_pfd", [(0, 0), (FIRST_EDGE_S - 3e-9, 0), (FIRST_EDGE_S - 2.95e-9, 1)]),
-        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
-        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
-        "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
-        f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
+        testbed.detector_and_pump(trim_code),      # the band is the accumulator's, not a tie
         "xlpf 0 vctrl vtune nahvel_lpf\n",
         accumulator(curve, vmid, varactor_f),
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",

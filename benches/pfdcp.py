@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.loop_settle import WIRE_F, diode_loads
+from benches.loop_settle import WIRE_F
 from nahvel import measure, oscillator, plant, pump, spice, testbed, trim
 
 PERIOD = testbed.REF_PERIOD
@@ -28,25 +28,12 @@ SPUR_READ_CYCLES = 2
 
 # DECK FRAGMENTS
 
-def trim_nets(trim_code):
-    tied = testbed.ties(0, trim_code)
-    return " ".join(tied[f"trim{index}"] for index in range(4))
-
-
 def blocks_under_test(trim_code):
     """Bias, detector and pump as in the top level, with its wire estimates and en_pfd released."""
     return "".join([
         testbed.supplies(),
         testbed.control_edge("en_pfd", [(0, 0), (ENABLE_S, 0), (ENABLE_S + 50e-12, 1)]),
-        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
-        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
-        "cwib_cp ib_cp 0 15f\ncwicp_ref icp_ref 0 15f\ncwvmid vmid 0 15f\n",
-        "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
-        "cwref ref 0 20f\ncwfdiv fdiv 0 30f\n",
-        "cwup up 0 5f\ncwupb upb 0 5f\ncwdn dn 0 5f\ncwdnb dnb 0 5f\n",
-        "xlate late 0 0 vddb vddb late_n sky130_fd_sc_hd__inv_1\n",
-        f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trim_nets(trim_code)} hi lo vmid nahvel_cp\n",
-        "cwvctrl vctrl 0 10f\n",
+        testbed.detector_and_pump(trim_code),
     ])
 
 

@@ -51,12 +51,44 @@ def reference_pulses(rises, period=REF_PERIOD, supply="vddb", node="ref", name="
 
 def reference_chain(source, supply, node, name="ref"):
     """A 50 Ohm source into a kit inverter pair; name keeps a second chain (the divider's) apart."""
+    return f"v{name}_src {name}_src 0 {source}\n" + stimulus_chain(supply, node, name)
+
+
+def stimulus_chain(supply, node, name):
+    """From the source node NAME_src through 50 Ohm and a kit inv_2 and inv_4 to node."""
     return (
-        f"v{name}_src {name}_src 0 {source}\n"
         f"r{name}_src {name}_src {name}_a 50\n"
         f"x{name}_i1 {name}_a 0 0 {supply} {supply} {name}_b sky130_fd_sc_hd__inv_2\n"
         f"x{name}_i2 {name}_b 0 0 {supply} {supply} {node} sky130_fd_sc_hd__inv_4\n"
     )
+
+
+def diode_loads(nets):
+    """The oscillator's and dividers' bias diodes, for runs that leave those blocks out."""
+    return "".join(
+        f"xload_{net} {net} {net} 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
+        for net in nets
+    )
+
+
+def detector_and_pump(trim_code, en="en_pfd"):
+    """Bias, detector and pump as in the top level, with its wire estimates (spice/nahvel_pll.spice).
+
+    The late flag drives a kit inv_1 in place of the control logic's input.
+    """
+    tied = ties(0, trim_code)
+    trims = " ".join(tied[f"trim{index}"] for index in range(4))
+    return "".join([
+        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
+        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
+        "cwib_cp ib_cp 0 15f\ncwicp_ref icp_ref 0 15f\ncwvmid vmid 0 15f\n",
+        f"xpfd vdd 0 ref fdiv {en} up upb dn dnb late nahvel_pfd\n",
+        "cwref ref 0 20f\ncwfdiv fdiv 0 30f\n",
+        "cwup up 0 5f\ncwupb upb 0 5f\ncwdn dn 0 5f\ncwdnb dnb 0 5f\n",
+        "xlate late 0 0 vddb vddb late_n sky130_fd_sc_hd__inv_1\n",
+        f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
+        "cwvctrl vctrl 0 10f\n",
+    ])
 
 
 def supplies():

@@ -319,6 +319,22 @@ the drawn cells' extracted netlists where it says so.
   upb) and the detector made slow, partial pulses (-72.6 / -120.8 ps at tt); kit gates of drive 1
   or 2 could not swing 25 to 45 fF of link within a 200 ps pulse, so the switch that should open
   never did and the pair only split the current.
+- **The loop's divider model had a slow edge.** The closed loop on the plain pump balanced near
+  -17 ps at tt (runs started in lock at +34 and at -25 ps both went there), while the bench
+  balanced at +34 ps at the same vtune; neither chgtol (1 fC gave the same), a gear method nor
+  a memory of earlier cycles (repeated offsets read the same charge) explained it, nor the
+  bench's short pulses (50% pulses read within 0.3 fC of them). The loop deck with vctrl held
+  balanced at -14 ps, so the stimulus did it: the loop's divided clock came from a tanh of gain
+  20 through one inv_2, 194 ps from 20 to 80% at the detector against the reference's 25 ps
+  (which also lacked its 20 fF of wire), and the flops answer a slow clock later. The
+  accumulator's clock now has the reference source's 60 ps edge and runs through the
+  reference's own chain, and the loop deck carries the top level's wire estimates on ref,
+  fdiv, up, upb, dn, dnb, vctrl and the bias lines, as the pfdcp bench does.
+- **Make-before-break steering, restored.** With the loop's divider edge and the detector's
+  reset mended, the steering drivers came back. pfdcp on the drawn cells (build/dev runs, at
+  the commit that restored them): static error 19.5 / 18.4 / -17.2 ps at tt / slow / fast, the
+  balance at the lock voltage 8.0 / -1.1 / -1.5 ps, spur -92.9 / -92.5 / -98.4 dBc, dead zone
+  1.18 / 1.01 / 1.49. The idle-sense fault then reads 1339 ps at tt.
 - **Mismatch.** With the make-before-break drivers the balance moved by some 25 ps with mismatch
   (tt, eight seeds by hand: -23.6, 21.2, -19.6, 33.0, 39.8 ps, and two samples past +-40 ps at
   0.45 V). Seed 3 stops on a time step too small in the first read cycle at tt, in the pump and in
