@@ -264,3 +264,13 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        measurement does not, then shrink up_common or steer on the cascodes' sources.
      - ``pfdcp`` rows static_phase_error and static_phase_error_mismatch (pending); dead_zone
        and reference_spur on the drawn cells
+   * - F16
+     - The detector's reset pulse (0.33 to 0.36 ns drawn at tt) ended as soon as the first flop's
+       Q fell, while the dfrtp_1's master latch, with CLK high, resets only through two series
+       0.42 um hvt PMOS. At a 100 ps step the drawn up flop was left set 3 times in 300 cycles
+       at tt and fired 85 extra short pulses, which made the agreement runs jump by 500 ps.
+     - high
+     - An o21ai_1 and a dlygate4sd3_1 hold rb low until a reset has lasted the delay; rb gains
+       one gate input (doc/failures.md).
+     - project row pfd_reset_pulse on ``pfd`` (at least 0.66 ns, twice the width that failed);
+       model_agreement on ``agreement`` (9.4 / 10.3 / 12.9 %, build/dev runs at tt / slow / fast)
