@@ -14,7 +14,8 @@ PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
 SHORTEST_US = 1.5
 LONGEST_US = 4.5
-TAIL_US = 0.5                # the 20 cycles lock is judged on, and some room
+TAIL_US = 0.35               # the 20 cycles lock is judged on, and some room
+MARGIN = 1.05                # on the model's settling, which the transistors beat (1.48 / 2.78 us against 1.71 / 2.83 at tt / slow)
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 EDGE_GAIN = 37               # tanh gain: 60 ps from 20 to 80%, the reference source's edge
@@ -87,7 +88,7 @@ def run_length_us(corner, curve, vmid, varactor_f, trim_code):
     loop = model.Loop((up + down) / 2, float(curve.gain(vlock)),
                       blocks.loop_filter(corner).with_load(varactor_f + WIRE_F))
     settling_us = model.settling_s(loop, vlock - vmid) * 1e6
-    return min(LONGEST_US, max(SHORTEST_US, 1.15 * settling_us + TAIL_US))
+    return min(LONGEST_US, max(SHORTEST_US, MARGIN * settling_us + TAIL_US))
 
 
 def main():

@@ -374,6 +374,27 @@ the drawn cells' extracted netlists where it says so.
   last 20 cycles (the lock criterion allows 2 mV), so the run stays at 50 ps.
 - **A 200 ps step in the agreement run.** 17% less CPU, but the step error moved from 5.11 to
   8.74%, so it stays at 100 ps.
+- **Where the CI time went.** Eight copies of one deck ran 10% slower each than one alone, so the
+  machine's cores are not what slowed the last run: signoff's eight workers, the drawn
+  configuration's eight run beside them, and loop_tran's two ngspice processes a corner put up
+  to 18 processes on 8 cores for its first minutes, and the locked rows' order starts the long
+  loop benches only after the 24 pfdcp samples.
+- **Cuts taken.** The agreement run covers 1.5 us of the step (the largest difference came at
+  0.57 us at tt and 0.48 us at fast, the same figure as over 3 us); loop_tran runs at a 10 ps step
+  (the correction moved 0.23 ps against 6.25 ps at tt, for 30% fewer points); pfdcp's charge run
+  takes chgtol 1 fC (the balance moved 1 to 4 ps against 0.1 fC, for a quarter less time);
+  loop_settle runs 1.05 times the model's settling and 0.35 us more (the transistor loop settled
+  in 1.48 and 2.78 us at tt and slow against the model's 1.71 and 2.83).
+- **A numerical shift of the detector's delays in a settling run.** At fast, with the run then
+  1.78 us long, the detector's ref-to-up delay stepped by 3 to 5 ps from one cycle to the next
+  around 1.6 us (1560, 1600 and 1690 ns) with no change at its inputs or in the bias, the loop
+  answered with a dip of 1.8 mV on vtune, and the drift over the last 20 cycles read 1.87 mV
+  against the 2 mV of the lock criterion. The time step's pattern at the edges is the likely
+  cause; it was not pursued. The runs are now sized 1.05 times the model's settling, which ends
+  the fast run at 1.52 us.
+- **Cuts not taken.** loop_settle at 100 ps with trap wandered by 1.97 mV in lock at tt and with
+  gear its last edges jumped by 3 ps from cycle to cycle; a run without a step limit took
+  longer than at 50 ps.
 - **Save lists.** No measurable gain on the oscillator, detector and pump decks, whose cost is
   in the device equations; the divide-by-2 bench's sweeps now stop at their first failure and
   the divide-by-16 bench runs KLU.
