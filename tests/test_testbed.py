@@ -1,0 +1,51 @@
+import re
+from pathlib import Path
+
+from benches import loop_settle
+from nahvel import testbed
+
+TOP = Path(__file__).resolve().parent.parent / "spice" / "nahvel_pll.spice"
+NETS = ("ref", "fdiv", "up", "upb", "dn", "dnb", "vctrl", "ib_cp", "icp_ref", "vmid")
+
+
+def wire_caps(text):
+    """Wire estimates as {net: value} from lines 'cwNAME net ground value'."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"^cw\S*\s+(\S+)\s+\S+\s+(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def test_detector_and_pump_carry_the_top_levels_wires():
+    top = wire_caps(TOP.read_text())
+    bench = wire_caps(testbed.detector_and_pump(3))
+    for net in NETS:
+        assert bench[net] == top[net], net
+
+
+def test_detector_and_pump_ties_the_trim():
+    text = testbed.detector_and_pump(5)
+    assert "xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp hi lo hi lo hi lo vmid nahvel_cp" in text
+
+
+class FlatCurve:
+    """A band that runs at 3.2 GHz whatever vtune."""
+
+    def spice_expression(self, node):
+        return f"3.2e9 + 0*v({node})"
+
+    def __call__(self, voltage):
+        return 3.2e9
+
+
+def test_divided_clock_takes_the_reference_chain():
+    curve = FlatCurve()
+    text = loop_settle.accumulator(curve, 0.9, 0.6e-12)
+    chain = testbed.reference(0.0)
+    for kind in ("r{0}_src {0}_src {0}_a 50", "x{0}_i1 {0}_a 0 0 vddb vddb {0}_b sky130_fd_sc_hd__inv_2"):
+        assert kind.format("div") in text
+        assert kind.format("ref") in chain
+    assert "xdiv_i2 div_b 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_4" in text
+    assert f"tanh({loop_settle.EDGE_GAIN}*sin(" in text
