@@ -258,12 +258,14 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        30 allowed). Both PMOS steering switches sat under threshold while up and upb crossed at
        mid-supply, so the up current stalled into up_common and its charge went to idle.
      - high
-     - Open. Make-before-break drivers in the pump met the bench's row, but the closed loop on
-       the same cells then settled 50 to 77 ps early and missed lock, so they were taken out
-       (doc/failures.md). Next: find what the loop on its filter sees that the held-vctrl
-       measurement does not, then shrink up_common or steer on the cascodes' sources.
-     - ``pfdcp`` rows static_phase_error and static_phase_error_mismatch (pending); dead_zone
-       and reference_spur on the drawn cells
+     - Make-before-break drivers in the pump (a nor2_4 with tied inputs on each PMOS gate, a
+       nand2_4 on each NMOS gate). They were taken out once because the closed loop settled 50 to
+       77 ps early; a fault of the detector (its reset race, F16) and one of the bench (the loop
+       deck's divided clock with a 194 ps edge against the reference's 25 ps, doc/failures.md),
+       and with both mended they came back. The mismatch spread stays open.
+     - ``pfdcp`` row static_phase_error: 19.5 / 18.4 / -17.2 ps, extracted (CI run at commit
+       094b0f1); static_phase_error_mismatch misses (-105.3 to 132.0 ps over 24 seeds, pending);
+       the fault cp_idle_sense is caught by it
    * - F16
      - The detector's reset pulse (0.33 to 0.36 ns drawn at tt) ended as soon as the first flop's
        Q fell, while the dfrtp_1's master latch, with CLK high, resets only through two series
@@ -273,4 +275,4 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - An o21ai_1 and a dlygate4sd3_1 hold rb low until a reset has lasted the delay; rb gains
        one gate input (doc/failures.md).
      - project row pfd_reset_pulse on ``pfd`` (at least 0.66 ns, twice the width that failed);
-       model_agreement on ``agreement`` (9.4 / 10.3 / 12.9 %, build/dev runs at tt / slow / fast)
+       model_agreement on ``agreement`` (6.70 / 5.58 / 16.24 %, CI run at commit 094b0f1)

@@ -40,7 +40,7 @@ def lock_plot(folder, vdd, output):
     lower.plot(result["times"] * 1e6, result["vtune"], lw=1)
     lower.set_ylabel("vtune (V)")
     lower.set_xlabel("time (us)")
-    upper.set_title("loop_settle at tt (schematic, fitted oscillator)", fontsize=9)
+    upper.set_title("loop_settle at tt (detector and pump extracted, fitted oscillator)", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=90)
 

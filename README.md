@@ -29,16 +29,15 @@ the logic's flow and the bring-up code are not written yet.
 
 ## Results
 
-The tables of this section up to the drawn cells carry the figures of the `signoff run
-signoff/nahvel.toml` that `.ci/run` made at commit a45276e, on the schematics, before the
-detector and the pump were drawn. The figures of the drawn cells below come from the clean-clone
-CI run at commit 8ba906e, which simulates the detector and the pump from their extraction and the
-other blocks from their schematics. That run's loop benches read, on the drawn cells: lock in
-loop_settle at every corner (final edge error -32.3 / -32.3 / -40.8 ps at tt / slow / fast),
-lock_transistors at every corner (correction -22.6 ps at tt, -11.6 ps at slow), and a model
-agreement of 49.3 / 11.9 / 52.0 %, which misses (see `signoff/pending`). The `model` figures come
-from the phase-domain model fed with block simulations at that corner, and the `logic` figures
-from Icarus around the RTL and a plant.
+Every figure of this section comes from one clean-clone `.ci/run` with an empty HOME, at commit
+094b0f1: `signoff run signoff/nahvel.toml` and `signoff run signoff/nahvel_pfdcp.toml`. In every
+bench of `signoff/nahvel.toml` the detector and the pump are simulated from their extracted
+layout and the other blocks from their schematics (signoff reports such a row as "met on the
+schematic", since some of its cells are schematics); the rows of `signoff/nahvel_pfdcp.toml` run
+on the extracted cells alone. The `model` figures come from the phase-domain model fed with block
+simulations at that corner, and the `logic` figures from Icarus around the RTL and a plant. The
+run ended SIGNOFF OPEN for `signoff/nahvel.toml` (every failed item stands in `signoff/pending`)
+and SIGNOFF PASS for `signoff/nahvel_pfdcp.toml`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -46,21 +45,25 @@ from Icarus around the RTL and a plant.
 | bank_high (MHz) | at least 3200 | 3628.1 | 3558.9 | 3671.7 | `vco` |
 | band_overlap (%) | at least 30 | 77.7 | 73.1 | 81.3 | `vco` |
 | startup_margin | at least 2.5, slow | | 3.30 | | `vco_startup` |
+| reference_spur (dBc), drawn detector and pump | at most -42 | -92.9 | -92.5 | -98.4 | `pfdcp` |
+| static_phase_error (ps), drawn detector and pump | within 30 | 19.5 | 18.4 | -17.2 | `pfdcp` |
+| static_phase_error_mismatch (ps, eight seeds a corner) | within 30 | **-78.5 to 79.9** | **-105.3 to 132.0** | **-87.9 to 39.0** | `pfdcp` |
 | bandwidth_min (MHz) | at least 0.7 | 0.966 | 0.713 | 1.038 | `model` |
 | bandwidth_max (MHz) | at most 1.4 | 1.267 | 1.035 | 1.204 | `model` |
 | phase_margin (deg) | at least 55 | 56.63 | 56.17 | 57.91 | `model` |
 | lock_time (us) | at most 25 | 11.32 | 12.44 | 10.72 | `model` |
-| supply_jitter_stretch (ps pp, stretch) | at most 5 | 58.8 | 163.6 | 50.1 | `model` |
-| model_agreement (%) | at most 20 | 5.11 | 8.49 | 6.50 | `agreement` |
+| supply_jitter_stretch (ps pp, stretch) | at most 5 | **58.8** | **163.6** | **50.1** | `model` |
+| model_agreement (%) | at most 20 | 6.70 | 5.58 | 16.24 | `agreement` |
 | lock_tt, lock | 1 | 1 | 1 | 1 | `loop_settle` |
 | lock_transistors_tt, lock_transistors | 1 | 1 | 1 | 1 | `loop_tran` |
-| power (mW) | at most 40, tt | 13.24 | | | `loop_tran` |
+| power (mW) | at most 40, tt | 13.41 | | | `loop_tran` |
 | logic_bench (failed checks), logic_reset (unknown outputs) | 0, 0 | 0, 0 | | | `logic` |
 
-The rows of the detector and pump bench (reference spur, static phase error with and without
-mismatch), the random jitter estimate and the logic's flow wait for parts that are not built yet
-and stand in `signoff/pending`. The supply-jitter stretch row is missed by far, because the
-oscillator's pushing is (see below).
+Rows in bold are missed and stand in `signoff/pending`. The random jitter estimate and the
+logic's flow wait for parts that are not built yet. The supply-jitter stretch row is missed by
+far, because the oscillator's pushing is (see below). The static phase error is met on the drawn
+cells at every corner, but with mismatch the balance moves by up to about 130 ps: each seed moves
+it the same way at all three vtune points, and the cause is not analysed yet.
 
 The project's own rows on the oscillator, with the review finding each one carries:
 
@@ -85,19 +88,24 @@ where code 7 locks near the top of the window.
 | Band the search picks, its trim entry | 8, 3 | 5, 3 | 11, 3 | `loop_settle` |
 | Oscillator at vmid and gain there (fitted at that band) | 3209.6 MHz, 217.3 MHz/V | 3223.8 MHz, 225.7 MHz/V | 3201.5 MHz, 212.6 MHz/V | `loop_settle` |
 | Varactor load on vtune at vmid (pF) | 0.645 | 0.733 | 0.494 | `loop_settle` |
-| Settling from a 1 ns error at vmid to within 50 ps (us) | 1.54 | 3.15 | 0.91 | `loop_settle` |
-| Final edge error (ps), vtune drift over the last 20 cycles (mV) | -23.9, 1.06 | -40.5, 0.30 | -17.0, 0.68 | `loop_settle` |
+| Settling from a 1 ns error at vmid to within 50 ps (us), length of the run (us) | 1.48, 2.15 | 2.78, 3.32 | 0.55, 1.52 | `loop_settle` |
+| Worst edge error over the last 20 cycles (ps), vtune drift over them (mV) | -12.1, 0.81 | -30.8, 0.13 | -27.9, 0.29 | `loop_settle` |
+| Pump balance at the lock voltage, vctrl held (ps) | 8.0 | -1.1 | -1.5 | `pfdcp` |
 | Oscillator periods a reference cycle at the converter's clock pin | 32 in every cycle | 32 in every cycle | 32 in every cycle | `loop_tran` |
-| Walk of the divided edge with the pump idle, ten cycles (ps) | 0.23 | -15.29 | -0.40 | `loop_tran` |
-| Correction against the idle run from a 50 ps late start (ps) | -10.20 | -10.25 | -7.64 | `loop_tran` |
+| Walk of the divided edge with the pump idle, ten cycles (ps) | 2.37 | -6.83 | 1.11 | `loop_tran` |
+| Correction against the idle run from a 50 ps late start (ps) | -27.77 | -20.61 | -45.75 | `loop_tran` |
 | Lock time of the logic bench and of the model for its plant (us) | 11.47, 11.33 | 11.85, 11.72 | 10.82, 11.13 | `logic` |
 | Closed loop -3 dB frequency, least and greatest over the codes (MHz) | 1.55, 2.12 | 1.11, 1.74 | 1.67, 1.92 | `model` |
 
-The vco bench reads 3208.3 MHz and 213.8 MHz/V at code 8 and vmid at tt, and loop_settle's own
-tuning runs at the same code read 3209.6 MHz and 217.3 MHz/V, 0.04% and 1.6% apart (one method
-for every bench: vtune through the loop filter, 10 ns runs at a 6.25 ps step read over the last
-4 ns). The gain of a 10 ns run reads up to 7.6% above that of a 50 ns run, because each
-varactor's gate node settles through its bias resistor over about 90 ns.
+The settling runs end while the edge error still creeps towards the pump's balance (over the last
+20 cycles by 0.06, 0.44 and 0.26 ps a cycle at tt, slow and fast), so their last errors are not the
+static phase error;
+the `pfdcp` bench reads that with vctrl held. The vco bench reads 3208.3 MHz and 213.8 MHz/V at
+code 8 and vmid at tt, and loop_settle's own tuning runs at the same code read 3209.6 MHz and
+217.3 MHz/V, 0.04% and 1.6% apart (one method for every bench: vtune through the loop filter,
+10 ns runs at a 6.25 ps step read over the last 4 ns). The gain of a 10 ns run reads up to 7.6%
+above that of a 50 ns run, because each varactor's gate node settles through its bias resistor
+over about 90 ns.
 
 The project adds its own rows for the block benches, each held at every corner.
 
@@ -105,8 +113,10 @@ The project adds its own rows for the block benches, each held at every corner.
 |---|---|---|---|---|---|
 | late_lead, late_lag (divider 3 ns ahead or behind) | 1 | 1, 1 | 1, 1 | 1, 1 | `pfd` |
 | late_zero | 0 | 0 | 0 | 0 | `pfd` |
-| pfd_overlap_tt, pfd_overlap (ns) | 0.35 at tt, 0.6 | 0.326 | 0.461 | 0.242 | `pfd` |
-| preset_settle (ns) | at most 1280 | 98.8 | 102.5 | 84.9 | `cp` |
+| pfd_overlap_tt, pfd_overlap (ns), drawn | 0.35 at tt, 0.6 | 0.312 | 0.469 | 0.197 | `pfd` |
+| pfd_reset_pulse (ns), drawn | at least 0.66 | 1.048 | 1.111 | 0.784 | `pfd` |
+| dead_zone (slope near zero over slope at 200 ps), drawn | at least 0.8 | 1.18 | 1.01 | 1.49 | `pfdcp` |
+| preset_settle (ns), drawn | at most 1280 | 121.8 | 128.3 | 107.5 | `cp` |
 | div2_ratio, tspc16_ratio | 2, 16 | 2, 16 | 2, 16 | 2, 16 | `div2`, `tspc16` |
 | converter_clock (periods missed) | 0 | 0 | 0 | 0 | `c2c` |
 | bias_startup, bias_startup_fast | 1 | 1, 1 | 1, 1 | 1, 1 | `bias` |
@@ -116,8 +126,13 @@ The project adds its own rows for the block benches, each held at every corner.
 The detector and the pump are drawn in Magic from the kit's device generators and standard cells,
 every wire placed by its script. The pump's up and down sources are unit arrays placed
 point-symmetrically with dummies at their ends, each unit's cascode beside it, and its steering
-pairs and the buffer's input pairs are interdigitated with dummies. The detector's two output
-drivers are mirrored halves, and up/upb and dn/dnb leave it as matched pairs on metal4.
+pairs and the buffer's input pairs are interdigitated with dummies. Kit gates beside the
+detector's lines drive the steering switches make-before-break: a nor2_4 with tied inputs on each
+PMOS gate and a nand2_4 on each NMOS gate, so that one switch of a pair always conducts and the
+up current never stalls into up_common (design review F15). The detector's reset is held for a
+kit delay cell's time by an o21ai, since the kit flop's master latch outlasted the reset pulse
+(F16). The detector's two output drivers are mirrored halves, and up/upb and dn/dnb leave it as
+matched pairs on metal4.
 
 ![layout of the detector (left) and the pump](doc/layout_pfdcp.png)
 
@@ -125,50 +140,26 @@ Figures of `signoff run signoff/nahvel_pfdcp.toml` in the same CI run (drawn cel
 
 | Cell | Size (um) | Area (um2) | Wiring (fF) | DRC (Magic, KLayout) | LVS |
 |---|---|---|---|---|---|
-| nahvel_pfd | 63.7 x 17.9 | 1,137 | 318.5 | clean | matched |
-| nahvel_cp | 251.4 x 316.1 | 79,447 | 5,595 | clean | matched |
+| nahvel_pfd | 63.7 x 17.9 | 1,137 | 326.2 | clean | matched |
+| nahvel_cp | 265.4 x 325.0 | 86,260 | 6,056 | clean | matched |
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| pfd_overlap_drawn (ns), detector alone | at most 0.6 | 0.288 | 0.436 | 0.178 | `pfd` |
+| pfd_overlap_drawn (ns), detector alone | at most 0.6 | 0.312 | 0.469 | 0.197 | `pfd` |
 | pump_mismatch_drawn (%), pump alone | at most 2 | 0.261 | 0.310 | 0.313 | `cp` |
 
-The rows of the `pfdcp` bench read the drawn detector and pump from their extraction, with the
-bias and the filter as schematics and the oscillator gain from its own short run at that corner
-(`signoff/nahvel.toml`):
+Four planted faults exist and all four are caught in that run: C1 of the loop filter drawn with 2
+units instead of 20 (`tests/faults/lpf_c1_units.patch`, row phase_margin), a band search that
+keeps its trial bit on the wrong sense of the count (`tests/faults/search_sense.patch`, row
+logic_bench), an idle buffer that senses vmid instead of vctrl in the pump's schematic and layout
+(`tests/faults/cp_idle_sense.patch`, row static_phase_error, 1339 ps at tt in a build/dev run),
+and a via left out under the detector's complementary outputs
+(`tests/faults/pfd_layout_slip.patch`, LVS in `signoff/nahvel_pfdcp.toml`).
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| reference_spur (dBc) | at most -42 | -95.6 | -93.8 | -89.0 |
-| static_phase_error (ps) | within 30 | **61.8** | **78.5** | **47.2** |
-| static_phase_error_mismatch (ps, eight seeds a corner) | within 30 | **-46.3 to 95.1** | **-52.9 to 107.1** | **-49.9 to 69.9** |
-| dead_zone (slope near zero over slope at 200 ps) | at least 0.8 | 1.26 | 1.15 | 1.60 |
-
-The mismatch ranges leave out the samples that gave no usable figure: seed 3 stops on a time step
-too small at every corner, seed 8 at slow pushes the wrong way at 0.85 V, and seed 6 at tt and slow
-keeps one sign of charge with almost no slope between -40 and 40 ps, so the bench's extrapolation
-reads about -1.2e5 ps there.
-
-The static phase error misses: the pump balances tens of ps from zero offset because both PMOS
-steering switches sit under threshold while up and upb cross at mid-supply, so the up current
-stalls into up_common and its charge goes to idle. Drivers in the pump that made the steering
-make-before-break met the row in this bench, but the closed loop on the same drawn cells then
-settled 50 to 77 ps early and missed lock, so they were taken out again (`doc/failures.md`, design
-review F15); the row stands in `signoff/pending` with its attempts.
-
-Four planted faults exist. Three are caught: C1 of the loop filter drawn with 2 units instead of 20
-(`tests/faults/lpf_c1_units.patch`, row phase_margin), a band search that keeps its trial bit on
-the wrong sense of the count (`tests/faults/search_sense.patch`, row logic_bench), and a via left
-out under the detector's complementary outputs (`tests/faults/pfd_layout_slip.patch`, LVS in
-`signoff/nahvel_pfdcp.toml`). The fourth, an idle buffer that senses vmid instead of vctrl in the
-pump's schematic and layout (`tests/faults/cp_idle_sense.patch`), makes the pump balance hundreds
-of ps away, but signoff counts no catch while static_phase_error already misses on the unpatched
-pump, so it stands in `signoff/pending`.
-
-The plots in `doc/` come from the same run: the lock transient of `loop_settle` at tt
-(`doc/lock_transient_tt.png`), the tuning curve of its band (`doc/tuning_preset_tt.png`), and the
-tuning curves of every bank code at tt from the vco bench through `scripts/tuning_cases.py`
-(`doc/tuning_bank_tt.png`).
+The lock transient of `loop_settle` at tt (`doc/lock_transient_tt.png`) and the tuning curve of
+its band (`doc/tuning_preset_tt.png`) were drawn by `scripts/plots.py` from that CI run's
+loop_settle folder at tt; the tuning curves of every bank code at tt (`doc/tuning_bank_tt.png`)
+come from the vco bench through `scripts/tuning_cases.py`, on the oscillator's schematic.
 
 ![lock transient](doc/lock_transient_tt.png)
 
@@ -232,12 +223,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout and the SKY130 PDK
 under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit 8ba906e, drawn cells) took 3584 s (60
-minutes) on this machine's 8 cores, far over the aim of 30 minutes, and ended SIGNOFF FAIL on
-model_agreement, which now stands in `signoff/pending` (the run before the cells were drawn took 1883
-s). The `pfdcp` bench adds about 2,000 core-seconds (three corner runs and 24 mismatch samples),
-the drawn cells make the loop benches about 8% slower, and `loop_settle`, `agreement` and
-`loop_tran` still take most of the rest; the cuts tried are in `doc/failures.md`.
+The last clean-clone `.ci/run` with an empty HOME (commit 094b0f1, drawn cells) took 1586 s (26.4
+minutes) on this machine's 8 cores, within the aim of 30 minutes: pytest, the netlists and the
+layout, then `signoff/nahvel.toml` (its spec phase 1327 s, its faults 200 s) with
+`signoff/nahvel_pfdcp.toml` beside it. The cuts that brought it there from 60 minutes are in
+`doc/failures.md`.
 
 ## Repository
 

@@ -46,7 +46,8 @@ oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut
 The drawn cells were run at the same two crossings with `signoff sim signoff/nahvel_pfdcp.toml`
 (`--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), which
 simulates their extracted netlists: the detector with dfrtp_1 flops and a buf_2 on each output,
-and the pump with its plain steering pairs.
+and the pump with its plain steering pairs. These runs predate the detector's reset hold and the
+pump's make-before-break steering drivers (commit 094b0f1), and were not made again since.
 
 | Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|

@@ -334,7 +334,9 @@ the drawn cells' extracted netlists where it says so.
   reset mended, the steering drivers came back. pfdcp on the drawn cells (build/dev runs, at
   the commit that restored them): static error 19.5 / 18.4 / -17.2 ps at tt / slow / fast, the
   balance at the lock voltage 8.0 / -1.1 / -1.5 ps, spur -92.9 / -92.5 / -98.4 dBc, dead zone
-  1.18 / 1.01 / 1.49. The idle-sense fault then reads 1339 ps at tt.
+  1.18 / 1.01 / 1.49. The idle-sense fault then reads 1339 ps at tt. The clean-clone CI run at
+  commit 094b0f1 read the same and locked at every corner (loop_settle, loop_tran); with
+  mismatch the balance spread from -105.3 to 132.0 ps over its 24 seeds.
 - **Mismatch.** With the make-before-break drivers the balance moved by some 25 ps with mismatch
   (tt, eight seeds by hand: -23.6, 21.2, -19.6, 33.0, 39.8 ps, and two samples past +-40 ps at
   0.45 V). Seed 3 stops on a time step too small in the first read cycle at tt, in the pump and in
