@@ -1,6 +1,5 @@
 """Static phase error, dead zone and reference spur of the detector and pump on transistors."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -35,13 +34,6 @@ def blocks_under_test(trim_code):
         testbed.control_edge("en_pfd", [(0, 0), (ENABLE_S, 0), (ENABLE_S + 50e-12, 1)]),
         testbed.detector_and_pump(trim_code),
     ])
-
-
-def transient_points(text):
-    counts = re.findall(r"Transient time-?points\s*=\s*(\d+)", text, re.IGNORECASE)
-    if not counts:
-        raise spice.SimulationError("the run reports no transient time points")
-    return sum(int(count) for count in counts)
 
 
 def rises(time, value, vdd):
@@ -122,7 +114,8 @@ def charge_deck(trim_code, vtunes, offsets):
     deck = "".join([
         blocks_under_test(trim_code),
         # Short pulses put the falling edges among the rising edges' own steps, which saves a
-        # third of the run; the detector acts on rising edges only.
+        # third of the run; the detector acts on rising edges only (50% pulses read the same
+        # charge within 0.3 fC at tt, doc/failures.md).
         testbed.reference_pulses(references, high=HIGH_S),
         testbed.reference_pulses(dividers, node="fdiv", name="div", high=HIGH_S),
         # the instrument: vctrl held, its current the pump's
@@ -230,7 +223,7 @@ def main():
     deck, windows = charge_deck(trim_code, VTUNE_POINTS, [offset - skew for offset in offsets_s])
     text = spice.run(corner, "charge", deck)
     spice.figures(text, ["done"])
-    charge_points = transient_points(text)
+    charge_points = spice.time_points(text)
     offsets, charges = charges_against_offset(corner.folder / "charge.txt", windows, corner.vdd)
     count = len(offsets_s)
     print(f"band = {band}")
@@ -277,7 +270,7 @@ def main():
     deck, stop = spur_deck(trim_code, vlock, varactor_f, lock_offset - skew)
     text = spice.run(corner, "spur", deck)
     spice.figures(text, ["done"])
-    spur_points = transient_points(text)
+    spur_points = spice.time_points(text)
     wave = measure.read_wrdata(corner.folder / "spur.txt", ["v(ref)", "v(fdiv)", "v(vtune)"])
     start = stop - SPUR_READ_CYCLES * PERIOD
     ripple = pump.tone(wave["time"], wave["v(vtune)"], 1 / PERIOD, start, stop)

@@ -71,7 +71,7 @@ def diode_loads(nets):
     )
 
 
-def detector_and_pump(trim_code, en="en_pfd"):
+def detector_and_pump(trim_code):
     """Bias, detector and pump as in the top level, with its wire estimates (spice/nahvel_pll.spice).
 
     The late flag drives a kit inv_1 in place of the control logic's input.
@@ -82,7 +82,7 @@ def detector_and_pump(trim_code, en="en_pfd"):
         "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
         diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
         "cwib_cp ib_cp 0 15f\ncwicp_ref icp_ref 0 15f\ncwvmid vmid 0 15f\n",
-        f"xpfd vdd 0 ref fdiv {en} up upb dn dnb late nahvel_pfd\n",
+        "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
         "cwref ref 0 20f\ncwfdiv fdiv 0 30f\n",
         "cwup up 0 5f\ncwupb upb 0 5f\ncwdn dn 0 5f\ncwdnb dnb 0 5f\n",
         "xlate late 0 0 vddb vddb late_n sky130_fd_sc_hd__inv_1\n",

@@ -43,9 +43,9 @@ class FlatCurve:
 def test_divided_clock_takes_the_reference_chain():
     curve = FlatCurve()
     text = loop_settle.accumulator(curve, 0.9, 0.6e-12)
-    chain = testbed.reference(0.0)
-    for kind in ("r{0}_src {0}_src {0}_a 50", "x{0}_i1 {0}_a 0 0 vddb vddb {0}_b sky130_fd_sc_hd__inv_2"):
-        assert kind.format("div") in text
-        assert kind.format("ref") in chain
+    # the divider's chain is the reference's, named div
+    assert testbed.stimulus_chain("vddb", "fdiv", "div") in text
+    assert testbed.stimulus_chain("vddb", "ref", "ref") in testbed.reference(0.0)
+    assert "xdiv_i1 div_a 0 0 vddb vddb div_b sky130_fd_sc_hd__inv_2" in text
     assert "xdiv_i2 div_b 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_4" in text
     assert f"tanh({loop_settle.EDGE_GAIN}*sin(" in text

@@ -47,7 +47,7 @@ T {hold = en low, or rb low and hold not yet through the delay: a reset pulse la
 C {sky130_stdcells/dlygate4sd3_1.sym} 400 420 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 420 0 0 {name=l162 lab=hold}
 C {lab_pin.sym} 440 420 0 0 {name=l163 lab=hold_late}
-T {sd3: rb low 0.6 ns at tt; the flops' master latch needs more than 0.33 ns with CLK high. Fed from hold, so rb drives one gate more} 260 450 0 0 0.2 0.2 {}
+T {sd3: rb low 1.05 / 1.11 / 0.78 ns drawn at tt / slow / fast; the flops' master latch needed more than 0.33 ns with CLK high. Fed from hold, so rb drives one gate more} 260 450 0 0 0.2 0.2 {}
 C {sky130_stdcells/a21oi_2.sym} 400 1000 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 320 960 0 0 {name=l13 lab=up_state}
 C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=dn_state}

@@ -99,13 +99,13 @@ where code 7 locks near the top of the window.
 
 The settling runs end while the edge error still creeps towards the pump's balance (over the last
 20 cycles by 0.06, 0.44 and 0.26 ps a cycle at tt, slow and fast), so their last errors are not the
-static phase error;
-the `pfdcp` bench reads that with vctrl held. The vco bench reads 3208.3 MHz and 213.8 MHz/V at
-code 8 and vmid at tt, and loop_settle's own tuning runs at the same code read 3209.6 MHz and
-217.3 MHz/V, 0.04% and 1.6% apart (one method for every bench: vtune through the loop filter,
-10 ns runs at a 6.25 ps step read over the last 4 ns). The gain of a 10 ns run reads up to 7.6%
-above that of a 50 ns run, because each varactor's gate node settles through its bias resistor
-over about 90 ns.
+static phase error; the `pfdcp` bench reads that with vctrl held. In the schematic CI run at
+commit a45276e the vco bench read 3208.3 MHz and 213.8 MHz/V at code 8 and vmid at tt, and
+loop_settle's own tuning runs at the same code read 3209.6 MHz and 217.3 MHz/V (as they do in
+this run), 0.04% and 1.6% apart (one method for every bench: vtune through the loop filter, 10 ns
+runs at a 6.25 ps step read over the last 4 ns). In hand runs on the schematic (doc/failures.md)
+the gain of a 10 ns run read up to 7.6% above that of a 50 ns run, because each varactor's gate
+node settles through its bias resistor over about 90 ns.
 
 The project adds its own rows for the block benches, each held at every corner.
 
