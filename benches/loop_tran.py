@@ -23,7 +23,8 @@ PFD_LEAD_S = 3e-9            # en_pfd rises this long before the first measured 
 TAIL_S = 1.5e-9              # run on past the last divided edge for its pump pulse
 WALK_LIMIT_PS = 25.0         # idle walk over the ten cycles that still counts as a start in lock
 ATTEMPTS = 2
-COLUMNS = "v(ref) v(fdiv) v(conv_clk) v(xpll.up) v(xpll.dn) v(xpll.xlpf.zero) v(vtune) i(vdd)"
+SUPPLIES = " ".join(f"i(vdd_{domain})" for domain in testbed.DOMAINS)
+COLUMNS = "v(ref) v(fdiv) v(conv_clk) v(xpll.up) v(xpll.dn) v(xpll.xlpf.zero) v(vtune) " + SUPPLIES
 
 
 # DECKS
@@ -159,8 +160,10 @@ def main():
         edge += offset_hz / TARGET_HZ * (edge - RESET_RELEASE_S)
 
     acting = waves["acting"]
-    power_mw = -measure.average(acting["time"], acting["i(vdd)"], result["ref_edges"][0],
-                                result["ref_edges"][-1]) * vdd * 1e3
+    powers = {domain: -measure.average(acting["time"], acting[f"i(vdd_{domain})"], result["ref_edges"][0],
+                                       result["ref_edges"][-1]) * vdd * 1e3
+              for domain in testbed.DOMAINS}
+    power_mw = sum(powers.values())
 
     print(f"band = {band}")
     print(f"trim = {trim_code}")
@@ -175,6 +178,8 @@ def main():
         print(f"{name} = {result[name]:.2f}")
     print(f"c1_step_mv = {result['c1_step_mv']:.4f}")
     print(f"power_mw = {power_mw:.3f}")
+    for domain, power in powers.items():
+        print(f"power_{domain}_mw = {power:.3f}")
     print(f"time_points = {points}")
     return 0
 

@@ -108,13 +108,18 @@ def converter_load(node="clk_out"):
     )
 
 
+DOMAINS = ("bias", "pfd", "cp", "vco", "div", "out")     # the IP's supply pins, vdd_NAME
+
+
 def pll(band, trim, en_cp="hi", en_pfd="en_pfd", preset="lo", div_rstn="div_rstn"):
-    """The whole IP with the converter's clock input as its load."""
+    """The whole IP with the converter's clock input as its load, each supply pin on its own source."""
     tied = ties(band, trim)
     bits = " ".join(tied[f"b{index}"] for index in range(4))
     trims = " ".join(tied[f"trim{index}"] for index in range(4))
+    pins = " ".join(f"vdd_{domain}" for domain in DOMAINS)
     return (
-        f"xpll vdd 0 ref fdiv clk_out vtune late {bits} {trims}\n"
+        "".join(f"vdd_{domain} vdd_{domain} 0 {{vdd}}\n" for domain in DOMAINS)
+        + f"xpll {pins} 0 ref fdiv clk_out vtune late {bits} {trims}\n"
         f"+ hi hi {en_cp} {en_pfd} {preset} {div_rstn} nahvel_pll\n"
         + converter_load()
     )

@@ -49,3 +49,23 @@ def test_divided_clock_takes_the_reference_chain():
     assert "xdiv_i1 div_a 0 0 vddb vddb div_b sky130_fd_sc_hd__inv_2" in text
     assert "xdiv_i2 div_b 0 0 vddb vddb fdiv sky130_fd_sc_hd__inv_4" in text
     assert f"tanh({loop_settle.EDGE_GAIN}*sin(" in text
+
+
+def ports(text, name):
+    """Ports of .subckt name, continuation lines included."""
+    lines = text.replace("\n+", " ").splitlines()
+    header = next(line for line in lines if line.startswith(f".subckt {name} "))
+    return header.split()[2:]
+
+
+def test_pll_feeds_every_supply_pin_on_its_own_source():
+    top = ports(TOP.read_text(), "nahvel_pll")
+    text = testbed.pll(8, 3)
+    instance = next(line for line in text.replace("\n+", " ").splitlines() if line.startswith("xpll "))
+    nets = instance.split()[1:-1]
+    assert len(nets) == len(top)
+    supplies = [port for port in top if port.startswith("vdd")]
+    assert supplies == [f"vdd_{domain}" for domain in testbed.DOMAINS]
+    for supply in supplies:
+        assert nets[top.index(supply)] == supply
+        assert f"{supply} {supply} 0 {{vdd}}" in text
