@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all venv netlists layout layout_plot lock test check ci loop behavioural plots clean
+.PHONY: all venv netlists layout layout_plot lock test bringup check ci loop behavioural plots clean
 
 all: netlists layout
 
@@ -59,9 +59,18 @@ venv: $(VENV)/.done
 test: $(VENV)/.done netlists
 	$(PYTHON) -m pytest -q tests
 
+# BRING-UP DRIVER
+BRINGUP := build/bringup/libnahvel_bringup.so
+
+bringup: $(BRINGUP)
+
+$(BRINGUP): bringup/nahvel_bringup.c bringup/nahvel_bringup.h
+	@mkdir -p build/bringup
+	gcc -std=c99 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ bringup/nahvel_bringup.c
+
 # SIGN-OFF
 # Both configurations run at once, since each leaves cores idle in its tail.
-check: $(VENV)/.done netlists layout
+check: $(VENV)/.done netlists layout bringup
 	@mkdir -p build
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml; models=$$?; \

@@ -8,6 +8,8 @@ import xml.etree.ElementTree as ElementTree
 
 from cocotb_tools.runner import get_runner
 
+from bringup.driver import LIBRARY as BRINGUP_LIBRARY
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TESTS = ROOT / "tests" / "logic"
 CORNERS = ("tt", "slow", "fast")
@@ -19,12 +21,14 @@ EXPECTED = [
     *(f"close_on_one_edge_{corner}" for corner in CORNERS),
     *(f"lock_time_agrees_{corner}" for corner in CORNERS),
     "ref_lost_drops_lock", "ref_lost_flagged", "relock_after_ref", "sticky_cleared",
-    "trim_entry_written", "apb_unmapped_error",
+    "trim_entry_written", "apb_unmapped_error", "manual_with_restart",
     "count_rise_at_sampling_edge", "count_fall_at_sampling_edge",
     "count_drifting_across_sampling_edge", "count_bank_top", "count_bank_bottom",
     "railed_band_slow_side", "railed_band_fast_side",
     "divider_leading_3ns", "divider_lagging_3ns",
     "unreachable_80mhz", "unreachable_125mhz",
+    "bringup_power_up", "bringup_trim", "bringup_recovery", "bringup_manual", "bringup_timeout",
+    "bringup_unreachable",
     "reset_outputs_known",
 ]
 EXPECTED_PREFIXES = {"boundary_": 6}
@@ -89,23 +93,26 @@ def main():
     sys.path[:0] = [str(ROOT), str(TESTS)]
     environment = {"NAHVEL_LOGIC_RESULTS": str(records)}
     crashed = []
-    for module in ("test_reset", "test_ctrl"):
-        xml = work / f"{module}.xml"
+    if not BRINGUP_LIBRARY.is_file():
+        sys.stderr.write(f"logic: no bring-up library at {BRINGUP_LIBRARY}, so its cases fail\n")
+    # The bring-up cases share test_ctrl's run, which saves a start of Icarus and its SciPy import.
+    for run, modules in (("test_reset", ["test_reset"]), ("test_ctrl", ["test_ctrl", "test_bringup"])):
+        xml = work / f"{run}.xml"
         xml.unlink(missing_ok=True)
         try:
             runner.test(
-                test_module=module,
+                test_module=modules,
                 hdl_toplevel="nahvel_ctrl",
                 build_dir=build,
                 test_dir=work,
                 extra_env=environment,
                 results_xml=str(xml),
                 seed=1,
-                log_file=work / f"{module}.log",
+                log_file=work / f"{run}.log",
             )
         except Exception as error:  # a simulator that does not finish is a failed run
-            sys.stderr.write(f"logic: {module} did not run: {error}\n")
-            crashed.append(module)
+            sys.stderr.write(f"logic: {run} did not run: {error}\n")
+            crashed.append(run)
             continue
         crashed += [name for name in failed_tests(xml) if name != "reset_outputs"]
 

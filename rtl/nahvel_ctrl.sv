@@ -248,10 +248,16 @@ module nahvel_ctrl (
           cfg_tolerance, cfg_table})
   );
 
-  logic restart_toggle, restart_pulse, ref_lost_pulse;
+  logic restart_toggle, restart_pulse, restart_due, ref_lost_pulse;
 
   nahvel_sync_toggle u_restart_sync (
     .clk(ref_clk), .rstn(ref_rstn), .toggle(restart_toggle), .pulse(restart_pulse));
+
+  // The settings bus takes one clock more than the toggle, so the restart waits one clock to
+  // search on the band and trim written with it.
+  always_ff @(posedge ref_clk or negedge ref_rstn)
+    if (!ref_rstn) restart_due <= 1'b0;
+    else           restart_due <= restart_pulse;
   nahvel_sync_toggle u_lost_sync (
     .clk(ref_clk), .rstn(ref_rstn), .toggle(ref_lost_event), .pulse(ref_lost_pulse));
 
@@ -413,7 +419,7 @@ module nahvel_ctrl (
     // Search again after a loss, a lost reference or a restart
     if (loss_next ||
         (ref_lost_pulse && state >= S_WAIT) ||
-        (restart_pulse && state >= S_WAIT)) begin
+        (restart_due && state >= S_WAIT)) begin
       state_next    = S_WAIT;
       timer_next    = '0;
       wait_next     = cfg_first;

@@ -111,6 +111,17 @@ async def power_up_fast(dut):
     _, clean = await loop.access(COUNT)
     record("apb_unmapped_error", error == 1 and clean == 0, f"pslverr {error} at 0x20, {clean} at COUNT")
 
+    # Manual band and trim written in the same word as the restart
+    manual = next(code for code in (band + 1, band - 1) if 0 <= code < plant.CODES and loop.window(code)[0])
+    manual_trim = (entry + 3) % 16
+    await loop.write(CTRL, 0x1 | 0x2 | 0x4 | 0x8 | (manual << 4) | (manual_trim << 8))
+    await Timer(1, "us")
+    locked_us = await loop.wait_lock(LOCK_LIMIT_US)
+    status = await loop.status()
+    record("manual_with_restart", locked_us is not None and status["band"] == manual
+           and status["trim"] == manual_trim and int(dut.band.value) == manual,
+           f"asked band {manual} trim {manual_trim}, {status}")
+
 
 # SEARCH AGAINST BAND BOUNDARIES (design review R2)
 
