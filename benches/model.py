@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from nahvel import blocks, measure, model, oscillator, spice, trim
+from nahvel import blocks, loop_noise, measure, model, oscillator, oscillator_noise, spice, trim
 
 
 
@@ -82,6 +82,20 @@ def main():
     print(f"c3_mim_pf = {own_filter.c3 * 1e12:.4f}")
     print(f"varactor_runs = {len(measured_loads)}")
     print(f"pushing_mhz_per_v = {push / 1e6:.3f}")
+
+    # PHASE NOISE AND JITTER AT TT
+    # The rows hold the jitter at tt alone, so the other corners skip these runs.
+    if corner.name == "tt":
+        offsets = model.offset_grid()
+        free = oscillator_noise.phase_noise(corner, band, locks[band], tank_cm, offsets)
+        noise = loop_noise.estimate(corner, loops[band], entries[band], locks[band], free.total, offsets)
+        for name, value in noise.figures().items():
+            print(f"{name} = {value:.4f}")
+        for name, value in free.figures().items():
+            print(f"{name} = {value:.4f}")
+        noise.write_csv(corner.folder / "phase_noise.csv")
+        print("jitter_rms_ps is an estimate from .noise and the oscillator's impulse sensitivity function, "
+              "not the jitter of a noiseless run")
     return 0
 
 

@@ -15,6 +15,9 @@ BANDWIDTH_WINDOW_HZ = (0.7e6, 1.4e6)
 RIPPLE_PP_V = 20e-3
 RIPPLE_HZ = 1e6
 
+JITTER_BAND_HZ = (10e3, 50e6)
+JITTER_POINTS_PER_DECADE = 20
+
 LOCK_ERROR_S = 50e-12
 LATE_S = 1e-9                # the detector flags an edge error beyond this
 CLOSING_ERROR_S = 1e-9
@@ -152,6 +155,24 @@ class Loop:
         last = above[-1]
         return 10.0 ** optimize.brentq(excess, grid[last], grid[last + 1], xtol=1e-10)
 
+    # NOISE TRANSFERS
+
+    def reference_noise_gain(self, frequency):
+        """|N G/(1 + G)|^2, from phase at the detector's input to the output's phase."""
+        gain = self.gain(frequency)
+        return np.abs(self.ratio * gain / (1 + gain)) ** 2
+
+    def pump_noise_gain(self, frequency):
+        """|N (2 pi/Icp) G/(1 + G)|^2, from noise current into vctrl (A) to the output's phase.
+
+        2 pi/Icp is the inverse of the detector's gain Icp/(2 pi) in open_loop.
+        """
+        return (2 * np.pi / self.current) ** 2 * self.reference_noise_gain(frequency)
+
+    def oscillator_noise_gain(self, frequency):
+        """|1/(1 + G)|^2, from the free-running oscillator's phase to the output's phase."""
+        return np.abs(1 / (1 + self.gain(frequency))) ** 2
+
     # TIME RESPONSE
 
     def phase_step_error(self, times, step_s):
@@ -201,6 +222,36 @@ def free_running_jitter_pp_s(pushing, ripple_pp=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ
     amplitude = positive("ripple", ripple_pp) / 2
     deviation = abs(pushing) * amplitude
     return 2 * deviation / (positive("ripple frequency", ripple_hz) * 2 * np.pi * carrier_hz)
+
+
+# INTEGRATED JITTER
+
+def offset_grid(band=JITTER_BAND_HZ, per_decade=JITTER_POINTS_PER_DECADE):
+    """Offsets from band[0] to band[1] on a log grid through every whole decade, both ends included."""
+    low, high = (positive("band edge", edge) for edge in band)
+    if high <= low:
+        raise ModelError(f"the band {low:g} to {high:g} Hz is empty")
+    steps = np.arange(int(np.floor(per_decade * np.log10(high / low) + 1e-9)) + 1)
+    grid = low * 10.0 ** (steps / per_decade)
+    return grid if np.isclose(grid[-1], high, rtol=1e-9) else np.append(grid, high)
+
+
+def integrated_jitter_s(offsets, ssb, carrier_hz=TARGET_HZ):
+    """sigma_t = sqrt(2 * integral of L(f) df) / (2 pi f0), L the linear SSB density in 1/Hz.
+
+    The trapezoid runs on the linear values over the offsets as given.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    ssb = np.asarray(ssb, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or ssb.shape != offsets.shape:
+        raise ModelError("the phase noise needs two or more offsets and one density at each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(ssb))):
+        raise ModelError("the phase noise holds a value that is not a number")
+    if offsets[0] <= 0 or np.any(np.diff(offsets) <= 0):
+        raise ModelError("the offsets must be positive and rising")
+    if np.any(ssb < 0):
+        raise ModelError("a phase noise density is negative")
+    return math.sqrt(2 * np.trapezoid(ssb, offsets)) / (2 * np.pi * positive("carrier", carrier_hz))
 
 
 # SETTLING AND LOCK TIME

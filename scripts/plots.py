@@ -1,4 +1,4 @@
-"""Plots for the docs from a loop_settle run at tt: the lock transient and the tuning curve."""
+"""Plots for the docs from runs at tt: the lock transient, the tuning curves and the phase noise."""
 
 import argparse
 import re
@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.loop_settle import FIRST_EDGE_S  # noqa: E402
-from nahvel import lock, measure, oscillator, plant  # noqa: E402
+from nahvel import lock, loop_noise, measure, oscillator, plant  # noqa: E402
 
 
 def tuning_points(folder):
@@ -79,16 +79,45 @@ def bank_plot(case, output):
     figure.savefig(output, dpi=90)
 
 
+def phase_noise_plot(folder, output):
+    """Each source's L(f) at the output and their sum, from the model bench's phase_noise.csv."""
+    offsets, columns = loop_noise.read_csv(folder / "phase_noise.csv")
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for name, values in columns.items():
+        if name == "total":
+            axis.semilogx(offsets, values, lw=1.2, ls="--", color="black", label="total", zorder=3)
+        else:
+            axis.semilogx(offsets, values, lw=1, label=name)
+    axis.set_xlim(offsets[0], offsets[-1])
+    lowest = min(np.min(values) for values in columns.values())
+    axis.set_ylim(max(lowest, np.min(columns["total"]) - 50) - 5, np.max(columns["total"]) + 5)
+    axis.grid(True, which="both", lw=0.3, color="0.85")
+    axis.set_xlabel("offset from 3.2 GHz (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title("model bench at tt: estimate from .noise and the impulse sensitivity function\n"
+                   "(schematic, detector and pump extracted)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("folder", type=Path, help="run folder of loop_settle at tt")
+    parser.add_argument("folder", type=Path, nargs="?", help="run folder of loop_settle at tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--out", type=Path, default=Path("doc"))
+    parser.add_argument("--phase-noise", type=Path, metavar="FOLDER",
+                        help="run folder of the model bench at tt; draws phase_noise_tt.png")
     arguments = parser.parse_args()
-    lock_plot(arguments.folder, arguments.vdd, arguments.out / "lock_transient_tt.png")
-    tuning_plot(arguments.folder, arguments.out / "tuning_preset_tt.png")
-    bank_plot(Path(__file__).resolve().parent.parent / "tests" / "cases" / "tuning_tt.json",
-              arguments.out / "tuning_bank_tt.png")
+    if arguments.folder is None and arguments.phase_noise is None:
+        parser.error("give a loop_settle folder, --phase-noise FOLDER, or both")
+    if arguments.folder is not None:
+        lock_plot(arguments.folder, arguments.vdd, arguments.out / "lock_transient_tt.png")
+        tuning_plot(arguments.folder, arguments.out / "tuning_preset_tt.png")
+        bank_plot(Path(__file__).resolve().parent.parent / "tests" / "cases" / "tuning_tt.json",
+                  arguments.out / "tuning_bank_tt.png")
+    if arguments.phase_noise is not None:
+        phase_noise_plot(arguments.phase_noise, arguments.out / "phase_noise_tt.png")
     return 0
 
 
