@@ -40,7 +40,7 @@ xbias vdd 0 en ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias
 cwib_vco ib_vco 0 20f
 
 * OSCILLATOR AND COIL
-xvco vdd_core 0 tankp tankn vtune b0 b1 b2 b3 ib_vco en nahvel_vco
+xvco vdd_core 0 tankp tankn vtune b0 b1 b2 b3 ib_vco en 0 nahvel_vco
 xcoil 0 tankp tankn nahvel_coil
 cwtankp tankp 0 15f
 cwtankn tankn 0 15f

@@ -38,7 +38,7 @@ xrtune vtsrc vtune 0 sky130_fd_pr__res_high_po W=0.35 L=5 mult=1 m=1
 xbias vdd 0 en ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias
 
 * OSCILLATOR WITH ITS LOADS
-xvco vdd 0 tankp tankn vtune b0 b1 b2 b3 ib_vco en nahvel_vco
+xvco vdd 0 tankp tankn vtune b0 b1 b2 b3 ib_vco en 0 nahvel_vco
 xdiv vdd 0 tankp tankn divp divn ib_div nahvel_div2
 xbuf vdd 0 tankp tankn clkout ib_c2c0 nahvel_c2c
 cdivp divp 0 20f

@@ -38,7 +38,7 @@ def fixture(band, drive="vctrl", divider_reset=None):
         "xtie 0 0 vddb vddb hi lo sky130_fd_sc_hd__conb_1\n"
         "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n"
         + filter_line +
-        f"xvco vdd 0 tankp tankn vtune {bits(band)} ib_vco hi nahvel_vco\n"
+        f"xvco vdd 0 tankp tankn vtune {bits(band)} ib_vco hi lo nahvel_vco\n"
         "xcoil 0 tankp tankn nahvel_coil\n"
         "xdiv2 vdd 0 tankp tankn div2p div2n ib_div nahvel_div2\n"
         "xc2cout vdd 0 tankp tankn clk_out ib_c2c1 nahvel_c2c\n"

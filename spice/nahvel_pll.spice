@@ -34,7 +34,8 @@ cwvctrl vctrl vss 10f
 cwvtune vtune vss 10f
 
 * OSCILLATOR
-xvco vdd_vco vss tankp tankn vtune b0 b1 b2 b3 ib_vco en_vco nahvel_vco
+* preset shorts the tail's noise filter while the search counts, so the tail settles at once.
+xvco vdd_vco vss tankp tankn vtune b0 b1 b2 b3 ib_vco en_vco preset nahvel_vco
 xcoil vss tankp tankn nahvel_coil
 cwtankp tankp vss 15f
 cwtankn tankn vss 15f
