@@ -178,6 +178,33 @@ the drawn cells' extracted netlists where it says so.
   at its peak.
 - **signoff sim shortens its summary.** The tuning-case generator reads the deck's own run.log.
 
+- **A restart written with new settings searched on the old ones.** Writing CTRL with manual,
+  band and restart in one word searched on the previous band (bands 3, 5 and 11 asked for gave
+  8, 3 and 5 in hand runs of the bring-up cases at tt). The restart toggle reaches the reference
+  domain after two flops, while the settings bus takes one clock more to see two samples agree,
+  so the sequencer acted on the restart a clock before the band arrived. The restart now waits
+  one more reference clock (restart_due). The logic case manual_with_restart writes a
+  neighbouring band and a new trim with the restart in one word at fast. It fails on the old RTL
+  (band 12 asked for, 8 driven) and passes on the new one (benches/logic.py by hand).
+
+## Bring-up driver (bringup/)
+
+Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at tt.
+
+- **cocotb 2.1 has no bridge or resume at its top level.** The first run failed both cases with
+  AttributeError. They are imported from cocotb.task.
+- **The recovery case crashed under the search_sense fault.** With the fault the power-up never
+  locks, so no interrupt came when the reference stopped, and the case's timeout raised. The
+  module then counted as crashed and three cases went unreported. The interrupt is now awaited
+  with a timer, and recovery and manual are recorded as failed when the power-up did not lock.
+- **A long poll limit made the fault run slow.** With 1000 STATUS reads a wait (60 us, a read
+  takes 60 ns) the failing power-up under the fault simulated 69.5 us. A limit of 500 reads
+  (30 us, above the 25 us lock time of the specification) brings it to 39.5 us. A clean power-up
+  takes 195 reads.
+- **A simulator run of its own cost more than the cases.** As a separate runner call the bring-up
+  cases took 13.4 s, about 9 s of it importing SciPy inside vvp. They now share test_ctrl's run,
+  and the logic bench took 53.4 s against 62.7 s.
+
 ## Phase-domain model (nahvel/model.py, nahvel/blocks.py)
 
 - **gt is an operator in ngspice.** A vector named gt turned a print into a comparison that
@@ -367,6 +394,59 @@ the drawn cells' extracted netlists where it says so.
   pfd_reset_pulse at twice the 0.33 ns that failed. The extra pulses also add up charge that
   the held-vctrl bench, at its own step, did not see, which may be part of the 40 to 80 ps by
   which loop and pfdcp bench disagreed.
+
+## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
+
+Figures from hand runs at tt (band 8, vtune 0.856 V) on the schematic netlists of a model bench
+run, with the detector and pump extracted. Every figure is an estimate from .noise and the
+impulse sensitivity function.
+
+- **The bias cell's flicker set the oscillator's phase noise (first attempt on the jitter row).**
+  The free-running estimate read -80.0 dBc/Hz at 1 MHz and the loop-shaped jitter 9.55 ps against
+  1.5 ps. The bias cell's group alone read -80.3 dBc/Hz. ib_vco's noise, mostly the flicker of the
+  beta multiplier's core device, is multiplied 70 times by the tail mirror, and the oscillator
+  moves 5.3 MHz per uA of ib_vco because its frequency follows the tank's amplitude (DC runs with
+  ib_vco moved by 1 uA agree within 6%). The tail's gate node filtered it only above about 1 MHz.
+- **A 0.5 MOhm filter on the tail's gate (second attempt).** Five res_high_po units between the
+  enable switch and the tail gates, with only the gates' own 7 pF, cut the bias group to -107.0
+  dBc/Hz at 1 MHz and the oscillator's jitter to 1.63 ps. The filter's own thermal noise then
+  read 0.68 ps and the bias 1.33 ps.
+- **2 MOhm and 10 pF, shorted during the search (third attempt, kept).** Twenty units (about
+  2 MOhm) and a 10 pF MIM put the pole near 5 kHz. The oscillator's jitter reads 0.65 ps (bias
+  0.18, filter 0.16, tail 0.25, varactors 0.55 ps). An NMOS across the filter, driven by preset,
+  shorts it while the search counts, because the filter alone would take about 100 us to settle.
+  With 20 pF the tail gate was still 7.5 mV from its final value 1.28 us after enable, at the
+  first count. With 10 pF and a wider enable switch (W 4) it is within 1 mV by 0.7 us (2 us hand
+  transient with the tank running). No DC flows through the filter, so opening it at closing
+  moves nothing.
+- **The filter moved code 10 into the window at tt.** With the tail gate's larger capacitance
+  the bands sit about 2 MHz higher (vco bench at tt: bank_low 2907.0 against 2905.0 MHz), and
+  code 10 now reaches 3.2 GHz at 1.24 V, where the gain is 127 MHz/V (model bench) or 145 MHz/V
+  (vco bench). With its old trim entry of 3 the model bench read bandwidth_min 0.678 MHz at tt.
+  The tuning cases and the trim table were derived again (code 10 takes 4), and the model bench
+  reads 0.732 / 0.743 / 1.021 MHz at tt, slow and fast (hand runs under signoff sim).
+- **A fixed sign for the current into tankp cancelled most of the tail's noise.** The tail's small
+  leak into the node that is off has the opposite sign, so its current flipped sign between the
+  two halves of the cycle and cancelled. The bias group read -100.2 dBc/Hz where the sum with the
+  sign carried along the cycle reads -80.3, which the DC run confirms.
+- **The coil's resistors read Q^2 too loud at low offsets.** With both tank nodes held, a series
+  resistor's noise at a low offset drives the whole current through both resistors (2.06e-21
+  A^2/Hz), while at the carrier the coil's reactance leaves 2.04e-23 A^2/Hz. The white part of
+  every generator is read at the carrier, and the offset's own value enters only through the
+  impulse sensitivity function's mean.
+- **.noise did not run under KLU**, and an AC probe source with no AC value aborted it. The noise
+  deck leaves KLU out and uses an iprobe with ac 1.
+- **The noise deck took 45 s**, slowing with every noise plot kept. Each plot is destroyed once
+  written, and the deck takes about 20 s.
+- **Edge noise 100 mV rms at the divider's output cell.** The output-referred noise at the static
+  trip carries the stage's gain of about 30, which the edge's slew does not. The noise is referred
+  to the stage's input, kept up to its unity-gain frequency and divided by the input's slew: 17 fs
+  an edge for the divider's cell, 107 and 150 fs for the detector's pins.
+- **The pump's noise scaled by its duty read 0.65 ps.** Noise far below the reference reaches
+  vctrl as its value times the duty, so its density goes as the duty squared, and only the white
+  part beyond the reference goes as the duty. The exact rectangular gate gives 0.22 ps.
+- Note: a per-edge jitter sigma sampled at f_ref is a one-sided phase density of
+  2 (2 pi f_ref sigma)^2 / f_ref.
 
 ## CI time
 
