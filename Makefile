@@ -85,6 +85,10 @@ ci: test check
 loop: $(VENV)/.done netlists
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/nahvel.toml loop_settle --corner tt
 
+# The control logic through the stock OpenROAD flow into build/flow, with its slack and routing checks
+flow:
+	python3 -m benches.flow
+
 # Pump and filter values on behavioural blocks, no PDK needed
 behavioural: $(VENV)/.done
 	@mkdir -p build/behavioural

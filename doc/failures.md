@@ -448,6 +448,31 @@ impulse sensitivity function.
 - Note: a per-edge jitter sigma sampled at f_ref is a one-sided phase density of
   2 (2 pi f_ref sigma)^2 / f_ref.
 
+## Flow of the control logic (flow/, benches/flow.py)
+
+Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
+
+- **Slow corner missed by 4.10 ns with ref_clk timed at 8 ns.** The popcount of the late history
+  was mapped onto the kit's full adders, four of them in series at about 1 ns each at
+  ss_100C_1v60, ahead of the loss decision and the 64-to-4 trim mux. The adders are now mapped
+  from gates (ADDER_MAP_FILE empty), and ref_clk is timed at its own 10 ns.
+- **The half-cycle Gray decode at its limit.** fall_sample on the falling reference edge to
+  fall_now on the next rising one has 5 ns, and synthesis keeps the decode as nine xor2 in series
+  (4.1 ns at the slow corner, derated). It read -0.32 ns after global routing with 0.25 ns of
+  setup uncertainty. The uncertainty is 0.1 ns, since the 5% derate carries the variation, and the
+  routed design meets it by 0.25 ns. A balanced decode in the RTL would give about 2 ns more; it
+  was not made, so the flow's result stays the one recorded here.
+- **The flow took 19 minutes on two cores.** Pin access ran in global routing, in detailed routing
+  and after every antenna pass, 2.6 to 3.3 minutes each. The detailed router now reuses the global
+  route's access points, pin access asks for one point a pin (45 s against 160 s, routing still
+  clean), and antenna diodes go in after global routing on nets within 30% of the ratio, so no
+  second pass is needed. The bench takes about 8 minutes of wall time and 13 of CPU.
+- **DRT-0218 after the stock post-route antenna loop.** Its diodes had no access points once the
+  router skipped pin access. The stock loop is skipped, and flow/antenna_repair.tcl repairs and
+  routes again with pin access only if check_antennas still finds a violation.
+- **A denser core routed slower.** CORE_UTILIZATION 50 and PLACE_DENSITY 0.62 took 5.6 minutes of
+  detailed routing against 4.2 at 40 and 0.55.
+
 ## CI time
 
 - **Extracted cells in the loop benches.** loop_settle at tt took 1127 s of CPU with Magic's full
