@@ -10,6 +10,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, First, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from bringup import driver
 from nahvel import plant
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
@@ -225,16 +226,7 @@ class Loop:
         await self.access(address, data)
 
     async def status(self):
-        value = await self.read(STATUS)
-        return {
-            "lock": value & 1,
-            "lost": (value >> 1) & 1,
-            "ref_lost": (value >> 2) & 1,
-            "cal_fail": (value >> 3) & 1,
-            "band": (value >> 4) & 15,
-            "trim": (value >> 8) & 15,
-            "state": (value >> 12) & 15,
-        }
+        return driver.decode(await self.read(STATUS))
 
     async def wait_state(self, states, limit_us, step_us=0.25):
         """Poll STATUS until its state is one of states; None after limit_us."""
