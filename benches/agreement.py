@@ -7,7 +7,7 @@ import numpy as np
 from benches import loop_settle
 from nahvel import blocks, lock, measure, model, oscillator, spice, trim
 
-SPAN_S = 1.5e-6              # the largest difference came at 0.57 us (tt) and 0.48 us (fast) of 3 us
+SPAN_S = 1.0e-6              # the largest difference came at 0.83 us (tt), 0.66 us (slow) and 0.49 us (fast)
 STEP_PS = 100                # edge errors only; the lock run's 50 ps serves its vtune drift
 WIRE_F = loop_settle.WIRE_F
 

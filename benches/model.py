@@ -1,6 +1,7 @@
 """The loop's phase-domain model, with every block measured at this corner."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,6 +17,15 @@ def main():
     band, counted, at_vmid = oscillator.search_at(corner)
     tank_cm = oscillator.common_mode(corner, band)
     bank = blocks.Bank(band, oscillator.band_curve(corner, band, vmid, at_vmid[band], tank_cm, name="band"))
+
+    # The rows hold the jitter at tt alone. Its oscillator runs go beside the rest of the bench,
+    # since they need only the band and its lock voltage.
+    background = ThreadPoolExecutor(max_workers=1)
+    offsets = model.offset_grid()
+    free_running = None
+    if corner.name == "tt" and bank.lock_voltage(band) is not None:
+        free_running = background.submit(oscillator_noise.phase_noise, corner, band, bank.lock_voltage(band),
+                                         tank_cm, offsets)
 
     def measure_point(code, vtune):
         return oscillator.tuning(corner, code, points=(vtune,), tank_cm=tank_cm, name=f"probe{code}")[0]
@@ -84,10 +94,8 @@ def main():
     print(f"pushing_mhz_per_v = {push / 1e6:.3f}")
 
     # PHASE NOISE AND JITTER AT TT
-    # The rows hold the jitter at tt alone, so the other corners skip these runs.
-    if corner.name == "tt":
-        offsets = model.offset_grid()
-        free = oscillator_noise.phase_noise(corner, band, locks[band], tank_cm, offsets)
+    if free_running is not None:
+        free = free_running.result()
         noise = loop_noise.estimate(corner, loops[band], entries[band], locks[band], free.total, offsets)
         for name, value in noise.figures().items():
             print(f"{name} = {value:.4f}")

@@ -499,6 +499,18 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   against the 2 mV of the lock criterion. The time step's pattern at the edges is the likely
   cause; it was not pursued. The runs are now sized 1.05 times the model's settling, which ends
   the fast run at 1.52 us.
+- **CI at 36.3 minutes with the noise estimate and the flow.** The clean-clone run at 9bcaeff
+  took 2175 s (spec phase 1794 s, faults 319 s, 236 CPU-minutes). loop_settle at slow, the
+  critical run, started at 8.2 minutes behind the oscillator benches and the pfdcp seeds and
+  took 21.7 minutes beside up to thirteen other processes (the flow on two threads from 17 to 27
+  minutes, loop_tran's six, agreement's three). The model bench at tt took 4.2 minutes, in the
+  spec phase and again in the lpf_c1_units fault.
+- **Cuts taken after it.** The model bench runs the oscillator's noise transients beside its
+  other runs (2.2 minutes at tt against 4.3, hand run under signoff sim). The impulse sensitivity
+  function takes 24 kicks instead of 32 (jitter 0.7327 against 0.7338 ps). The agreement run
+  covers 1.0 us of the step instead of 1.5, since its largest difference came at 0.83, 0.66 and
+  0.49 us at tt, slow and fast (read again from that run's waveforms, the same 6.26, 5.22 and
+  15.33%).
 - **Cuts not taken.** loop_settle at 100 ps with trap wandered by 1.97 mV in lock at tt and with
   gear its last edges jumped by 3 ps from cycle to cycle; a run without a step limit took
   longer than at 50 ps.
