@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 CELLS := $(patsubst xschem/%.sch,%,$(wildcard xschem/nahvel_*.sch))
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 
-.PHONY: all venv netlists layout layout_plot lock test bringup check ci loop behavioural plots clean
+.PHONY: all venv netlists layout layout_plot lock test bringup check ci loop flow behavioural plots datasheet clean
 
 all: netlists layout
 
@@ -69,10 +69,11 @@ $(BRINGUP): bringup/nahvel_bringup.c bringup/nahvel_bringup.h
 	gcc -std=c99 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ bringup/nahvel_bringup.c
 
 # SIGN-OFF
-# Both configurations run at once, since each leaves cores idle in its tail.
+# Both configurations run at once. The drawn one is short and runs at a lower priority, so it
+# fills the cores that the loop benches of the other leave idle.
 check: $(VENV)/.done netlists layout bringup
 	@mkdir -p build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH nice -n 10 signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml; models=$$?; \
 	wait $$drawn; drawn_status=$$?; \
 	echo; echo "== signoff/nahvel_pfdcp.toml"; cat build/check_pfdcp.log; \
@@ -95,9 +96,17 @@ behavioural: $(VENV)/.done
 	cd build/behavioural && ngspice -b ../../benches/loop_behavioural.sp > loop_behavioural.log 2>&1
 	$(PYTHON) -c "from nahvel import lock; r = lock.analyse('build/behavioural/loop_behavioural.txt', 1.8, div='v(div)', start=5e-9); print({k: round(float(v), 4) for k, v in r.items() if k in ('locked', 'settling_us', 'final_error_ps', 'vtune_final_v')})"
 
-# The plots in doc/ come from the tt run that `make loop` leaves.
+# The plots in doc/ come from the tt runs that `make loop` and a model bench run at tt leave,
+# or from a `make check` run with LOOP and MODEL set to its folders.
+LOOP ?= build/signoff/nahvel.sim.loop_settle/spec/loop_settle/tt
+MODEL ?= build/signoff/nahvel.sim.model/spec/model/tt
 plots: $(VENV)/.done
-	$(PYTHON) scripts/plots.py build/signoff/nahvel.sim.loop_settle/spec/loop_settle/tt
+	$(PYTHON) scripts/plots.py $(LOOP) --phase-noise $(MODEL)
+
+# The generated part of doc/datasheet.md, from the folders that `make check` leaves; RUN names that run.
+datasheet: $(VENV)/.done
+	@test -n "$(RUN)" || { echo 'give RUN="the clean-clone CI run at commit ..."'; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN)"
 
 clean:
 	rm -rf build/xschem build/layout build/pex build/signoff build/dev build/plots

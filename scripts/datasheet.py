@@ -97,6 +97,8 @@ def drawn_benches(configuration):
 
 def number(value):
     """Four significant figures, whole numbers as they are."""
+    if abs(value) >= 10000:
+        return f"{value:,.0f}"
     return str(int(value)) if float(value).is_integer() else f"{value:.4g}"
 
 
@@ -126,7 +128,7 @@ def passes(row, entries):
 def source_text(bench, entries, drawn):
     if bench in KINDS:
         return KINDS[bench]
-    netlists = sorted({netlist for _, netlist in entries})
+    netlists = sorted({"extracted layout" if netlist == "layout" else netlist for _, netlist in entries})
     text = ", ".join(netlists) if netlists else "not recorded"
     if bench in drawn and "extracted" not in text:
         text += "; detector and pump extracted"
@@ -186,9 +188,9 @@ def generate(run_name, models_run, drawn_run):
 
     out = [BEGIN, "",
            f"Every figure of the tables below comes from {run_name}: `signoff run signoff/nahvel.toml` and "
-           "`signoff run signoff/nahvel_pfdcp.toml`. A bold figure misses its limit; every such row stands in "
-           "`signoff/pending` with its reason and best figure. This part of the datasheet is written by "
-           "`scripts/datasheet.py` from that run's folders.", "",
+           "`signoff run signoff/nahvel_pfdcp.toml`. A bold figure misses its limit. Every such row but the "
+           "stretch rows stands in `signoff/pending` with its reason and best figure. This part of the "
+           "datasheet is written by `scripts/datasheet.py` from that run's folders.", "",
            "## Specification rows", ""]
     out += spec_table([row for row in locked if not row.get("stretch")], values, drawn, pending)
     out += ["", "## Stretch rows", "",
@@ -199,7 +201,7 @@ def generate(run_name, models_run, drawn_run):
     out += spec_table(own, values, drawn, pending)
 
     out += ["", "## Drawn detector and pump", ""]
-    out += spec_table(rows_of(drawn_config), drawn_values, {"pfd", "cp"}, pending)
+    out += spec_table(rows_of(drawn_config), drawn_values, set(), pending)
 
     out += ["", "## Power by block", "",
             "Supply power of each pin of the macro over ten reference cycles in lock, every block on "
