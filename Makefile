@@ -69,11 +69,10 @@ $(BRINGUP): bringup/nahvel_bringup.c bringup/nahvel_bringup.h
 	gcc -std=c99 -O2 -Wall -Wextra -Werror -fPIC -shared -o $@ bringup/nahvel_bringup.c
 
 # SIGN-OFF
-# Both configurations run at once. The drawn one is short and runs at a lower priority, so it
-# fills the cores that the loop benches of the other leave idle.
+# Both configurations run at once, since each leaves cores idle in its tail.
 check: $(VENV)/.done netlists layout bringup
 	@mkdir -p build
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH nice -n 10 signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel_pfdcp.toml > build/check_pfdcp.log 2>&1 & drawn=$$!; \
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/nahvel.toml; models=$$?; \
 	wait $$drawn; drawn_status=$$?; \
 	echo; echo "== signoff/nahvel_pfdcp.toml"; cat build/check_pfdcp.log; \

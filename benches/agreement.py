@@ -1,6 +1,5 @@
 """The phase-domain model against the loop_settle deck on the same phase step from lock."""
 
-import os
 import sys
 
 import numpy as np
@@ -39,8 +38,6 @@ def step_error_pct(measured, predicted, step):
 
 def main():
     corner = spice.Corner()
-    # This run is short beside loop_settle's longest, which sets the length of CI, so it yields
-    os.nice(5)
     vmid = corner.vdd / 2
 
     # BAND, CURVE AND LOCK VOLTAGE

@@ -294,8 +294,6 @@ def run():
 
 def main():
     started = time.monotonic()
-    # The loop benches beside it set the length of CI, so the flow yields the cores to them
-    os.nice(5)
     try:
         figures = run()
     except FlowError as error:

@@ -5,7 +5,6 @@ phase accumulator driven by vtune, fitted to the oscillator fixture at this corn
 100 MHz clock enters the detector through the same chain of kit inverters as the reference.
 """
 
-import os
 import sys
 
 from nahvel import blocks, lock, measure, model, oscillator, spice, testbed, trim
@@ -15,7 +14,6 @@ PHASE_ERROR_S = 1e-9         # divider late at the first edge
 FIRST_EDGE_S = 20e-9
 SHORTEST_US = 1.5
 LONGEST_US = 4.5
-LONG_RUN_US = 3.0             # the slow corner's run (3.35 us) sets the length of CI
 TAIL_US = 0.35               # the 20 cycles lock is judged on, and some room
 MARGIN = 1.05                # on the model's settling, which the transistors beat (1.48 / 2.78 us against 1.71 / 2.83 at tt / slow)
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
@@ -106,9 +104,6 @@ def main():
 
     # SETTLING RUN
     run_us = run_length_us(corner, curve, vmid, varactor_f, trim_code)
-    # The longest settling run sets the length of CI, so a shorter one yields the cores to it
-    if run_us < LONG_RUN_US:
-        os.nice(5)
     text = spice.run(corner, "loop_settle", deck(corner, curve, vmid, varactor_f, trim_code, run_us))
     spice.figures(text, ["done"])
     steps = spice.time_points(text)

@@ -510,7 +510,27 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   function takes 24 kicks instead of 32 (jitter 0.7327 against 0.7338 ps). The agreement run
   covers 1.0 us of the step instead of 1.5, since its largest difference came at 0.83, 0.66 and
   0.49 us at tt, slow and fast (read again from that run's waveforms, the same 6.26, 5.22 and
-  15.33%).
+  15.33%). The shorter run takes other time steps, and the next CI run read 6.21, 5.63 and 15.94%.
+- **CI at 38.9 minutes after those cuts.** The clean-clone run at 4c3172b took 2336 s (spec phase
+  1891 s, faults 380 s, 242 CPU-minutes). The machine is busy for nearly the whole run, so its
+  length follows its total CPU time, and loop_settle at slow started at 8.9 minutes and took 22.6
+  beside up to a dozen other processes. The faults phase grew because cp_idle_sense's pfdcp runs
+  at every corner with the balance over a nanosecond.
+- **The detector's and pump's rows ran twice.** Their project rows (late flags, overlap, reset
+  pulse, preset settling) now run in `signoff/nahvel_pfdcp.toml` alone, where the same benches
+  already ran on the same extracted cells, which saves about 12 CPU-minutes.
+- **Lower priorities did not shorten CI.** With that configuration at nice 10, and agreement, the
+  flow and the settling runs shorter than 3 us at nice 5, the clean-clone run at 17681b7 took
+  2321 s (38.7 minutes) (spec phase 1903 s). The niced benches held their signoff workers longer, so loop_tran at
+  fast started at 18.6 minutes instead of 13.8 and the flow at 21.6 instead of 15.8, and the flow
+  became the last run of the spec phase. The priorities were taken out again.
+- **CI is over its 30 minutes, open.** The machine is busy for the whole spec phase (236 to 242
+  CPU-minutes in a run), so the length follows the total work. The work added here is the flow
+  (about 13 CPU-minutes alone, 18 beside the others) and the noise estimate at tt (about 4
+  CPU-minutes in the spec phase and again in the lpf_c1_units fault). The faults phase (319 to 380
+  s) is bounded by cp_idle_sense's pfdcp runs. Cuts that would bring it under 30 minutes need the
+  long benches themselves: the vco bench (8 minutes a corner before loop_settle can start), the
+  pfdcp seeds and loop_tran's two runs a corner.
 - **Cuts not taken.** loop_settle at 100 ps with trap wandered by 1.97 mV in lock at tt and with
   gear its last edges jumped by 3 ps from cycle to cycle; a run without a step limit took
   longer than at 50 ps.
