@@ -271,24 +271,11 @@ def noise_deck(band, vtune, points, mean):
 
 def read_table(path, grid):
     """Columns of a wrdata file over frequency, checked against the sweep's grid."""
-    try:
-        lines = [line.split() for line in open(path).read().splitlines() if line.strip()]
-    except OSError as error:
-        raise measure.MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 2:
-        raise measure.MeasureError(f"{path} holds no data")
-    header, rows = lines[0], lines[1:]
-    if any(len(row) != len(header) for row in rows):
-        raise measure.MeasureError(f"{path} has rows of the wrong length")
-    try:
-        data = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise measure.MeasureError(f"{path} has a value that is not a number") from error
-    if not np.all(np.isfinite(data)):
-        raise measure.MeasureError(f"{path} holds a value that is not finite")
-    if data.shape[0] != len(grid) or not np.allclose(data[:, 0], grid, rtol=1e-6):
+    columns = measure.read_wrdata(path)
+    frequency = columns.pop("time")
+    if frequency.size != len(grid) or not np.allclose(frequency, grid, rtol=1e-6):
         raise measure.MeasureError(f"{path} is not on the expected frequency grid")
-    return dict(zip(header[1:], data[:, 1:].T))
+    return columns
 
 
 def read_noise(path, grid):
