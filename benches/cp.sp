@@ -184,7 +184,9 @@ alter @vdnb[pwl] = [ 0 $&vdd_now 1 $&vdd_now ]
 alter @vhold[dc] = 0.2
 alter @vhctl[pwl] = [ 0 1 20n 1 20.1n 0 ]
 alter @vpre[pwl] = [ 0 0 20n 0 20.1n $&vdd_now ]
-tran 0.1n 1.2u
+* A 1 ns step: vctrl settles over some 120 ns, read to the last step outside 5 mV. At 0.1 ns
+* this run was two thirds of the bench's time, and the settling read 121.7 against 120.9 ns (tt).
+tran 1n 1.2u
 let preset_out = time * (abs(v(vctrl) - v(vmid)) gt 5m)
 let preset_settle_ns = 1e9 * (maximum(preset_out) - 20n)
 if maximum(preset_out) < 1.1u

@@ -58,7 +58,11 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
         "xlpf 0 vctrl vtune nahvel_lpf\n",
         accumulator(curve, vmid, varactor_f),
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
-        ".options method=trap klu\n",
+        # bypass skips a device whose terminals moved by less than the tolerances since it was
+        # last evaluated. The detector, pump and bias sit still between edges, and the runs took
+        # half the time at tt and slow with the same lock (final error -12.06 against -12.01 ps at
+        # tt, -28.88 against -30.31 ps at slow; doc/failures.md).
+        ".options method=trap klu bypass=1\n",
         ".control\n",
         "save v(ref) v(fdiv) v(vtune)\n",            # every node kept cost about a fifth more time
         f"tran 5p {run_us:.4g}u 0 {step_ps}p\n",

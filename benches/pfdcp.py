@@ -1,6 +1,7 @@
 """Static phase error, dead zone and reference spur of the detector and pump on transistors."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -136,6 +137,21 @@ def charge_deck(trim_code, vtunes, offsets):
     return deck, windows
 
 
+def start_charge_run(corner, trim_code, offsets, pool):
+    """The charge run through every vtune point and offset, started in pool; collect_charge reads it."""
+    deck, windows = charge_deck(trim_code, VTUNE_POINTS, offsets)
+    return windows, pool.submit(spice.run, corner, "charge", deck)
+
+
+def collect_charge(corner, run):
+    """Offsets and charges of every window of the charge run, and its time points."""
+    windows, job = run
+    text = job.result()
+    spice.figures(text, ["done"])
+    offsets, charges = charges_against_offset(corner.folder / "charge.txt", windows, corner.vdd)
+    return offsets, charges, spice.time_points(text)
+
+
 def charges_against_offset(path, windows, vdd):
     """Offset at the detector (divider rise less reference rise) and net pump charge in each window."""
     wave = measure.read_wrdata(path, ["v(ref)", "v(fdiv)", "i(vhold)"])
@@ -193,38 +209,38 @@ def band_of_case(corner):
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
+    pool = ThreadPoolExecutor(max_workers=2)
 
     # BAND, TRIM, GAIN AND LOCK VOLTAGE
     # signoff reads the spur and the dead zone on the corner runs only, so a mismatch sample skips
     # the oscillator and the spur run and reads the static error at +-20 ps alone. Its pump runs
     # at the trim entry of the band that the search picks on the corner's tuning case, which is
-    # the band a corner run finds on its own oscillator.
+    # the band a corner run finds on its own oscillator. The chain skew runs beside the search.
+    skew_job = pool.submit(chain_skew, corner)
     if corner.sample:
         band = band_of_case(corner)
-        trim_code = trim.read()[band]
         offsets_ps = SAMPLE_OFFSETS_PS
     else:
         # One common mode serves every code, as in the model bench, which saves an operating
         # point a code.
         tank_cm = oscillator.common_mode(corner, 8)
         band, counted, frequencies = oscillator.search_at(corner, tank_cm)
-        trim_code = trim.read()[band]        # the pump runs at the trim entry of the band the search picks
+        offsets_ps = OFFSETS_PS
+    trim_code = trim.read()[band]            # the pump runs at the trim entry of the band the search picks
+
+    # CHARGE AGAINST OFFSET, beside the band's curve and load
+    skew = skew_job.result()
+    offsets_s = [offset * 1e-12 for offset in offsets_ps]
+    charge_run = start_charge_run(corner, trim_code, [offset - skew for offset in offsets_s], pool)
+    if not corner.sample:
         curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
         vlock = curve.voltage_for(oscillator.TARGET_HZ)
         gain = float(curve.gain(vlock))
         varactor_f = oscillator.varactor_load(corner, band, vlock, tank_cm)
         if varactor_f <= 0:
             raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
-        offsets_ps = OFFSETS_PS
-
-    # CHARGE AGAINST OFFSET
-    skew = chain_skew(corner)
-    offsets_s = [offset * 1e-12 for offset in offsets_ps]
-    deck, windows = charge_deck(trim_code, VTUNE_POINTS, [offset - skew for offset in offsets_s])
-    text = spice.run(corner, "charge", deck)
-    spice.figures(text, ["done"])
-    charge_points = spice.time_points(text)
-    offsets, charges = charges_against_offset(corner.folder / "charge.txt", windows, corner.vdd)
+    offsets, charges, charge_points = collect_charge(corner, charge_run)
+    pool.shutdown()
     count = len(offsets_s)
     print(f"band = {band}")
     print(f"trim = {trim_code}")

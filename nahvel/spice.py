@@ -47,7 +47,13 @@ def run(corner, name, body, minutes=40):
     """Write NAME.sp into the corner's folder, run it, and return its log."""
     folder = corner.folder
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    # Runs side by side share the folder's .spiceinit: it is written whole under another name
+    # and renamed, so that no ngspice reads it half written.
+    init = folder / ".spiceinit"
+    if not init.is_file() or init.read_text() != SPICEINIT:
+        partial = folder / f".spiceinit.{name}"
+        partial.write_text(SPICEINIT)
+        os.replace(partial, init)
     deck = folder / f"{name}.sp"
     deck.write_text(f"* {name} at {corner.name}\n{corner.includes()}{body}\n.end\n")
     log = folder / f"{name}.log"

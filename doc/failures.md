@@ -537,3 +537,43 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
 - **Save lists.** No measurable gain on the oscillator, detector and pump decks, whose cost is
   in the device equations; the divide-by-2 bench's sweeps now stop at their first failure and
   the divide-by-16 bench runs KLU.
+- **What each bench costs.** Single runs at tt under `signoff sim`, a few beside each other, CPU
+  seconds: loop_tran 1059, loop_settle 901, vco 408, agreement 396, model 367, pfdcp 236 (a
+  mismatch sample about 50), cp 181, pfd 80. The CI run at 17681b7 had the drawn configuration at
+  nice 10, which is why its pfd and cp benches took 750 and 1100 s there.
+- **Cuts not taken: KLU, a larger kick, a coarser oscillator step.** KLU left the detector deck's
+  time as it was (72.8 against 74.3 s). A tank started 0.3 V apart in place of 10 mV stalled
+  ngspice's step near 33 ps. The free-running oscillator's frequency still falls by about 0.2 MHz
+  a nanosecond through the vco bench's window (3539.2 MHz over 5 to 9 ns, 3538.4 over 6 to 10,
+  code 0), so a shorter run would move every band's figure, and it stays at 10 ns. loop_tran at a
+  12.5 ps step took 857 against 1059 s, but the correction moved from -25.9 to -22.8 ps (it had
+  moved 0.2 ps from 6.25 to 10 ps), so it stays at 10 ps. chgtol 1 fC with a 100 ps step in
+  loop_settle locked with a drift of 0.41 mV but took 64,181 points against 49,199 at 50 ps.
+- **Device bypass.** ngspice's `bypass` skips a device whose terminals moved by less than the
+  tolerances since it was last evaluated. In the loop_settle deck (behavioural oscillator) the
+  detector, pump and bias sit still between edges, and the settling run took 453 against about
+  850 s at tt and 687 against about 1350 s at slow, with the same lock: final error -12.06
+  against -12.01 ps at tt and -28.88 against -30.31 ps at slow, vtune drift 0.74 and 0.17 mV
+  against 0.59 and 0.11, settling 1.48 and 2.78 us against 1.52 and 2.79, edge errors within
+  22 and 32 ps of the runs without it over the whole settling. loop_settle and agreement take it.
+  The agreement run gained 11% (170 against 193 s). It stays out of every deck with the
+  transistor oscillator: in loop_tran's runs the idle walk grew from 3.6 to 193 ps, an oscillator
+  0.2% off, and out of pfdcp's charge run, which took longer with it.
+- **The pump's preset run at a 1 ns step.** It had run at 0.1 ns and took two thirds of the cp
+  bench (55 against 111 s for the whole bench); the settling read 120.9 against 121.7 ns at tt.
+- **pfdcp's runs side by side.** The chain skew now runs beside the search, and the charge run
+  beside the band's curve and load: the corner run took 118 against 306 s of wall time at tt in
+  a trial that also split the charge run into one run a vtune point. That split was taken out
+  again, because it showed that the reading at 1.25 V depends on the run's history (next entry).
+- **The balance at 1.25 V had not settled (open, for the pump's balance).** In the charge run the
+  second and third vtune points follow a 1 ns step of vctrl and 20 ns of settling. Started from
+  their own operating point instead, the balance at 0.45 and 0.85 V read the same (19.50 and
+  8.18 against 19.50 and 8.37 ps at tt; 18.39 and -7.84 against 18.39 and -7.60 at slow), but
+  at 1.25 V it read -22.56 against -16.08 ps at tt, -17.47 against -17.18 at fast and -53.58
+  against -6.60 at slow. Runs from the operating point at slow with 1, 4 and 12 unread cycles at
+  zero offset before the offsets read -53.58, -53.82 and -53.84 ps, so that is the settled
+  balance, and the 20 ns after a 400 mV step of vctrl leave the pump's idle branch or common
+  nodes far from it. The static_phase_error row's pass at slow rests on the unsettled point; the
+  bench keeps the single run until the pump's balance is mended with its measurement. Dropping
+  the unread cycle at zero offset that starts each run moved the balance by less than 0.1 ps but
+  the first read cycle's charge by 0.7 fC, so the cycle stays.
