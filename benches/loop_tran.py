@@ -56,18 +56,47 @@ def loop_deck(band, trim_code, vtune, tank_cm, rises, pfd_on_s, stop_s, name):
     ])
 
 
-def floating_deck(band, vtune, tank_cm, stop_s):
-    """The fixture with the filter floating, the divider released and the detector as its load.
+def input_deck():
+    """The detector alone, enable low as in the floating run, each input driven by a 100 ps ramp."""
+    return "".join([
+        "vdd vdd 0 {vdd}\nvlo lo 0 0\n",
+        "vref_in ref 0 pwl(0 0 1n 0 1.1n {vdd})\n",
+        "vfdiv_in fdiv 0 pwl(0 0 3n 0 3.1n {vdd})\n",
+        "xpfd vdd 0 ref fdiv lo up upb dn dnb late nahvel_pfd\n",
+        ".options method=trap\n.control\n",
+        "tran 1p 5n 0 5p\n",
+        "meas tran q_ref integ i(vref_in) from=0.9n to=2.5n\n",
+        "meas tran q_fdiv integ i(vfdiv_in) from=2.9n to=4.5n\n",
+        "let c_ref = -q_ref / v(vdd)[0]\nlet c_fdiv = -q_fdiv / v(vdd)[0]\n",
+        "echo \"c_ref = $&c_ref\"\necho \"c_fdiv = $&c_fdiv\"\n",
+        ".endc\n",
+    ])
+
+
+def detector_inputs(corner):
+    """Capacitance of the detector's ref and fdiv inputs at this corner, from the charge a ramp delivers."""
+    found = spice.figures(spice.run(corner, "detector_inputs", input_deck()), ["c_ref", "c_fdiv"])
+    for name in ("c_ref", "c_fdiv"):
+        if not 0 < found[name] < 100e-15:
+            raise measure.MeasureError(f"the detector's input {name} reads {found[name] * 1e15:.2f} fF")
+    return found["c_ref"], found["c_fdiv"]
+
+
+def floating_deck(band, vtune, tank_cm, stop_s, inputs):
+    """The fixture with the filter floating, the divider released and the detector's inputs as its load.
 
     The whole IP starts with vtune, vctrl and C1 at one voltage, and the varactors' charge at
     start-up then lifts vtune by some mV and leaks into C1 over about 50 ns. This run has the
     same filter, start, divider release and time step, so it sees the same creep and the same
-    divided edges at a quarter of the cost.
+    divided edges at a small part of the cost. The detector itself had taken two thirds of this
+    run's time; its input capacitance in its place moved the first divided edge by 0.8 ps, the
+    reference chain's delay by 0.5 ps and the frequency by 0.3 ppm (tt, doc/failures.md).
     """
+    c_ref, c_fdiv = inputs
     body = oscillator.fixture(band, divider_reset="div_rstn").replace("vctrl_src vctrl 0 {vt}\n", "")
     return "".join([
         body,
-        "xpfd vdd 0 ref fdiv lo up upb dn dnb late nahvel_pfd\ncwfdiv fdiv 0 30f\ncwref ref 0 20f\n",
+        f"cpfd_ref ref 0 {c_ref:.4g}\ncpfd_fdiv fdiv 0 {c_fdiv:.4g}\ncwfdiv fdiv 0 30f\ncwref ref 0 20f\n",
         testbed.reference_pulses([CALIBRATION_S]),
         reset_release(),
         f".ic v(vtune)={vtune:.6f} v(vctrl)={vtune:.6f} v(xlpf.zero)={vtune:.6f}\n",
@@ -102,7 +131,7 @@ def first_edge(wave, vdd):
 def start(corner, band, vtune, tank_cm):
     """Mean frequency over the measured cycles, the first measured edge and the chain delay."""
     stop_s = FIRST_EDGE_S + (CYCLES + 1) * testbed.REF_PERIOD + TAIL_S
-    text = spice.run(corner, "floating", floating_deck(band, vtune, tank_cm, stop_s))
+    text = spice.run(corner, "floating", floating_deck(band, vtune, tank_cm, stop_s, detector_inputs(corner)))
     spice.figures(text, ["done"])
     wave = measure.read_wrdata(corner.folder / "floating.txt", ["v(tankp)", "v(tankn)", "v(fdiv)", "v(ref)"])
     edge, delay = first_edge(wave, corner.vdd)

@@ -265,7 +265,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        and with both mended they came back. The mismatch spread stays open.
      - ``pfdcp`` row static_phase_error: 19.5 / 18.4 / -17.2 ps, extracted (CI run at commit
        094b0f1); static_phase_error_mismatch misses (-105.3 to 132.0 ps over 24 seeds, pending);
-       the fault cp_idle_sense is caught by it
+       the fault cp_idle_sense is caught by the row idle_offset of ``signoff/nahvel_pfdcp.toml``
+       (the idle branch's offset from vctrl, at most 3 mV; 406 to 495 mV under the fault)
    * - F16
      - The detector's reset pulse (0.33 to 0.36 ns drawn at tt) ended as soon as the first flop's
        Q fell, while the dfrtp_1's master latch, with CLK high, resets only through two series

@@ -86,8 +86,8 @@ Four planted faults exist and all four are caught in that run: C1 of the loop fi
 units instead of 20 (`tests/faults/lpf_c1_units.patch`, row phase_margin), a band search that
 keeps its trial bit on the wrong sense of the count (`tests/faults/search_sense.patch`, row
 logic_bench), an idle buffer that senses vmid instead of vctrl in the pump's schematic and layout
-(`tests/faults/cp_idle_sense.patch`, row static_phase_error), and a via left out under the
-detector's complementary outputs (`tests/faults/pfd_layout_slip.patch`, LVS in
+(`tests/faults/cp_idle_sense.patch`, row idle_offset in `signoff/nahvel_pfdcp.toml`), and a via
+left out under the detector's complementary outputs (`tests/faults/pfd_layout_slip.patch`, LVS in
 `signoff/nahvel_pfdcp.toml`).
 
 ## Set-up and the two commands

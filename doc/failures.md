@@ -577,3 +577,19 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   bench keeps the single run until the pump's balance is mended with its measurement. Dropping
   the unread cycle at zero offset that starts each run moved the balance by less than 0.1 ps but
   the first read cycle's charge by 0.7 fC, so the cycle stays.
+- **CI at 30.5 minutes after those cuts.** The clean-clone run at 520fcfa took 1830 s (200
+  CPU-minutes against 242): setup and tests 75 s, spec phase 1459 s, faults 296 s. The machine
+  was busy until 1367 s; loop_settle at slow (started at 478 s behind the oscillator benches and
+  the pfdcp samples, 981 s), loop_tran at fast (678 to 1434 s) and the flow (756 to 1417 s) made
+  the tail. cp_idle_sense's pfdcp runs took 292 s of the faults phase.
+- **The detector in loop_tran's floating run.** It took two thirds of that run's time (174
+  against 64 s at tt without it). Its input capacitance, measured at the bench's corner from the
+  charge that a ramp on each input draws (4.43 and 4.46 fF at tt), stands in its place: the first
+  divided edge moved by 0.8 ps, the reference chain's delay by 0.5 ps and the frequency by 0.3
+  ppm (57 s). Without any load in its place the edge had moved by 15.7 ps.
+- **cp_idle_sense caught on the idle branch's offset.** The slip puts vmid at the idle buffer's
+  input, so the idle branch's offset from vctrl reaches the distance from vmid to the window's
+  ends. A row on that offset in the drawn configuration (idle_offset, at most 3 mV: on the common
+  nodes' 0.3 pF that is 0.9 fC, the plan's 10 ps of nominal balance at 91 uA) catches it with the
+  cp bench, while that configuration's spec phase has long ended and the other runs on; in
+  signoff/nahvel.toml its pfdcp runs made most of the faults phase.
