@@ -593,3 +593,9 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   nodes' 0.3 pF that is 0.9 fC, the plan's 10 ps of nominal balance at 91 uA) catches it with the
   cp bench, while that configuration's spec phase has long ended and the other runs on; in
   signoff/nahvel.toml its pfdcp runs made most of the faults phase.
+- **CI at 28.6 minutes.** The clean-clone run at c42cf54 took 1715 s (183 CPU-minutes): spec
+  phase 1480 s, faults 159 s (lpf_c1_units and search_sense; cp_idle_sense ran in the drawn
+  configuration's 120 s beside it). loop_settle at slow is now the one long run: from 471 s to
+  1479 s, the last 128 s alone, behind the oscillator benches and the 24 pfdcp samples that the
+  rows' order puts first. Every figure but the agreement (6.96 / 5.96 / 15.66 % against 6.21 /
+  5.63 / 15.94), the preset settling and loop_tran's power in its fourth digit read as at 17681b7.
