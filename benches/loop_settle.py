@@ -15,7 +15,8 @@ FIRST_EDGE_S = 20e-9
 SHORTEST_US = 1.5
 LONGEST_US = 4.5
 TAIL_US = 0.35               # the 20 cycles lock is judged on, and some room
-MARGIN = 1.05                # on the model's settling, which the transistors beat (1.48 / 2.78 us against 1.71 / 2.83 at tt / slow)
+MARGIN = 1.0                 # on the model's settling, which the transistors beat (1.48 / 2.78 us against 1.71 / 2.83 at
+                             # tt / slow), so the judged 20 cycles start 0.2 us or more after the transistors settle
 STEP_PS = 50                 # at 100 ps the cycle-averaged vtune wandered by 2 mV in lock
 WIRE_F = 10e-15              # wire estimate on vtune, which varactor_load leaves out
 EDGE_GAIN = 37               # tanh gain: 60 ps from 20 to 80%, the reference source's edge

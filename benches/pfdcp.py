@@ -19,8 +19,9 @@ ENABLE_S = 2e-9
 FIRST_EDGE_S = 5e-9
 WINDOW_LEAD_S = PERIOD / 4   # a cycle is read from a quarter period before its edge, where nothing switches
 HIGH_S = 1.4e-9              # pulse top in the charge run
-RAMP_S = 1e-9
-SETTLE_S = 20e-9             # after each step of vctrl, for the idle branch to follow
+LONG_S = 5e-9                # one source alone this long in the two current cycles
+CURRENT_READ_S = (1.5e-9, 4.5e-9)   # inside it, after the switching has settled
+QUIET_MARGIN_S = 0.1e-9      # the idle branch's offset is read over the quiet lead of each read cycle
 MAX_STEP_PS = 1000
 SPUR_CYCLES = 4
 SPUR_READ_CYCLES = 2
@@ -81,80 +82,139 @@ def chain_skew(corner):
 
 # CHARGE AGAINST OFFSET
 
-def edge_plan(vtunes, offsets):
-    """Edges, read windows and vctrl steps of one run through every vtune and offset.
+class Plan:
+    """Edges and read windows of the charge run at one vtune."""
 
-    Each offset gets one cycle. After each step of vctrl one cycle at zero offset is left unread:
-    the first cycle after a step read up to 4.7 fC away from the second at the same offset (tt,
-    1.25 V), while a second and a third agree within 0.15 fC.
-    """
-    references, dividers, windows, steps = [], [], [], []
-    edge = FIRST_EDGE_S
-    for index, vtune in enumerate(vtunes):
-        if index:
-            step = windows[-1][1]
-            steps.append((step, vtunes[index - 1], vtune))
-            edge = step + RAMP_S + SETTLE_S + WINDOW_LEAD_S
-        references.append(edge)
-        dividers.append(edge)
+    def __init__(self, offsets, currents=True):
+        """One unread cycle at zero offset (it gives the detector's skew and overlap), one cycle an
+        offset, then, with currents, a cycle with the reference LONG_S ahead (the up source alone)
+        and one with the divider LONG_S ahead (the dn source alone), which give the two currents."""
+        self.currents = currents
+        self.references, self.dividers, self.windows, self.quiet = [], [], [], []
+        edge = FIRST_EDGE_S
+        self.zero = (edge - 1e-9, edge + 3e-9)
+        self.references.append(edge)
+        self.dividers.append(edge)
         edge += PERIOD
         for offset in offsets:
-            references.append(edge)
-            dividers.append(edge + offset)
-            windows.append((edge - WINDOW_LEAD_S, edge - WINDOW_LEAD_S + PERIOD))
+            self.references.append(edge)
+            self.dividers.append(edge + offset)
+            self.windows.append((edge - WINDOW_LEAD_S, edge - WINDOW_LEAD_S + PERIOD))
+            self.quiet.append((edge - WINDOW_LEAD_S + QUIET_MARGIN_S, edge - QUIET_MARGIN_S))
             edge += PERIOD
-    return references, dividers, windows, steps
+        if not currents:
+            self.stop = edge - WINDOW_LEAD_S + 0.1e-9
+            return
+        self.references.append(edge)
+        self.dividers.append(edge + LONG_S)
+        self.up_window = (edge + CURRENT_READ_S[0], edge + CURRENT_READ_S[1])
+        edge += PERIOD
+        self.dividers.append(edge)
+        self.references.append(edge + LONG_S)
+        self.down_window = (edge + CURRENT_READ_S[0], edge + CURRENT_READ_S[1])
+        self.stop = edge + LONG_S + 3e-9
 
 
-def charge_deck(trim_code, vtunes, offsets):
-    references, dividers, windows, steps = edge_plan(vtunes, offsets)
-    hold = ["0", f"{vtunes[0]:.4f}"]
-    for time, before, after in steps:
-        hold += [f"{time:.6g}", f"{before:.4f}", f"{time + RAMP_S:.6g}", f"{after:.4f}"]
-    stop = windows[-1][1] + 0.1e-9
-    deck = "".join([
+COLUMNS = "v(ref) v(fdiv) i(vhold) v(up) v(dn) v(xcp.idle) v(vctrl)"
+
+
+def charge_deck(trim_code, vtune, plan, name, options=""):
+    """The charge run at one vtune, from its own operating point.
+
+    A run through every vtune with steps of vctrl between them had read the balance at 1.25 V
+    after 20 ns of settling: -6.6 ps at slow, where from its own operating point it reads -53.6
+    ps after 1, 4 or 12 unread cycles alike (doc/failures.md).
+    """
+    return "".join([
         blocks_under_test(trim_code),
         # Short pulses put the falling edges among the rising edges' own steps, which saves a
         # third of the run; the detector acts on rising edges only (50% pulses read the same
         # charge within 0.3 fC at tt, doc/failures.md).
-        testbed.reference_pulses(references, high=HIGH_S),
-        testbed.reference_pulses(dividers, node="fdiv", name="div", high=HIGH_S),
+        testbed.reference_pulses(plan.references, high=HIGH_S),
+        testbed.reference_pulses(plan.dividers, node="fdiv", name="div", high=HIGH_S),
         # the instrument: vctrl held, its current the pump's
-        f"vhold vctrl 0 pwl({' '.join(hold)})\n",
+        f"vhold vctrl 0 {vtune:.4f}\n",
         # With the default chgtol (10 fC) the net charge of a cycle was off by up to 4 fC (30 ps
         # of offset). At 0.1 fC it lies within 0.2 fC of a run at 0.01 fC; at 1 fC, used here,
         # the balance moved by 1 to 4 ps from the 0.1 fC run at tt for a quarter less time.
-        ".options method=trap chgtol=1e-15\n",
+        f".options method=trap chgtol=1e-15{options}\n",
         ".control\n",
         "set wr_singlescale\nset wr_vecnames\n",
-        "save v(ref) v(fdiv) i(vhold)\n",
-        f"tran 10p {stop:.6g} 0 {MAX_STEP_PS}p\n",
-        "wrdata charge.txt v(ref) v(fdiv) i(vhold)\n",
+        f"save {COLUMNS}\n",
+        f"tran 10p {plan.stop:.6g} 0 {MAX_STEP_PS}p\n",
+        f"wrdata {name}.txt {COLUMNS}\n",
         "rusage tranpoints\n",
         "echo \"done = 1\"\n",
         ".endc\n",
     ])
-    return deck, windows
 
 
-def start_charge_run(corner, trim_code, offsets, pool):
-    """The charge run through every vtune point and offset, started in pool; collect_charge reads it."""
-    deck, windows = charge_deck(trim_code, VTUNE_POINTS, offsets)
-    return windows, pool.submit(spice.run, corner, "charge", deck)
+RETRY_OPTIONS = " reltol=5e-4"    # a run whose step collapsed runs once more, tighter
 
 
-def collect_charge(corner, run):
-    """Offsets and charges of every window of the charge run, and its time points."""
-    windows, job = run
-    text = job.result()
-    spice.figures(text, ["done"])
-    offsets, charges = charges_against_offset(corner.folder / "charge.txt", windows, corner.vdd)
-    return offsets, charges, spice.time_points(text)
+def charge_run(corner, trim_code, vtune, plan, name):
+    """One charge run; if ngspice's step collapses, once more at a tighter reltol.
+
+    A mismatch sample at fast stopped at 26.5 ns at 1.25 V with the step at 1e-21 s on a pump
+    device's body, at the reference pulse's fall; at reltol 5e-4 the same run went through.
+    """
+    try:
+        return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name)), False
+    except spice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name, RETRY_OPTIONS)), True
 
 
-def charges_against_offset(path, windows, vdd):
+CURRENTS_AT = 0.85     # the currents are read in this run alone: the two cycles nearly doubled a run
+
+
+def start_charge_runs(corner, trim_code, offsets, pool):
+    """One charge run a vtune point, side by side in pool; collect_charges reads them."""
+    runs = []
+    for index, vtune in enumerate(VTUNE_POINTS):
+        plan = Plan(offsets, currents=vtune == CURRENTS_AT)
+        runs.append((f"charge{index}", plan, pool.submit(charge_run, corner, trim_code, vtune, plan, f"charge{index}")))
+    return runs
+
+
+def collect_charges(corner, started):
+    """For every vtune point: offsets and charges of the read cycles and the balance's carriers."""
+    readings, points = [], 0
+    for name, plan, job in started:
+        text, retried = job.result()
+        if retried:
+            print(f"{name}_retried = 1")
+        spice.figures(text, ["done"])
+        points += spice.time_points(text)
+        readings.append(read_run(corner.folder / f"{name}.txt", plan, corner.vdd))
+    return readings, points
+
+
+def read_run(path, plan, vdd):
+    """Offsets, charges and carriers of one charge run."""
+    wave = measure.read_wrdata(path, COLUMNS.split())
+    time = wave["time"]
+    offsets, charges = charges_against_offset(path, plan.windows, vdd, wave)
+    offset = np.mean([measure.average(time, wave["v(xcp.idle)"] - wave["v(vctrl)"], start, stop)
+                      for start, stop in plan.quiet])
+    reading = {"offsets": offsets, "charges": charges}
+    # the detector's own skew: up's delay from ref less dn's from fdiv, in the cycle at zero offset
+    pulses_skew, overlap = pump.skew_and_overlap(time, wave["v(up)"], wave["v(dn)"], vdd / 2, *plan.zero)
+    inputs_skew, _ = pump.skew_and_overlap(time, wave["v(ref)"], wave["v(fdiv)"], vdd / 2, *plan.zero)
+    skew = pulses_skew - inputs_skew
+    reading.update(buffer_offset_mv=offset * 1e3, detector_skew_ps=skew * 1e12, overlap_ns=overlap * 1e9)
+    if plan.currents:
+        up = measure.average(time, wave["i(vhold)"], *plan.up_window)
+        down = -measure.average(time, wave["i(vhold)"], *plan.down_window)
+        reading.update(i_up_ua=up * 1e6, i_dn_ua=down * 1e6, current_mismatch_pct=pump.mismatch_pct(up, down))
+    return reading
+
+
+def charges_against_offset(path, windows, vdd, wave=None):
     """Offset at the detector (divider rise less reference rise) and net pump charge in each window."""
-    wave = measure.read_wrdata(path, ["v(ref)", "v(fdiv)", "i(vhold)"])
+    if wave is None:
+        wave = measure.read_wrdata(path, ["v(ref)", "v(fdiv)", "i(vhold)"])
     time = wave["time"]
     reference = rises(time, wave["v(ref)"], vdd)
     divider = rises(time, wave["v(fdiv)"], vdd)
@@ -197,6 +257,19 @@ def spur_deck(trim_code, vlock, varactor_f, delay):
     return deck, stop
 
 
+CARRIERS = ("buffer_offset_mv", "detector_skew_ps", "overlap_ns")
+CURRENTS = ("i_up_ua", "i_dn_ua", "current_mismatch_pct")
+
+
+def case_lock(corner, band):
+    """Lock voltage and tuning gain of band on the corner's tuning case."""
+    _, table = plant.load_tuning(Path("tests") / "cases" / f"tuning_{corner.name}.json")
+    try:
+        return plant.Oscillator(table, corner.vdd).lock(band, oscillator.TARGET_HZ)
+    except plant.PlantError as error:
+        raise measure.MeasureError(f"the tuning case's band {band}: {error}") from error
+
+
 def band_of_case(corner):
     """The band the search picks on this corner's tuning case (the vco bench's counts in tests/cases)."""
     _, table = plant.load_tuning(Path("tests") / "cases" / f"tuning_{corner.name}.json")
@@ -206,16 +279,31 @@ def band_of_case(corner):
     return band
 
 
+def transimpedance_at(corner, frequency):
+    """|vtune / i_pump| of the filter at this corner at frequency, without the varactor load on
+    vtune, which would only lower it: a 1 A AC current into vctrl, held at 0.85 V through 1 TOhm."""
+    body = "".join([
+        "xlpf 0 vctrl vtune nahvel_lpf\n",
+        "iin 0 vctrl dc 0 ac 1\nrhold vctrl vhold 1e12\nvhold vhold 0 0.85\n",
+        ".control\n",
+        f"ac lin 1 {frequency:.6g} {frequency:.6g}\n",
+        "let z = abs(v(vtune))\necho \"z_ohm = $&z\"\n",
+        ".endc\n",
+    ])
+    return spice.figures(spice.run(corner, "filter_z", body), ["z_ohm"])["z_ohm"]
+
+
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
-    pool = ThreadPoolExecutor(max_workers=2)
+    pool = ThreadPoolExecutor(max_workers=len(VTUNE_POINTS))
 
     # BAND, TRIM, GAIN AND LOCK VOLTAGE
     # signoff reads the spur and the dead zone on the corner runs only, so a mismatch sample skips
-    # the oscillator and the spur run and reads the static error at +-20 ps alone. Its pump runs
+    # the oscillator and the spur run and reads the static error at +-40 ps alone. Its pump runs
     # at the trim entry of the band that the search picks on the corner's tuning case, which is
-    # the band a corner run finds on its own oscillator. The chain skew runs beside the search.
+    # the band a corner run finds on its own oscillator, and its lock voltage is that case's.
+    # The chain skew runs beside the search.
     skew_job = pool.submit(chain_skew, corner)
     if corner.sample:
         band = band_of_case(corner)
@@ -228,32 +316,35 @@ def main():
         offsets_ps = OFFSETS_PS
     trim_code = trim.read()[band]            # the pump runs at the trim entry of the band the search picks
 
-    # CHARGE AGAINST OFFSET, beside the band's curve and load
+    # CHARGE AGAINST OFFSET: one run a vtune point, beside the band's curve and load
     skew = skew_job.result()
     offsets_s = [offset * 1e-12 for offset in offsets_ps]
-    charge_run = start_charge_run(corner, trim_code, [offset - skew for offset in offsets_s], pool)
-    if not corner.sample:
+    charge_runs = start_charge_runs(corner, trim_code, [offset - skew for offset in offsets_s], pool)
+    if corner.sample:
+        vlock, gain = case_lock(corner, band)
+    else:
         curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
         vlock = curve.voltage_for(oscillator.TARGET_HZ)
         gain = float(curve.gain(vlock))
         varactor_f = oscillator.varactor_load(corner, band, vlock, tank_cm)
         if varactor_f <= 0:
             raise measure.MeasureError(f"the varactor load reads {varactor_f * 1e12:.3f} pF")
-    offsets, charges, charge_points = collect_charge(corner, charge_run)
+    readings, charge_points = collect_charges(corner, charge_runs)
     pool.shutdown()
-    count = len(offsets_s)
     print(f"band = {band}")
     print(f"trim = {trim_code}")
     print(f"chain_skew_ps = {skew * 1e12:.2f}")
     errors, ratios, failures = [], [], []
-    for index, vtune in enumerate(VTUNE_POINTS):
-        measured = offsets[index * count:(index + 1) * count]
-        charge = charges[index * count:(index + 1) * count]
+    for vtune, reading in zip(VTUNE_POINTS, readings):
+        measured, charge = reading["offsets"], reading["charges"]
         tag = f"{vtune * 1000:.0f}mv"
         for planned, offset, value in zip(offsets_ps, measured, charge):
             name = f"{tag}_{'m' if planned < 0 else 'p'}{abs(planned)}ps"
             print(f"offset_ps_{name} = {offset * 1e12:.2f}")
             print(f"charge_fc_{name} = {value * 1e15:.4f}")
+        for carrier in CARRIERS + CURRENTS:
+            if carrier in reading:
+                print(f"{carrier}_{tag} = {reading[carrier]:.4f}")
         if not corner.sample:
             ratios.append(pump.slope_ratio(measured, charge, NEAR_PS * 1e-12, FAR_PS * 1e-12))
             slope = pump.slope(measured, charge, -FAR_PS * 1e-12, FAR_PS * 1e-12)
@@ -274,15 +365,26 @@ def main():
     if failures:
         raise measure.MeasureError("; ".join(failures))
     print(f"static_phase_error_ps = {pump.worst_error(errors) * 1e12:.2f}")
+
+    # THE BALANCE AND ITS CARRIERS AT THE LOCK VOLTAGE, interpolated between the vtune points
+    lock_offset = float(np.interp(vlock, VTUNE_POINTS, errors))
+    print(f"vlock_v = {vlock:.4f}")
+    print(f"balance_lock_ps = {lock_offset * 1e12:.2f}")
+    for carrier in CARRIERS:
+        value = float(np.interp(vlock, VTUNE_POINTS, [reading[carrier] for reading in readings]))
+        print(f"{carrier}_lock = {value:.4f}")
+    at = readings[VTUNE_POINTS.index(CURRENTS_AT)]
+    for carrier in CURRENTS:
+        print(f"{carrier}_lock = {at[carrier]:.4f}")       # read at CURRENTS_AT, near every corner's lock
+    current = (at["i_up_ua"] + at["i_dn_ua"]) / 2 * 1e-6
+    spur_estimate = pump.spur_of_balance(lock_offset, current, transimpedance_at(corner, 1 / PERIOD), gain, 1 / PERIOD)
+    print(f"spur_of_balance_dbc = {spur_estimate:.2f}")
     if corner.sample:
         print(f"time_points = {charge_points}")
         return 0
     print(f"dead_zone_slope_ratio = {pump.worst_ratio(ratios):.4f}")
 
     # SPUR IN LOCK
-    # The zero-charge offset at the lock voltage is interpolated between the vtune points, which
-    # saves a fourth pass through the offsets.
-    lock_offset = float(np.interp(vlock, VTUNE_POINTS, errors))
     deck, stop = spur_deck(trim_code, vlock, varactor_f, lock_offset - skew)
     text = spice.run(corner, "spur", deck)
     spice.figures(text, ["done"])
@@ -295,7 +397,6 @@ def main():
                                   rises(wave["time"], wave["v(fdiv)"], corner.vdd))
 
     print(f"search_count = {counted[band]}")
-    print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {gain / 1e6:.1f}")
     print(f"varactor_pf = {varactor_f * 1e12:.4f}")
     print(f"lock_offset_ps = {lock_offset * 1e12:.2f}")

@@ -277,3 +277,57 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        one gate input (doc/failures.md).
      - project row pfd_reset_pulse on ``pfd`` (at least 0.66 ns, twice the width that failed);
        model_agreement on ``agreement`` (6.70 / 5.58 / 16.24 %, CI run at commit 094b0f1)
+   * - F17
+     - With mismatch the pump's balance spreads about 57 ps rms (-105 to 132 ps over 24 seeds),
+       while up and dn overlap for only 0.31 ns; the idle buffer's offset was the suspect.
+     - high
+     - pfdcp prints for every seed the idle branch's offset, the up and down currents, the
+       detector's own skew and the overlap, and a fit (``scripts/balance_fit.py``) shares the
+       spread among them: the detector's skew carries 68.5% (36.8 ps rms against 3 ps), the
+       offset nothing (1.15 mV rms). The mend, aimed at the detector's up and dn paths, is open.
+     - ``pfdcp`` row static_phase_error_mismatch and its per-seed figures (hand runs under
+       signoff sim, doc/failures.md); pending
+   * - F18
+     - The oscillator slows 7.1% from -40 to 125 C (fast, code 8, 0.85 V), and the preset at
+       vdd/2 sits too near the window's top at fast.
+     - high
+     - For the oscillator's issue: preset at 0.47·vdd, drift at most 0.8%.
+     - ``drift`` rows drift_lock_min and drift_lock_max, pending
+   * - F19
+     - Pushing is -95 to -236 MHz/V at slow, largest at code 0: the swing is likely clipped by
+       the supply.
+     - high
+     - For the oscillator's issue: a current-limited core, then a regulator only if more than
+       5 MHz/V remains.
+     - ``vco`` row pushing, pending; stretch row supply_jitter_stretch
+   * - F20
+     - K_VCO falls to 123 to 130 MHz/V at 1.2 V at slow.
+     - medium
+     - For the oscillator's issue: one varactor section; the logic may measure K_VCO at two
+       preset voltages if the bandwidth leaves its window.
+     - ``vco`` row kvco_lock_min, pending; ``model`` bandwidth rows
+   * - F21
+     - bandwidth_min and the phase margin at slow sit close to their limits.
+     - medium
+     - The trim table is derived again after every oscillator or pump change.
+     - ``model`` rows bandwidth_min (0.7428 MHz at slow) and phase_margin (56.17 deg), CI run at
+       commit c42cf54
+   * - F22
+     - No bench reads device stress at 1.89 V; the varactor's gate peaks 2.02 V above the
+       substrate at ff and -40 C.
+     - low
+     - For the oscillator's issue: a ``stress`` bench at every corner.
+     - not built yet
+   * - F23
+     - The plan said late looks at up and dn after the reference edge only, which misses a
+       leading divider.
+     - low
+     - The design samples dn after a delayed divided edge; the plan's text is corrected.
+     - ``pfd`` rows late_lead, late_lag, late_zero in ``signoff/nahvel_pfdcp.toml``
+   * - F24
+     - CI took 26.9 minutes before the noise estimate, the flow and the bring-up code.
+     - medium
+     - Each new bench measured; the loop runs cut (device bypass in the settling runs, the
+       detector's input capacitance in loop_tran's floating run, the pump's preset run at 1 ns,
+       the idle-sense fault moved off the faults phase).
+     - README's CI time: 28.6 minutes in the clean-clone CI run at commit c42cf54

@@ -144,3 +144,47 @@ def spur_dbc(gain_hz_per_v, amplitude_v, reference_hz):
             f"a spur needs a positive gain, ripple and reference, not {gain_hz_per_v:.3g} Hz/V, "
             f"{amplitude_v:.3g} V and {reference_hz:.3g} Hz")
     return float(20 * np.log10(gain_hz_per_v * amplitude_v / (2 * reference_hz)))
+
+
+# CARRIERS OF THE BALANCE
+
+def first_pulse(time, value, level, start, stop):
+    """Rise and fall through level of the first pulse that rises inside [start, stop]."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size == 0:
+        raise measure.MeasureError(f"no pulse rises between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    falls = falls[falls > rises[0]]
+    if falls.size == 0:
+        raise measure.MeasureError(f"the pulse that rises at {rises[0] * 1e9:.3f} ns never falls")
+    return float(rises[0]), float(falls[0])
+
+
+def skew_and_overlap(time, up, down, level, start, stop):
+    """The up pulse's rise less the dn pulse's, and the time both are high, of their first pulses in [start, stop]."""
+    up_rise, up_fall = first_pulse(time, up, level, start, stop)
+    down_rise, down_fall = first_pulse(time, down, level, start, stop)
+    overlap = min(up_fall, down_fall) - max(up_rise, down_rise)
+    if overlap <= 0:
+        raise measure.MeasureError("the up and dn pulses do not overlap")
+    return up_rise - down_rise, overlap
+
+
+def mismatch_pct(up, down):
+    """Up less down current over their mean, in percent."""
+    if not (up > 0 and down > 0):
+        raise measure.MeasureError(f"currents must be positive, not {up:.3g} and {down:.3g} A")
+    return 200 * (up - down) / (up + down)
+
+
+def spur_of_balance(balance_s, current, transimpedance_ohm, gain_hz_per_v, reference_hz):
+    """Reference spur that a static balance leaves, in dBc: a narrow current pulse of current for
+    |balance_s| each cycle, whose fundamental (twice its charge times the reference) develops
+    transimpedance_ohm on vtune."""
+    if not (current > 0 and transimpedance_ohm > 0):
+        raise measure.MeasureError("a spur of the balance needs a positive current and transimpedance")
+    if balance_s == 0:
+        raise measure.MeasureError("a balance of zero leaves no spur of its own")
+    amplitude = 2 * current * abs(balance_s) * reference_hz * transimpedance_ohm
+    return spur_dbc(gain_hz_per_v, amplitude, reference_hz)

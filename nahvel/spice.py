@@ -67,7 +67,9 @@ def run(corner, name, body, minutes=40):
     log.write_text(result.stdout + result.stderr)
     text = result.stdout + result.stderr
     if result.returncode != 0:
-        raise SimulationError(f"{name} exited {result.returncode}; see {log}")
+        collapsed = [line.strip() for line in text.splitlines() if "timestep too small" in line.lower()]
+        reason = f": {collapsed[0]}" if collapsed else ""
+        raise SimulationError(f"{name} exited {result.returncode}{reason}; see {log}")
     for line in text.splitlines():
         lowered = line.lower()
         if lowered.startswith("error") or "simulation interrupted" in lowered or "timestep too small" in lowered:

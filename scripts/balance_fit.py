@@ -1,0 +1,108 @@
+"""Least-squares fit of the mismatch samples' balance at lock on its carriers.
+
+Reads the pfdcp samples that a signoff run left (build/signoff/nahvel/spec/pfdcp/*_sample_*),
+removes each corner's mean, and fits the balance on the idle branch's offset, the up and down
+currents' mismatch over the overlap, and the detector's up and dn skew. Each carrier's share of
+the spread is its coefficient times its covariance with the balance over the balance's variance;
+the shares add up to the fit's R^2, and the rest is what no measured carrier carries (among it
+the charge that passes from idle to vctrl while both switches of a pair conduct).
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from nahvel import spice
+
+BALANCE = "balance_lock_ps"
+CARRIERS = {
+    "buffer offset (mV)": lambda f: f["buffer_offset_mv_lock"],
+    "current mismatch over the overlap (ps)": lambda f: f["current_mismatch_pct_lock"] / 100 * f["overlap_ns_lock"] * 1e3,
+    "detector skew (ps)": lambda f: f["detector_skew_ps_lock"],
+}
+
+
+class FitError(Exception):
+    """The samples are missing, garbled or too few for the fit."""
+
+
+def figures(path):
+    """The figures printed in a command log."""
+    found = {}
+    for line in path.read_text().splitlines():
+        match = spice.FIGURE.match(line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
+    return found
+
+
+def samples(folder, exclude=()):
+    """(corner, figures) of every sample folder under folder, in name order, but those named in exclude."""
+    rows = []
+    for log in sorted(folder.glob("*_sample_*/command.log")):
+        if log.parent.name in exclude:
+            continue
+        found = figures(log)
+        needed = [BALANCE, "buffer_offset_mv_lock", "current_mismatch_pct_lock", "overlap_ns_lock",
+                  "detector_skew_ps_lock"]
+        missing = [name for name in needed if name not in found]
+        if missing:
+            raise FitError(f"{log} has no {', '.join(missing)}")
+        rows.append((log.parent.name.split("_sample_")[0], found))
+    return rows
+
+
+def fit(rows):
+    """Coefficients, shares and R^2 of the balance on the carriers, corner means removed."""
+    names = list(CARRIERS)
+    if len(rows) < len(names) + 3:
+        raise FitError(f"{len(rows)} samples are too few for {len(names)} carriers")
+    corners = sorted({corner for corner, _ in rows})
+    y = np.array([found[BALANCE] for _, found in rows])
+    x = np.array([[CARRIERS[name](found) for name in names] for _, found in rows])
+    for corner in corners:
+        inside = np.array([row_corner == corner for row_corner, _ in rows])
+        y[inside] -= y[inside].mean()
+        x[inside] -= x[inside].mean(axis=0)
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise FitError("a carrier or a balance is not finite")
+    coefficients, *_ = np.linalg.lstsq(x, y, rcond=None)
+    variance = np.mean(y ** 2)
+    if variance == 0:
+        raise FitError("the balance does not move over the samples")
+    shares = {name: coefficients[i] * np.mean(x[:, i] * y) / variance for i, name in enumerate(names)}
+    residual = y - x @ coefficients
+    return {
+        "coefficients": dict(zip(names, coefficients)),
+        "shares": shares,
+        "r2": 1 - np.mean(residual ** 2) / variance,
+        "spread_ps": float(np.sqrt(variance)),
+        "carrier_rms": {name: float(np.sqrt(np.mean(x[:, i] ** 2))) for i, name in enumerate(names)},
+        "count": len(rows),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", type=Path, nargs="?", default=Path("build/signoff/nahvel/spec/pfdcp"))
+    parser.add_argument("--exclude", nargs="*", default=[], help="sample folders left out, each named in the output")
+    arguments = parser.parse_args()
+    try:
+        result = fit(samples(arguments.folder, arguments.exclude))
+    except FitError as error:
+        sys.exit(f"balance_fit: {error}")
+    for name in arguments.exclude:
+        print(f"left out: {name}")
+    print(f"{result['count']} samples, balance spread {result['spread_ps']:.1f} ps rms about each corner's mean, "
+          f"R^2 {result['r2']:.3f}")
+    for name in CARRIERS:
+        print(f"- {name}: rms {result['carrier_rms'][name]:.3f}, {result['coefficients'][name]:.3f} ps each, "
+              f"share {result['shares'][name] * 100:.1f}%")
+    print(f"- not carried by these: {(1 - result['r2']) * 100:.1f}%")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

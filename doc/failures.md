@@ -395,6 +395,40 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   the held-vctrl bench, at its own step, did not see, which may be part of the 40 to 80 ps by
   which loop and pfdcp bench disagreed.
 
+- **The balance settled, and its carriers.** pfdcp now runs each vtune point from its own
+  operating point, three runs side by side, as the entry of the CI time section below found
+  necessary. Each run also prints, from the same ngspice run and so the same mismatch draw (a
+  second deck with other devices draws other values), the idle branch's offset from vctrl over
+  the quiet lead of each read cycle, the detector's own skew (up's delay from ref less dn's from
+  fdiv) and the overlap in its unread cycle at zero offset, and at 0.85 V the up and down
+  currents 1.5 to 4.5 ns into a 5 ns pulse of each alone. With the balance, they are
+  interpolated to the lock voltage (a sample's from its corner's tuning case), and the spur that
+  the balance leaves is estimated from the filter's transimpedance at 100 MHz without the
+  varactor load (an upper bound). Hand runs of all 24 seeds and the three corners (signoff sim,
+  this bench): nominal 19.50 / 8.18 / -22.56 ps at tt, 18.39 / -7.84 / -53.58 at slow, 14.03 /
+  3.44 / -17.47 at fast over 0.45, 0.85 and 1.25 V; the seeds -117.0 to 79.9, -175.4 to 128.4 and
+  -88.5 to 39.0 ps. At the lock voltage the balance spreads 53.4 ps rms about each corner's mean.
+  `python3 -m scripts.balance_fit` on the 24 seeds (corner means removed):
+
+  | carrier | rms over the seeds | ps of balance for each unit | share of the spread |
+  |---|---|---|---|
+  | the detector's own up and dn skew | 36.8 ps | 1.10 | 68.5% |
+  | up and down current mismatch times the overlap | 2.96 ps | -6.12 | 22.4% |
+  | the idle branch's offset from vctrl | 1.15 mV | 0.25 | 0.0% |
+  | none of these | | | 9.1% |
+
+  The skew carries the spread, one for one, as a skew between the two flops' set edges must.
+  The nominal skew is -20.2 / -25.6 / -18.7 ps at tt / slow / fast, and the seeds move it by up
+  to 110 ps, against the plan's 3 ps: the up and dn paths are a dfrtp_1, a buf_2 and the
+  complementary drivers, all of small devices. The current term's coefficient is not the one a
+  mismatch over the overlap would give (it should be about 1), and the currents read 4.5 to
+  8.4% apart at slow 1.5 ns into a pulse against 0.31% in the cp bench's DC sweep, so that column
+  reads the sources' recovery as much as their match. The idle branch's offset, the first
+  suspect, is within its allocation (1.2 mV rms) and carries nothing. No mend yet: the detector's
+  path is the place to aim at. Runs: 2872 time points a sample at tt against 2121 before; one
+  seed (fast, seed 3) stopped at 1.25 V with the step collapsed at a pump device's body and went
+  through once more at reltol 5e-4, which the bench now does on its own.
+
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
 Figures from hand runs at tt (band 8, vtune 0.856 V) on the schematic netlists of a model bench
@@ -574,7 +608,8 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   zero offset before the offsets read -53.58, -53.82 and -53.84 ps, so that is the settled
   balance, and the 20 ns after a 400 mV step of vctrl leave the pump's idle branch or common
   nodes far from it. The static_phase_error row's pass at slow rests on the unsettled point; the
-  bench keeps the single run until the pump's balance is mended with its measurement. Dropping
+  bench kept the single run for the CI runs at 520fcfa and c42cf54, and now runs each point from
+  its own operating point (the static phase error's section). Dropping
   the unread cycle at zero offset that starts each run moved the balance by less than 0.1 ps but
   the first read cycle's charge by 0.7 fC, so the cycle stays.
 - **CI at 30.5 minutes after those cuts.** The clean-clone run at 520fcfa took 1830 s (200
