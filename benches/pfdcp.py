@@ -170,10 +170,14 @@ CURRENTS_AT = 0.85     # the currents are read in this run alone: the two cycles
 
 
 def start_charge_runs(corner, trim_code, offsets, pool):
-    """One charge run a vtune point, side by side in pool; collect_charges reads them."""
+    """One charge run a vtune point, in pool; collect_charges reads them.
+
+    The currents are read at CURRENTS_AT on the corner runs alone: in a sample their two cycles
+    made a quarter of its time, and with them CI took over 30 minutes (CI run at 6c91d3d).
+    """
     runs = []
     for index, vtune in enumerate(VTUNE_POINTS):
-        plan = Plan(offsets, currents=vtune == CURRENTS_AT)
+        plan = Plan(offsets, currents=vtune == CURRENTS_AT and not corner.sample)
         runs.append((f"charge{index}", plan, pool.submit(charge_run, corner, trim_code, vtune, plan, f"charge{index}")))
     return runs
 
@@ -296,7 +300,11 @@ def transimpedance_at(corner, frequency):
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
-    pool = ThreadPoolExecutor(max_workers=len(VTUNE_POINTS))
+    # A corner run takes its three charge runs side by side, beside its oscillator runs. A sample
+    # takes them one after another: the 24 samples share the machine with the oscillator benches
+    # while the rows' order holds back the settling runs, and three threads each slowed those
+    # benches by a third in the CI run at 6c91d3d.
+    pool = ThreadPoolExecutor(max_workers=1 if corner.sample else len(VTUNE_POINTS))
 
     # BAND, TRIM, GAIN AND LOCK VOLTAGE
     # signoff reads the spur and the dead zone on the corner runs only, so a mismatch sample skips
@@ -373,12 +381,17 @@ def main():
     for carrier in CARRIERS:
         value = float(np.interp(vlock, VTUNE_POINTS, [reading[carrier] for reading in readings]))
         print(f"{carrier}_lock = {value:.4f}")
-    at = readings[VTUNE_POINTS.index(CURRENTS_AT)]
-    for carrier in CURRENTS:
-        print(f"{carrier}_lock = {at[carrier]:.4f}")       # read at CURRENTS_AT, near every corner's lock
-    current = (at["i_up_ua"] + at["i_dn_ua"]) / 2 * 1e-6
+    # the pump's current for the spur that the balance leaves: the mean slope of charge against
+    # offset between the read cycles, which a sample has too
+    current = float(np.mean([pump.slope(r["offsets"], r["charges"], min(r["offsets"]), max(r["offsets"]))
+                             for r in readings]))
     spur_estimate = pump.spur_of_balance(lock_offset, current, transimpedance_at(corner, 1 / PERIOD), gain, 1 / PERIOD)
+    print(f"pump_current_ua = {current * 1e6:.2f}")
     print(f"spur_of_balance_dbc = {spur_estimate:.2f}")
+    if not corner.sample:
+        at = readings[VTUNE_POINTS.index(CURRENTS_AT)]
+        for carrier in CURRENTS:
+            print(f"{carrier}_{CURRENTS_AT * 1000:.0f}mv = {at[carrier]:.4f}")
     if corner.sample:
         print(f"time_points = {charge_points}")
         return 0

@@ -1,11 +1,11 @@
 """Least-squares fit of the mismatch samples' balance at lock on its carriers.
 
 Reads the pfdcp samples that a signoff run left (build/signoff/nahvel/spec/pfdcp/*_sample_*),
-removes each corner's mean, and fits the balance on the idle branch's offset, the up and down
-currents' mismatch over the overlap, and the detector's up and dn skew. Each carrier's share of
-the spread is its coefficient times its covariance with the balance over the balance's variance;
-the shares add up to the fit's R^2, and the rest is what no measured carrier carries (among it
-the charge that passes from idle to vctrl while both switches of a pair conduct).
+removes each corner's mean, and fits the balance on the idle branch's offset and the detector's
+own up and dn skew. Each carrier's share of the spread is its coefficient times its covariance
+with the balance over the balance's variance; the shares add up to the fit's R^2, and the rest is
+what no measured carrier carries: among it the up and down currents' mismatch, which the samples
+do not read, and the charge that passes from idle to vctrl while both switches of a pair conduct.
 """
 
 import argparse
@@ -19,7 +19,6 @@ from nahvel import spice
 BALANCE = "balance_lock_ps"
 CARRIERS = {
     "buffer offset (mV)": lambda f: f["buffer_offset_mv_lock"],
-    "current mismatch over the overlap (ps)": lambda f: f["current_mismatch_pct_lock"] / 100 * f["overlap_ns_lock"] * 1e3,
     "detector skew (ps)": lambda f: f["detector_skew_ps_lock"],
 }
 
@@ -45,8 +44,7 @@ def samples(folder, exclude=()):
         if log.parent.name in exclude:
             continue
         found = figures(log)
-        needed = [BALANCE, "buffer_offset_mv_lock", "current_mismatch_pct_lock", "overlap_ns_lock",
-                  "detector_skew_ps_lock"]
+        needed = [BALANCE, "buffer_offset_mv_lock", "detector_skew_ps_lock"]
         missing = [name for name in needed if name not in found]
         if missing:
             raise FitError(f"{log} has no {', '.join(missing)}")

@@ -15,8 +15,9 @@ def make_rows(offset_ps_per_mv=20.0, skew_gain=1.0, noise=0.0, seed=1):
             mismatch = rng.normal(0, 1.0)
             overlap = 0.31
             skew = rng.normal(0, 3.0)
-            balance = base + offset_ps_per_mv * offset + mismatch / 100 * overlap * 1e3 + skew_gain * skew
-            balance += noise * rng.normal()
+            balance = base + offset_ps_per_mv * offset + skew_gain * skew
+            # what the samples do not read (the currents' mismatch over the overlap) stays unexplained
+            balance += mismatch / 100 * overlap * 1e3 + noise * rng.normal()
             rows.append((corner, {
                 "balance_lock_ps": balance, "buffer_offset_mv_lock": offset,
                 "current_mismatch_pct_lock": mismatch, "overlap_ns_lock": overlap,
@@ -27,10 +28,10 @@ def make_rows(offset_ps_per_mv=20.0, skew_gain=1.0, noise=0.0, seed=1):
 
 def test_known_coefficients_and_shares():
     result = balance_fit.fit(make_rows())
-    assert result["coefficients"]["buffer offset (mV)"] == pytest.approx(20.0, rel=1e-6)
-    assert result["coefficients"]["detector skew (ps)"] == pytest.approx(1.0, rel=1e-6)
-    assert result["r2"] == pytest.approx(1.0)
-    assert sum(result["shares"].values()) == pytest.approx(1.0)
+    assert result["coefficients"]["buffer offset (mV)"] == pytest.approx(20.0, rel=0.05)
+    assert result["coefficients"]["detector skew (ps)"] == pytest.approx(1.0, rel=0.2)
+    assert sum(result["shares"].values()) == pytest.approx(result["r2"])
+    assert 0.95 < result["r2"] < 1.0
     # the offset, at 40 ps rms against 3 ps of skew, carries nearly all of it
     assert result["shares"]["buffer offset (mV)"] > 0.9
 

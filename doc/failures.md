@@ -401,7 +401,8 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   second deck with other devices draws other values), the idle branch's offset from vctrl over
   the quiet lead of each read cycle, the detector's own skew (up's delay from ref less dn's from
   fdiv) and the overlap in its unread cycle at zero offset, and at 0.85 V the up and down
-  currents 1.5 to 4.5 ns into a 5 ns pulse of each alone. With the balance, they are
+  currents 1.5 to 4.5 ns into a 5 ns pulse of each alone (in these hand runs every sample read
+  them; in CI only the corner runs do, see the CI time section). With the balance, they are
   interpolated to the lock voltage (a sample's from its corner's tuning case), and the spur that
   the balance leaves is estimated from the filter's transimpedance at 100 MHz without the
   varactor load (an upper bound). Hand runs of all 24 seeds and the three corners (signoff sim,
@@ -416,6 +417,9 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   | up and down current mismatch times the overlap | 2.96 ps | -6.12 | 22.4% |
   | the idle branch's offset from vctrl | 1.15 mV | 0.25 | 0.0% |
   | none of these | | | 9.1% |
+
+  Without the currents, as the samples in CI now run, the same seeds give the skew 81.5% (1.31 ps
+  each), the offset 0.1% and 18.4% unexplained.
 
   The skew carries the spread, one for one, as a skew between the two flops' set edges must.
   The nominal skew is -20.2 / -25.6 / -18.7 ps at tt / slow / fast, and the seeds move it by up
@@ -634,3 +638,10 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   1479 s, the last 128 s alone, behind the oscillator benches and the 24 pfdcp samples that the
   rows' order puts first. Every figure but the agreement (6.96 / 5.96 / 15.66 % against 6.21 /
   5.63 / 15.94), the preset settling and loop_tran's power in its fourth digit read as at 17681b7.
+- **The balance's carriers pushed CI past 30 minutes.** With every sample's three charge runs
+  side by side and the two current cycles in each, the clean-clone run at 6c91d3d took 1813 s
+  (30.2 minutes, spec phase 1583 s): it ran the
+  oscillator benches for 630 s instead of 460 and started loop_settle at slow at 676 s instead of
+  471. A sample now takes its charge runs one after another and reads no currents (their two
+  cycles were a quarter of its time); the corner runs read them at 0.85 V. The spur that a
+  sample's balance leaves takes the pump's current from the slope of charge against offset.
