@@ -388,10 +388,6 @@ def main():
     spur_estimate = pump.spur_of_balance(lock_offset, current, transimpedance_at(corner, 1 / PERIOD), gain, 1 / PERIOD)
     print(f"pump_current_ua = {current * 1e6:.2f}")
     print(f"spur_of_balance_dbc = {spur_estimate:.2f}")
-    if not corner.sample:
-        at = readings[VTUNE_POINTS.index(CURRENTS_AT)]
-        for carrier in CURRENTS:
-            print(f"{carrier}_{CURRENTS_AT * 1000:.0f}mv = {at[carrier]:.4f}")
     if corner.sample:
         print(f"time_points = {charge_points}")
         return 0

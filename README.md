@@ -37,7 +37,7 @@ and deviations.
 ## Results
 
 Every figure of this section comes from the clean-clone `.ci/run` with an empty HOME at commit
-c42cf54 (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
+da5c270 (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
 every row. The detector and the pump are simulated from their extracted layout and the other
 blocks from their schematics; `model` figures come from the phase-domain model fed with block
 simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every failed item in
@@ -45,9 +45,9 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| reference_spur | at most -42 dBc | -93.2 | -92.58 | -98.39 | `pfdcp` |
-| static_phase_error | -30 to 30 ps | 19.5 | 18.39 | -17.18 | `pfdcp` |
-| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | **-78.49 to 79.92** | **-105.3 to 132** | **-87.94 to 39.01** | `pfdcp` |
+| reference_spur | at most -42 dBc | -93.13 | -92.55 | -96.85 | `pfdcp` |
+| static_phase_error | -30 to 30 ps | -22.56 | **-53.58** | -17.47 | `pfdcp` |
+| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | **-117 to 79.92** | **-175.3 to 128.4** | **-88.48 to 39.01** | `pfdcp` |
 | bandwidth_min | at least 0.7 MHz | 0.7323 | 0.7428 | 1.021 | `model` |
 | bandwidth_max | at most 1.4 MHz | 1.257 | 1.034 | 1.298 | `model` |
 | phase_margin | at least 55 deg | 56.43 | 56.17 | 57.83 | `model` |
@@ -55,7 +55,7 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 | jitter | at most 1.5 ps | 0.7327 |  |  | `model` |
 | jitter_stretch | at most 1.2 ps | 0.7327 |  |  | `model` |
 | supply_jitter_stretch | at most 5 ps | **65.77** | **170.9** | **52.27** | `model` |
-| model_agreement | at most 20 % | 6.96 | 5.96 | 15.66 | `agreement` |
+| model_agreement | at most 20 % | 7.19 | 5.88 | 15.54 | `agreement` |
 | lock | at least 1 | 1 | 1 | 1 | `loop_settle` |
 | lock_transistors | at least 1 | 1 | 1 | 1 | `loop_tran` |
 | power | at most 40 mW | 13.41 |  |  | `loop_tran` |
@@ -66,11 +66,11 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 | kvco_lock_min | at least 150 MHz/V | **145.2** | **131** | 180.5 | `vco` |
 
 Rows in bold are missed. The binding and project rows among them stand in `signoff/pending`,
-and the stretch rows gate nothing. The static phase error with mismatch
-spreads far beyond the nominal balance, and its carriers are not analysed yet. The nominal static
-phase error is read at 1.25 V 20 ns after a step of vctrl; from its own operating point the
-pump's balance there reads -53.6 ps at slow (doc/failures.md), so that row's pass at slow does
-not hold once the pump has settled. Pushing, the
+and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
+own operating point; settled, it misses at 1.25 V at slow, and with mismatch it spreads far
+beyond the nominal balance. The detector's own up and dn skew, which every seed now prints with
+the idle branch's offset, carries most of that spread (`scripts/balance_fit.py`,
+doc/failures.md); the idle branch's offset carries next to nothing. Pushing, the
 least gain at lock and the lock voltage after a temperature swing all come from an oscillator
 whose frequency follows its amplitude (doc/failures.md).
 
@@ -125,13 +125,12 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, gcc and the SKY130 PDK under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit c42cf54) took 1715 s (28.6 minutes) on
+The last clean-clone `.ci/run` with an empty HOME (commit da5c270) took 1524 s (25.4 minutes) on
 this machine's 8 cores, within the aim of 30 minutes: pytest, the netlists, the layout and the
-bring-up driver, then `signoff/nahvel.toml` (its spec phase 1480 s, its faults 159 s) with
-`signoff/nahvel_pfdcp.toml` beside it, 183 CPU-minutes in all. The longest run is loop_settle at
-slow (1008 s, from 471 s into the spec phase, behind the oscillator benches and the pfdcp
-samples that the rows' order puts first). The cuts that brought it from 38.7 minutes are in
-`doc/failures.md` (CI time).
+bring-up driver, then `signoff/nahvel.toml` (its spec phase 1305 s, its faults 149 s) with
+`signoff/nahvel_pfdcp.toml` beside it, 173 CPU-minutes in all. The longest run is loop_settle at
+slow, which the rows' order starts behind the oscillator benches and the pfdcp samples. The cuts
+that brought CI from 38.7 minutes are in `doc/failures.md` (CI time).
 
 ## Repository
 

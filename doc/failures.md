@@ -645,3 +645,9 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   471. A sample now takes its charge runs one after another and reads no currents (their two
   cycles were a quarter of its time); the corner runs read them at 0.85 V. The spur that a
   sample's balance leaves takes the pump's current from the slope of charge against offset.
+- **CI at 25.4 minutes with the settled balance and its carriers.** The clean-clone run at
+  da5c270 took 1524 s (173 CPU-minutes): spec phase 1305 s, faults 149 s. A sample took 39.5
+  CPU-seconds by hand at tt (2188 time points). Its figures of the balance are those of the hand
+  runs above, seed for seed, and `python3 -m scripts.balance_fit` on its samples gives the
+  detector's skew 81.5% of the spread (1.31 ps each), the idle branch's offset 0.1% and 18.5%
+  unexplained.
