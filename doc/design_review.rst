@@ -310,8 +310,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - bandwidth_min and the phase margin at slow sit close to their limits.
      - medium
      - The trim table is derived again after every oscillator or pump change.
-     - ``model`` rows bandwidth_min (0.7428 MHz at slow) and phase_margin (56.17 deg), CI run at
-       commit c42cf54
+     - ``model`` rows bandwidth_min (0.7428 MHz at slow) and phase_margin (56.17 deg), CI runs at
+       commits c42cf54 and da5c270
    * - F22
      - No bench reads device stress at 1.89 V; the varactor's gate peaks 2.02 V above the
        substrate at ff and -40 C.
@@ -330,4 +330,4 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - Each new bench measured; the loop runs cut (device bypass in the settling runs, the
        detector's input capacitance in loop_tran's floating run, the pump's preset run at 1 ns,
        the idle-sense fault moved off the faults phase).
-     - README's CI time: 28.6 minutes in the clean-clone CI run at commit c42cf54
+     - README's CI time: 25.4 minutes in the clean-clone CI run at commit da5c270
