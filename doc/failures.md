@@ -433,6 +433,17 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   seed (fast, seed 3) stopped at 1.25 V with the step collapsed at a pump device's body and went
   through once more at reltol 5e-4, which the bench now does on its own.
 
+- **The detector's skew under mismatch, schematic against extracted (diagnostic, open).** The
+  detector alone, its inputs driven together by 60 ps ramps and each output loaded by 50 fF, with
+  the headers of the eight tt seeds (hand runs in build/dev, not CI; a deck with other devices
+  draws other values than pfdcp's, so the spreads compare and the seeds do not): from its
+  schematic the up and dn skew reads -7.2 ps mean and 7.4 ps standard deviation (the flop, the
+  buf_2 and the drivers each take a few ps); from its extracted netlist -10.1 ps and 22.0 ps, three
+  times the schematic's. pfdcp, with the chains and the pump behind it, read 36.8 ps rms. Eight
+  of the extracted netlist's 270 devices carry mult, where Magic's merged parallel devices stand;
+  how the extraction's device list meets the kit's mismatch model is the first thing to check
+  before the detector is redrawn.
+
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
 Figures from hand runs at tt (band 8, vtune 0.856 V) on the schematic netlists of a model bench
