@@ -265,21 +265,24 @@ CARRIERS = ("buffer_offset_mv", "detector_skew_ps", "overlap_ns")
 CURRENTS = ("i_up_ua", "i_dn_ua", "current_mismatch_pct")
 
 
-def case_lock(corner, band):
-    """Lock voltage and tuning gain of band on the corner's tuning case."""
+def case_oscillator(corner):
+    """The oscillator of this corner's tuning case (the vco bench's counts in tests/cases)."""
     _, table = plant.load_tuning(Path("tests") / "cases" / f"tuning_{corner.name}.json")
+    return plant.Oscillator(table, corner.vdd)
+
+
+def case_lock(case, band):
+    """Lock voltage and tuning gain of band on a tuning case's oscillator."""
     try:
-        return plant.Oscillator(table, corner.vdd).lock(band, oscillator.TARGET_HZ)
+        return case.lock(band, oscillator.TARGET_HZ)
     except plant.PlantError as error:
         raise measure.MeasureError(f"the tuning case's band {band}: {error}") from error
 
 
-def band_of_case(corner):
-    """The band the search picks on this corner's tuning case (the vco bench's counts in tests/cases)."""
-    _, table = plant.load_tuning(Path("tests") / "cases" / f"tuning_{corner.name}.json")
-    oscillator_model = plant.Oscillator(table, corner.vdd)
+def band_of_case(corner, case):
+    """The band the search picks on this corner's tuning case."""
     vmid = corner.vdd / 2
-    band, _ = oscillator.search(lambda code: oscillator.count(oscillator_model.frequency(code, vmid)))
+    band, _ = oscillator.search(lambda code: oscillator.count(case.frequency(code, vmid)))
     return band
 
 
@@ -314,7 +317,8 @@ def main():
     # The chain skew runs beside the search.
     skew_job = pool.submit(chain_skew, corner)
     if corner.sample:
-        band = band_of_case(corner)
+        case = case_oscillator(corner)
+        band = band_of_case(corner, case)
         offsets_ps = SAMPLE_OFFSETS_PS
     else:
         # One common mode serves every code, as in the model bench, which saves an operating
@@ -329,7 +333,7 @@ def main():
     offsets_s = [offset * 1e-12 for offset in offsets_ps]
     charge_runs = start_charge_runs(corner, trim_code, [offset - skew for offset in offsets_s], pool)
     if corner.sample:
-        vlock, gain = case_lock(corner, band)
+        vlock, gain = case_lock(case, band)
     else:
         curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
         vlock = curve.voltage_for(oscillator.TARGET_HZ)

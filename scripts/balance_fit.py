@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nahvel import spice
+from scripts.datasheet import read_figures
 
 BALANCE = "balance_lock_ps"
 CARRIERS = {
@@ -27,23 +27,13 @@ class FitError(Exception):
     """The samples are missing, garbled or too few for the fit."""
 
 
-def figures(path):
-    """The figures printed in a command log."""
-    found = {}
-    for line in path.read_text().splitlines():
-        match = spice.FIGURE.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
-
-
 def samples(folder, exclude=()):
     """(corner, figures) of every sample folder under folder, in name order, but those named in exclude."""
     rows = []
     for log in sorted(folder.glob("*_sample_*/command.log")):
         if log.parent.name in exclude:
             continue
-        found = figures(log)
+        found = read_figures(log.parent)
         needed = [BALANCE, "buffer_offset_mv_lock", "detector_skew_ps_lock"]
         missing = [name for name in needed if name not in found]
         if missing:
