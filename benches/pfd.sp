@@ -64,11 +64,11 @@ meas tran tubf when v(upb)=$&half fall=1 td=14n
 meas tran tubr when v(upb)=$&half rise=1 td=14n
 meas tran tdbf when v(dnb)=$&half fall=1 td=14n
 meas tran tdbr when v(dnb)=$&half rise=1 td=14n
-* the reset pulse on the flops' RESET_B (net rb, named in the schematic and on the drawn wire)
-let trbf = -1
-let trbr = -1
-meas tran trbf when v(xdut.rb)=$&half fall=1 td=14n
-meas tran trbr when v(xdut.rb)=$&half rise=1 td=14n
+* the reset pulse on the flops (net rst, named in the schematic and on the drawn wire)
+let trsr = -1
+let trsf = -1
+meas tran trsr when v(xdut.rst)=$&half rise=1 td=14n
+meas tran trsf when v(xdut.rst)=$&half fall=1 td=14n
 let late0 = v(late)[length(v(late)) - 1] gt half
 
 if tur > 0 & tuf > tur & tdr > 0 & tdf > tdr & tubf > 0 & tubr > 0 & tdbf > 0 & tdbr > 0
@@ -99,8 +99,8 @@ if tur > 0 & tuf > tur & tdr > 0 & tdf > tdr & tubf > 0 & tubr > 0 & tdbf > 0 & 
   echo "cross_skew_dn_ps = $&cross_skew_dn_ps"
   echo "updn_skew_ps = $&updn_skew_ps"
   echo "late_zero = $&late0"
-  if trbf > 0 & trbr > trbf
-    let reset_pulse_ns = (trbr - trbf) * 1e9
+  if trsr > 0 & trsf > trsr
+    let reset_pulse_ns = (trsf - trsr) * 1e9
     echo "reset_pulse_ns = $&reset_pulse_ns"
   end
 else

@@ -131,18 +131,27 @@ def output_stage(netlist_text, cell="nahvel_tspc16", pin="out"):
 
 
 def driven_nodes(netlist_text, cell, pin):
-    """Nets whose transistors have their gate on pin, the first stages behind that input."""
+    """Outputs of the static stages behind pin: nets that an NMOS and a PMOS with their gate on pin both drive.
+
+    The flops behind each input are dynamic: their evaluating NMOS discharges a precharged node
+    and has no DC trip, so those nets are left out, and the static gate on the same input (the
+    late detector's delay chain) is the stage whose trip and noise are read.
+    """
     ports, body = subckt(netlist_text, cell)
     supplies = set(ports[:2])
-    nodes = []
+    kinds = {}
     for words in body:
         if len(words) < 6 or words[0][0] not in "xXmM" or "fet" not in words[5] or words[2] != pin:
             continue
+        kind = "p" if "pfet" in words[5] else "n"
         for node in (words[1], words[3]):
-            if node not in supplies and node != pin and node not in nodes:
-                nodes.append(node)
-    if not nodes:
+            if node not in supplies and node != pin:
+                kinds.setdefault(node, set()).add(kind)
+    if not kinds:
         raise measure.MeasureError(f"no transistor of {cell} has its gate on {pin}; a flat netlist is needed")
+    nodes = [node for node, seen in kinds.items() if seen == {"n", "p"}]
+    if not nodes:
+        raise measure.MeasureError(f"no static stage of {cell} has its input on {pin}")
     return nodes
 
 

@@ -197,6 +197,9 @@ X56 vdd div a_141_47# vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 X14 vss div a_119_597# vss sky130_fd_pr__nfet_01v8 w=0.42
 + l=0.15
 X3 a_119_597# ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+X4 a_119_597# ref vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+X5 up_n ref up_eval vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X6 up_pre ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 C1 div vss 0.765f
 .ends
 """
@@ -204,8 +207,11 @@ C1 div vss 0.765f
 
 def test_output_stage_and_driven_nodes_from_the_netlist():
     assert loop_noise.output_stage(NETLIST) == "{input} 0 0 vdd vdd {output} sky130_fd_sc_hd__clkbuf_2"
-    assert loop_noise.driven_nodes(NETLIST, "nahvel_pfd", "div") == ["a_141_47#", "a_119_597#"]
+    assert loop_noise.driven_nodes(NETLIST, "nahvel_pfd", "div") == ["a_141_47#"]
     assert loop_noise.driven_nodes(NETLIST, "nahvel_pfd", "ref") == ["a_119_597#"]
+    dynamic_only = NETLIST.replace("X4 a_119_597# ref vdd", "X4 a_119_597# en vdd")
+    with pytest.raises(measure.MeasureError):
+        loop_noise.driven_nodes(dynamic_only, "nahvel_pfd", "ref")
     with pytest.raises(measure.MeasureError):
         loop_noise.driven_nodes(NETLIST, "nahvel_pfd", "en")
     with pytest.raises(measure.MeasureError):

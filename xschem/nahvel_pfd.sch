@@ -14,46 +14,188 @@ C {opin.sym} -600 -360 0 0 {name=p7 lab=upb}
 C {opin.sym} -600 -320 0 0 {name=p8 lab=dn}
 C {opin.sym} -600 -280 0 0 {name=p9 lab=dnb}
 C {opin.sym} -600 -240 0 0 {name=p10 lab=late}
-C {sky130_stdcells/conb_1.sym} -200 -300 0 0 {name=x1 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -140 -320 0 0 {name=l1 lab=one}
-C {lab_pin.sym} -140 -280 0 0 {name=l2 lab=zero}
-T {D tie} -260 -370 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 0 0 0 0 {name=x2 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -90 -20 0 0 {name=l3 lab=ref}
-C {lab_pin.sym} -90 0 0 0 {name=l4 lab=one}
-C {lab_pin.sym} -90 20 0 0 {name=l5 lab=rb}
-C {lab_pin.sym} 90 -20 0 0 {name=l6 lab=up_state}
-T {up flop, _1 for a light inner node and a short reset to Q} -60 -70 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 300 -20 0 0 {name=x6 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 -20 0 0 {name=l165 lab=up_state}
-C {lab_pin.sym} 340 -20 0 0 {name=l166 lab=qu}
-T {takes the driver and late flop load off the flop; _4 gave 60 ps more overlap} 200 -90 0 0 0.2 0.2 {}
-C {sky130_stdcells/dfrtp_1.sym} 0 600 0 0 {name=x3 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -90 580 0 0 {name=l7 lab=div}
-C {lab_pin.sym} -90 600 0 0 {name=l8 lab=one}
-C {lab_pin.sym} -90 620 0 0 {name=l9 lab=rb}
-C {lab_pin.sym} 90 580 0 0 {name=l10 lab=dn_state}
-T {dn flop, as the up flop} -60 530 0 0 0.2 0.2 {}
-C {sky130_stdcells/buf_2.sym} 300 580 0 0 {name=x7 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 580 0 0 {name=l167 lab=dn_state}
-C {lab_pin.sym} 340 580 0 0 {name=l168 lab=qd}
-T {as the up buffer} 200 510 0 0 0.2 0.2 {}
-C {sky130_stdcells/o21ai_1.sym} 400 300 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 320 260 0 0 {name=l11 lab=rb}
-C {lab_pin.sym} 320 300 0 0 {name=l160 lab=hold_late}
-C {lab_pin.sym} 320 340 0 0 {name=l161 lab=en}
-C {lab_pin.sym} 480 300 0 0 {name=l12 lab=hold}
-T {hold = en low, or rb low and hold not yet through the delay: a reset pulse lasts at least the delay} 260 190 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 400 420 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 420 0 0 {name=l162 lab=hold}
-C {lab_pin.sym} 440 420 0 0 {name=l163 lab=hold_late}
-T {sd3: rb low 1.05 / 1.11 / 0.78 ns drawn at tt / slow / fast; the flops' master latch needed more than 0.33 ns with CLK high. Fed from hold, so rb drives one gate more} 260 450 0 0 0.2 0.2 {}
-C {sky130_stdcells/a21oi_2.sym} 400 1000 0 0 {name=x5 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 320 960 0 0 {name=l13 lab=up_state}
-C {lab_pin.sym} 320 1000 0 0 {name=l14 lab=dn_state}
-C {lab_pin.sym} 320 1040 0 0 {name=l15 lab=hold}
-C {lab_pin.sym} 480 1000 0 0 {name=l16 lab=rb}
-T {reset on both high, or hold} 340 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -400 0 0 {name=MAu1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -430 0 0 {name=l1001 lab=vdd}
+C {lab_pin.sym} -320 -400 0 0 {name=l1002 lab=ref}
+C {lab_pin.sym} -280 -370 0 0 {name=l1003 lab=up_pre}
+C {lab_pin.sym} -280 -400 0 0 {name=l1004 lab=vdd}
+T {precharge while the input is low} -260 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -200 0 0 {name=MAu2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 -230 0 0 {name=l1005 lab=up_pre}
+C {lab_pin.sym} -320 -200 0 0 {name=l1006 lab=rst}
+C {lab_pin.sym} -280 -170 0 0 {name=l1007 lab=up_arm}
+C {lab_pin.sym} -280 -200 0 0 {name=l1008 lab=vdd}
+T {no precharge during reset} -260 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MAu3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l1009 lab=up_arm}
+C {lab_pin.sym} -20 -200 0 0 {name=l1010 lab=rst}
+C {lab_pin.sym} 20 -170 0 0 {name=l1011 lab=vss}
+C {lab_pin.sym} 20 -200 0 0 {name=l1012 lab=vss}
+T {clears the arm; sets the reset to fall time} 40 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=MAu4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -430 0 0 {name=l1013 lab=up_n}
+C {lab_pin.sym} 280 -400 0 0 {name=l1014 lab=ref}
+C {lab_pin.sym} 320 -370 0 0 {name=l1015 lab=up_eval}
+C {lab_pin.sym} 320 -400 0 0 {name=l1016 lab=vss}
+T {evaluates on the input edge; wide against Vth mismatch} 340 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -200 0 0 {name=MAu5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 0 {name=l1017 lab=up_eval}
+C {lab_pin.sym} 280 -200 0 0 {name=l1018 lab=up_arm}
+C {lab_pin.sym} 320 -170 0 0 {name=l1019 lab=vss}
+C {lab_pin.sym} 320 -200 0 0 {name=l1020 lab=vss}
+T {as the upper device, node at ground before the edge} 340 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MAu6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 0 {name=l1021 lab=vdd}
+C {lab_pin.sym} 580 -400 0 0 {name=l1022 lab=up_arm}
+C {lab_pin.sym} 620 -370 0 0 {name=l1023 lab=up_n}
+C {lab_pin.sym} 620 -400 0 0 {name=l1024 lab=vdd}
+T {pulls the state back up on reset} 640 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -400 0 0 {name=MAu7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -430 0 0 {name=l1025 lab=vdd}
+C {lab_pin.sym} 880 -400 0 0 {name=l1026 lab=up_n}
+C {lab_pin.sym} 920 -370 0 0 {name=l1027 lab=qu}
+C {lab_pin.sym} 920 -400 0 0 {name=l1028 lab=vdd}
+T {drives the output driver, the reset gate and the late flop} 940 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -200 0 0 {name=MAu8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -230 0 0 {name=l1029 lab=qu}
+C {lab_pin.sym} 880 -200 0 0 {name=l1030 lab=up_n}
+C {lab_pin.sym} 920 -170 0 0 {name=l1031 lab=vss}
+C {lab_pin.sym} 920 -200 0 0 {name=l1032 lab=vss}
+T {as the p device} 940 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -400 0 0 {name=MAu9 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -430 0 0 {name=l1033 lab=vdd}
+C {lab_pin.sym} 1180 -400 0 0 {name=l1034 lab=qu}
+C {lab_pin.sym} 1220 -370 0 0 {name=l1035 lab=up_n}
+C {lab_pin.sym} 1220 -400 0 0 {name=l1036 lab=vdd}
+T {weak keeper, long so the edges barely see it} 1240 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MAuA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -230 0 0 {name=l1037 lab=up_n}
+C {lab_pin.sym} 1180 -200 0 0 {name=l1038 lab=qu}
+C {lab_pin.sym} 1220 -170 0 0 {name=l1039 lab=vss}
+C {lab_pin.sym} 1220 -200 0 0 {name=l1040 lab=vss}
+T {weak keeper} 1240 -240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MAuB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 0 {name=l1041 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l1042 lab=up_n}
+C {lab_pin.sym} 20 -370 0 0 {name=l1043 lab=up_arm}
+C {lab_pin.sym} 20 -400 0 0 {name=l1044 lab=vdd}
+T {holds the arm high while the output is set} 40 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 500 0 0 {name=MAd1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 470 0 0 {name=l1045 lab=vdd}
+C {lab_pin.sym} -320 500 0 0 {name=l1046 lab=div}
+C {lab_pin.sym} -280 530 0 0 {name=l1047 lab=dn_pre}
+C {lab_pin.sym} -280 500 0 0 {name=l1048 lab=vdd}
+T {precharge while the input is low} -260 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 700 0 0 {name=MAd2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 670 0 0 {name=l1049 lab=dn_pre}
+C {lab_pin.sym} -320 700 0 0 {name=l1050 lab=rst}
+C {lab_pin.sym} -280 730 0 0 {name=l1051 lab=dn_arm}
+C {lab_pin.sym} -280 700 0 0 {name=l1052 lab=vdd}
+T {no precharge during reset} -260 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MAd3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 670 0 0 {name=l1053 lab=dn_arm}
+C {lab_pin.sym} -20 700 0 0 {name=l1054 lab=rst}
+C {lab_pin.sym} 20 730 0 0 {name=l1055 lab=vss}
+C {lab_pin.sym} 20 700 0 0 {name=l1056 lab=vss}
+T {clears the arm; sets the reset to fall time} 40 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=MAd4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 470 0 0 {name=l1057 lab=dn_n}
+C {lab_pin.sym} 280 500 0 0 {name=l1058 lab=div}
+C {lab_pin.sym} 320 530 0 0 {name=l1059 lab=dn_eval}
+C {lab_pin.sym} 320 500 0 0 {name=l1060 lab=vss}
+T {evaluates on the input edge; wide against Vth mismatch} 340 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MAd5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 670 0 0 {name=l1061 lab=dn_eval}
+C {lab_pin.sym} 280 700 0 0 {name=l1062 lab=dn_arm}
+C {lab_pin.sym} 320 730 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 320 700 0 0 {name=l1064 lab=vss}
+T {as the upper device, node at ground before the edge} 340 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 500 0 0 {name=MAd6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 470 0 0 {name=l1065 lab=vdd}
+C {lab_pin.sym} 580 500 0 0 {name=l1066 lab=dn_arm}
+C {lab_pin.sym} 620 530 0 0 {name=l1067 lab=dn_n}
+C {lab_pin.sym} 620 500 0 0 {name=l1068 lab=vdd}
+T {pulls the state back up on reset} 640 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 500 0 0 {name=MAd7 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 470 0 0 {name=l1069 lab=vdd}
+C {lab_pin.sym} 880 500 0 0 {name=l1070 lab=dn_n}
+C {lab_pin.sym} 920 530 0 0 {name=l1071 lab=qd}
+C {lab_pin.sym} 920 500 0 0 {name=l1072 lab=vdd}
+T {drives the output driver, the reset gate and the late flop} 940 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 700 0 0 {name=MAd8 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 670 0 0 {name=l1073 lab=qd}
+C {lab_pin.sym} 880 700 0 0 {name=l1074 lab=dn_n}
+C {lab_pin.sym} 920 730 0 0 {name=l1075 lab=vss}
+C {lab_pin.sym} 920 700 0 0 {name=l1076 lab=vss}
+T {as the p device} 940 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 500 0 0 {name=MAd9 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 470 0 0 {name=l1077 lab=vdd}
+C {lab_pin.sym} 1180 500 0 0 {name=l1078 lab=qd}
+C {lab_pin.sym} 1220 530 0 0 {name=l1079 lab=dn_n}
+C {lab_pin.sym} 1220 500 0 0 {name=l1080 lab=vdd}
+T {weak keeper, long so the edges barely see it} 1240 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 700 0 0 {name=MAdA L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 0 {name=l1081 lab=dn_n}
+C {lab_pin.sym} 1180 700 0 0 {name=l1082 lab=qd}
+C {lab_pin.sym} 1220 730 0 0 {name=l1083 lab=vss}
+C {lab_pin.sym} 1220 700 0 0 {name=l1084 lab=vss}
+T {weak keeper} 1240 660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MAdB L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 470 0 0 {name=l1085 lab=vdd}
+C {lab_pin.sym} -20 500 0 0 {name=l1086 lab=dn_n}
+C {lab_pin.sym} 20 530 0 0 {name=l1087 lab=dn_arm}
+C {lab_pin.sym} 20 500 0 0 {name=l1088 lab=vdd}
+T {holds the arm high while the output is set} 40 460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1200 0 0 {name=MR1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1170 0 0 {name=l1089 lab=vdd}
+C {lab_pin.sym} -320 1200 0 0 {name=l1090 lab=up_n}
+C {lab_pin.sym} -280 1230 0 0 {name=l1091 lab=rst_p}
+C {lab_pin.sym} -280 1200 0 0 {name=l1092 lab=vdd}
+T {series pair raises the reset once both states are set} -260 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1400 0 0 {name=MR2 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -280 1370 0 0 {name=l1093 lab=rst_p}
+C {lab_pin.sym} -320 1400 0 0 {name=l1094 lab=dn_n}
+C {lab_pin.sym} -280 1430 0 0 {name=l1095 lab=rst}
+C {lab_pin.sym} -280 1400 0 0 {name=l1096 lab=vdd}
+T {as MR1} -260 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MR3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 0 {name=l1097 lab=vdd}
+C {lab_pin.sym} -20 1200 0 0 {name=l1098 lab=hold_n}
+C {lab_pin.sym} 20 1230 0 0 {name=l1099 lab=rst}
+C {lab_pin.sym} 20 1200 0 0 {name=l1100 lab=vdd}
+T {holds the reset for the hold delay} 40 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1200 0 0 {name=MR4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1170 0 0 {name=l1101 lab=rst}
+C {lab_pin.sym} 280 1200 0 0 {name=l1102 lab=up_n}
+C {lab_pin.sym} 320 1230 0 0 {name=l1103 lab=rst_x}
+C {lab_pin.sym} 320 1200 0 0 {name=l1104 lab=vss}
+T {weak: the release must lose to hold_n} 340 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1200 0 0 {name=MR5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1170 0 0 {name=l1105 lab=rst}
+C {lab_pin.sym} 580 1200 0 0 {name=l1106 lab=dn_n}
+C {lab_pin.sym} 620 1230 0 0 {name=l1107 lab=rst_x}
+C {lab_pin.sym} 620 1200 0 0 {name=l1108 lab=vss}
+T {as MR4} 640 1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MR6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 0 {name=l1109 lab=rst_x}
+C {lab_pin.sym} 280 1400 0 0 {name=l1110 lab=hold_n}
+C {lab_pin.sym} 320 1430 0 0 {name=l1111 lab=vss}
+C {lab_pin.sym} 320 1400 0 0 {name=l1112 lab=vss}
+T {as MR4} 340 1360 0 0 0.2 0.2 {}
+C {sky130_stdcells/a21oi_1.sym} 400 1800 0 0 {name=x4 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 320 1760 0 0 {name=l1113 lab=rst}
+C {lab_pin.sym} 320 1800 0 0 {name=l1114 lab=hold_n_late}
+C {lab_pin.sym} 320 1840 0 0 {name=l1115 lab=en_n}
+C {lab_pin.sym} 480 1800 0 0 {name=l1116 lab=hold_n}
+T {hold_n low while en is low, or from reset until the delay has passed: the reset lasts at least the delay} 260 1710 0 0 0.2 0.2 {}
+C {sky130_stdcells/dlygate4sd3_1.sym} 800 1800 0 0 {name=x8 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 760 1800 0 0 {name=l1117 lab=hold_n}
+C {lab_pin.sym} 840 1800 0 0 {name=l1118 lab=hold_n_late}
+T {sd3 sets the reset pulse} 660 1710 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1100 1800 0 0 {name=x9 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1060 1800 0 0 {name=l1119 lab=en}
+C {lab_pin.sym} 1140 1800 0 0 {name=l1120 lab=en_n}
+T {enable to hold} 960 1710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=Mu1 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 30 0 0 {name=l17 lab=qun}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=qu}
