@@ -250,7 +250,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        dfrtp_4 far more than the wiring did.
      - high
      - dfrtp_1 flops, each with a buf_2 on Q so that the reset loop sees a light node; the
-       drivers resized for the buffers' edges.
+       drivers resized for the buffers' edges. Since F17 the flops are dynamic flops of custom
+       devices, and the drawn overlap reads 0.255 / 0.323 / 0.210 ns (signoff sim at bb2d6ba).
      - ``pfd`` rows pfd_overlap_tt and pfd_overlap, and pfd_overlap_drawn in
        ``signoff/nahvel_pfdcp.toml``, all on the drawn cell
    * - F15
@@ -274,19 +275,23 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        at tt and fired 85 extra short pulses, which made the agreement runs jump by 500 ps.
      - high
      - An o21ai_1 and a dlygate4sd3_1 hold rb low until a reset has lasted the delay; rb gains
-       one gate input (doc/failures.md).
+       one gate input (doc/failures.md). The dynamic flops of F17 keep the hold: an a21oi_1 on
+       rst with the same delay cell, and a reset gate whose release cannot outrun it.
      - project row pfd_reset_pulse on ``pfd`` (at least 0.66 ns, twice the width that failed);
        model_agreement on ``agreement`` (6.70 / 5.58 / 16.24 %, CI run at commit 094b0f1)
    * - F17
      - With mismatch the pump's balance spreads about 57 ps rms (-105 to 132 ps over 24 seeds),
        while up and dn overlap for only 0.31 ns; the idle buffer's offset was the suspect.
      - high
-     - pfdcp prints for every seed the idle branch's offset, the up and down currents, the
-       detector's own skew and the overlap, and a fit (``scripts/balance_fit.py``) shares the
-       spread among them: the detector's skew carries 68.5% (36.8 ps rms against 3 ps), the
-       offset nothing (1.15 mV rms). The mend, aimed at the detector's up and dn paths, is open.
-     - ``pfdcp`` row static_phase_error_mismatch and its per-seed figures (hand runs under
-       signoff sim, doc/failures.md); pending
+     - pfdcp prints for every seed the idle branch's offset, the detector's own skew and the
+       overlap, and a fit (``scripts/balance_fit.py``) shares the spread among them. The
+       detector's skew carried it (36.8 ps rms), so its kit flops and buffers became dynamic
+       flops of large devices: the skew is now 2.97 ps rms and the spread at lock 9.7 ps rms.
+       What remains sits in the pump's steering pairs at the window's ends; two schematic mends
+       of those pairs and their drivers still miss, and the row stays pending after three
+       recorded attempts.
+     - ``pfdcp`` row static_phase_error_mismatch and its per-seed figures (signoff sim at
+       bb2d6ba, hand runs in doc/failures.md); pending
    * - F18
      - The oscillator slows 7.1% from -40 to 125 C (fast, code 8, 0.85 V), and the preset at
        vdd/2 sits too near the window's top at fast.

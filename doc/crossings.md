@@ -43,23 +43,30 @@ oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut
 
 ## Drawn detector and pump
 
-The drawn cells were run at the same two crossings with `signoff sim signoff/nahvel_pfdcp.toml`
-(`--corner slow --at temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), which
-simulates their extracted netlists: the detector with dfrtp_1 flops and a buf_2 on each output,
-and the pump with its plain steering pairs. These runs predate the detector's reset hold and the
-pump's make-before-break steering drivers (commit 094b0f1), and were not made again since.
+The drawn cells were run at the same two crossings with `signoff sim` (`--corner slow --at
+temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), on their extracted netlists as they
+stand at commit bb2d6ba: the detector with its dynamic flops and custom reset gate, and the pump
+with its make-before-break steering drivers. The pfd and cp benches ran from
+`signoff/nahvel_pfdcp.toml`, pfdcp from `signoff/nahvel.toml` with its eight mismatch seeds.
+These runs are not part of CI.
 
 | Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
-| pfd (drawn) | overlap (ns), late_lead, late_lag, late_zero | 0.367, 1, 1, 0 | 0.241, 1, 1, 0 |
-| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 14.6, 16.6; 2.2 | 2.7, 3.4; 3.1 |
+| pfd (drawn) | overlap (ns), reset pulse (ns), late_lead, late_lag, late_zero | 0.329, 1.548, 1, 1, 0 | 0.258, 1.230, 1, 1, 0 |
+| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 12.2, 12.0; 5.1 | 6.9, 6.8; 2.8 |
 | cp (drawn) | up/down mismatch over the vtune window (%), at trim 15 (%) | 0.33, 0.42 | 0.56, 0.61 |
-| cp (drawn) | buffer offset (mV), current with the pump off (nA) | 0.22, 0.0001 | 4.59, 459 |
-| cp (drawn) | preset settling (ns) | 717 | 90 |
+| cp (drawn) | idle branch offset (mV), current with the pump off (nA) | 0.22, 0.0001 | 4.59, 459 |
+| cp (drawn) | preset settling (ns) | 755 | 89 |
+| pfdcp (drawn) | balance at 0.45, 0.85, 1.25 V (ps) | -7.7, -37.0, -65.8 | 13.4, -2.5, -24.4 |
+| pfdcp (drawn) | eight seeds, worst over the window (ps) | -79.3 to 49.4, one seed not run | -41.3 to 33.1 |
+| pfdcp (drawn) | dead zone slope ratio, reference spur (dBc) | 1.442, -91.6 | 1.365, -101.9 |
 
-The drawn detector meets its row (0.6 ns) at both crossings and its up and dn paths stay within
-3.1 ps of each other. At the cold crossing its complementary outputs still cross 14.6 and 16.6 ps
-apart against the 5 ps planned, as on the schematic (15.2 and 16.0 ps); at the sign-off corners
-they stay within 6.3 ps. The drawn pump meets pump_mismatch_drawn at both crossings. Its preset settles in 717 ns at
-the cold crossing, inside the first trial's wait of 1.28 us but with far less room than at the
-sign-off corners, and at the hot one the pump leaks 459 nA with its currents off.
+The detector meets its rows at both crossings. Its complementary outputs cross 12 ps apart at
+the cold crossing, against 14.6 and 16.6 ps with the kit flops and 5 ps planned. The pump meets
+pump_mismatch_drawn and preset_settle at both, but its idle branch sits 4.59 mV from vctrl at the
+hot crossing (idle_offset allows 3 mV at the sign-off corners), where it also leaks 459 nA with
+its currents off. The balance is worst at the cold crossing: the nominal falls from -7.7 to
+-65.8 ps across the window, twice its move at the sign-off corners, which fits the steering pairs'
+incomplete switching found in doc/failures.md (static phase error section), and static_phase_error
+would miss there. One seed at the cold crossing (sample 3, at 0.45 V) stopped with its step
+collapsed at a driver pass device's body, also at the tighter tolerance of the bench's retry.

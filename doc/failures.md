@@ -443,6 +443,88 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   of the extracted netlist's 270 devices carry mult, where Magic's merged parallel devices stand;
   how the extraction's device list meets the kit's mismatch model is the first thing to check
   before the detector is redrawn.
+- **The detector's skew under mismatch, schematic against extracted (diagnostic, closed).** With
+  32 seeds each (tt, the detector alone as above, hand runs in build/dev) the schematic reads
+  15.2 ps and the extracted netlist 21.3 ps standard deviation of up and dn skew, so the threefold
+  difference of the eight-seed runs was mostly the spread of so few seeds; the extraction's wiring
+  adds about 40%. Split by stage on the schematic, the flop (CLK to Q) carries 9.9 ps, the buf_2
+  8.7 ps and the drivers 2.8 ps. Swapping kit cells on the schematic (24 seeds each) helped little:
+  buf_8 for buf_2 gave 10.9 ps (its own part 3.7 ps, the flop's unchanged), dfrtp_4 for dfrtp_1
+  21.2 ps, both 14.9 ps, because every kit flop keeps minimum inner devices behind its clock, and
+  its slave latch switches against a keeper.
+- **Dynamic flops of large devices (first attempt aimed at the spread).** Each kit flop and its
+  buffer became a single-phase dynamic flop of custom devices: the input precharges an arm node
+  while low (1 um PMOS pair, one gated by the reset), and its rising edge discharges the state
+  node through a 3 um NMOS pair (input on top, arm below, so the inner node sits at ground before
+  the edge), and an inverter (4 and 2 um) drives the driver pair, the late flop and the reset
+  gate. Weak long keepers (0.42/1 um) hold the state and the arm. The reset is a custom gate,
+  rst = not((up_n or dn_n) and hold_n), on the flops' inner states, with its release through
+  0.42 um devices so that it cannot outrun hold_n: with an o21ai_4 kit gate the release won and
+  rst fell back to 1.1 V before hold_n caught it. The hold gate is an a21oi_1 on rst with the
+  same delay cell as before. On the schematic, the detector alone at tt over 32 seeds (hand runs)
+  reads 1.75 ps standard deviation of rise skew against 15.2 ps, 5.1 ps of pulse width
+  difference against 31.1 ps, and 226 ps from ref to up against 509 ps. The pfd bench on the
+  schematic with estimated wire loads meets every row: overlap 0.263 / 0.330 / 0.219 ns and reset
+  pulse 0.988 / 1.194 / 0.730 ns at tt / slow / fast.
+- **The detector's layout with the dynamic flops.** The two flops are drawn as mirror images about
+  the reset gate, between the kit-cell rows and the driver pairs (92.2 by 17.9 um). In the first
+  cut up_n carried 0.85 fF more than dn_n, because rst ran beside the state track over the whole
+  up flop on its way to the hold gate, and each state net coupled to the other flop's output.
+  The channel's tracks were reordered so that each output runs over its own flop and over the
+  other on a far track, the two crossing inside the reset gate, and open stubs on qu (9.7 um of
+  metal3) and dnb (2.3 um of metal4) take up what the crossing leaves. Every pair of matching
+  nets (ref and div, the states, arms, inner stack nodes, flop outputs and the four outputs) is
+  then within 0.09 fF in the extracted netlist. The pfd bench on the drawn cell meets its rows:
+  overlap 0.255 / 0.323 / 0.210 ns and reset pulse 1.331 / 1.605 / 0.974 ns at tt / slow / fast
+  (signoff sim at bb2d6ba).
+
+- **The balance with the dynamic flops (first attempt, drawn).** pfdcp on the drawn detector and
+  pump (signoff sim at bb2d6ba, 8 seeds a corner): nominal 10.55 / 3.31 / -19.39 ps at tt,
+  4.82 / -7.93 / -29.28 at slow, 18.04 / 11.32 / -10.56 at fast over 0.45, 0.85 and 1.25 V, so
+  static_phase_error is met at every corner; the seeds read -29.95 to 42.48, -46.74 to 35.10
+  and -13.79 to 52.77 ps, against -117.0 to 79.9, -175.4 to 128.4 and -88.5 to 39.0 with the kit
+  flops. At the lock voltage the balance spreads 9.7 ps rms about each corner's mean (53.5
+  before). The fit gives the detector's skew 8.4% (2.97 ps rms, within the plan's 3 ps), the idle
+  branch's offset 21.3% (4.88 mV rms, -1.06 ps each) and 70.2% to neither. The worst seeds sit at
+  the window's ends, where the balance also moves with vctrl by about 30 ps.
+- **What carries the rest: the pump's steering pairs (diagnostic).** Copies of each seed's own
+  charge decks (the detector's schematic with estimated wire loads, whose nominal balance reads within 4 ps of
+  the drawn detector's, and the drawn pump), with only the stimulus and the analysis changed and a 0 V sense source on each
+  output switch's vctrl side (hand runs, build/dev/pump), split the charge of a zero-offset cycle:
+  the output switches' effective width, less the pulse width at the pump's inputs, carries 85 /
+  95 / 96% of the spread at 0.45 / 0.85 / 1.25 V, the detector's own width difference 11 / 18 / 5%
+  and the up and down currents 12 / 2 / 4%. Most of it is the step that dn_common takes when its
+  switch takes the current (51 / 71 / 73%, 6.1 / 10.4 / 17.4 mV rms, about 0.9 ps a mV). The
+  NMOS pair (W 3, L 0.15) works as a follower at 0.85 and 1.25 V, so the step is its threshold
+  mismatch, and in triode at 0.45 V, where the step is the idle buffer's offset (its lvt fold
+  mirror and PMOS input pair, at 10.9 mV um, give several mV rms). The nominal moves with vctrl
+  because no pair switches fully: the drivers reach half current 190 to 230 ps after the pump's
+  inputs rise, against an overlap of 254 ps at tt, and where the current changes switch on the
+  slow edge depends on whether the switch is in triode or a follower, which moves across the
+  window. Two schematic mends followed; neither is drawn, because both still miss.
+- **Larger NMOS steering pair and drivers (second attempt, schematic).** Msdo and Msdi W 6 L 0.3,
+  the drivers' input inverters inv_4 and the gate drivers nor2_8 and nand2_8 (W 6 L 0.3 alone
+  moved the nominal to -38 ps at slow, because nand2_4 then rose late into the larger gates, and
+  W 12 doubled the spread at 0.45 V). On the pump's schematic netlist with Magic's wiring and the
+  detector's schematic with estimated wire loads (signoff sim, hand runs): nominal 2.77 / 2.01 / 0.49 ps at tt, -5.05 / -4.85 /
+  -17.33 at slow, 14.06 / 12.13 / 11.69 at fast, so the move over the window fell from about 30 to
+  2 to 12 ps; but the seeds read -42.6 to 28.2, -63.0 to 26.1 and -15.7 to 29.5 ps, and dead_zone
+  fell to 0.719 at tt and 0.782 at slow (at least 0.8). The worst seeds now step up_common by 8 to
+  11 mV: the PMOS pair (W 10, L 0.15) gives 6.8 mV rms by the kit's coefficient, while the drawn
+  pump's 24 seeds had read 2.5 mV rms (a check on merged devices, w 5 mult 2 m 2 against w 10,
+  reads the same 3% current spread over 60 seeds, so the difference is not the extraction's
+  merging).
+- **The PMOS steering pair as well (third attempt, schematic).** Msuo and Msui W 20 L 0.3 on top of
+  the second attempt: nominal 5.06 / 9.45 / 11.41 ps at tt, 2.29 / 7.55 / 1.57 at slow, 11.29 /
+  13.48 / 15.73 at fast; seeds -22.2 to 32.1, -37.3 to 28.1 and -11.8 to 29.2 ps; 15.7 / 14.0 /
+  12.4 ps rms at tt over the window; dead_zone 0.901 / 0.825 / 0.870; cp bench mismatch 0.31 /
+  0.36 / 0.38% and idle offset 1.19 / 2.93 / 0.78 mV (with the fold mirror at L 2, which cut the
+  buffer's random offset from 7.3 to 4.8 mV rms but raised its fixed offset at slow to within 0.07
+  mV of the idle_offset row, and is not to be taken as it stands). up_common rises by 0.19 V, out
+  of the up sources' headroom. The row still misses at tt and slow, by 2 and 7 ps. What remains
+  is the buffer's offset through the NMOS pair at 0.45 V and the switches' own mismatch: the
+  mend needs a re-centred fold mirror of standard devices and the drawn cell, which are left for
+  the next step.
 
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
@@ -496,6 +578,16 @@ impulse sensitivity function.
   part beyond the reference goes as the duty. The exact rectangular gate gives 0.22 ps.
 - Note: a per-edge jitter sigma sampled at f_ref is a one-sided phase density of
   2 (2 pi f_ref sigma)^2 / f_ref.
+
+- **The detector's flops have no DC trip.** The noise estimate found each detector input's first
+  stages as the nets that a transistor with its gate on the input drives, and swept the input
+  with the detector held cleared. The dynamic flops' evaluating NMOS and precharge PMOS drive
+  nets that only their other inputs hold, so the sweep read no trip or a trip set by leakage.
+  The estimate now keeps the nets that an NMOS and a PMOS on the input both drive (static
+  stages), which on the drawn detector is the late detector's first delay cell on each input.
+  That cell is far smaller than the 3 um evaluating device, so its noise stands in for the flop's
+  input stage without a figure of its own. At tt the detector's part reads 0.076 ps of the 0.722 ps
+  total (model bench, signoff sim at bb2d6ba), against 0.060 ps with the kit flops.
 
 ## Flow of the control logic (flow/, benches/flow.py)
 
