@@ -63,7 +63,9 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
         # last evaluated. The detector, pump and bias sit still between edges, and the runs took
         # half the time at tt and slow with the same lock (final error -12.06 against -12.01 ps at
         # tt, -28.88 against -30.31 ps at slow; doc/failures.md).
-        ".options method=trap klu bypass=1\n",
+        # trtol 3 against the default 7: at the default the dynamic flops' delays jumped by up to
+        # 17 ps from one cycle to the next, and the lock failed at tt (doc/failures.md).
+        ".options method=trap klu bypass=1 trtol=3\n",
         ".control\n",
         "save v(ref) v(fdiv) v(vtune)\n",            # every node kept cost about a fifth more time
         f"tran 5p {run_us:.4g}u 0 {step_ps}p\n",

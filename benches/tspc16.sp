@@ -50,7 +50,11 @@ let t_after = t_rel + 0.1n
 meas tran t_o2 when v(out)=$&half rise=2 td=$&t_after
 meas tran t_o5 when v(out)=$&half rise=5 td=$&t_after
 let tclk = (t_c48 - t_c0) / 48
-let ratio = (t_o5 - t_o2) / 3 / tclk
+* clock edges counted between three output periods, so that a picosecond of edge
+* interpolation cannot move the ratio off 16
+let clk_high = v(clk) gt half
+let clk_edges = mean((clk_high[1,n-1] - clk_high[0,n-2] gt 0) * (tt gt t_o2) * (tt le t_o5)) * (n - 1)
+let ratio = clk_edges / 3
 echo "ratio = $&ratio"
 
 * EDGES FROM RESET RELEASE TO FIRST OUT RISE

@@ -67,12 +67,13 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 Rows in bold are missed. The binding and project rows among them stand in `signoff/pending`,
 and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
-own operating point; settled, it misses at 1.25 V at slow, and with mismatch it spreads far
-beyond the nominal balance. The detector's own up and dn skew, which every seed now prints with
-the idle branch's offset, carries most of that spread (`scripts/balance_fit.py`,
-doc/failures.md); the idle branch's offset carries next to nothing. Pushing, the
-least gain at lock and the lock voltage after a temperature swing all come from an oscillator
-whose frequency follows its amplitude (doc/failures.md).
+own operating point. The detector's flops are now dynamic flops of large devices, which took its
+own up and dn skew from 36.8 to about 3 ps rms over the seeds, and the nominal balance is met at
+every corner. With mismatch the worst seeds still miss at the ends of the vtune window, where the
+pump's steering pairs step their common nodes by their own threshold mismatch and do not switch
+fully inside the overlap; that row stands in `signoff/pending` after three recorded attempts
+(doc/failures.md). Pushing, the least gain at lock and the lock voltage after a temperature swing
+all come from an oscillator whose frequency follows its amplitude (doc/failures.md).
 
 ### Drawn detector and pump
 
@@ -80,7 +81,9 @@ The detector and the pump are drawn in Magic from the kit's device generators an
 every wire placed by its script. The pump's up and down sources are unit arrays placed
 point-symmetrically with dummies at their ends, and its steering pairs and the buffer's input
 pairs are interdigitated with dummies. Make-before-break drivers (kit gates) keep one switch of
-each pair conducting, and the detector's reset is held for a kit delay cell's time. DRC is clean
+each pair conducting. The detector's two flops are dynamic single-phase flops of custom devices,
+drawn as mirror images about their reset gate so that matching nets carry the same wiring, and
+its reset is held for a kit delay cell's time. DRC is clean
 in Magic and KLayout and LVS matches for both cells.
 
 ![layout of the detector (left) and the pump](doc/layout_pfdcp.png)

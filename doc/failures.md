@@ -117,6 +117,12 @@ the drawn cells' extracted netlists where it says so.
   W = 10 um gates, dn and dnb NMOS W = 3 um gates. A dummy gate of the other kind on each output
   brought it to about 4 ps. The crossing skew with these loads is up to 8.7 ps at fast and is open.
 
+- **The divider's ratio read 16.0004 at slow.** With the dynamic flops on its output the
+  tspc16 bench's ratio, three output periods over the clock period, came out 0.7 ps long over
+  30 ns at slow (clean-clone CI run at 40dab4c), against a row that holds it at exactly 16. The
+  bench now counts the clock's rising edges between the same two output edges and divides by
+  three, which reads 16 at every corner (signoff sim).
+
 ## Pump and filter (nahvel_cp, nahvel_lpf)
 
 - **vctrl 14 mV off vmid after preset.** A single-stage buffer had a gain of about 17 into the
@@ -254,6 +260,21 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   a time point when every core is busy, so a 2.5 to 3.8 us run takes 15 to 24 minutes, and
   loop_tran's two runs of 132 ns of the whole IP take about 16. Open.
 
+
+- **The dynamic flops' delays jumped in the settling run.** In the clean-clone CI run at 40dab4c
+  loop_settle at tt did not lock: over the judged 20 cycles vtune dipped by 3.4 mV (2 mV
+  allowed) while the error stayed within 32 ps. At 1.88 us the detector's ref-to-up delay stepped
+  from 280.9 to 286.9 ps and its outputs fell 15 to 17 ps later from one cycle to the next, with no
+  change at its inputs, and the loop answered the extra dn charge. The same deck without device
+  bypass did the same, so bypass was not the cause. With ngspice's default tolerances the time
+  step at the edges is not held by the charges of the flops' small floating nodes (the charge
+  tolerance is 10 fC, more than a node of a few fF holds). A reference run at chgtol 1 fC
+  locked with a drift of 0.15 mV and took about twice the time. Against it, chgtol 3 fC stayed
+  within 5.2 ps over the last 80 cycles, trtol 3 (default 7) within 6.3 ps for about 6% more
+  CPU, gear within 14.5 ps, and the default within 13.5 ps with the jump. Capacitors of 5 to 10 fF
+  added on the floating nodes by hand also locked, but 19 to 33 ps away from the reference, so
+  they moved the event rather than removing it. The settling deck (loop_settle and the agreement
+  runs) now runs at trtol 3 (hand runs in build/dev, the deck of that CI run at tt).
 
 ## Layout (nahvel_pfd, nahvel_cp)
 
