@@ -335,4 +335,5 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - Each new bench measured; the loop runs cut (device bypass in the settling runs, the
        detector's input capacitance in loop_tran's floating run, the pump's preset run at 1 ns,
        the idle-sense fault moved off the faults phase).
-     - README's CI time: 25.4 minutes in the clean-clone CI run at commit da5c270
+     - README's CI time: 25.4 minutes in the clean-clone CI run at commit da5c270, 31.2 minutes
+       at cbeb7c1 with the settling deck at trtol 3 (over the aim, open; doc/failures.md)

@@ -775,3 +775,10 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   runs above, seed for seed, and `python3 -m scripts.balance_fit` on its samples gives the
   detector's skew 81.5% of the spread (1.31 ps each), the idle branch's offset 0.1% and 18.5%
   unexplained.
+- **CI at 31.2 minutes with the dynamic flops.** The clean-clone run at cbeb7c1 took 1872 s (209
+  CPU-minutes): spec phase 1630 s, faults 159 s, loop_settle at slow 1086 s. The settling deck at
+  trtol 3 costs about 6% more (hand runs), and loop_settle read 854 / 1086 / 734 s against 790 /
+  990 / 658 s in the run at 40dab4c at default tolerance. The flow (658 s) and the logic bench
+  (91 s), which the change does not touch, took 14% and 34% longer than in the 25.4-minute run at
+  da5c270 (574 and 68 s), as they had in the run at 40dab4c (651 and 86 s), so part of the overrun
+  is the machine. The overrun is open: no cut was found in this change.
