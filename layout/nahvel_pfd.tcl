@@ -63,6 +63,15 @@ proc via3 {x y} {
     sky130::via3_draw
 }
 
+# metal2 from one via1 up or down to a metal3 track, across, and back down to the other
+proc hop {x1 y1 x2 y2 y} {
+    wire metal2 0.2 $x1 $y1 $x1 $y
+    via2 $x1 $y
+    wire metal3 0.3 $x1 $y $x2 $y
+    via2 $x2 $y
+    wire metal2 0.2 $x2 $y $x2 $y2
+}
+
 # Inner net named on its own wire, so that the extracted netlist keeps the schematic's name
 proc net_label {name layer x y} {
     cbox $x $y 0.1 0.1
@@ -221,11 +230,7 @@ lassign [p x23 dly_X] xa ya
 lassign [p x14 dfrtp_CLK] xb yb
 lassign [p x16 dfrtp_CLK] xc yc
 foreach {x y} [list $xa $ya $xb $yb $xc $yc] { mcon $x $y; via1 $x $y v v }
-wire metal2 0.2 $xa $ya $xa $y_refd
-via2 $xa $y_refd
-wire metal3 0.3 $xa $y_refd $xc $y_refd
-via2 $xc $y_refd
-wire metal2 0.2 $xc $y_refd $xc $yc
+hop $xa $ya $xc $yc $y_refd
 
 # div_d: x33.X, x15.CLK
 lassign [p x33 dly_X] xa ya
@@ -305,11 +310,7 @@ lassign [p x16 dfrtp_Q] xq yq
 lassign [p x17 or2_B] xb yb
 mcon $xq $yq; via1 $xq $yq v v
 mcon $xb $yb; via1 $xb $yb v v
-wire metal2 0.2 $xq $yq $xq $y_latedn
-via2 $xq $y_latedn
-wire metal3 0.3 $xq $y_latedn $xb $y_latedn
-via2 $xb $y_latedn
-wire metal2 0.2 $xb $y_latedn $xb $yb
+hop $xq $yq $xb $yb $y_latedn
 
 # late_up: x14.Q to x17.A over x17's output
 lassign [p x14 dfrtp_Q] xq yq
