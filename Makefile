@@ -82,7 +82,8 @@ check: $(VENV)/.done netlists layout bringup
 ci: test check
 
 # MAIN JOB: THE LOOP AT TT
-loop: $(VENV)/.done netlists
+# loop_settle simulates the drawn detector and pump, so the layout and its extraction come first.
+loop: $(VENV)/.done netlists layout
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/nahvel.toml loop_settle --corner tt
 
 # The control logic through the stock OpenROAD flow into build/flow, with its slack and routing checks

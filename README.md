@@ -103,7 +103,7 @@ SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`). |
+| `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`), after the netlists, the layout and its extraction. |
 | `make ci` | The tests: pytest on the measurement and model code, then `signoff run` on both configurations at once: `signoff/nahvel.toml` (every row, at every corner) and `signoff/nahvel_pfdcp.toml` (the drawn detector and pump: DRC, LVS, extraction and their rows). `.ci/run` calls it. |
 
 `make layout` draws the detector and the pump in Magic (`layout/nahvel_pfd.tcl`,
