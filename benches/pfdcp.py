@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from benches.loop_settle import WIRE_F
-from nahvel import measure, oscillator, plant, pump, spice, testbed, trim
+from nahvel import measure, oscillator, pex, plant, pump, spice, testbed, trim
 
 PERIOD = testbed.REF_PERIOD
 VTUNE_POINTS = (0.45, 0.85, 1.25)
@@ -18,9 +18,13 @@ FAR_PS = 200
 ENABLE_S = 2e-9
 FIRST_EDGE_S = 5e-9
 WINDOW_LEAD_S = PERIOD / 4   # a cycle is read from a quarter period before its edge, where nothing switches
+# The inputs fall before the drawn detector's reset has ended at tt and slow, which the loop's
+# 50% inputs never do. On the dynamic flops, 5 ns pulses read the nominal balance within 0.33 ps
+# of these at tt, and the eight seeds' range within 0.2 ps at tt and slow (hand run).
 HIGH_S = 1.4e-9              # pulse top in the charge run
-LONG_S = 5e-9                # one source alone this long in the two current cycles
-CURRENT_READ_S = (1.5e-9, 4.5e-9)   # inside it, after the switching has settled
+LONG_S = 3.5e-9              # one source alone this long in each long cycle
+LONG_GAP_S = 4e-9            # between the long cycles, so that the dn flop re-arms after its reset
+SETTLE_READ_S = 1e-9         # the long cycle's last two windows: the reading and, before it, its drift
 QUIET_MARGIN_S = 0.1e-9      # the idle branch's offset is read over the quiet lead of each read cycle
 MAX_STEP_PS = 1000
 SPUR_CYCLES = 4
@@ -80,16 +84,27 @@ def chain_skew(corner):
     return float(np.mean(divider - reference))
 
 
+# STEERING GATES OF THE PUMP
+# The gates of each source's switch to vctrl, each with the level that turns it on. A
+# complementary switch lists both of its gates, and its edges are the means of theirs.
+SWITCH_GATES = {
+    "up": (("suo_gate", "low"),),
+    "dn": (("sdo_gate", "high"),),
+}
+COMMON_NODES = {"up": "up_common", "dn": "dn_common"}
+
+
 # CHARGE AGAINST OFFSET
 
 class Plan:
     """Edges and read windows of the charge run at one vtune."""
 
-    def __init__(self, offsets, currents=True):
-        """One unread cycle at zero offset (it gives the detector's skew and overlap), one cycle an
-        offset, then, with currents, a cycle with the reference LONG_S ahead (the up source alone)
-        and one with the divider LONG_S ahead (the dn source alone), which give the two currents."""
-        self.currents = currents
+    def __init__(self, offsets, long_cycles=True):
+        """One unread cycle at zero offset (it gives the detector's skew and overlap and the
+        switches' pulses), one cycle an offset, then, with long cycles, one with the reference
+        LONG_S ahead (the up source alone) and one with the divider LONG_S ahead (the dn source
+        alone), which give the two currents and the common nodes' levels while steered to vctrl."""
+        self.long_cycles = long_cycles
         self.references, self.dividers, self.windows, self.quiet = [], [], [], []
         edge = FIRST_EDGE_S
         self.zero = (edge - 1e-9, edge + 3e-9)
@@ -102,20 +117,32 @@ class Plan:
             self.windows.append((edge - WINDOW_LEAD_S, edge - WINDOW_LEAD_S + PERIOD))
             self.quiet.append((edge - WINDOW_LEAD_S + QUIET_MARGIN_S, edge - QUIET_MARGIN_S))
             edge += PERIOD
-        if not currents:
+        if not long_cycles:
             self.stop = edge - WINDOW_LEAD_S + 0.1e-9
             return
+
+        # The common nodes' idle levels are read here, before the long cycles: one source alone
+        # leaves the idle buffer its whole current, so idle is still 15 mV away 2.5 ns after.
+        self.idle_window = (edge - WINDOW_LEAD_S + QUIET_MARGIN_S, edge - QUIET_MARGIN_S)
         self.references.append(edge)
         self.dividers.append(edge + LONG_S)
-        self.up_window = (edge + CURRENT_READ_S[0], edge + CURRENT_READ_S[1])
-        edge += PERIOD
+        self.up_windows = self.settle_windows(edge)
+        edge += LONG_S + LONG_GAP_S
         self.dividers.append(edge)
         self.references.append(edge + LONG_S)
-        self.down_window = (edge + CURRENT_READ_S[0], edge + CURRENT_READ_S[1])
-        self.stop = edge + LONG_S + 3e-9
+        self.down_windows = self.settle_windows(edge)
+        self.stop = edge + LONG_S + 0.1e-9
+
+    @staticmethod
+    def settle_windows(edge):
+        """The two windows before a long cycle's closing edge: the earlier one, then the reading."""
+        end = edge + LONG_S
+        return (end - 2 * SETTLE_READ_S, end - SETTLE_READ_S), (end - SETTLE_READ_S, end)
 
 
-COLUMNS = "v(ref) v(fdiv) i(vhold) v(up) v(dn) v(xcp.idle) v(vctrl)"
+COLUMNS = " ".join(["v(ref)", "v(fdiv)", "i(vhold)", "v(up)", "v(dn)", "v(xcp.idle)", "v(vctrl)"]
+                   + [f"v(xcp.{net})" for net in COMMON_NODES.values()]
+                   + [f"v(xcp.{net})" for gates in SWITCH_GATES.values() for net, _ in gates])
 
 
 def charge_deck(trim_code, vtune, plan, name, options=""):
@@ -128,8 +155,8 @@ def charge_deck(trim_code, vtune, plan, name, options=""):
     return "".join([
         blocks_under_test(trim_code),
         # Short pulses put the falling edges among the rising edges' own steps, which saves a
-        # third of the run; the detector acts on rising edges only (50% pulses read the same
-        # charge within 0.3 fC at tt, doc/failures.md).
+        # third of the run; the detector acts on rising edges only (with the kit flops, 50%
+        # pulses read the same charge within 0.3 fC at tt, doc/failures.md; see HIGH_S).
         testbed.reference_pulses(plan.references, high=HIGH_S),
         testbed.reference_pulses(plan.dividers, node="fdiv", name="div", high=HIGH_S),
         # the instrument: vctrl held, its current the pump's
@@ -166,18 +193,23 @@ def charge_run(corner, trim_code, vtune, plan, name):
     return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name, RETRY_OPTIONS)), True
 
 
-CURRENTS_AT = 0.85     # the currents are read in this run alone: the two cycles nearly doubled a run
+def long_cycle_points(corner, vlock):
+    """The vtune points whose runs hold the long cycles: every one in a corner run, and in a
+    sample only the one nearest its lock voltage, which its tuning case gives before its runs.
 
-
-def start_charge_runs(corner, trim_code, offsets, pool):
-    """One charge run a vtune point, in pool; collect_charges reads them.
-
-    The currents are read at CURRENTS_AT on the corner runs alone: in a sample their two cycles
-    made a quarter of its time, and with them CI took over 30 minutes (CI run at 6c91d3d).
+    In all three runs of a sample the long cycles added about a third to its CPU time, while CI
+    already ran past its 30 minutes, so a sample's long-cycle carriers come from that run alone.
     """
+    if not corner.sample:
+        return VTUNE_POINTS
+    return (min(VTUNE_POINTS, key=lambda vtune: abs(vtune - vlock)),)
+
+
+def start_charge_runs(corner, trim_code, offsets, long_points, pool):
+    """One charge run a vtune point, in pool; collect_charges reads them."""
     runs = []
     for index, vtune in enumerate(VTUNE_POINTS):
-        plan = Plan(offsets, currents=vtune == CURRENTS_AT and not corner.sample)
+        plan = Plan(offsets, long_cycles=vtune in long_points)
         runs.append((f"charge{index}", plan, pool.submit(charge_run, corner, trim_code, vtune, plan, f"charge{index}")))
     return runs
 
@@ -203,15 +235,43 @@ def read_run(path, plan, vdd):
     offset = np.mean([measure.average(time, wave["v(xcp.idle)"] - wave["v(vctrl)"], start, stop)
                       for start, stop in plan.quiet])
     reading = {"offsets": offsets, "charges": charges}
+
     # the detector's own skew: up's delay from ref less dn's from fdiv, in the cycle at zero offset
     pulses_skew, overlap = pump.skew_and_overlap(time, wave["v(up)"], wave["v(dn)"], vdd / 2, *plan.zero)
     inputs_skew, _ = pump.skew_and_overlap(time, wave["v(ref)"], wave["v(fdiv)"], vdd / 2, *plan.zero)
     skew = pulses_skew - inputs_skew
-    reading.update(buffer_offset_mv=offset * 1e3, detector_skew_ps=skew * 1e12, overlap_ns=overlap * 1e9)
-    if plan.currents:
-        up = measure.average(time, wave["i(vhold)"], *plan.up_window)
-        down = -measure.average(time, wave["i(vhold)"], *plan.down_window)
-        reading.update(i_up_ua=up * 1e6, i_dn_ua=down * 1e6, current_mismatch_pct=pump.mismatch_pct(up, down))
+
+    # pulse widths at the switches against the detector's, same cycle
+    gates = {source: [(wave[f"v(xcp.{net})"], active) for net, active in SWITCH_GATES[source]]
+             for source in SWITCH_GATES}
+    width = pump.switch_width(time, gates["up"], wave["v(up)"], gates["dn"], wave["v(dn)"], vdd / 2, *plan.zero)
+
+    reading.update(buffer_offset_mv=offset * 1e3, detector_skew_ps=skew * 1e12, overlap_ns=overlap * 1e9,
+                   switch_width_ps=width * 1e12)
+    if plan.long_cycles:
+        reading.update(long_cycle_carriers(wave, plan, overlap))
+    return reading
+
+
+def long_cycle_carriers(wave, plan, overlap):
+    """Each common node's step from idle to vctrl and each source's current, from the long cycles,
+    each with its drift between the last two windows of its cycle."""
+    time = wave["time"]
+    reading = {}
+    currents = {}
+    # ngspice's source current flows from vctrl through the source: up pushes it positive
+    for source, windows, sign in (("up", plan.up_windows, 1), ("dn", plan.down_windows, -1)):
+        node = wave[f"v(xcp.{COMMON_NODES[source]})"]
+        idle = measure.average(time, node, *plan.idle_window)
+        steered, node_drift = pump.settled_mean(time, node, *windows)
+        current, current_drift = pump.settled_mean(time, sign * wave["i(vhold)"], *windows)
+        currents[source] = current
+        reading[f"{source}_common_step_mv"] = (steered - idle) * 1e3
+        reading[f"{source}_common_drift_mv"] = node_drift * 1e3
+        reading[f"i_{source}_ua"] = current * 1e6
+        reading[f"i_{source}_drift_ua"] = current_drift * 1e6
+    reading["current_mismatch_pct"] = pump.mismatch_pct(currents["up"], currents["dn"])
+    reading["current_term_ps"] = pump.current_term(currents["up"], currents["dn"], overlap) * 1e12
     return reading
 
 
@@ -261,8 +321,99 @@ def spur_deck(trim_code, vlock, varactor_f, delay):
     return deck, stop
 
 
-CARRIERS = ("buffer_offset_mv", "detector_skew_ps", "overlap_ns")
-CURRENTS = ("i_up_ua", "i_dn_ua", "current_mismatch_pct")
+CARRIERS = ("buffer_offset_mv", "detector_skew_ps", "overlap_ns", "switch_width_ps")
+LONG_CARRIERS = ("up_common_step_mv", "dn_common_step_mv", "i_up_ua", "i_dn_ua", "current_mismatch_pct",
+                 "current_term_ps")
+DRIFTS = ("up_common_drift_mv", "dn_common_drift_mv", "i_up_drift_ua", "i_dn_drift_ua")
+
+
+# COMMON-NODE CAPACITANCE
+
+CAPACITANCE_VCTRL = 0.85
+# The idle buffer's output turns inductive below about 2 GHz, so that the idle side's reading
+# is flat only above it; through the steering switch both sides read the node alone up there.
+CAPACITANCE_SWEEP = (4, 3.16e9, 1e10)     # points a decade, first and last frequency
+STEERING = {"vctrl": {"up": 1, "upb": 0, "dn": 1, "dnb": 0}, "idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1}}
+
+
+def wire_capacitance(netlist):
+    """Extracted capacitors on each common node of the pump in the netlist signoff gives the
+    bench, in F; a node that the netlist's nahvel_cp does not name is left out and reported."""
+    text = netlist.read_text()
+    found, absent = {}, []
+    for net in COMMON_NODES.values():
+        try:
+            found[net] = pex.net_capacitance(text, "nahvel_cp", net)
+        except pex.NetlistError as error:
+            absent.append(str(error))
+    return found, absent
+
+
+def capacitance_deck(trim_code, vdd):
+    """The pump at vctrl CAPACITANCE_VCTRL with its inputs held by kit inverter chains, and a
+    small-signal current into each common node in turn, both branches steered to vctrl and
+    then to idle."""
+    points, first, last = CAPACITANCE_SWEEP
+    lines = [testbed.supplies(), testbed.bias_for_pump()]
+    for line, level in STEERING["vctrl"].items():
+        lines.append(testbed.reference_chain(f"dc {level * vdd:.4f}", "vddb", line, name=line))
+    lines.append("cwup up 0 5f\ncwupb upb 0 5f\ncwdn dn 0 5f\ncwdnb dnb 0 5f\n")
+    lines.append(testbed.pump(trim_code))
+    lines.append(f"vhold vctrl 0 {CAPACITANCE_VCTRL:.4f}\n")
+    for source, net in COMMON_NODES.items():
+        lines.append(f"iinject_{source} 0 xcp.{net} dc 0 ac 0\n")
+    lines.append(".control\n")
+    for state, levels in STEERING.items():
+        lines.extend(f"alter v{line}_src dc = {level * vdd:.4f}\n" for line, level in levels.items())
+        for source, net in COMMON_NODES.items():
+            lines.extend(f"alter @iinject_{other}[acmag] = {int(other == source)}\n" for other in COMMON_NODES)
+            lines.append(f"ac dec {points} {first:.6g} {last:.6g}\n")
+            lines.append(f"let farads = imag(1 / v(xcp.{net})) / (2 * pi * frequency)\n")
+            lines.append(f"let count = length(frequency)\necho \"{net}_{state}_points = $&count\"\n")
+            for index in range(frequency_count()):
+                lines.append(f"let value = farads[{index}]\necho \"{net}_{state}_f_{index} = $&value\"\n")
+    for index in range(frequency_count()):
+        lines.append(f"let value = real(frequency[{index}])\necho \"hz_{index} = $&value\"\n")
+    lines.append("echo \"done = 1\"\n.endc\n")
+    return "".join(lines)
+
+
+def frequency_count():
+    points, first, last = CAPACITANCE_SWEEP
+    return int(np.floor(points * np.log10(last / first) + 1e-6)) + 1
+
+
+def node_capacitance(corner, trim_code):
+    """Each common node's small-signal capacitance, devices included, the larger of its two
+    steering states, in F."""
+    text = spice.run(corner, "node_capacitance", capacitance_deck(trim_code, corner.vdd))
+    count = frequency_count()
+    runs = [f"{net}_{state}" for net in COMMON_NODES.values() for state in STEERING]
+    names = ["done"] + [f"hz_{index}" for index in range(count)] + [f"{run}_points" for run in runs]
+    names += [f"{run}_f_{index}" for run in runs for index in range(count)]
+    found = spice.figures(text, names)
+    for run in runs:
+        if int(found[f"{run}_points"]) != count:
+            raise measure.MeasureError(f"the capacitance sweep {run} ran {found[f'{run}_points']:.0f} "
+                                       f"frequencies, not {count}")
+    frequencies = [found[f"hz_{index}"] for index in range(count)]
+    return {net: max(pump.flat_capacitance(frequencies, [found[f"{net}_{state}_f_{index}"] for index in range(count)])
+                     for state in STEERING)
+            for net in COMMON_NODES.values()}
+
+
+
+
+def carrier_at(carrier, vlock, readings):
+    """A carrier at the lock voltage, interpolated between the vtune points whose runs read it; a
+    carrier read in one run alone (a sample's long cycles) is that run's."""
+    points = [(vtune, reading[carrier]) for vtune, reading in zip(VTUNE_POINTS, readings) if carrier in reading]
+    if not points:
+        raise measure.MeasureError(f"no run read {carrier}")
+    if len(points) == 1:
+        return float(points[0][1])
+    vtunes, values = zip(*points)
+    return float(np.interp(vlock, vtunes, values))
 
 
 def case_oscillator(corner):
@@ -331,10 +482,13 @@ def main():
     # CHARGE AGAINST OFFSET: one run a vtune point, beside the band's curve and load
     skew = skew_job.result()
     offsets_s = [offset * 1e-12 for offset in offsets_ps]
-    charge_runs = start_charge_runs(corner, trim_code, [offset - skew for offset in offsets_s], pool)
     if corner.sample:
         vlock, gain = case_lock(case, band)
+        long_points = long_cycle_points(corner, vlock)
     else:
+        long_points = VTUNE_POINTS
+    charge_runs = start_charge_runs(corner, trim_code, [offset - skew for offset in offsets_s], long_points, pool)
+    if not corner.sample:
         curve = oscillator.band_curve(corner, band, vmid, frequencies[band], tank_cm)
         vlock = curve.voltage_for(oscillator.TARGET_HZ)
         gain = float(curve.gain(vlock))
@@ -354,7 +508,7 @@ def main():
             name = f"{tag}_{'m' if planned < 0 else 'p'}{abs(planned)}ps"
             print(f"offset_ps_{name} = {offset * 1e12:.2f}")
             print(f"charge_fc_{name} = {value * 1e15:.4f}")
-        for carrier in CARRIERS + CURRENTS:
+        for carrier in CARRIERS + LONG_CARRIERS + DRIFTS:
             if carrier in reading:
                 print(f"{carrier}_{tag} = {reading[carrier]:.4f}")
         if not corner.sample:
@@ -382,9 +536,8 @@ def main():
     lock_offset = float(np.interp(vlock, VTUNE_POINTS, errors))
     print(f"vlock_v = {vlock:.4f}")
     print(f"balance_lock_ps = {lock_offset * 1e12:.2f}")
-    for carrier in CARRIERS:
-        value = float(np.interp(vlock, VTUNE_POINTS, [reading[carrier] for reading in readings]))
-        print(f"{carrier}_lock = {value:.4f}")
+    for carrier in CARRIERS + LONG_CARRIERS:
+        print(f"{carrier}_lock = {carrier_at(carrier, vlock, readings):.4f}")
     # the pump's current for the spur that the balance leaves: the mean slope of charge against
     # offset between the read cycles, which a sample has too
     current = float(np.mean([pump.slope(r["offsets"], r["charges"], min(r["offsets"]), max(r["offsets"]))
@@ -396,6 +549,15 @@ def main():
         print(f"time_points = {charge_points}")
         return 0
     print(f"dead_zone_slope_ratio = {pump.worst_ratio(ratios):.4f}")
+
+    # COMMON-NODE CAPACITANCE: extracted wiring, then the whole node in a short AC run
+    wires, absent = wire_capacitance(corner.netlist)
+    for net, value in wires.items():
+        print(f"{net}_wire_ff = {value * 1e15:.2f}")
+    for note in absent:
+        print(f"wire capacitance not read: {note} of {corner.netlist}")
+    for net, value in node_capacitance(corner, trim_code).items():
+        print(f"{net}_ff = {value * 1e15:.2f}")
 
     # SPUR IN LOCK
     deck, stop = spur_deck(trim_code, vlock, varactor_f, lock_offset - skew)

@@ -77,6 +77,34 @@ def rewrite(extracted, schematic, cell, ground="vss", kept_f=COUPLING_KEPT_F):
     return "\n".join(lines) + "\n"
 
 
+def net_capacitance(text, cell, net):
+    """Sum of the capacitors of .subckt CELL that have a terminal on net, couplings included, in F.
+
+    A net that no line of the cell names is an error; a net with devices and no capacitor gives 0.
+    """
+    joined = re.sub(r"\n\+", " ", text)
+    body = re.search(rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends", joined,
+                     re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not body:
+        raise NetlistError(f"no .subckt {cell}")
+    net = net.lower()
+    named = False
+    total = 0.0
+    for line in body.group(0).splitlines()[1:-1]:
+        fields = line.split("$", 1)[0].lower().split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        if net in fields[1:]:
+            named = True
+        if fields[0][0] == "c" and net in fields[1:3]:
+            if len(fields) < 4:
+                raise NetlistError(f"unreadable capacitor: {line}")
+            total += farads(fields[3])
+    if not named:
+        raise NetlistError(f"no net {net} in {cell}")
+    return total
+
+
 def main(cell, folder="build"):
     extracted = Path(folder, "pex", f"{cell}_magic.spice")
     schematic = Path(folder, "xschem", f"{cell}.spice")

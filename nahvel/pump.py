@@ -188,3 +188,82 @@ def spur_of_balance(balance_s, current, transimpedance_ohm, gain_hz_per_v, refer
         raise measure.MeasureError("a balance of zero leaves no spur of its own")
     amplitude = 2 * current * abs(balance_s) * reference_hz * transimpedance_ohm
     return spur_dbc(gain_hz_per_v, amplitude, reference_hz)
+
+
+# STEERING SWITCHES
+
+ACTIVE_LEVELS = ("high", "low")
+
+
+def gate_pulse(time, value, active, start, stop):
+    """Turn-on and turn-off times of a switch gate's first pulse to its active level inside
+    [start, stop], each at mid-swing (halfway between the gate's extremes over the window)."""
+    if active not in ACTIVE_LEVELS:
+        raise measure.MeasureError(f"a gate is active high or low, not {active!r}")
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError(f"no gate waveform between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    low, high = float(np.min(value[inside])), float(np.max(value[inside]))
+    if not high - low > 0.1:
+        raise measure.MeasureError(f"the gate swings {(high - low) * 1e3:.1f} mV only")
+    middle = 0.5 * (low + high)
+    if active == "high":
+        return first_pulse(time, value, middle, start, stop)
+    return first_pulse(time, -value, -middle, start, stop)
+
+
+def switch_pulse(time, gates, start, stop):
+    """Turn-on and turn-off of a switch driven by gates, a list of (waveform, active level): each
+    edge is the mean of its gates' mid-swing crossings."""
+    if not gates:
+        raise measure.MeasureError("a switch needs one gate or more")
+    edges = np.array([gate_pulse(time, value, active, start, stop) for value, active in gates])
+    return float(np.mean(edges[:, 0])), float(np.mean(edges[:, 1]))
+
+
+def switch_width(time, up_gates, up, down_gates, down, level, start, stop):
+    """How much longer the up switch's pulse is than up's, less the same for dn, in the first
+    pulses inside [start, stop]."""
+    differences = []
+    for gates, line in ((up_gates, up), (down_gates, down)):
+        rise, fall = first_pulse(time, line, level, start, stop)
+        on, off = switch_pulse(time, gates, start, stop)
+        differences.append((off - on) - (fall - rise))
+    return differences[0] - differences[1]
+
+
+def current_term(up, down, overlap):
+    """The up and down currents' difference over their mean, times the overlap, in s: the charge
+    that the mismatch leaves each cycle, as a time at the mean current."""
+    if not (up > 0 and down > 0 and overlap > 0):
+        raise measure.MeasureError(f"the current term needs positive currents and overlap, not "
+                                   f"{up:.3g} A, {down:.3g} A and {overlap:.3g} s")
+    return (up - down) * overlap / (0.5 * (up + down))
+
+
+def settled_mean(time, value, early, late):
+    """Mean of value over the late window, and how far it moved from the early one."""
+    first = measure.average(time, value, *early)
+    second = measure.average(time, value, *late)
+    return float(second), float(second - first)
+
+
+# NODE CAPACITANCE
+
+def flat_capacitance(frequencies, capacitances, tolerance=0.05):
+    """The capacitance at the middle frequency of a sweep over which it is flat within tolerance."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    capacitances = np.asarray(capacitances, dtype=float)
+    if frequencies.size < 3 or capacitances.shape != frequencies.shape:
+        raise measure.MeasureError("a flat capacitance needs three frequencies or more, one value each")
+    if not (np.all(np.isfinite(capacitances)) and np.all(capacitances > 0)):
+        raise measure.MeasureError("a capacitance is not positive")
+    if np.any(np.diff(frequencies) <= 0):
+        raise measure.MeasureError("the frequencies must rise")
+    spread = capacitances.max() / capacitances.min() - 1
+    if spread > tolerance:
+        raise measure.MeasureError(f"the capacitance moves by {spread * 100:.1f}% over "
+                                   f"{frequencies[0]:.3g} to {frequencies[-1]:.3g} Hz")
+    return float(capacitances[frequencies.size // 2])

@@ -76,19 +76,30 @@ def detector_and_pump(trim_code):
 
     The late flag drives a kit inv_1 in place of the control logic's input.
     """
-    tied = ties(0, trim_code)
-    trims = " ".join(tied[f"trim{index}"] for index in range(4))
     return "".join([
-        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
-        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
-        "cwib_cp ib_cp 0 15f\ncwicp_ref icp_ref 0 15f\ncwvmid vmid 0 15f\n",
+        bias_for_pump(),
         "xpfd vdd 0 ref fdiv en_pfd up upb dn dnb late nahvel_pfd\n",
         "cwref ref 0 20f\ncwfdiv fdiv 0 30f\n",
         "cwup up 0 5f\ncwupb upb 0 5f\ncwdn dn 0 5f\ncwdnb dnb 0 5f\n",
         "xlate late 0 0 vddb vddb late_n sky130_fd_sc_hd__inv_1\n",
-        f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\n",
-        "cwvctrl vctrl 0 10f\n",
+        pump(trim_code),
     ])
+
+
+def bias_for_pump():
+    """The bias cell with its other outputs on diode loads, and the wires of the pump's bias lines."""
+    return "".join([
+        "xbias vdd 0 hi ib_vco ib_div ib_c2c0 ib_c2c1 ib_cp icp_ref vmid nahvel_bias\n",
+        diode_loads(("ib_vco", "ib_div", "ib_c2c0", "ib_c2c1")),
+        "cwib_cp ib_cp 0 15f\ncwicp_ref icp_ref 0 15f\ncwvmid vmid 0 15f\n",
+    ])
+
+
+def pump(trim_code):
+    """The pump on up, upb, dn and dnb into vctrl, enabled, its trim tied."""
+    tied = ties(0, trim_code)
+    trims = " ".join(tied[f"trim{index}"] for index in range(4))
+    return f"xcp vdd 0 up upb dn dnb vctrl icp_ref ib_cp {trims} hi lo vmid nahvel_cp\ncwvctrl vctrl 0 10f\n"
 
 
 def supplies():

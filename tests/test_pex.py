@@ -67,3 +67,40 @@ def test_a_garbled_capacitor_fails():
     text = EXTRACTED.replace("C0 out vss 1.5f", "C0 out vss 1.5x")
     with pytest.raises(pex.NetlistError, match="unreadable"):
         pex.rewrite(text, SCHEMATIC, "cell")
+
+
+NODES = """* top
+.subckt other a b
+C9 a b 50f
+.ends
+.subckt nahvel_cp vdd vss vctrl
+X0 vctrl g up_common vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X1 idle g dn_common vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15
+C1 up_common vss 16.274f $ **FLOATING
+C2 vctrl up_common 4.5f
+C3 up_common
++ dn_common 0.5f
+C4 vctrl vss 95f
+.ends
+"""
+
+
+def test_net_capacitance_sums_every_capacitor_on_the_net():
+    assert pex.net_capacitance(NODES, "nahvel_cp", "up_common") == pytest.approx(21.274e-15)
+    assert pex.net_capacitance(NODES, "nahvel_cp", "dn_common") == pytest.approx(0.5e-15)
+    assert pex.net_capacitance(NODES, "nahvel_cp", "vctrl") == pytest.approx(99.5e-15)
+    # another cell's capacitors are not counted
+    assert pex.net_capacitance(NODES, "other", "a") == pytest.approx(50e-15)
+
+
+def test_net_capacitance_of_a_net_without_capacitors_is_zero():
+    assert pex.net_capacitance(NODES, "nahvel_cp", "idle") == 0.0
+
+
+def test_net_capacitance_fails_on_an_absent_net_cell_or_garbled_value():
+    with pytest.raises(pex.NetlistError, match="no net"):
+        pex.net_capacitance(NODES, "nahvel_cp", "uo_p")
+    with pytest.raises(pex.NetlistError):
+        pex.net_capacitance(NODES, "nahvel_pfd", "up_common")
+    with pytest.raises(pex.NetlistError):
+        pex.net_capacitance(NODES.replace("16.274f", "16.2x74f"), "nahvel_cp", "up_common")
