@@ -197,8 +197,10 @@ def long_cycle_points(corner, vlock):
     """The vtune points whose runs hold the long cycles: every one in a corner run, and in a
     sample only the one nearest its lock voltage, which its tuning case gives before its runs.
 
-    In all three runs of a sample the long cycles added about a third to its CPU time, while CI
-    already ran past its 30 minutes, so a sample's long-cycle carriers come from that run alone.
+    In all three runs of a sample the long cycles added 30% to its CPU time (26.8 against 20.6 s
+    at tt, hand runs), in the nearest one 5%, and CI already ran past its 30 minutes. A sample's
+    long-cycle carriers therefore come from that run alone, and stand for the lock voltage as
+    they are.
     """
     if not corner.sample:
         return VTUNE_POINTS
