@@ -1,11 +1,11 @@
 """Least-squares fit of the mismatch samples' balance at lock on its carriers.
 
 Reads the pfdcp samples that a signoff run left (build/signoff/nahvel/spec/pfdcp/*_sample_*),
-removes each corner's mean, and fits the balance on the idle branch's offset and the detector's
-own up and dn skew. Each carrier's share of the spread is its coefficient times its covariance
-with the balance over the balance's variance; the shares add up to the fit's R^2, and the rest is
-what no measured carrier carries: among it the up and down currents' mismatch, which the samples
-do not read, and the charge that passes from idle to vctrl while both switches of a pair conduct.
+removes each corner's mean, and fits the balance on the idle branch's offset, the two common
+nodes' steps, the switches' pulse widths against the detector's, the current mismatch over the
+overlap and the detector's own up and dn skew. Each carrier's share of the spread is its
+coefficient times its covariance with the balance over the balance's variance; the shares add up
+to the fit's R^2, and the rest is what no measured carrier carries.
 """
 
 import argparse
@@ -18,8 +18,12 @@ from scripts.datasheet import read_figures
 
 BALANCE = "balance_lock_ps"
 CARRIERS = {
-    "buffer offset (mV)": lambda f: f["buffer_offset_mv_lock"],
-    "detector skew (ps)": lambda f: f["detector_skew_ps_lock"],
+    "buffer offset (mV)": "buffer_offset_mv_lock",
+    "up_common step (mV)": "up_common_step_mv_lock",
+    "dn_common step (mV)": "dn_common_step_mv_lock",
+    "switch width (ps)": "switch_width_ps_lock",
+    "current term (ps)": "current_term_ps_lock",
+    "detector skew (ps)": "detector_skew_ps_lock",
 }
 
 
@@ -34,7 +38,7 @@ def samples(folder, exclude=()):
         if log.parent.name in exclude:
             continue
         found = read_figures(log.parent)
-        needed = [BALANCE, "buffer_offset_mv_lock", "detector_skew_ps_lock"]
+        needed = [BALANCE, *CARRIERS.values()]
         missing = [name for name in needed if name not in found]
         if missing:
             raise FitError(f"{log} has no {', '.join(missing)}")
@@ -49,7 +53,10 @@ def fit(rows):
         raise FitError(f"{len(rows)} samples are too few for {len(names)} carriers")
     corners = sorted({corner for corner, _ in rows})
     y = np.array([found[BALANCE] for _, found in rows])
-    x = np.array([[CARRIERS[name](found) for name in names] for _, found in rows])
+    try:
+        x = np.array([[found[CARRIERS[name]] for name in names] for _, found in rows], dtype=float)
+    except KeyError as error:
+        raise FitError(f"a sample has no {error.args[0]}") from error
     for corner in corners:
         inside = np.array([row_corner == corner for row_corner, _ in rows])
         y[inside] -= y[inside].mean()
