@@ -1,6 +1,6 @@
 Nahvel phase-frequency detector at 100 MHz
 
-.param tdiv=0 enlevel={vdd}
+.param tdiv=0 tslide=0 tper=10n enlevel=1
 .param cwire=8f
 
 * SUPPLY
@@ -8,17 +8,17 @@ Vdd vdd 0 {vdd}
 Vss vss 0 0
 
 * REFERENCE AND DIVIDER EDGES
-Vref ref_src 0 pulse(0 {vdd} 5n 60p 60p 4.94n 10n)
+Vref ref_src 0 pulse(0 {vdd} 5n 60p 60p {tper/2-60p} {tper})
 Rref ref_src ref_in 50
 xr1 ref_in vss vss vdd vdd ref_n sky130_fd_sc_hd__inv_2
 xr2 ref_n vss vss vdd vdd ref sky130_fd_sc_hd__inv_4
-Vdiv div_src 0 pulse(0 {vdd} {5n+tdiv} 60p 60p 4.94n 10n)
+Vdiv div_src 0 pulse(0 {vdd} {5n+tdiv} 60p 60p {tper/2-60p} {tper+tslide/299})
 Rdiv div_src div_in 50
 xd1 div_in vss vss vdd vdd div_n sky130_fd_sc_hd__inv_2
 xd2 div_n vss vss vdd vdd div sky130_fd_sc_hd__inv_4
 
 * ENABLE
-Ven en_src 0 pwl(0 0 1n 0 1.1n {enlevel})
+Ven en_src 0 pwl(0 0 1n 0 1.1n {enlevel*vdd})
 Ren en_src en_in 50
 xe1 en_in vss vss vdd vdd en_n sky130_fd_sc_hd__inv_1
 xe2 en_n vss vss vdd vdd en sky130_fd_sc_hd__inv_2
@@ -129,5 +129,22 @@ tran 10p 20n 0 20p
 meas tran up_max max v(up) from=2n to=20n
 let up_with_en_low = up_max
 echo "up_with_en_low = $&up_with_en_low"
+
+* DIVIDED EDGE SLIDING FROM -30 TO +30 PS
+* 300 cycles at the loop decks' largest step, 100 ps: a reset race once left a flop set here
+* at 100 ps and not at 20 ps (doc/failures.md). The cycles are 6 ns long, which saves a fifth
+* of the run's time, and the inputs stay high 1 ns past the reset at slow. benches/pfd_slide.py
+* counts the pulses.
+alterparam enlevel=1
+alterparam tdiv=-30p
+alterparam tslide=60p
+alterparam tper=6n
+reset
+save v(vdd) v(ref) v(up) v(dn) v(xdut.rst)
+tran 10p 1.805u 0 100p
+set wr_singlescale
+set wr_vecnames
+wrdata slide.txt v(vdd) v(ref) v(up) v(dn) v(xdut.rst)
+rusage tranpoints
 .endc
 .end
