@@ -197,10 +197,10 @@ def long_cycle_points(corner, vlock):
     """The vtune points whose runs hold the long cycles: every one in a corner run, and in a
     sample only the one nearest its lock voltage, which its tuning case gives before its runs.
 
-    In all three runs of a sample the long cycles added 30% to its CPU time (26.8 against 20.6 s
-    at tt, hand runs), in the nearest one 5%, and CI already ran past its 30 minutes. A sample's
-    long-cycle carriers therefore come from that run alone, and stand for the lock voltage as
-    they are.
+    In all three runs of a sample the long cycles added 30 to 45% to its CPU time at tt, in the
+    nearest one 5 to 15% at every corner (hand runs), and CI already ran past its 30 minutes. A
+    sample's long-cycle carriers therefore come from that run alone, and stand for the lock
+    voltage as they are; the nearest run is the one at 0.85 V at every corner today.
     """
     if not corner.sample:
         return VTUNE_POINTS
