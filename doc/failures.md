@@ -123,6 +123,27 @@ the drawn cells' extracted netlists where it says so.
   bench now counts the clock's rising edges between the same two output edges and divides by
   three, which reads 16 at every corner (signoff sim).
 
+- **The sliding-offset case on the dynamic flops.** The pfd bench now also runs 300 reference
+  cycles with the divided edge sliding from -30 to +30 ps at the sources (0.2 ps a cycle) at a
+  100 ps largest step, the case that found the kit flops' reset race (see the static phase error
+  section), and benches/pfd_slide.py reads it: extra_pulses counts up or dn pulses beyond one
+  each a cycle plus every cycle that ends with a flop still set, held at 0 by the project row
+  pfd_extra_pulses, and reset_pulse_min_ns is the shortest pulse on rst. The cycles are 6 ns
+  long with 50% inputs, which keeps the inputs high about 1 ns past the reset at slow and cut the
+  run from 121 to 98 CPU-s at tt (the whole bench from 141 to 118 s, against 20 s without the
+  run; hand runs side by side). Hand runs on the drawn detector (signoff sim at 67dca38, the
+  corners and `--samples 8`, which draws mismatch for this bench although none of its rows has
+  samples):
+
+  | corner | extra pulses | flops left set | shortest reset, nominal | shortest reset, 8 seeds |
+  |---|---|---|---|---|
+  | tt | 0 | 0 | 1.324 ns | not run |
+  | slow | 0, every seed | 0, every seed | 1.603 ns | 1.551 to 1.646 ns |
+  | fast | 0, every seed | 0, every seed | 0.973 ns | 0.948 to 0.994 ns |
+
+  At the outputs the difference of the rises moved through zero, from about -21 to +30 ps at
+  slow, so both leading and lagging edges were crossed.
+
 ## Pump and filter (nahvel_cp, nahvel_lpf)
 
 - **vctrl 14 mV off vmid after preset.** A single-stage buffer had a gain of about 17 into the
@@ -275,6 +296,13 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   added on the floating nodes by hand also locked, but 19 to 33 ps away from the reference, so
   they moved the event rather than removing it. The settling deck (loop_settle and the agreement
   runs) now runs at trtol 3 (hand runs in build/dev, the deck of that CI run at tt).
+
+- **make loop on a fresh clone.** loop_settle simulates the extracted detector and pump, and the
+  target built only the venv and the netlists, so a fresh clone stopped on a missing netlist.
+  The target now builds the layout and its extraction first. A clone with an empty HOME ran
+  `make loop` through to a locked loop_settle at tt (hand run at 2352995, 4.2 minutes and 250
+  CPU-s with the set-up), and `make venv netlists layout bringup`, the set-up part of `make ci`,
+  went through in another such clone.
 
 ## Layout (nahvel_pfd, nahvel_cp)
 
@@ -547,6 +575,55 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   mend needs a re-centred fold mirror of standard devices and the drawn cell, which are left for
   the next step.
 
+- **Baseline of the balance with mismatch, five carriers a seed.** pfdcp now prints for every run
+  and vtune point, and at the lock voltage, the idle branch's offset, each common node's step
+  from its idle level (the quiet lead before the long cycles) to its level while its source alone
+  is steered to vctrl, the switches' gate pulses against the detector's outputs (up's difference
+  less dn's, in the cycle at zero offset), the currents with their mismatch over the overlap in ps
+  of balance, and the detector's own skew. A sample reads the long cycles in its 0.85 V run alone,
+  the one nearest its lock voltage. Hand run with the drawn detector and pump as at 325af53
+  (signoff sim of pfdcp at 200ea29, 8 seeds a corner, extracted detector and pump, build/dev):
+  nominal -19.39 / -29.28 / 18.04 ps at tt / slow / fast, unchanged, and the seeds -29.95 to
+  42.48, -46.74 to 35.10 and -13.79 to 52.77 ps, 8 of 24 outside +-30 ps. At the lock voltage the
+  balance spreads 9.7 ps rms about each corner's mean. `python3 -m scripts.balance_fit` on the 24
+  seeds (corner means removed, R^2 0.880):
+
+  | carrier | rms over the seeds | ps of balance for each unit | share of the spread |
+  |---|---|---|---|
+  | the idle branch's offset from vctrl | 4.88 mV | -0.13 | 2.5% |
+  | up_common's step | 2.28 mV | 1.70 | 11.7% |
+  | dn_common's step | 10.39 mV | 0.73 | 53.7% |
+  | the switches' pulse width less the detector's | 8.36 ps | -0.24 | -10.2% |
+  | the current mismatch over the overlap | 3.30 ps | -1.12 | 24.7% |
+  | the detector's own up and dn skew | 2.97 ps | 0.87 | 5.7% |
+  | none of these | | | 12.0% |
+
+  This is the baseline that later attempts on the pump are judged against. dn_common's step
+  carries half of the spread, as the NMOS steering pair's follower action predicted, and the
+  current term's coefficient is near the -1 that a mismatch over the overlap must give. The
+  switch-width carrier moves with the steps (the same switches set both), so the fit gives it a
+  negative share and a coefficient far from -1, and it reads as a correction to them. The
+  corner runs read the common nodes' capacitance: 181 and 98 fF of extracted capacitors on
+  up_common and dn_common, and 309 / 322 / 295 fF and 162 / 171 / 154 fF for the whole node at
+  tt / slow / fast, from a small-signal current into the node at 3.2 to 10 GHz, the larger of
+  its two steering states. Below about 2 GHz the idle buffer's output looks inductive and the
+  idle state's reading is not flat.
+- **The long cycles, shortened and checked.** One source alone leaves the idle buffer its whole
+  current, so idle swings about 70 mV and is still 15 mV off 2.5 ns after the cycle. The second
+  long cycle's idle level, read after the first, had put dn_common's nominal step at -18 mV
+  against -0.4 mV from the quiet lead before both. Each long cycle now lasts 3.5 ns instead of 5,
+  the second opens 4 ns after the first closes instead of a period after it opened, and its
+  reading is the mean over its last nanosecond. The node moved by at most 0.79 mV between the last two
+  nanoseconds (slow, seeds, 0.85 V), mostly under 0.3 mV. The currents still recover from the
+  idle swing: up to 3.4 uA (3%) at fast between the same windows, so the current figures carry
+  that recovery as well as the sources' match.
+- **What the carriers cost.** Side by side on this shared machine (hand runs of the baseline's
+  decks), a sample took 20.3 / 23.7 s of CPU at slow / fast before and 23.3 / 26.0 s after, and
+  20.6 against 21.6 s at tt when run alone; its time points grew by 21 to 24%. With the long
+  cycles in all three of its runs a sample took 30 to 45% more than before at tt, which is why it
+  reads them in one run. A corner run took 59 / 71 / 86 s before and 64 / 77 / 93 s after, the
+  capacitance run included.
+
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
 Figures from hand runs at tt (band 8, vtune 0.856 V) on the schematic netlists of a model bench
@@ -782,3 +859,9 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   (91 s), which the change does not touch, took 14% and 34% longer than in the 25.4-minute run at
   da5c270 (574 and 68 s), as they had in the run at 40dab4c (651 and 86 s), so part of the overrun
   is the machine. The overrun is open: no cut was found in this change.
+- **The balance's carriers and the sliding-offset run.** The long cycles and the extra figures
+  add 10 to 15% to a pfdcp sample's CPU time and about 8% to a corner run (see the static
+  phase error section), about 1.5 CPU-minutes over the 24 seeds and three corners. The pfd
+  bench's sliding run adds about 98 s at each of its three corners in
+  `signoff/nahvel_pfdcp.toml`, which runs beside the main configuration. Not yet measured in a
+  clean-clone CI run.
