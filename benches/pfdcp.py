@@ -122,7 +122,8 @@ class Plan:
             return
 
         # The common nodes' idle levels are read here, before the long cycles: one source alone
-        # leaves the idle buffer its whole current, so idle is still 15 mV away 2.5 ns after.
+        # leaves the idle buffer its whole current, and 2.5 ns after the first long cycle
+        # dn_common's idle level still read 15 mV off.
         self.idle_window = (edge - WINDOW_LEAD_S + QUIET_MARGIN_S, edge - QUIET_MARGIN_S)
         self.references.append(edge)
         self.dividers.append(edge + LONG_S)
