@@ -863,5 +863,6 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   add 10 to 15% to a pfdcp sample's CPU time and about 8% to a corner run (see the static
   phase error section), about 1.5 CPU-minutes over the 24 seeds and three corners. The pfd
   bench's sliding run adds about 98 s at each of its three corners in
-  `signoff/nahvel_pfdcp.toml`, which runs beside the main configuration. Not yet measured in a
-  clean-clone CI run.
+  `signoff/nahvel_pfdcp.toml`, which runs beside the main configuration. That configuration
+  alone at dd8473a (`signoff run -j 4`, hand run) ended SIGNOFF PASS with pfd_extra_pulses at 0
+  at every corner and a spec phase of 199 s. Not yet measured in a clean-clone CI run.
