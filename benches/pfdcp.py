@@ -405,8 +405,6 @@ def node_capacitance(corner, trim_code):
             for net in COMMON_NODES.values()}
 
 
-
-
 def carrier_at(carrier, vlock, readings):
     """A carrier at the lock voltage, interpolated between the vtune points whose runs read it; a
     carrier read in one run alone (a sample's long cycles) is that run's."""
