@@ -88,8 +88,8 @@ def chain_skew(corner):
 # The gates of each source's switch to vctrl, each with the level that turns it on. A
 # complementary switch lists both of its gates, and its edges are the means of theirs.
 SWITCH_GATES = {
-    "up": (("suo_gate", "low"),),
-    "dn": (("sdo_gate", "high"),),
+    "up": (("uo_n", "high"), ("uo_p", "low")),
+    "dn": (("do_n", "high"), ("do_p", "low")),
 }
 COMMON_NODES = {"up": "up_common", "dn": "dn_common"}
 
@@ -333,10 +333,13 @@ DRIFTS = ("up_common_drift_mv", "dn_common_drift_mv", "i_up_drift_ua", "i_dn_dri
 # COMMON-NODE CAPACITANCE
 
 CAPACITANCE_VCTRL = 0.85
-# The idle buffer's output turns inductive below about 2 GHz, so that the idle side's reading
-# is flat only above it; through the steering switch both sides read the node alone up there.
 CAPACITANCE_SWEEP = (4, 3.16e9, 1e10)     # points a decade, first and last frequency
-STEERING = {"vctrl": {"up": 1, "upb": 0, "dn": 1, "dnb": 0}, "idle": {"up": 0, "upb": 1, "dn": 0, "dnb": 1}}
+# Each node is read with both sources steered to vctrl, which the bench's source holds. Steered to
+# idle, the lvt halves show the buffer's output, which turns inductive below about 2 GHz, and the
+# reading moved by 64% over the sweep at tt. Through the switch the node still reads some of the
+# far side at the sweep's low end, so the reading may move by up to this fraction.
+CAPACITANCE_FLATNESS = 0.1
+STEERING = {"vctrl": {"up": 1, "upb": 0, "dn": 1, "dnb": 0}}
 
 
 def wire_capacitance(netlist):
@@ -400,7 +403,8 @@ def node_capacitance(corner, trim_code):
             raise measure.MeasureError(f"the capacitance sweep {run} ran {found[f'{run}_points']:.0f} "
                                        f"frequencies, not {count}")
     frequencies = [found[f"hz_{index}"] for index in range(count)]
-    return {net: max(pump.flat_capacitance(frequencies, [found[f"{net}_{state}_f_{index}"] for index in range(count)])
+    return {net: max(pump.flat_capacitance(frequencies, [found[f"{net}_{state}_f_{index}"] for index in range(count)],
+                                    CAPACITANCE_FLATNESS)
                      for state in STEERING)
             for net in COMMON_NODES.values()}
 

@@ -48,8 +48,12 @@ def synthetic_run(path, plan, columns=None):
     wave["v(xcp.idle)"] = 0.85 + OFFSET_V * np.ones_like(time)
     wave["v(xcp.up_common)"] = UP_IDLE + UP_STEP * up_on
     wave["v(xcp.dn_common)"] = DN_IDLE + DN_STEP * dn_on
-    wave["v(xcp.suo_gate)"] = VDD - high_between(time, [(a + UP_GATE[0], b + UP_GATE[1]) for a, b in up_spans])
-    wave["v(xcp.sdo_gate)"] = high_between(time, [(a + DN_GATE[0], b + DN_GATE[1]) for a, b in dn_spans])
+    up_gate = high_between(time, [(a + UP_GATE[0], b + UP_GATE[1]) for a, b in up_spans])
+    dn_gate = high_between(time, [(a + DN_GATE[0], b + DN_GATE[1]) for a, b in dn_spans])
+    wave["v(xcp.uo_n)"] = up_gate
+    wave["v(xcp.uo_p)"] = VDD - up_gate
+    wave["v(xcp.do_n)"] = dn_gate
+    wave["v(xcp.do_p)"] = VDD - dn_gate
     names = columns or pfdcp.COLUMNS.split()
     with open(path, "w") as handle:
         handle.write(" ".join(["time"] + names) + "\n")
@@ -108,9 +112,9 @@ def test_read_run_without_long_cycles_has_no_long_carriers(tmp_path):
 
 def test_read_run_fails_on_a_missing_gate(tmp_path):
     plan = pfdcp.Plan([-60e-12, 20e-12], long_cycles=False)
-    columns = [name for name in pfdcp.COLUMNS.split() if name != "v(xcp.sdo_gate)"]
+    columns = [name for name in pfdcp.COLUMNS.split() if name != "v(xcp.do_p)"]
     synthetic_run(tmp_path / "charge.txt", plan, columns)
-    with pytest.raises(measure.MeasureError, match="sdo_gate"):
+    with pytest.raises(measure.MeasureError, match="do_p"):
         pfdcp.read_run(tmp_path / "charge.txt", plan, VDD)
 
 
