@@ -164,22 +164,33 @@ def fake_sweep(values, count=3):
     return "\n".join(lines)
 
 
-def test_node_capacitance_takes_the_larger_state(monkeypatch):
-    values = {"up_common_vctrl": 309e-15, "up_common_idle": 310e-15,
-              "dn_common_vctrl": 163e-15, "dn_common_idle": 162e-15}
+def test_node_capacitance_reads_each_node_steered_to_vctrl(monkeypatch):
+    values = {"up_common_vctrl": 64e-15, "dn_common_vctrl": 63e-15}
     monkeypatch.setattr(spice, "run", lambda corner, name, body: fake_sweep(values))
     found = pfdcp.node_capacitance(types.SimpleNamespace(vdd=VDD), 3)
-    assert found == {"up_common": pytest.approx(310e-15), "dn_common": pytest.approx(163e-15)}
+    assert found == {"up_common": pytest.approx(64e-15), "dn_common": pytest.approx(63e-15)}
+
+
+def test_node_capacitance_takes_a_reading_that_falls_within_the_flatness(monkeypatch):
+    def sweep(corner, name, body):
+        text = fake_sweep({"up_common_vctrl": 64e-15, "dn_common_vctrl": 63e-15})
+        return text.replace("up_common_vctrl_f_0 = 6.4e-14", "up_common_vctrl_f_0 = 6.9e-14")
+    monkeypatch.setattr(spice, "run", sweep)
+    assert pfdcp.node_capacitance(types.SimpleNamespace(vdd=VDD), 3)["up_common"] == pytest.approx(64e-15)
+    monkeypatch.setattr(spice, "run", lambda corner, name, body: sweep(corner, name, body).replace(
+        "6.9e-14", "7.2e-14"))
+    with pytest.raises(measure.MeasureError):
+        pfdcp.node_capacitance(types.SimpleNamespace(vdd=VDD), 3)
 
 
 def test_node_capacitance_fails_on_a_missing_or_short_sweep(monkeypatch):
-    values = {"up_common_vctrl": 309e-15, "up_common_idle": 310e-15, "dn_common_vctrl": 163e-15}
+    values = {"up_common_vctrl": 64e-15}
     monkeypatch.setattr(spice, "run", lambda corner, name, body: fake_sweep(values))
     with pytest.raises(spice.SimulationError):
         pfdcp.node_capacitance(types.SimpleNamespace(vdd=VDD), 3)
-    values["dn_common_idle"] = 162e-15
+    values["dn_common_vctrl"] = 63e-15
     monkeypatch.setattr(spice, "run", lambda corner, name, body: fake_sweep(values).replace(
-        "dn_common_idle_points = 3", "dn_common_idle_points = 2"))
+        "dn_common_vctrl_points = 3", "dn_common_vctrl_points = 2"))
     with pytest.raises(measure.MeasureError):
         pfdcp.node_capacitance(types.SimpleNamespace(vdd=VDD), 3)
 
@@ -188,7 +199,8 @@ def test_capacitance_deck_steers_through_kit_chains():
     deck = pfdcp.capacitance_deck(3, VDD)
     for line in ("up", "upb", "dn", "dnb"):
         assert f"x{line}_i2 {line}_b 0 0 vddb vddb {line} sky130_fd_sc_hd__inv_4" in deck
-    assert "alter vup_src dc = 0.0000" in deck and "alter vupb_src dc = 1.8000" in deck
+    assert "alter vup_src dc = 1.8000" in deck and "alter vupb_src dc = 0.0000" in deck
+    assert "alter vup_src dc = 0.0000" not in deck
     assert "iinject_up 0 xcp.up_common" in deck and "iinject_dn 0 xcp.dn_common" in deck
     # nothing but the kit chains stands between the held levels and the pump
     assert not any(line.split()[0][0].lower() in "sweghf" for line in deck.splitlines()
