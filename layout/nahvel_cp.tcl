@@ -905,6 +905,9 @@ foreach n $ports {
 
 select top cell
 puts "cell bbox [box values]"
+puts "trunks [llength $trunklist] $trunklist"
+foreach ch $channels { puts "channel $ch [expr {$chanh($ch)/200.0}] um" }
+puts "xstart [expr {$xstart/200.0}]"
 gds write $out/nahvel_cp.gds
 cellname filepath nahvel_cp $out
 save
