@@ -495,8 +495,9 @@ proc row {name well flip gch sch plan} {
 # RESISTORS
 # res_high_po W1 in series segments joined on metal1; both ends of an even string
 # come out on one side. Bodies sit on the substrate (vss).
-proc resistor {x yend side l nx na nb ch} {
-    set info [mkdev sky130_fd_pr__res_high_po_0p69 w 1 wmax 1 l $l nx $nx guard 0]
+proc resistor {x yend side l nx na nb ch {w 1}} {
+    if {$w < 0.69} { set kind sky130_fd_pr__res_high_po_0p35 } else { set kind sky130_fd_pr__res_high_po_0p69 }
+    set info [mkdev $kind w $w wmax $w l $l nx $nx guard 0]
     set heads [lsort -integer -index 0 [dict get $info geo xpolycontact]]
     set cx [expr {$x - [dict get $info x0]}]
     if {$side eq "top"} { set cy [expr {$yend - [dict get $info y1]}] } else { set cy [expr {$yend - [dict get $info y0]}] }
@@ -821,33 +822,37 @@ foreach pass {1 2} {
     set ycur [expr {$y0 - [U 0.24] - 300}]
 
     # IDLE BUFFER
+    # Each pmos slot stands over its nmos counterpart, as in the reference rows.
     chan C5
-    set slots {}
-    lappend slots [list [list $PL 15 0.5 3 vbuf_p vdd vbuf_p] [list $PL 15 0.5 3 vbuf_p vdd tail_p]]
-    lappend slots [list [list $PL 20 1 4 inn tail_p bottom_a] [list $PL 20 1 4 inp tail_p bottom_b]]
-    lappend slots [list [list $PL 15 0.5 3 mirror vdd top_a] [list $PL 15 0.35 3 vcp_d top_a mirror]]
-    lappend slots [list [list $PL 15 0.5 3 mirror vdd top_b] [list $PL 15 0.35 3 vcp_d top_b stage1]]
-    lappend slots [list [list $PL 15 0.5 3 stage1 vdd idle]]
-    lappend slots [list [list $P 0.42 0.15 1 en vdd stage1] [list $P 0.42 0.15 1 enb ibias vbuf]]
-    row pbuf p 0 C5 C6 [rowplan $slots 0]
-
+    set cols {}
+    lappend cols [list [list [list $P 12 4 2 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias]] \
+        [list [list $N 4 4 1 nbias vss pbias]]]
+    lappend cols [list [list [list $P 12 4 2 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
+    lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
+    lappend cols [list [list [list $P 48 4 8 pbias vdd tail_p]] [list [list $N 16 4 4 nbias vss tail_n]]]
+    foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
+        lappend cols [list [list [list $PL 50 2 10 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
+        lappend cols [list [list [list $P 36 4 6 pbias vdd $top] [list $PL 10 0.5 2 casc_p $top $drain]] \
+            [list [list $N 16 4 4 mirror vss $bottom] [list $N 4 0.5 1 casc_n $bottom $drain]]]
+    }
+    lappend cols [list [list [list $P 40 0.5 8 load_g vdd idle]] \
+        [list [list $N 20 1 4 stage1 vss idle] [list $N 0.42 0.15 1 enb vss stage1]]]
+    lappend cols [list [list [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d]] \
+        [list [list $N 4 4 1 nbias vss load_d]]]
+    lappend cols [list [list [list $P 0.42 0.15 1 enb ibias nbias]] \
+        [list [list $N 20 4 5 ibias vss ibias] [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
+    lassign [pairplan $cols] ptop nbot
+    row pbuf p 0 C5 C6 $ptop
     chan C6
-    set slots {}
-    lappend slots [list [list $N 10 2 2 ibias vss ibias] [list $N 10 2 2 vbuf vss vbuf_p]]
-    lappend slots [list [list $N 10 2 2 vbuf vss tail_n]]
-    lappend slots [list [list $NL 10 1 2 inn tail_n top_a] [list $NL 10 1 2 inp tail_n top_b]]
-    lappend slots [list [list $N 10 2 2 vbuf vss bottom_a] [list $N 5 0.5 1 vcn_d bottom_a mirror]]
-    lappend slots [list [list $N 10 2 2 vbuf vss bottom_b] [list $N 5 0.5 1 vcn_d bottom_b stage1]]
-    lappend slots [list [list $N 10 2 2 vbuf vss idle]]
-    lappend slots [list [list $N 0.42 0.15 1 en ibias vbuf] [list $N 0.42 0.15 1 enb vss vbuf]]
-    row nbuf n 1 C7 C6 [rowplan $slots 1]
+    row nbuf n 1 C7 C6 $nbot
 
-    # Compensation resistor and MIM capacitors; each plate comes up on metal4.
+    # Resistors and MIM capacitors; each plate comes up on metal4.
     chan C7
     set ptop [expr {$ycur - 400}]
-    set x [resistor $xstart $ptop top 3 2 comp stage1 C7]
+    set x [resistor $xstart $ptop top 6 2 comp stage1 C7]
+    set x [resistor [expr {$x + [U 2]}] $ptop top 12.5 4 load_g load_d C7 0.35]
     set x [expr {$x + [U 3]}]
-    foreach {w top bot} {31 comp idle 22 idle vss} {
+    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
         set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
         set geo [dict get $info geo]
         lassign [extent $geo metal3] mx0 my0 mx1 my1
