@@ -154,6 +154,11 @@ proc rowplan {slots flip} {
     set x $::xstart
     set plan {}
     foreach slot $slots {
+        if {$slot eq "tap"} {
+            lappend plan [list $x {} tap]
+            set x [expr {$x + 300}]
+            continue
+        }
         set order [slotnets $slot]
         lappend plan [list $x $order $slot]
         set x [expr {$x + [slotwidth $slot $flip $order] + 100}]
@@ -275,8 +280,10 @@ proc stub {ch x y net side {kind ""}} {
 # The gate side is yg; flipped rows have their gates below and bars above.
 proc mosrow {name well yg gch sch plan flip} {
     set far $yg
+    set taps {}
     foreach p $plan {
         lassign $p x order slot
+        if {$slot eq "tap"} { lappend taps $x; set x [expr {$x + 300}]; continue }
         set r [slotplace $x $yg $flip $slot $order]
         foreach g [dict get $r gates] { stub $gch {*}$g [expr {$flip ? "top" : "bot"}] }
         foreach b [dict get $r bars] { stub $sch {*}$b [expr {$flip ? "bot" : "top"}] }
@@ -291,10 +298,23 @@ proc mosrow {name well yg gch sch plan flip} {
         set w1 [expr {$flip ? $far - 100 : $ty + 160}]
         rect nwell [expr {$::trunkx0 - 200}] $w0 [expr {$x + 100}] $w1
         tapstrip nsd nsc $ty $x vdd
+        set kinds {nsd nsc}
     } else {
         tapstrip psd psc $ty $x vss
+        set kinds {psd psc}
+    }
+    # Tap columns between slots of tall devices keep every diffusion near a tap (LU.2, LU.3).
+    foreach tx $taps {
+        if {$flip} { set c0 $ty; set c1 [expr {$far - 140}] } else { set c0 [expr {$far + 140}]; set c1 [expr {$ty + 82}] }
+        tapcolumn {*}$kinds [expr {$tx + 59}] $c0 $c1
     }
     return $far
+}
+
+proc tapcolumn {diff cont x y0 y1} {
+    rect $diff $x $y0 [expr {$x + 82}] $y1
+    rect li [expr {$x + 14}] $y0 [expr {$x + 68}] $y1
+    rect $cont [expr {$x + 24}] [expr {$y0 + 40}] [expr {$x + 58}] [expr {$y1 - 40}]
 }
 
 proc tapstrip {diff cont ty x1 net} {
@@ -681,6 +701,12 @@ foreach pass {1 2} {
         }
         foreach b [dict get $r bars] { stub C0 {*}$b top }
         if {$well eq "p"} { lappend wellboxes {*}[dict get $r boxes] }
+        if {$well eq "n"} {
+            set ys {}
+            foreach b [dict get $r boxes] { lappend ys [lindex $b 1] [lindex $b 3] }
+            tapcolumn psd psc [expr {[dict get $r x1] + 60}] [lmin $ys] [lmax $ys]
+            dict set r x1 [expr {[dict get $r x1] + 200}]
+        }
         set far [expr {min($far, [dict get $r far])}]
         set cursor [expr {[dict get $r x1] + 100}]
         set lastwell $well
@@ -707,8 +733,9 @@ foreach pass {1 2} {
     # W48 L2 units as one finger each, mirrored about the row's centre.
     chan C0
     set slots {}
-    foreach {g d u} {ug3 up_mid 4 ug2 up_mid 2 vbp up_mid 4 vbp pref 2 ug1 up_mid 1 ug0 up_mid 1 vbr vbr 1
-                     ug1 up_mid 1 vbp pref 2 vbp up_mid 4 ug2 up_mid 2 ug3 up_mid 4} {
+    foreach {g d u} {tap - - ug3 up_mid 4 ug2 up_mid 2 tap - - vbp up_mid 4 vbp pref 2 tap - - ug1 up_mid 1 ug0 up_mid 1
+                     vbr vbr 1 ug1 up_mid 1 tap - - vbp pref 2 vbp up_mid 4 tap - - ug2 up_mid 2 ug3 up_mid 4 tap - -} {
+        if {$g eq "tap"} { lappend slots tap; continue }
         lappend slots [list [list $P [expr {48*$u}] 2 $u $g vdd $d]]
     }
     row upsrc p 0 C0 C1 [rowplan $slots 0]
