@@ -352,6 +352,12 @@ proc wideof {net} {
     return 0
 }
 proc trunkx {net} {
+    if {[info exists ::colof] && [dict exists $::colof $net]} {
+        set c [dict get $::colof $net]
+        set x $::trunkx0
+        for {set i 0} {$i < $c} {incr i} { set x [expr {$x + [lindex $::colw $i]}] }
+        return [expr {$x + [lindex $::colw $c]/2}]
+    }
     set x $::trunkx0
     foreach n $::trunklist {
         set p [expr {160 + 2*[wideof $n]}]
@@ -639,7 +645,11 @@ foreach pass {1 2} {
     }
     set trunknets $trunklist
     set xstart [expr {$trunkx0 + 220}]
-    foreach n $trunklist { set xstart [expr {$xstart + 160 + 2*[wideof $n]}] }
+    if {$pass == 2} {
+        foreach w $colw { set xstart [expr {$xstart + $w}] }
+    } else {
+        foreach n $trunklist { set xstart [expr {$xstart + 160 + 2*[wideof $n]}] }
+    }
     # The first pass does not know every trunk yet; it leaves room for them all.
     if {$pass == 1} { set xstart [expr {$xstart + 100*160}] }
     array unset stubs
@@ -911,6 +921,49 @@ foreach pass {1 2} {
         set trunklist $finaltrunks
         set trunknets $finaltrunks
         foreach ch $channels { assign $ch }
+
+        # Trunks whose channels lie apart share a column.
+        set span [dict create]
+        foreach ch $channels {
+            set i [lsearch $channels $ch]
+            foreach n [dict keys $trackoff($ch)] {
+                if {[lsearch $finaltrunks $n] < 0} continue
+                if {[dict exists $span $n]} {
+                    lassign [dict get $span $n] a b
+                    dict set span $n [list [expr {min($a, $i)}] [expr {max($b, $i)}]]
+                } else {
+                    dict set span $n [list $i $i]
+                }
+            }
+        }
+        set colof [dict create]
+        set colw {}
+        set cols {}
+        foreach n $finaltrunks {
+            set alone [expr {[lsearch {vdd vss} $n] >= 0 || [wideof $n] > 0 || ![dict exists $span $n]}]
+            if {!$alone} { lassign [dict get $span $n] a b }
+            set found -1
+            if {!$alone} {
+                set c 0
+                foreach members $cols {
+                    set ok 1
+                    foreach m $members {
+                        if {[lsearch {vdd vss} $m] >= 0 || [wideof $m] > 0 || ![dict exists $span $m]} { set ok 0; break }
+                        lassign [dict get $span $m] ma mb
+                        if {!($b < $ma || $a > $mb)} { set ok 0; break }
+                    }
+                    if {$ok} { set found $c; break }
+                    incr c
+                }
+            }
+            if {$found < 0} {
+                set found [llength $cols]
+                lappend cols {}
+                lappend colw [expr {160 + 2*[wideof $n]}]
+            }
+            lset cols $found [concat [lindex $cols $found] $n]
+            dict set colof $n $found
+        }
     }
 }
 
@@ -937,7 +990,7 @@ foreach n $ports {
 
 select top cell
 puts "cell bbox [box values]"
-puts "trunks [llength $trunklist] $trunklist"
+puts "trunks [llength $trunklist] in [llength $colw] columns"
 foreach ch $channels { puts "channel $ch [expr {$chanh($ch)/200.0}] um" }
 puts "xstart [expr {$xstart/200.0}]"
 gds write $out/nahvel_cp.gds
