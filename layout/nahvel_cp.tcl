@@ -291,6 +291,7 @@ proc mosrow {name well yg gch sch plan flip} {
         set x [expr {[dict get $r x1] + 100}]
     }
     set ::rowext($name) [expr {abs($far - $yg)}]
+    set ::rowx1($name) $x
     # well tap strip beyond the gates
     if {$flip} { set ty [expr {$yg - 142}] } else { set ty [expr {$yg + 60}] }
     if {$well eq "p"} {
@@ -862,29 +863,30 @@ foreach pass {1 2} {
     # Each pmos slot stands over its nmos counterpart, as in the reference rows.
     chan C5
     set cols {}
-    lappend cols [list [list [list $P 12 4 2 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias]] \
+    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias]] \
         [list [list $N 4 4 1 nbias vss pbias]]]
-    lappend cols [list [list [list $P 12 4 2 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
+    lappend cols [list [list [list $P 12 4 1 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
     lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
-    lappend cols [list [list [list $P 48 4 8 pbias vdd tail_p]] [list [list $N 16 4 4 nbias vss tail_n]]]
+    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n]]]
     foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
-        lappend cols [list [list [list $PL 50 2 10 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
-        lappend cols [list [list [list $P 36 4 6 pbias vdd $top] [list $PL 10 0.5 2 casc_p $top $drain]] \
-            [list [list $N 16 4 4 mirror vss $bottom] [list $N 4 0.5 1 casc_n $bottom $drain]]]
+        lappend cols [list [list [list $PL 50 2 5 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
+        lappend cols [list [list [list $P 36 4 3 pbias vdd $top] [list $PL 10 0.5 1 casc_p $top $drain]] \
+            [list [list $N 16 4 2 mirror vss $bottom] [list $N 4 0.5 1 casc_n $bottom $drain]]]
     }
-    lappend cols [list [list [list $P 40 0.5 8 load_g vdd idle]] \
-        [list [list $N 20 1 4 stage1 vss idle] [list $N 0.42 0.15 1 enb vss stage1]]]
+    lappend cols [list [list [list $P 40 0.5 4 load_g vdd idle]] \
+        [list [list $N 20 1 2 stage1 vss idle] [list $N 0.42 0.15 1 enb vss stage1]]]
     lappend cols [list [list [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d]] \
         [list [list $N 4 4 1 nbias vss load_d]]]
     lappend cols [list [list [list $P 0.42 0.15 1 enb ibias nbias]] \
-        [list [list $N 20 4 5 ibias vss ibias] [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
+        [list [list $N 20 4 2 ibias vss ibias] [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
     lassign [pairplan $cols] ptop nbot
+    set buftop $ycur
     row pbuf p 0 C5 C6 $ptop
     chan C6
     row nbuf n 1 C7 C6 $nbot
-
-    # Resistors and MIM capacitors; each plate comes up on metal4.
     chan C7
+
+    # Resistors and MIM capacitors below the buffer; each plate comes up on metal4.
     set ptop [expr {$ycur - 400}]
     set x [resistor $xstart $ptop top 6 2 comp stage1 C7]
     set x [resistor [expr {$x + [U 2]}] $ptop top 12.5 4 load_g load_d C7 0.35]
