@@ -371,12 +371,16 @@ proc trunkx {net} {
 # TRACK ASSIGNMENT
 # Nets share a track where their spans are apart. A drop from above must not meet a
 # drop of another net from below, so the net dropping from above takes the higher track.
-set first {up_common dn_common}
+set first {up_common dn_common vdd up upb dn dnb}
 proc spans {ch} {
     set sp [dict create]
     foreach s $::stubs($ch) {
         lassign $s x y n
         dict lappend sp $n $x
+    }
+    foreach key [array names ::extend $ch,*] {
+        set n [lindex [split $key ,] 1]
+        if {![dict exists $sp $n]} { dict set sp $n {} }
     }
     foreach n [dict keys $sp] {
         set xs [dict get $sp $n]
@@ -724,7 +728,8 @@ foreach pass {1 2} {
     }
     set coreright [expr {max($cursor, $lastdrv) + 100}]
     foreach n {vcp_g vcn_g} { set extend(core_g,$n) [list $xstart $coreright] }
-    foreach n $edgeports { set extend(core_d,$n) [list 38 $coreright] }
+    # Supply tracks either side give each detector line the same neighbours.
+    foreach n [concat $edgeports vdd vss] { set extend(core_d,$n) [list 38 $coreright] }
     rail vdd $yd $xstart $coreright
     rail vss [expr {$yd + 2438}] $xstart $coreright
     rect nwell [expr {$xstart - 200}] [expr {$yg - 70}] [expr {$coreright + 200}] [expr {$yd + 1560}]
