@@ -361,7 +361,7 @@ proc trunkx {net} {
     }
     set x $::trunkx0
     foreach n $::trunklist {
-        set p [expr {160 + 2*[wideof $n]}]
+        set p [expr {140 + 2*[wideof $n]}]
         if {$n eq $net} { return [expr {$x + $p/2}] }
         set x [expr {$x + $p}]
     }
@@ -966,7 +966,7 @@ foreach pass {1 2} {
             if {$found < 0} {
                 set found [llength $cols]
                 lappend cols {}
-                lappend colw [expr {160 + 2*[wideof $n]}]
+                lappend colw [expr {140 + 2*[wideof $n]}]
             }
             lset cols $found [concat [lindex $cols $found] $n]
             dict set colof $n $found
@@ -998,8 +998,6 @@ foreach n $ports {
 select top cell
 puts "cell bbox [box values]"
 puts "trunks [llength $trunklist] in [llength $colw] columns"
-foreach ch $channels { puts "channel $ch [expr {$chanh($ch)/200.0}] um" }
-puts "xstart [expr {$xstart/200.0}]"
 gds write $out/nahvel_cp.gds
 cellname filepath nahvel_cp $out
 save
