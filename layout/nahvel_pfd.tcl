@@ -173,11 +173,15 @@ std dlygate4sd3_1 x22 9.20 4
 std dlygate4sd3_1 x23 12.88 4
 
 # SUPPLY RAILS
-# The full rails are drawn last, once the width is known.
+# The full rails are drawn last, once the width is known. Beside the rows they stand
+# clear of the device rows, whose tallest strips reach past the rows' own rails.
 set x_left -1.5
-set y_vdd 14.85
-set y_top 16.35
+set y_vdd 16.0
+set y_top 17.5
+set y_bottom -3.6
+set y_vss -2.05
 rect metal1 $x_left 13.36 [expr {$ends+0.46}] $y_vdd
+rect metal1 $x_left $y_vss [expr {$ends+0.46}] 0.15
 
 # inner row rails reach two metal2 straps left of the rows
 foreach y {5.44 10.88} {
@@ -203,7 +207,7 @@ set y_out 6.665
 set y_rst 7.315
 set y_far 10.155
 set y_qu_in 12.0
-set y_hold 15.85
+set y_hold 16.75
 
 # STANDARD CELL WIRING
 # delay chain links on metal1
@@ -355,8 +359,8 @@ set y_qin 6.2
 set y_xa 7.6
 set y_xb 8.4
 
-# device widths, as in the schematic
-array set w {inv_n 1.5 inv_p 1.6 pass_n 0.8 pass_p 3.6 out_n 3.45 out_p 6 lat_n 1.6 lat_p 2.25}
+# device widths, as in the schematic; the output stages per finger of two
+array set w {inv_n 3 inv_p 3.2 pass_n 1.6 pass_p 7.2 out_n 3.45 out_p 6 lat_n 3.2 lat_p 4.5}
 
 # ring: the ring side facing the channel; far: the ring side facing the rail
 proc nfet {name w cx {l 0.15}} {
@@ -365,7 +369,7 @@ proc nfet {name w cx {l 0.15}} {
     set x0 [expr {$cx-0.715-$l/2.0}]
     box [um $x0] [um $fb] [um $x0] [um $fb]
     magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l $l nf 1 guard 1 topc 1 botc 0
-    return [dict create cx $cx l $l bot [expr {$y_n-$w}] top $y_n gate [expr {$y_n+0.275}] \
+    return [dict create cx $cx l $l nf 1 bot [expr {$y_n-$w}] top $y_n gate [expr {$y_n+0.275}] \
         ring [expr {$y_n+0.785}] far $fb]
 }
 
@@ -375,20 +379,93 @@ proc pfet {name w cx {l 0.15}} {
     set x0 [expr {$cx-0.715-$l/2.0}]
     box [um $x0] [um $fb] [um $x0] [um $fb]
     magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l $l nf 1 guard 1 topc 0 botc 1
-    return [dict create cx $cx l $l bot $y_p top [expr {$y_p+$w}] gate [expr {$y_p-0.32}] \
+    return [dict create cx $cx l $l nf 1 bot $y_p top [expr {$y_p+$w}] gate [expr {$y_p-0.32}] \
         ring $fb far [expr {$y_p+$w+0.475}]]
+}
+
+# TWO-FINGER DEVICES
+# At L 0.15 the kit alternates the gate contacts of the fingers, one on the channel side
+# and one on the far side. A poly bar on the channel side joins the uncontacted finger,
+# and the cell is flipped so that the channel contact sits on side q (-1 left, +1 right).
+# The far contact blocks the strips on side -q, so only the strip on side q leaves on
+# metal1 towards the rail; the other outer strip joins it on metal2. The far contact is
+# widened to the least metal1 area.
+set finger 0.48
+set ring2 1.05
+
+proc nfet2 {name w cx q} {
+    global y_n finger ring2
+    set fb [expr {$y_n-$w-0.785}]
+    box [um [expr {$cx-$ring2}]] [um $fb] [um [expr {$cx-$ring2}]] [um $fb]
+    magic::gencell sky130::sky130_fd_pr__nfet_01v8 $name w $w l 0.15 nf 2 guard 1 topc 1 botc 0
+    if {$q < 0} { select cell $name; sideways; select clear }
+    rect poly [expr {$cx-0.405}] [expr {$y_n+0.11}] [expr {$cx+0.405}] [expr {$y_n+0.44}]
+    rect metal1 [expr {$cx-$q*0.385}] [expr {$y_n-$w-0.55}] [expr {$cx-$q*0.095}] [expr {$y_n-$w-0.16}]
+    return [dict create cx $cx l 0.15 nf 2 q $q bot [expr {$y_n-$w}] top $y_n \
+        gate [expr {$y_n+0.275}] gx [expr {$cx+$q*$finger/2.0}] ring [expr {$y_n+0.785}] far $fb]
+}
+
+proc pfet2 {name w cx q} {
+    global y_p finger ring2
+    set fb [expr {$y_p-0.83}]
+    box [um [expr {$cx-$ring2}]] [um $fb] [um [expr {$cx-$ring2}]] [um $fb]
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $w l 0.15 nf 2 guard 1 topc 0 botc 1
+    if {$q > 0} { select cell $name; sideways; select clear }
+    rect poly [expr {$cx-0.405}] [expr {$y_p-0.485}] [expr {$cx+0.405}] [expr {$y_p-0.13}]
+    rect metal1 [expr {$cx-$q*0.385}] [expr {$y_p+$w+0.205}] [expr {$cx-$q*0.095}] [expr {$y_p+$w+0.6}]
+    return [dict create cx $cx l 0.15 nf 2 q $q bot $y_p top [expr {$y_p+$w}] \
+        gate [expr {$y_p-0.32}] gx [expr {$cx+$q*$finger/2.0}] ring $fb far [expr {$y_p+$w+0.83}]]
+}
+
+# outer strips to the rail: the free one on metal1, the other through a metal2 bar at the far end
+proc src_rail2 {dev kind} {
+    global y_vdd y_vss finger
+    set cx [dict get $dev cx]
+    set xr [expr {$cx+[dict get $dev q]*$finger}]
+    if {$kind eq "n"} {
+        rect metal1 [expr {$xr-0.115}] $y_vss [expr {$xr+0.115}] [expr {[dict get $dev bot]+0.2}]
+        set yb [expr {[dict get $dev bot]+0.13}]
+    } else {
+        rect metal1 [expr {$xr-0.115}] [expr {[dict get $dev top]-0.2}] [expr {$xr+0.115}] $y_vdd
+        set yb [expr {[dict get $dev top]-0.13}]
+    }
+    tie $xr [dict get $dev far]
+    via1 [expr {$cx-$finger}] $yb h h
+    via1 [expr {$cx+$finger}] $yb h h
+    wire metal2 0.2 [expr {$cx-$finger}] $yb [expr {$cx+$finger}] $yb
+}
+
+# middle strips (drains) joined on metal2 through the channel
+proc drains2 {ndev pdev} {
+    set cx [dict get $ndev cx]
+    set y1 [expr {[dict get $ndev top]-0.15}]
+    set y2 [expr {[dict get $pdev bot]+0.15}]
+    via1 $cx $y1 h h
+    via1 $cx $y2 h h
+    wire metal2 0.2 $cx $y1 $cx $y2
+    return $cx
+}
+
+# channel contacts joined straight on metal1, with a stub to a via on side q
+proc gates2 {ndev pdev y_stub {reach 0.5}} {
+    set gx [dict get $ndev gx]
+    wire metal1 0.2 $gx [dict get $ndev gate] $gx [dict get $pdev gate]
+    set xs [expr {[dict get $ndev cx]+[dict get $ndev q]*$reach}]
+    rect metal1 $gx [expr {$y_stub-0.13}] $xs [expr {$y_stub+0.13}]
+    via1 $xs $y_stub h v
+    return $xs
 }
 
 # source strip to its rail, with the guard ring contacted where the strip
 # crosses it; s is the side of the drain (-1 left, +1 right)
 proc src_rail {dev s kind} {
-    global y_vdd
+    global y_vdd y_vss
     set cx [dict get $dev cx]
     set h [expr {[dict get $dev l]/2.0}]
     set xa [expr {$cx-$s*($h+0.26)}]
     set xb [expr {$cx-$s*($h+0.03)}]
     if {$kind eq "n"} {
-        rect metal1 $xa 0.15 $xb [expr {[dict get $dev bot]+0.2}]
+        rect metal1 $xa $y_vss $xb [expr {[dict get $dev bot]+0.2}]
     } else {
         rect metal1 $xa [expr {[dict get $dev top]-0.2}] $xb $y_vdd
     }
@@ -429,32 +506,41 @@ proc gates {ndev pdev s y_stub {reach 0.5}} {
 
 # one driver pair, with an NMOS gate load on each output
 proc pair {x0 names y_stub_a y_stub_b in_y out_a out_b label_index} {
-    global col y_up_h y_qn y_qin y_xa y_xb y_top w
+    global col y_up_h y_qn y_qin y_xa y_xb y_top w pair_pitch
     lassign $names inv_p inv_n pass_n pass_p out_pa out_na out_pb out_nb lat_pb lat_nb lat_pa lat_na load_a load_b
 
-    set wl $col
-    set c0 [expr {$x0+$wl/2.0}]
-    for {set k 1} {$k <= 6} {incr k} { set c($k) [expr {$x0+$wl+($k-1)*$col+$col/2.0}] }
-    set c7 [expr {$x0+$wl+6*$col+$wl/2.0}]
+    # column centres, the two-finger output stages a wider pitch
+    set c0 [expr {$x0+$col/2.0}]
+    set x [expr {$c0}]
+    foreach k {1 2 3 4 5 6 7} {
+        set x [expr {$x+[lindex $pair_pitch [expr {$k-1}]]}]
+        set c($k) $x
+    }
+    set c7 $c(7)
 
     # devices, half A (s=-1) left of the axis, half B (s=+1) right
     set n1 [nfet $lat_na $w(lat_n) $c(1)];  set p1 [pfet $lat_pa $w(lat_p) $c(1)]
-    set n2 [nfet $out_na $w(out_n) $c(2)];  set p2 [pfet $out_pa $w(out_p) $c(2)]
+    set n2 [nfet2 $out_na $w(out_n) $c(2) 1];  set p2 [pfet2 $out_pa $w(out_p) $c(2) 1]
     set n3 [nfet $inv_n $w(inv_n) $c(3)];   set p3 [pfet $inv_p $w(inv_p) $c(3)]
     set n4 [nfet $pass_n $w(pass_n) $c(4)]; set p4 [pfet $pass_p $w(pass_p) $c(4)]
-    set n5 [nfet $out_nb $w(out_n) $c(5)];  set p5 [pfet $out_pb $w(out_p) $c(5)]
+    set n5 [nfet2 $out_nb $w(out_n) $c(5) -1];  set p5 [pfet2 $out_pb $w(out_p) $c(5) -1]
     set n6 [nfet $lat_nb $w(lat_n) $c(6)];  set p6 [pfet $lat_pb $w(lat_p) $c(6)]
 
     # stages: sources to rails, drains joined, gates joined
-    foreach k {1 2 3 5 6} s {-1 -1 -1 1 1} {
+    foreach k {1 3 6} s {-1 -1 1} {
         src_rail [set n$k] $s n
         src_rail [set p$k] $s p
         set xd($k) [drains [set n$k] [set p$k] $s]
     }
+    foreach k {2 5} {
+        src_rail2 [set n$k] n
+        src_rail2 [set p$k] p
+        set xd($k) [drains2 [set n$k] [set p$k]]
+    }
     set xg(1) [gates $n1 $p1 -1 $y_stub_b]
-    set xg(2) [gates $n2 $p2 -1 $y_qn]
+    set xg(2) [gates2 $n2 $p2 $y_qn]
     set xg(3) [gates $n3 $p3 -1 $y_qin]
-    set xg(5) [gates $n5 $p5 1 $y_qn]
+    set xg(5) [gates2 $n5 $p5 $y_qn]
     set xg(6) [gates $n6 $p6 1 $y_stub_a]
 
     # pass gate: source and drain strips joined on metal2, gates tied across
@@ -525,12 +611,12 @@ proc pair {x0 names y_stub_a y_stub_b in_y out_a out_b label_index} {
 
 # ring contacted at its far side and strapped to the rail, for a device without a rail source
 proc ring_rail {dev kind} {
-    global y_vdd
+    global y_vdd y_vss
     set cx [dict get $dev cx]
     set far [dict get $dev far]
     tie $cx $far
     if {$kind eq "n"} {
-        rect metal1 [expr {$cx-0.13}] 0.15 [expr {$cx+0.13}] [expr {$far+0.2}]
+        rect metal1 [expr {$cx-0.13}] $y_vss [expr {$cx+0.13}] [expr {$far+0.2}]
     } else {
         rect metal1 [expr {$cx-0.13}] [expr {$far-0.2}] [expr {$cx+0.13}] $y_vdd
     }
@@ -553,12 +639,12 @@ proc flop {e o names half y_in} {
     }
 
     # devices
-    set p1 [pfet $m2 1 $c(1)];          set n1 [nfet $m3 2 $c(1)]
-    set p2 [pfet $m1 1 $c(2)];          set n2 [nfet $m4 3 $c(2)]
-    set p3 [pfet $m6 3 $c(3)];          set n3 [nfet $m5 3 $c(3)]
+    set p1 [pfet $m2 2 $c(1)];          set n1 [nfet $m3 4 $c(1)]
+    set p2 [pfet $m1 2 $c(2)];          set n2 [nfet $m4 6 $c(2)]
+    set p3 [pfet $m6 6 $c(3)];          set n3 [nfet $m5 6 $c(3)]
     set p4 [pfet $mb 0.42 $c(4) 1]
     set p5 [pfet $m9 0.42 $c(5) 1];     set n5 [nfet $ma 0.42 $c(5) 1]
-    set p6 [pfet $m7 4 $c(6)];          set n6 [nfet $m8 2 $c(6)]
+    set p6 [pfet $m7 8 $c(6)];          set n6 [nfet $m8 4 $c(6)]
 
     # rails and rings
     src_rail $n1 $i n;  ring_rail $p1 p
@@ -626,9 +712,9 @@ proc reset_gate {x_axis} {
     global col y_nn y_rst y_hold
     set r1 [expr {$x_axis-$col}]
     set r3 [expr {$x_axis+$col}]
-    set pa [pfet XMR1 3 $r1];       set na [nfet XMR4 0.42 $r1]
-    set pb [pfet XMR3 1 $x_axis];   set nb [nfet XMR6 0.42 $x_axis]
-    set pc [pfet XMR2 3 $r3];       set nc [nfet XMR5 0.42 $r3]
+    set pa [pfet XMR1 6 $r1];       set na [nfet XMR4 0.42 $r1]
+    set pb [pfet XMR3 2 $x_axis];   set nb [nfet XMR6 0.42 $x_axis]
+    set pc [pfet XMR2 6 $r3];       set nc [nfet XMR5 0.42 $r3]
 
     src_rail $pa 1 p;   ring_rail $na n
     src_rail $pb -1 p;  src_rail $nb -1 n
@@ -745,13 +831,17 @@ via2 $x_qu_up $y_qu_in
 set up_names {XMu1 XMu2 XMu3 XMu4 XMu5 XMu6 XMu7 XMu8 XMu9 XMuA XMuB XMuC XMX0 XMX1}
 set dn_names {XMd1 XMd2 XMd3 XMd4 XMd5 XMd6 XMd7 XMd8 XMd9 XMdA XMdB XMdC XMY0 XMY1}
 set x_pairs [expr {$x_core_end+1.4}]
+set pair_wide [expr {$col+2*($ring2-0.79)}]
+set pair_pitch [list $col [expr {($col+$pair_wide)/2}] [expr {($col+$pair_wide)/2}] $col \
+    [expr {($col+$pair_wide)/2}] [expr {($col+$pair_wide)/2}] $col]
+set pair_w [expr {8*$col+4*($ring2-0.79)}]
 lassign [pair $x_pairs $up_names $y_stub_in [expr {$y_stub_in+0.8}] $y_qu_in up upb 6] x_upin x_upend
-lassign [pair [expr {$x_pairs+8*$col}] $dn_names $y_stub_in [expr {$y_stub_in+0.8}] $y_qd_in dn dnb 8] x_dnin x_dnend
+lassign [pair [expr {$x_pairs+$pair_w}] $dn_names $y_stub_in [expr {$y_stub_in+0.8}] $y_qd_in dn dnb 8] x_dnin x_dnend
 
 # outputs to the driver inputs
 # qd crosses the up pair to reach its own, so qu runs on past its input as an open
 # stub. Each fF between them skews up against dn by a few ps.
-set qu_stub 9.7
+set qu_stub [expr {9.7+0.48*($pair_w-8*$col)}]
 wire metal3 0.3 $x_qu_up $y_qu_in [expr {$x_upin+$qu_stub}] $y_qu_in
 wire metal3 0.3 $x_qd_up $y_qd_in $x_dnin $y_qd_in
 
@@ -761,13 +851,13 @@ wire metal4 0.4 [expr {$x_dnend-0.5}] $y_xb [expr {$x_dnend-0.5}] [expr {$y_xb-$
 
 # P row well over the core and both pairs, and the full rails
 set x_right [expr {$x_dnend+$col/2.0+1.6}]
-rect nwell [expr {$x_core-0.1}] 6.7 [expr {$x_dnend+$col/2.0+1.15}] 15.265
-rect metal1 $x_left -1.5 $x_right 0.15
+rect nwell [expr {$x_core-0.1}] 6.7 [expr {$x_dnend+$col/2.0+1.15}] 16.7
+rect metal1 $x_left $y_bottom $x_right $y_vss
 rect metal1 $x_left $y_vdd $x_right $y_top
 
 # SUPPLY PORTS
 port_label vdd metal1 $x_left [expr {$y_top-0.6}] [expr {$x_left+1.0}] $y_top 1 inout
-port_label vss metal1 $x_left -1.5 [expr {$x_left+1.0}] -0.9 2 inout
+port_label vss metal1 $x_left $y_bottom [expr {$x_left+1.0}] [expr {$y_bottom+0.6}] 2 inout
 
 # WRITE
 select top cell
