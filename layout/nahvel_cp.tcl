@@ -440,6 +440,33 @@ proc assign {ch} {
         foreach n $track { dict set placed $n [llength $tracks] }
         lappend tracks $track
     }
+    # Pair neighbouring tracks, one on metal2 and one on metal4 at the same height,
+    # where no drop of one net meets a pad of the other.
+    set layer [dict create]
+    foreach n $nets { dict set layer $n m2 }
+    if {[lsearch $::twolayer $ch] >= 0} {
+        set merged {}
+        set i 0
+        while {$i < [llength $tracks]} {
+            set t [lindex $tracks $i]
+            set u [lindex $tracks [expr {$i + 1}]]
+            if {$u ne "" && [pairable $ch $t $u $above]} {
+                foreach n $u { dict set layer $n m4 }
+                lappend merged [concat $t $u]
+                incr i 2
+            } else {
+                lappend merged $t
+                incr i
+            }
+        }
+        set tracks $merged
+        set i 0
+        foreach t $tracks {
+            foreach n $t { dict set placed $n $i }
+            incr i
+        }
+    }
+    set ::tracklayer($ch) $layer
     set h 0
     set ys {}
     foreach t $tracks {
@@ -455,12 +482,36 @@ proc assign {ch} {
     set ::trackoff($ch) $off
 }
 
+set twolayer {C1 C2 C3 C4 C5 C6 C7}
+proc pairable {ch t u above} {
+    foreach n [concat $t $u] {
+        if {[wideof $n] > 0 || [lsearch $::edgeports $n] >= 0} { return 0 }
+    }
+    foreach a $t {
+        foreach b $u {
+            if {[lsearch [dict get $above $a] $b] >= 0 || [lsearch [dict get $above $b] $a] >= 0} { return 0 }
+        }
+    }
+    set xt {}; set xu {}
+    foreach s $::stubs($ch) {
+        lassign $s x y n kind
+        if {$kind eq "m4"} { return 0 }
+        if {[lsearch $t $n] >= 0} { lappend xt $x }
+        if {[lsearch $u $n] >= 0} { lappend xu $x }
+    }
+    foreach a $xt {
+        foreach b $xu { if {abs($a - $b) < 150} { return 0 } }
+    }
+    return 1
+}
+
 # The detector's four lines enter at the left edge; their tracks are drawn to one length.
 set edgeports {up upb dn dnb}
 proc channelm4 {ch} {
     set off $::trackoff($ch)
     set sp [spans $ch]
     foreach n [lsort [dict keys $off]] {
+        set tl [dict get $::tracklayer($ch) $n]
         set hw [expr {32 + [wideof $n]/2}]
         set ty [expr {$::chantop($ch) - [dict get $off $n]}]
         lassign [dict get $sp $n] lo hi
@@ -475,7 +526,7 @@ proc channelm4 {ch} {
             } else {
                 vwire $sx $sy $ty
             }
-            via2 $sx $ty
+            if {$tl eq "m4"} { via3 $sx $ty } else { via2 $sx $ty }
             lappend xs $sx
         }
         if {[lsearch $::edgeports $n] >= 0} {
@@ -485,15 +536,15 @@ proc channelm4 {ch} {
         }
         if {[lsearch $::trunknets $n] >= 0} {
             set tx [trunkx $n]
-            via2 $tx $ty
+            if {$tl eq "m4"} { via3 $tx $ty } else { via2 $tx $ty }
             lappend ::trunkpts($n) $ty
         }
-        rect m2 [expr {$lo + [wideof $n]}] [expr {$ty-$hw}] [expr {$hi - [wideof $n]}] [expr {$ty+$hw}]
+        rect $tl [expr {$lo + [wideof $n]}] [expr {$ty-$hw}] [expr {$hi - [wideof $n]}] [expr {$ty+$hw}]
         # Named tracks give the extracted netlist the schematic's names for inner nets.
         if {[lsearch $::ports $n] < 0 && [lsearch $::edgeports $n] < 0} {
             set lx [lindex $xs 0]
             box values [expr {$lx-38}] [expr {$ty-32}] [expr {$lx+38}] [expr {$ty+32}]
-            label $n c m2
+            label $n c $tl
         }
     }
 }
