@@ -793,7 +793,11 @@ foreach pass {1 2} {
     # CASCODE LEVEL RESISTORS
     set rx [expr {$coreright + [U 3]}]
     set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 rsp vdd C0] + [U 2]}]
-    set rx [resistor $rx [expr {$ycur + 150}] bot 18.75 4 vss rsn C0]
+    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 vss rsn C0] + [U 2]}]
+
+    # BUFFER RESISTORS
+    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 6 2 comp stage1 C0] + [U 2]}]
+    set rx [resistor $rx [expr {$ycur + 150}] bot 12.5 4 load_g load_d C0 0.35]
     set cellright [expr {$rx + [U 1]}]
 
     # UP SOURCES
@@ -805,7 +809,38 @@ foreach pass {1 2} {
         if {$g eq "tap"} { lappend slots tap; continue }
         lappend slots [list [list $P [expr {48*$u}] 2 $u $g vdd $d]]
     }
+    set upgate [expr {$ycur - 300}]
     row upsrc p 0 C0 C1 [rowplan $slots 0]
+
+    # BUFFER CAPACITORS
+    # The capacitors lie over the source fingers, which carry no metal3; each plate
+    # comes up on metal4 to the channel above.
+    # Each capacitor moves right until its plates' drops clear every other drop.
+    set ptop [expr {$upgate - 76 - [U 1.5]}]
+    set x [expr {$xstart + [U 4]}]
+    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
+        set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
+        set geo [dict get $info geo]
+        lassign [extent $geo metal3] mx0 my0 mx1 my1
+        lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
+        set tx [expr {($a + $c)/2 - $mx0}]
+        set ty [expr {$d - 100 - $my1}]
+        lassign [lindex [dict get $geo via3] 0] a b c d
+        set bx [expr {($a + $c)/2 - $mx0}]
+        set by [expr {$d - 60 - $my1}]
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach s $stubs(C0) {
+                set sx [lindex $s 0]
+                if {abs($sx - $x - $tx) < 200 || abs($sx - $x - $bx) < 200} { set clear 0; incr x 40; break }
+            }
+        }
+        place $info [expr {$x - $mx0}] [expr {$ptop - $my1}]
+        stub C0 [expr {$x + $tx}] [expr {$ptop + $ty}] $top bot m4
+        stub C0 [expr {$x + $bx}] [expr {$ptop + $by}] $bot bot m4
+        set x [expr {$x + $mx1 - $mx0 + [U 3]}]
+    }
 
     # DOWN SINKS
     # W8 L2 units, mirrored as the sources.
@@ -941,25 +976,6 @@ foreach pass {1 2} {
     chan C6
     row nbuf n 1 C7 C6 $nbot
     chan C7
-
-    # Resistors and MIM capacitors below the buffer; each plate comes up on metal4.
-    set ptop [expr {$ycur - 400}]
-    set x [resistor $xstart $ptop top 6 2 comp stage1 C7]
-    set x [resistor [expr {$x + [U 2]}] $ptop top 12.5 4 load_g load_d C7 0.35]
-    set x [expr {$x + [U 3]}]
-    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
-        set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
-        set geo [dict get $info geo]
-        lassign [extent $geo metal3] mx0 my0 mx1 my1
-        set cx [expr {$x + [U 1] - $mx0}]
-        set cy [expr {$ptop - $my1}]
-        place $info $cx $cy
-        lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
-        stub C7 [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 100}] $top bot m4
-        lassign [lindex [dict get $geo via3] 0] a b c d
-        stub C7 [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 60}] $bot bot m4
-        set x [expr {$cx + $mx1 + [U 3]}]
-    }
 
     # CHANNELS AND TRUNKS
     if {$pass == 1} {
