@@ -407,8 +407,16 @@ proc assign {ch} {
             }
         }
     }
+    # Nets that come up from a capacitor on metal4 take the lowest tracks, so that
+    # their metal4 drops cross no other track.
+    set capnets {}
+    foreach s $::stubs($ch) {
+        if {[lindex $s 3] eq "m4" && [lsearch $capnets [lindex $s 2]] < 0} { lappend capnets [lindex $s 2] }
+    }
     set placed [dict create]
     set tracks {}
+    set layer [dict create]
+    foreach n $nets { dict set layer $n m2 }
     while {[dict size $placed] < [llength $nets]} {
         set cands {}
         foreach n $nets {
@@ -418,6 +426,7 @@ proc assign {ch} {
             if {$ok} {
                 set rank [lsearch $::first $n]
                 if {$rank < 0} { set rank 99 }
+                if {[lsearch $capnets $n] >= 0} { set rank 100 }
                 lappend cands [list $rank [lindex [dict get $sp $n] 0] $n]
             }
         }
@@ -437,34 +446,26 @@ proc assign {ch} {
             }
             if {$free} { lappend track $n; lappend segs [list $lo $hi $n] }
         }
-        foreach n $track { dict set placed $n [llength $tracks] }
-        lappend tracks $track
-    }
-    # Pair neighbouring tracks, one on metal2 and one on metal4 at the same height,
-    # where no drop of one net meets a pad of the other.
-    set layer [dict create]
-    foreach n $nets { dict set layer $n m2 }
-    if {[lsearch $::twolayer $ch] >= 0} {
-        set merged {}
-        set i 0
-        while {$i < [llength $tracks]} {
-            set t [lindex $tracks $i]
-            set u [lindex $tracks [expr {$i + 1}]]
-            if {$u ne "" && [pairable $ch $t $u $above]} {
-                foreach n $u { dict set layer $n m4 }
-                lappend merged [concat $t $u]
-                incr i 2
-            } else {
-                lappend merged $t
-                incr i
+        # A metal4 track at the same height takes further nets whose pads clear the
+        # metal2 track's pads.
+        set upper {}
+        if {[lsearch $::twolayer $ch] >= 0 && [m4ok $ch $track "" $placed]} {
+            set usegs {}
+            foreach c $cands {
+                set n [lindex $c 2]
+                if {[lsearch $track $n] >= 0 || ![m4ok $ch $track $n $placed]} continue
+                lassign [dict get $sp $n] lo hi
+                set free 1
+                foreach sg $usegs {
+                    lassign $sg slo shi
+                    if {!($lo > $shi + 60 || $hi < $slo - 60)} { set free 0; break }
+                }
+                if {$free} { lappend upper $n; lappend usegs [list $lo $hi] }
             }
         }
-        set tracks $merged
-        set i 0
-        foreach t $tracks {
-            foreach n $t { dict set placed $n $i }
-            incr i
-        }
+        foreach n $track { dict set placed $n [llength $tracks] }
+        foreach n $upper { dict set placed $n [llength $tracks]; dict set layer $n m4 }
+        lappend tracks [concat $track $upper]
     }
     set ::tracklayer($ch) $layer
     set h 0
@@ -482,25 +483,33 @@ proc assign {ch} {
     set ::trackoff($ch) $off
 }
 
-set twolayer {C1 C2 C3 C4 C5 C6 C7}
-proc pairable {ch t u above} {
-    foreach n [concat $t $u] {
-        if {[wideof $n] > 0 || [lsearch $::edgeports $n] >= 0} { return 0 }
-    }
-    foreach a $t {
-        foreach b $u {
-            if {[lsearch [dict get $above $a] $b] >= 0 || [lsearch [dict get $above $b] $a] >= 0} { return 0 }
+# up_common and dn_common keep their tracks to themselves, and no metal4 track
+# crosses a capacitor's drop to a track at or above it.
+set twolayer {C0 C1 C2 C3 C4 C5 C6 C7}
+set alone {up_common dn_common}
+proc m4ok {ch track n placed} {
+    if {$n eq ""} {
+        foreach m $track {
+            if {[wideof $m] > 0 || [lsearch $::alone $m] >= 0} { return 0 }
         }
+        return 1
     }
-    set xt {}; set xu {}
+    if {[wideof $n] > 0 || [lsearch $::edgeports $n] >= 0 || [lsearch $::alone $n] >= 0} { return 0 }
+    set xs {}; set xt {}; set x4 {}
     foreach s $::stubs($ch) {
-        lassign $s x y n kind
-        if {$kind eq "m4"} { return 0 }
-        if {[lsearch $t $n] >= 0} { lappend xt $x }
-        if {[lsearch $u $n] >= 0} { lappend xu $x }
+        lassign $s x y m kind
+        if {$m eq $n} {
+            if {$kind eq "m4"} { return 0 }
+            lappend xs $x
+        } elseif {$kind eq "m4" && ([dict exists $placed $m] || [lsearch $track $m] >= 0)} {
+            lappend x4 $x
+        }
+        if {[lsearch $track $m] >= 0} { lappend xt $x }
     }
-    foreach a $xt {
-        foreach b $xu { if {abs($a - $b) < 150} { return 0 } }
+    lassign [dict get [spans $ch] $n] lo hi
+    foreach x $x4 { if {$x > $lo - 100 && $x < $hi + 100} { return 0 } }
+    foreach a $xs {
+        foreach b $xt { if {abs($a - $b) < 150} { return 0 } }
     }
     return 1
 }
@@ -958,7 +967,7 @@ foreach pass {1 2} {
         [list [list $N 4 4 1 nbias vss pbias]]]
     lappend cols [list [list [list $P 12 4 1 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
     lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
-    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n]]]
+    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n] [list $N 20 4 2 ibias vss ibias]]]
     foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
         lappend cols [list [list [list $PL 50 2 5 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
         lappend cols [list [list [list $P 36 4 3 pbias vdd $top] [list $PL 10 0.5 1 casc_p $top $drain]] \
@@ -969,7 +978,7 @@ foreach pass {1 2} {
     lappend cols [list [list [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d]] \
         [list [list $N 4 4 1 nbias vss load_d]]]
     lappend cols [list [list [list $P 0.42 0.15 1 enb ibias nbias]] \
-        [list [list $N 20 4 2 ibias vss ibias] [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
+        [list [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
     lassign [pairplan $cols] ptop nbot
     set buftop $ycur
     row pbuf p 0 C5 C6 $ptop
