@@ -963,9 +963,8 @@ foreach pass {1 2} {
     # Each pmos slot stands over its nmos counterpart, as in the reference rows.
     chan C5
     set cols {}
-    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias]] \
-        [list [list $N 4 4 1 nbias vss pbias]]]
-    lappend cols [list [list [list $P 12 4 1 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
+    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias] [list $P 12 4 1 pbias vdd casc_n]] \
+        [list [list $N 4 4 1 nbias vss pbias] [list $N 1 6 1 casc_n vss casc_n]]]
     lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
     lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n] [list $N 20 4 2 ibias vss ibias]]]
     foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
