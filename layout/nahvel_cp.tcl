@@ -483,7 +483,8 @@ proc assign {ch} {
     set ::trackoff($ch) $off
 }
 
-# up_common and dn_common keep their tracks to themselves, and no metal4 track
+# Below the core, each track height can carry a metal4 track over the metal2 one.
+# up_common and dn_common keep their height to themselves, and no metal4 track
 # crosses a capacitor's drop to a track at or above it.
 set twolayer {C0 C1 C2 C3 C4 C5 C6 C7}
 set alone {up_common dn_common}
@@ -822,9 +823,9 @@ foreach pass {1 2} {
     row upsrc p 0 C0 C1 [rowplan $slots 0]
 
     # BUFFER CAPACITORS
-    # The capacitors lie over the source fingers, which carry no metal3; each plate
-    # comes up on metal4 to the channel above.
-    # Each capacitor moves right until its plates' drops clear every other drop.
+    # The capacitors lie over the source fingers, which carry no metal3, and each plate
+    # comes up on metal4 to the channel above. A capacitor moves right until its drops
+    # clear every other drop in that channel.
     set ptop [expr {$upgate - 76 - [U 1.5]}]
     set x [expr {$xstart + [U 4]}]
     foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
