@@ -407,8 +407,16 @@ proc assign {ch} {
             }
         }
     }
+    # Nets that come up from a capacitor on metal4 take the lowest tracks, so that
+    # their metal4 drops cross no other track.
+    set capnets {}
+    foreach s $::stubs($ch) {
+        if {[lindex $s 3] eq "m4" && [lsearch $capnets [lindex $s 2]] < 0} { lappend capnets [lindex $s 2] }
+    }
     set placed [dict create]
     set tracks {}
+    set layer [dict create]
+    foreach n $nets { dict set layer $n m2 }
     while {[dict size $placed] < [llength $nets]} {
         set cands {}
         foreach n $nets {
@@ -418,6 +426,7 @@ proc assign {ch} {
             if {$ok} {
                 set rank [lsearch $::first $n]
                 if {$rank < 0} { set rank 99 }
+                if {[lsearch $capnets $n] >= 0} { set rank 100 }
                 lappend cands [list $rank [lindex [dict get $sp $n] 0] $n]
             }
         }
@@ -437,9 +446,28 @@ proc assign {ch} {
             }
             if {$free} { lappend track $n; lappend segs [list $lo $hi $n] }
         }
+        # A metal4 track at the same height takes further nets whose pads clear the
+        # metal2 track's pads.
+        set upper {}
+        if {[lsearch $::twolayer $ch] >= 0 && [m4ok $ch $track "" $placed]} {
+            set usegs {}
+            foreach c $cands {
+                set n [lindex $c 2]
+                if {[lsearch $track $n] >= 0 || ![m4ok $ch $track $n $placed]} continue
+                lassign [dict get $sp $n] lo hi
+                set free 1
+                foreach sg $usegs {
+                    lassign $sg slo shi
+                    if {!($lo > $shi + 60 || $hi < $slo - 60)} { set free 0; break }
+                }
+                if {$free} { lappend upper $n; lappend usegs [list $lo $hi] }
+            }
+        }
         foreach n $track { dict set placed $n [llength $tracks] }
-        lappend tracks $track
+        foreach n $upper { dict set placed $n [llength $tracks]; dict set layer $n m4 }
+        lappend tracks [concat $track $upper]
     }
+    set ::tracklayer($ch) $layer
     set h 0
     set ys {}
     foreach t $tracks {
@@ -455,12 +483,45 @@ proc assign {ch} {
     set ::trackoff($ch) $off
 }
 
+# Below the core, each track height can carry a metal4 track over the metal2 one.
+# up_common and dn_common keep their height to themselves, and no metal4 track
+# crosses a capacitor's drop to a track at or above it.
+set twolayer {C0 C1 C2 C3 C4 C5 C6 C7}
+set alone {up_common dn_common}
+proc m4ok {ch track n placed} {
+    if {$n eq ""} {
+        foreach m $track {
+            if {[wideof $m] > 0 || [lsearch $::alone $m] >= 0} { return 0 }
+        }
+        return 1
+    }
+    if {[wideof $n] > 0 || [lsearch $::edgeports $n] >= 0 || [lsearch $::alone $n] >= 0} { return 0 }
+    set xs {}; set xt {}; set x4 {}
+    foreach s $::stubs($ch) {
+        lassign $s x y m kind
+        if {$m eq $n} {
+            if {$kind eq "m4"} { return 0 }
+            lappend xs $x
+        } elseif {$kind eq "m4" && ([dict exists $placed $m] || [lsearch $track $m] >= 0)} {
+            lappend x4 $x
+        }
+        if {[lsearch $track $m] >= 0} { lappend xt $x }
+    }
+    lassign [dict get [spans $ch] $n] lo hi
+    foreach x $x4 { if {$x > $lo - 100 && $x < $hi + 100} { return 0 } }
+    foreach a $xs {
+        foreach b $xt { if {abs($a - $b) < 150} { return 0 } }
+    }
+    return 1
+}
+
 # The detector's four lines enter at the left edge; their tracks are drawn to one length.
 set edgeports {up upb dn dnb}
 proc channelm4 {ch} {
     set off $::trackoff($ch)
     set sp [spans $ch]
     foreach n [lsort [dict keys $off]] {
+        set tl [dict get $::tracklayer($ch) $n]
         set hw [expr {32 + [wideof $n]/2}]
         set ty [expr {$::chantop($ch) - [dict get $off $n]}]
         lassign [dict get $sp $n] lo hi
@@ -475,7 +536,7 @@ proc channelm4 {ch} {
             } else {
                 vwire $sx $sy $ty
             }
-            via2 $sx $ty
+            if {$tl eq "m4"} { via3 $sx $ty } else { via2 $sx $ty }
             lappend xs $sx
         }
         if {[lsearch $::edgeports $n] >= 0} {
@@ -485,15 +546,15 @@ proc channelm4 {ch} {
         }
         if {[lsearch $::trunknets $n] >= 0} {
             set tx [trunkx $n]
-            via2 $tx $ty
+            if {$tl eq "m4"} { via3 $tx $ty } else { via2 $tx $ty }
             lappend ::trunkpts($n) $ty
         }
-        rect m2 [expr {$lo + [wideof $n]}] [expr {$ty-$hw}] [expr {$hi - [wideof $n]}] [expr {$ty+$hw}]
+        rect $tl [expr {$lo + [wideof $n]}] [expr {$ty-$hw}] [expr {$hi - [wideof $n]}] [expr {$ty+$hw}]
         # Named tracks give the extracted netlist the schematic's names for inner nets.
         if {[lsearch $::ports $n] < 0 && [lsearch $::edgeports $n] < 0} {
             set lx [lindex $xs 0]
             box values [expr {$lx-38}] [expr {$ty-32}] [expr {$lx+38}] [expr {$ty+32}]
-            label $n c m2
+            label $n c $tl
         }
     }
 }
@@ -742,7 +803,11 @@ foreach pass {1 2} {
     # CASCODE LEVEL RESISTORS
     set rx [expr {$coreright + [U 3]}]
     set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 rsp vdd C0] + [U 2]}]
-    set rx [resistor $rx [expr {$ycur + 150}] bot 18.75 4 vss rsn C0]
+    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 vss rsn C0] + [U 2]}]
+
+    # BUFFER RESISTORS
+    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 6 2 comp stage1 C0] + [U 2]}]
+    set rx [resistor $rx [expr {$ycur + 150}] bot 12.5 4 load_g load_d C0 0.35]
     set cellright [expr {$rx + [U 1]}]
 
     # UP SOURCES
@@ -754,7 +819,38 @@ foreach pass {1 2} {
         if {$g eq "tap"} { lappend slots tap; continue }
         lappend slots [list [list $P [expr {48*$u}] 2 $u $g vdd $d]]
     }
+    set upgate [expr {$ycur - 300}]
     row upsrc p 0 C0 C1 [rowplan $slots 0]
+
+    # BUFFER CAPACITORS
+    # The capacitors lie over the source fingers, which carry no metal3, and each plate
+    # comes up on metal4 to the channel above. A capacitor moves right until its drops
+    # clear every other drop in that channel.
+    set ptop [expr {$upgate - 76 - [U 1.5]}]
+    set x [expr {$xstart + [U 4]}]
+    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
+        set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
+        set geo [dict get $info geo]
+        lassign [extent $geo metal3] mx0 my0 mx1 my1
+        lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
+        set tx [expr {($a + $c)/2 - $mx0}]
+        set ty [expr {$d - 100 - $my1}]
+        lassign [lindex [dict get $geo via3] 0] a b c d
+        set bx [expr {($a + $c)/2 - $mx0}]
+        set by [expr {$d - 60 - $my1}]
+        set clear 0
+        while {!$clear} {
+            set clear 1
+            foreach s $stubs(C0) {
+                set sx [lindex $s 0]
+                if {abs($sx - $x - $tx) < 200 || abs($sx - $x - $bx) < 200} { set clear 0; incr x 40; break }
+            }
+        }
+        place $info [expr {$x - $mx0}] [expr {$ptop - $my1}]
+        stub C0 [expr {$x + $tx}] [expr {$ptop + $ty}] $top bot m4
+        stub C0 [expr {$x + $bx}] [expr {$ptop + $by}] $bot bot m4
+        set x [expr {$x + $mx1 - $mx0 + [U 3]}]
+    }
 
     # DOWN SINKS
     # W8 L2 units, mirrored as the sources.
@@ -868,11 +964,10 @@ foreach pass {1 2} {
     # Each pmos slot stands over its nmos counterpart, as in the reference rows.
     chan C5
     set cols {}
-    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias]] \
-        [list [list $N 4 4 1 nbias vss pbias]]]
-    lappend cols [list [list [list $P 12 4 1 pbias vdd casc_n]] [list [list $N 1 6 1 casc_n vss casc_n]]]
+    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias] [list $P 12 4 1 pbias vdd casc_n]] \
+        [list [list $N 4 4 1 nbias vss pbias] [list $N 1 6 1 casc_n vss casc_n]]]
     lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
-    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n]]]
+    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n] [list $N 20 4 2 ibias vss ibias]]]
     foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
         lappend cols [list [list [list $PL 50 2 5 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
         lappend cols [list [list [list $P 36 4 3 pbias vdd $top] [list $PL 10 0.5 1 casc_p $top $drain]] \
@@ -883,32 +978,13 @@ foreach pass {1 2} {
     lappend cols [list [list [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d]] \
         [list [list $N 4 4 1 nbias vss load_d]]]
     lappend cols [list [list [list $P 0.42 0.15 1 enb ibias nbias]] \
-        [list [list $N 20 4 2 ibias vss ibias] [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
+        [list [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
     lassign [pairplan $cols] ptop nbot
     set buftop $ycur
     row pbuf p 0 C5 C6 $ptop
     chan C6
     row nbuf n 1 C7 C6 $nbot
     chan C7
-
-    # Resistors and MIM capacitors below the buffer; each plate comes up on metal4.
-    set ptop [expr {$ycur - 400}]
-    set x [resistor $xstart $ptop top 6 2 comp stage1 C7]
-    set x [resistor [expr {$x + [U 2]}] $ptop top 12.5 4 load_g load_d C7 0.35]
-    set x [expr {$x + [U 3]}]
-    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
-        set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
-        set geo [dict get $info geo]
-        lassign [extent $geo metal3] mx0 my0 mx1 my1
-        set cx [expr {$x + [U 1] - $mx0}]
-        set cy [expr {$ptop - $my1}]
-        place $info $cx $cy
-        lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
-        stub C7 [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 100}] $top bot m4
-        lassign [lindex [dict get $geo via3] 0] a b c d
-        stub C7 [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 60}] $bot bot m4
-        set x [expr {$cx + $mx1 + [U 3]}]
-    }
 
     # CHANNELS AND TRUNKS
     if {$pass == 1} {
