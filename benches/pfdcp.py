@@ -177,21 +177,26 @@ def charge_deck(trim_code, vtune, plan, name, options=""):
     ])
 
 
-RETRY_OPTIONS = " reltol=5e-4"    # a run whose step collapsed runs once more, tighter
+# A run whose step collapsed runs again with each of these in turn.
+RETRY_OPTIONS = (" reltol=5e-4", " reltol=5e-4 xmu=0.4")
 
 
 def charge_run(corner, trim_code, vtune, plan, name):
-    """One charge run; if ngspice's step collapses, once more at a tighter reltol.
+    """One charge run; if ngspice's step collapses, again at a tighter reltol, then with the
+    trapezoidal rule damped as well.
 
     A mismatch sample at fast stopped at 26.5 ns at 1.25 V with the step at 1e-21 s on a pump
-    device's body, at the reference pulse's fall; at reltol 5e-4 the same run went through.
+    device's body, at the reference pulse's fall; at reltol 5e-4 the same run went through. On
+    the redrawn pump one sample at tt and fast stopped near 14.95 ns at 0.45 V at both; xmu 0.4
+    took it through.
     """
-    try:
-        return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name)), False
-    except spice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-    return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name, RETRY_OPTIONS)), True
+    options = ("",) + RETRY_OPTIONS
+    for attempt, extra in enumerate(options):
+        try:
+            return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name, extra)), attempt > 0
+        except spice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or attempt == len(options) - 1:
+                raise
 
 
 def long_cycle_points(corner, vlock):

@@ -337,3 +337,95 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        the idle-sense fault moved off the faults phase).
      - README's CI time: 25.4 minutes in the clean-clone CI run at commit da5c270, 31.2 minutes
        at cbeb7c1 with the settling deck at trtol 3 (over the aim, open; doc/failures.md)
+   * - F25
+     - The steering did not finish inside the overlap: drivers at half current 190 to 230 ps
+       after their inputs against an overlap of 210 to 320 ps, so the charge followed the gates'
+       trajectories.
+     - high
+     - Three-stage drivers of custom devices on each of the eight gate lines, make-before-break
+       from the middle stage's P and N ratio; the gates swing 10 to 90% in 29 to 48 ps at tt.
+     - ``pfdcp`` switch_width per seed; row static_phase_error_mismatch
+   * - F26
+     - One steering pair was a follower at every vtune, so the common node stepped by the pair's
+       own Vgs mismatch (dn_common 17.4 mV rms at 1.25 V).
+     - high
+     - Complementary switches of lvt halves on every branch.
+     - ``pfdcp`` up_common_step_mv and dn_common_step_mv per seed
+   * - F27
+     - up_common carried the 23 trim cascodes' drains, about 330 fF drawn.
+     - high
+     - One cascode a side beside the switches, the trim units behind it, its gate level from a
+       diode whose replica current follows the trim.
+     - ``pfdcp`` common_ff (extracted node capacitance)
+   * - F28
+     - The idle buffer's lvt PMOS pair alone gave about 4.4 mV rms of offset.
+     - high
+     - lvt input pairs of 50 and 100 um² a device, long standard-threshold fold sources and
+       mirror.
+     - ``pfdcp`` buffer_offset_mv per seed; row idle_offset
+   * - F29
+     - pfdcp's 1.4 ns pulses end before the dynamic flops re-arm, and the sliding-offset run was
+       not repeated on them.
+     - low
+     - The bench's note names the 5 ns check on the dynamic flops; the sliding-offset run is
+       part of the pfd bench.
+     - ``pfd`` row pfd_extra_pulses in ``signoff/nahvel_pfdcp.toml``
+   * - F30
+     - The oscillator carries most of the random-jitter estimate through bias noise.
+     - medium
+     - For the oscillator's bias-noise issue.
+     - *later*
+   * - F31
+     - The varactor-gate path's sensitivity is assumed, not measured.
+     - low
+     - For the oscillator's bias-noise issue.
+     - *later*
+   * - F32
+     - Supply-induced jitter counts the oscillator's pushing alone.
+     - medium
+     - For the supply-induced jitter issue.
+     - *later*
+   * - F33
+     - ``make loop`` failed on a fresh clone: loop_settle needs the extracted detector.
+     - medium
+     - ``make loop`` builds the layout and its extraction first.
+     - ``make loop`` on a fresh clone with an empty HOME
+   * - F34
+     - The static-error allocation did not add up to its total.
+     - low
+     - Buffer carrier 0.32 fC rms, detector flops grown, 5.7 ps rms in all.
+     - ``pfdcp`` carriers, ``scripts/balance_fit.py``
+   * - F35
+     - Complementary switches of standard devices leave a hole in the window at ss, 1.71 V and
+       -40 C.
+     - high
+     - lvt halves (pfet_01v8_lvt at L 0.35); sweep of vctrl at trim 15 at tt and at the cold
+       crossing, recorded in doc/failures.md.
+     - hand run in doc/failures.md; ``pfdcp`` steps per seed
+   * - F36
+     - Standard-threshold input pairs leave a gap in the buffer's input range near vmid.
+     - high
+     - lvt input pairs kept, offset reached by area.
+     - input range by hand at the three corners and both crossings (doc/failures.md); row
+       idle_offset
+   * - F37
+     - The clock path's delay follows an unregulated vdd.
+     - high
+     - For the supply-induced jitter issue.
+     - *later*
+   * - F38
+     - The first order of the steps beyond the specification did not work.
+     - medium
+     - K_VCO measured by the logic first; second coil on a second core; programmable divider.
+     - the plan's order
+   * - F39
+     - An RC on the varactors' gate level lowers K_VCO at the crossover.
+     - medium
+     - For the oscillator's bias-noise issue.
+     - *later*
+   * - F40
+     - The drawn pump was channel-routed, 86,260 um², with 188 fF of wire on up_common.
+     - medium
+     - Redrawn with the switches, the cascodes and the common nodes side by side and local
+       wires.
+     - ``signoff/nahvel_pfdcp.toml`` area and wiring figures of nahvel_cp

@@ -371,7 +371,7 @@ proc trunkx {net} {
 # TRACK ASSIGNMENT
 # Nets share a track where their spans are apart. A drop from above must not meet a
 # drop of another net from below, so the net dropping from above takes the higher track.
-set first {up_common dn_common vdd up upb dn dnb}
+set first {up_common dn_common vdd up upb vss dnb dn}
 proc spans {ch} {
     set sp [dict create]
     foreach s $::stubs($ch) {
