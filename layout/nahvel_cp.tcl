@@ -738,10 +738,10 @@ foreach pass {1 2} {
         uop {PL 16 0.35 2 uo_p vctrl up_common} p
         uip {PL 16 0.35 2 ui_p idle up_common} p
         upc {PL 48 0.5 6 vcp_g up_mid up_common} p
-        uon {NL 7 0.15 1 uo_n vctrl up_common} n
-        uin {NL 7 0.15 1 ui_n idle up_common} n
-        don {NL 7 0.15 1 do_n vctrl dn_common} n
-        din {NL 7 0.15 1 di_n idle dn_common} n
+        uon {NL 5 0.15 1 uo_n vctrl up_common} n
+        uin {NL 5 0.15 1 ui_n idle up_common} n
+        don {NL 5 0.15 1 do_n vctrl dn_common} n
+        din {NL 5 0.15 1 di_n idle dn_common} n
         dnc {N 24 0.5 3 vcn_g dn_mid dn_common} n
         dop {PL 16 0.35 2 do_p vctrl dn_common} p
         dip {PL 16 0.35 2 di_p idle dn_common} p
