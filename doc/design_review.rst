@@ -343,7 +343,9 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        trajectories.
      - high
      - Three-stage drivers of custom devices on each of the eight gate lines, make-before-break
-       from the middle stage's P and N ratio; the gates swing 10 to 90% in 29 to 48 ps at tt.
+       from the middle stage's P and N ratio; drawn, the gates swing 10 to 90% in 37 to 54, 51
+       to 66 and 29 to 48 ps at tt, slow and fast, against 60% of the overlap, 114, 145 and 83 ps
+       (hand run, pfdcp at 0.85 V).
      - ``pfdcp`` switch_width per seed; row static_phase_error_mismatch
    * - F26
      - One steering pair was a follower at every vtune, so the common node stepped by the pair's

@@ -205,3 +205,43 @@ def test_capacitance_deck_steers_through_kit_chains():
     # nothing but the kit chains stands between the held levels and the pump
     assert not any(line.split()[0][0].lower() in "sweghf" for line in deck.splitlines()
                    if line and not line.startswith((".", "*", "let", "echo", "alter", "ac ")))
+
+
+# RETRIES OF A COLLAPSED RUN
+
+def test_charge_run_retries_each_option_in_turn(monkeypatch):
+    decks = []
+
+    def run(corner, name, body):
+        decks.append(body)
+        if len(decks) < 3:
+            raise spice.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; see log")
+        return "done = 1"
+
+    monkeypatch.setattr(spice, "run", run)
+    plan = pfdcp.Plan([-60e-12, 20e-12], long_cycles=False)
+    text, retried = pfdcp.charge_run(types.SimpleNamespace(vdd=VDD), 3, 0.85, plan, "charge0")
+    assert text == "done = 1" and retried
+    assert "reltol" not in decks[0] and "reltol=5e-4" in decks[1] and "xmu=0.4" in decks[2]
+
+
+def test_charge_run_gives_up_after_the_last_option_and_on_other_errors(monkeypatch):
+    plan = pfdcp.Plan([-60e-12, 20e-12], long_cycles=False)
+
+    def collapse(corner, name, body):
+        raise spice.SimulationError(f"{name}: Timestep too small")
+
+    monkeypatch.setattr(spice, "run", collapse)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.charge_run(types.SimpleNamespace(vdd=VDD), 3, 0.85, plan, "charge0")
+
+    calls = []
+
+    def other(corner, name, body):
+        calls.append(body)
+        raise spice.SimulationError(f"{name} exited 1")
+
+    monkeypatch.setattr(spice, "run", other)
+    with pytest.raises(spice.SimulationError):
+        pfdcp.charge_run(types.SimpleNamespace(vdd=VDD), 3, 0.85, plan, "charge0")
+    assert len(calls) == 1

@@ -67,24 +67,25 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 Rows in bold are missed. The binding and project rows among them stand in `signoff/pending`,
 and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
-own operating point. The detector's flops are now dynamic flops of large devices, which took its
-own up and dn skew from 36.8 to about 3 ps rms over the seeds, and the nominal balance is met at
-every corner. With mismatch the worst seeds still miss at the ends of the vtune window, where the
-pump's steering pairs step their common nodes by their own threshold mismatch and do not switch
-fully inside the overlap; that row stands in `signoff/pending` after three recorded attempts
-(doc/failures.md). Pushing, the least gain at lock and the lock voltage after a temperature swing
-all come from an oscillator whose frequency follows its amplitude (doc/failures.md).
+own operating point. With one cascode a side, complementary lvt steering switches, an idle buffer
+of large lvt input pairs and the detector's flops at twice their former widths, the 24 mismatch
+seeds stay within 30 ps at every vtune point, and the balance spreads about 4 to 5 ps rms at the
+lock voltage (doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
+temperature swing all come from an oscillator whose frequency follows its amplitude
+(doc/failures.md).
 
 ### Drawn detector and pump
 
 The detector and the pump are drawn in Magic from the kit's device generators and standard cells,
-every wire placed by its script. The pump's up and down sources are unit arrays placed
-point-symmetrically with dummies at their ends, and its steering pairs and the buffer's input
-pairs are interdigitated with dummies. Make-before-break drivers (kit gates) keep one switch of
-each pair conducting. The detector's two flops are dynamic single-phase flops of custom devices,
-drawn as mirror images about their reset gate so that matching nets carry the same wiring, and
-its reset is held for a kit delay cell's time. DRC is clean
-in Magic and KLayout and LVS matches for both cells.
+every wire placed by its script. The pump has one cascode a side, with the trim's unit arrays
+behind it and its gate level from a diode whose replica current follows the trim, so that
+up_common and dn_common each carry about 65 fF in all. Each steering branch is a complementary
+switch of lvt devices with a three-stage driver on each gate, whose middle stage sets how long
+both branches conduct at a switching. The idle buffer has lvt input pairs of 50 and 100 um² a
+device and long standard-threshold fold sources and mirror. The pump cell is 140.1 x 212.1 um. The
+detector's two flops are dynamic single-phase flops of custom devices, drawn as mirror images
+about their reset gate so that matching nets carry the same wiring, and its reset is held for a
+kit delay cell's time. DRC is clean in Magic and KLayout and LVS matches for both cells.
 
 ![layout of the detector (left) and the pump](doc/layout_pfdcp.png)
 

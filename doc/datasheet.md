@@ -298,8 +298,9 @@ drawn detector (left) and pump.
   tail current. This makes the supply pushing and the drift over temperature large, as the rows
   below show, and it is why the tail's gate is filtered against the bias cell's flicker.
 - The static phase error is read with each vtune point run from its own operating point, so the
-  pump has settled. The detector's flops are dynamic flops of large devices, and the nominal
-  balance is within 30 ps at every corner and vtune point (the table). With mismatch the seeds
-  still spread beyond 30 ps at the ends of the vtune window: the pump's steering pairs step
-  their common nodes by their own threshold mismatch and do not switch fully inside the 0.21 to
-  0.32 ns overlap (doc/failures.md). The detector's own skew is about 3 ps rms over the seeds.
+  pump has settled. Its nominal rises toward the top of the vtune window, where the steering
+  switches' PMOS halves carry the current, and is most positive at 1.25 V (the table). How long
+  both branches conduct at each switching, set by the drivers' middle stages, trades the low end
+  of the window against the top (doc/failures.md). The up cascode runs short of headroom at 1.25
+  V with a 1.71 V supply and trim 15, where the up current falls about 7% below the down current
+  (hand run at ss and -40 C).

@@ -144,6 +144,19 @@ the drawn cells' extracted netlists where it says so.
   At the outputs the difference of the rises moved through zero, from about -21 to +30 ps at
   slow, so both leading and lagging edges were crossed.
 
+- **The flops grown against their skew.** The detector's up and dn skew from mismatch read 2.56
+  ps (standard deviation over 16 seeds at tt, drawn detector and the new pump's schematic) against
+  the plan's 2.5 ps share. The flops, the reset gate's pull-ups and the output stages are now
+  twice as wide at the same lengths (keepers, reset release and dummies unchanged), drawn with the
+  output stages in two fingers and the rails moved clear of the taller rows (1,989 um² from 1,646
+  um²). The skew reads 1.76 / 1.68 / 0.77 ps at tt / slow / fast (16 / 8 / 8 seeds); the pfd bench
+  reads an overlap of 0.205 / 0.259 / 0.153 ns, a reset pulse of 1.45 / 1.78 / 1.06 ns and every
+  pfd row met. The sliding-offset case at slow and fast with 8 seeds each left no extra pulse and
+  no flop set, with the shortest reset 1.692 ns at slow and 1.026 ns at fast (`signoff sim
+  signoff/nahvel_pfdcp.toml pfd --corner slow,fast --samples 8`). The complementary outputs
+  cross 6.1 to 7.8 ps apart (nominal, three corners), against 6.8 to 8.9 ps before and the plan's 5
+  ps; their arms were not retuned for the new pump's load.
+
 ## Pump and filter (nahvel_cp, nahvel_lpf)
 
 - **vctrl 14 mV off vmid after preset.** A single-stage buffer had a gain of about 17 into the
@@ -623,6 +636,107 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   cycles in all three of its runs a sample took 30 to 45% more than before at tt, which is why it
   reads them in one run. A corner run took 59 / 71 / 86 s before and 64 / 77 / 93 s after, the
   capacitance run included.
+
+## The pump's switches, common nodes and idle buffer (nahvel_cp)
+
+The attempts below aim at the carriers of the baseline above (the steering pairs as followers,
+the trim array on the common nodes, the buffer's input pair, the drivers) and are counted afresh.
+Hand runs are `signoff sim` of pfdcp with `--samples 8` at tt, slow and fast; "schematic" means
+the pump's schematic beside the drawn detector (a copy of `signoff/nahvel.toml` without the
+pump's `[[cell]]`), "drawn" the extraction of both. Nominal figures are the balance at 0.45 /
+0.85 / 1.25 V.
+
+- **New structure, old buffer (first attempt, schematic).** One cascode a side (lvt PMOS W 48
+  L 0.5, NMOS W 24 L 0.5) with the trim units behind it, its gate from a diode at the cascode's
+  density whose replica current (23 units of 0.5 uA, each bit steered into the diode or past it)
+  follows the trim, so Rsp and Rsn carry 11.5 uA in every state; complementary lvt switches
+  (nfet_01v8_lvt W 8, pfet_01v8_lvt W 16 L 0.35) with a three-stage driver on each of the eight
+  gate lines; the old buffer with its cascodes on the new levels. Currents at trim 0 / 5 / 15
+  read 64.06 / 103.9 / 182.8 uA with 0.37% up and down mismatch (cp, tt), as before. pfdcp at
+  tt: nominal -3.48 / 0.02 / 7.88 ps, common nodes 48.7 and 50.5 fF, seeds -37.72 to 22.86 with
+  the buffer's offset at 3.8 to 5.2 mV rms: the old buffer's pair carried the spread.
+- **The node capacitance read steered to idle.** Through the lvt halves the idle state shows the
+  buffer's output, which turns inductive below about 2 GHz, and the reading moved by 64% over
+  3.2 to 10 GHz, so pfdcp stopped. The node is now read steered to vctrl alone, within 10% over
+  the sweep (7.2% at tt).
+- **New idle buffer (second attempt, schematic).** lvt input pairs of 50 um² (NMOS) and 100 um²
+  (PMOS) a device at 40 uA each, standard-threshold fold sources and mirror at L 4, lvt cascodes,
+  an NMOS output with a 100 uA PMOS load, Miller 29 x 29 um with 3.8 kOhm, feed-forward 10 x 10
+  um, its own cascode levels from ibias. Its own decks: offset 1.45 / 1.01 / 1.09 mV rms at 0.45
+  / 0.85 / 1.25 V over 64 seeds at tt (at most 1.76 at slow and fast over 32), input within 1 mV
+  from 0.2 to 1.6 V at the three corners and both crossings, phase margin at least 80.6 deg on
+  its load (ff, 1.71 V, 125 C, 1.25 V), unity gain at 23 to 74 MHz, 234 uA. It sources at most
+  100 uA steadily (class A), so one source alone at trim 15 pulls idle down while the pump
+  acquires; near lock the pulses are short and Cidle holds it. pfdcp: nominal -9.81 / -3.18 /
+  8.06 ps at tt, -10.40 / 1.99 / 15.76 at slow, 0.35 / 5.48 / 11.52 at fast; 24 seeds -21.16 to
+  30.45, one outside (slow, 1.25 V). Fit at lock: 6.3 ps rms, R^2 0.516; detector skew 34.4%,
+  buffer 9.0%, up and dn steps 4.5% and 2.9%, switch width 0.8%, current term 0.1%, none 48.4%.
+  The row takes the worst vtune point, and the nominal rose by 26 ps across the window at slow.
+- **The make-before-break overlap sets that slope.** Driver and switch sizes varied one at a
+  time (schematic, slow, nominal; middle stage weak devices against 4 and 2 um strong ones):
+
+  | change | 0.45 V | 0.85 V | 1.25 V |
+  |---|---|---|---|
+  | as above (weak 1.5 and 0.85 um) | -10.40 | 1.99 | 15.76 |
+  | weak 1 and 0.6 (more overlap) | -24.19 | 5.46 | 35.25 |
+  | weak 2.5 and 1.5 | 2.08 | 0.31 | 10.33 |
+  | weak 4 and 2 (none) | 3.89 | 2.31 | 11.98 |
+  | PMOS halves W 8 | -11.19 | -0.30 | 8.89 |
+  | PMOS halves W 12 | -11.02 | 1.00 | 12.56 |
+  | NMOS halves W 12 | -6.58 | 4.65 | 19.83 |
+  | last stage of the PMOS gate lines 8 / 4 | -8.10 | 1.43 | 11.41 |
+  | last stage of the PMOS gate lines 16 / 8 | -11.23 | 3.43 | 20.77 |
+  | weak 2 and 1.1, NMOS halves W 7 (kept) | -2.93 | 1.35 | 13.70 |
+
+  Less overlap lifts the low end and more lifts the top, so the overlap is traded between them.
+  With weak 2.5 / 1.5 the fast corner rose to 8.97 / 8.05 / 20.08, so the middle value was kept:
+  -0.51 / -1.64 / 9.27 at tt and 6.50 / 6.79 / 14.95 at fast, seeds -16.28 to 27.72, all inside.
+  PMOS halves below W 16 leave the up cascode short of headroom at slow and 1.25 V (up and down
+  mismatch at trim 15: 5.6% at W 8, 2.5% at W 12, 1.5% at W 16). Shorter Rsp and Rsn (L 50 and
+  40) took the up current 3.8% low at 1.25 V at slow, and were not kept.
+- **Drawn, the detector's lines (third attempt).** The drawn pump (first drawing, 146.9 x 287.9
+  um) read -18.78 / -12.99 / -8.20 ps at tt and -19.27 / -17.01 / -21.48 at slow. Taking the
+  extracted capacitors off up, upb, dn and dnb (18.4 fF each; a diagnostic copy of the
+  netlist, slow) brought back -5.09 / -5.07 / 6.53; taking them off the eight gate lines, the
+  common nodes or the couplings of idle and vctrl did not. upb ran beside dn (6 fF between them,
+  with upb falling as dn rises); a vss track now parts the pairs. The detector's 2.97 ps rms of
+  skew was over its share, so its flops, reset pull-ups and output stages were drawn at twice
+  their widths (the pfd section: 1.76 / 1.68 / 0.77 ps of skew over 16 / 8 / 8 seeds at tt /
+  slow / fast); its stronger outputs drive the lines, and the drawn cells read -2.55 / -1.35 /
+  6.79 at tt, -2.08 / -1.49 / 13.47 at slow and 2.05 / -1.85 / 8.09 at fast, with a spread of 4.0
+  ps rms at lock. One seed of 24 still read 33.75 ps at 1.25 V at slow.
+- **NMOS halves W 5 (drawn).** W 5 with PMOS W 16 read -4.42 / -2.82 / 6.22, -2.27 / -0.86 /
+  13.52 and 0.28 / -2.27 / 8.95 ps and the 24 seeds -19.00 to 22.33 ps, inside the row, and was
+  kept. PMOS halves W 12 put the top end at 9.56 (NMOS W 7) and 8.00 ps (W 5) at slow, but their
+  mismatch run at tt on one seed crawled for over eight minutes at 0.45 V, so they were left.
+  The seeds of one netlist are not the seeds of another: sample N draws its devices in netlist
+  order, and the same sample read 33.75 and 18.13 ps at slow before and after the W 5 change.
+- **The drivers inside the overlap.** On the drawn cells with the grown detector the four saved
+  gates swing 10 to 90% in 37 to 54, 51 to 66 and 29 to 48 ps at tt, slow and fast, against 60%
+  of the overlap, 114, 145 and 83 ps (pfdcp's nominal runs at 0.85 V, NMOS halves W 5).
+- **A sample's run collapsed.** On the redrawn pump one seed stopped near 14.95 ns at 0.45 V at
+  tt and fast with the step at 1e-21 s, at the default reltol and at 5e-4. A third try with the
+  trapezoidal rule damped (xmu 0.4) went through; on the nominal at slow it read the top end 1.6
+  ps lower than the undamped run.
+- **Switch regions over the window (F35, hand run).** A DC sweep of vctrl from 0.45 to 1.25 V in
+  50 mV steps at trim 15 with both sources steered to vctrl, then to idle (the cp bench's deck,
+  schematic): at tt both halves are in triode from 0.45 to 1.00 V and the PMOS half above; at
+  ss, 1.71 V and -40 C one half is in triode at every point (the NMOS half to 0.75 V up and 0.90
+  V down, the PMOS half from there), the largest drop across a switch is 164 mV (down, 1.05 V),
+  and the nominal step between the two branches is at most 0.23 mV. The up current falls to 167.8
+  uA against 181.4 down at 1.25 V there, since the up cascode runs out of headroom at 1.71 V.
+- **The loop on the new pump.** loop_settle on the schematic pump (signoff sim, bypass as in
+  CI) locked at tt, slow and fast with -26.97 / -38.69 / -18.17 ps of final error, the error
+  still decaying at the end of the run. Its operating point under device bypass takes true gmin
+  stepping after dynamic gmin stepping fails; without bypass the run at tt locked the same (-34.82
+  against -32.97 ps) for 221 against 177 CPU-s, so bypass stays. A pseudo-transient operating
+  point (optran) converged but let the phase accumulator drift from its initial condition (first
+  error -3326 ps, no lock), and was not used.
+- **The redrawn cell's area.** The first drawing of the new pump was 42,303 um² with 54 trunk
+  columns; shared trunk columns, paired metal2 and metal4 tracks below the core and the buffer's
+  capacitors over the up sources' fingers took it to 140.1 x 212.1 um (29,703 um²), with 21.1 and
+  17.9 fF of wiring on up_common and dn_common. It is still rows with channels and 43 trunk
+  columns, not the function-grouped floorplan with local wires that design review F40 asks for.
 
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
