@@ -59,13 +59,12 @@ def deck(corner, curve, vmid, varactor_f, trim_code, run_us, step_ps=STEP_PS):
         "xlpf 0 vctrl vtune nahvel_lpf\n",
         accumulator(curve, vmid, varactor_f),
         f".ic v(vctrl)={vmid:.5f} v(vtune)={vmid:.5f} v(xlpf.zero)={vmid:.5f}\n",
-        # bypass skips a device whose terminals moved by less than the tolerances since it was
-        # last evaluated. The detector, pump and bias sit still between edges, and the runs took
-        # half the time at tt and slow with the same lock (final error -12.06 against -12.01 ps at
-        # tt, -28.88 against -30.31 ps at slow; doc/failures.md).
+        # No device bypass: on the redrawn pump its operating point failed dynamic gmin stepping
+        # at tt and fast and true gmin stepping ended in a false state, after which the agreement
+        # runs read 35 and 47% (doc/failures.md).
         # trtol 3 against the default 7: at the default the dynamic flops' delays jumped by up to
         # 17 ps from one cycle to the next, and the lock failed at tt (doc/failures.md).
-        ".options method=trap klu bypass=1 trtol=3\n",
+        ".options method=trap klu trtol=3\n",
         ".control\n",
         "save v(ref) v(fdiv) v(vtune)\n",            # every node kept cost about a fifth more time
         f"tran 5p {run_us:.4g}u 0 {step_ps}p\n",

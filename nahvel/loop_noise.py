@@ -20,7 +20,7 @@ CRYSTAL_HZ = 10e3
 CRYSTAL_DBC = -140.0
 CRYSTAL_FLOOR_DBC = -155.0
 
-EDGE_S = 1.2e-9                        # both inputs rise once
+EDGE_S = 2.2e-9                        # both inputs rise once, the detector out of reset
 ENABLE_S = 0.3e-9
 EDGE_RUN_S = 1.6e-9                    # for the detector's reset to finish
 EDGE_STEP_PS = 5

@@ -725,13 +725,21 @@ pump's `[[cell]]`), "drawn" the extraction of both. Nominal figures are the bala
   V down, the PMOS half from there), the largest drop across a switch is 164 mV (down, 1.05 V),
   and the nominal step between the two branches is at most 0.23 mV. The up current falls to 167.8
   uA against 181.4 down at 1.25 V there, since the up cascode runs out of headroom at 1.71 V.
-- **The loop on the new pump.** loop_settle on the schematic pump (signoff sim, bypass as in
-  CI) locked at tt, slow and fast with -26.97 / -38.69 / -18.17 ps of final error, the error
-  still decaying at the end of the run. Its operating point under device bypass takes true gmin
-  stepping after dynamic gmin stepping fails; without bypass the run at tt locked the same (-34.82
-  against -32.97 ps) for 221 against 177 CPU-s, so bypass stays. A pseudo-transient operating
-  point (optran) converged but let the phase accumulator drift from its initial condition (first
-  error -3326 ps, no lock), and was not used.
+- **A false operating point under device bypass.** loop_settle on the schematic pump locked at
+  tt, slow and fast with bypass (-26.97 / -38.69 / -18.17 ps of final error), but its operating
+  point there fails dynamic gmin stepping at tt and fast, and true gmin stepping then ends in a
+  false state (en_pfd at 0.88 V, the idle branch off its level). In the clean-clone CI run at
+  bc03654 the agreement runs on the drawn cells read 35.41% at tt and 47.35% at fast against
+  5.70% at slow, where dynamic gmin stepping had converged. Without bypass they read 3.21% and
+  3.60%, and loop_settle locked at -33.53 / -35.37 / -19.24 ps (signoff sim, drawn). A run
+  without bypass took 221 against 177 CPU-s at tt. A pseudo-transient operating point (optran)
+  converged but let the phase accumulator drift from its initial condition (first error -3326
+  ps, no lock), and was not used. The settling deck now runs without bypass.
+- **The noise estimate's detector edges.** In the same CI run the model bench stopped at tt: in
+  its edge run the grown detector's up never rose, since the reference edge came 0.9 ns after
+  en_pfd, before the detector's reset had let go, while the divided edge 37 ps later did fire.
+  Both edges now come 1.9 ns after en_pfd, and the estimate reads 0.7283 ps at tt (0.7222 before
+  the change; signoff sim).
 - **The redrawn cell's area.** The first drawing of the new pump was 42,303 um² with 54 trunk
   columns; shared trunk columns, paired metal2 and metal4 tracks below the core and the buffer's
   capacitors over the up sources' fingers took it to 140.1 x 212.1 um (29,703 um²), with 21.1 and
