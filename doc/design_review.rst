@@ -358,20 +358,23 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - high
      - One cascode a side beside the switches, the trim units behind it, its gate level from a
        diode whose replica current follows the trim.
-     - ``pfdcp`` common_ff (extracted node capacitance)
+     - ``pfdcp`` common_ff: 62.5 and 62.0 fF at tt, 64.9 and 65.1 at slow, 59.9 and 59.9 at
+       fast (up_common, dn_common), clean-clone CI run at commit 86fff27
    * - F28
      - The idle buffer's lvt PMOS pair alone gave about 4.4 mV rms of offset.
      - high
      - lvt input pairs of 50 and 100 um² a device, long standard-threshold fold sources and
        mirror.
-     - ``pfdcp`` buffer_offset_mv per seed; row idle_offset
+     - ``pfdcp`` buffer_offset_mv per seed: 1.01 mV rms over the 24 seeds at lock (CI run at
+       86fff27); row idle_offset
    * - F29
      - pfdcp's 1.4 ns pulses end before the dynamic flops re-arm, and the sliding-offset run was
        not repeated on them.
      - low
      - The bench's note names the 5 ns check on the dynamic flops; the sliding-offset run is
        part of the pfd bench.
-     - ``pfd`` row pfd_extra_pulses in ``signoff/nahvel_pfdcp.toml``
+     - ``pfd`` row pfd_extra_pulses in ``signoff/nahvel_pfdcp.toml``; by hand at slow and fast
+       with 8 seeds on the grown detector (doc/failures.md)
    * - F30
      - The oscillator carries most of the random-jitter estimate through bias noise.
      - medium
@@ -396,7 +399,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - The static-error allocation did not add up to its total.
      - low
      - Buffer carrier 0.32 fC rms, detector flops grown, 5.7 ps rms in all.
-     - ``pfdcp`` carriers, ``scripts/balance_fit.py``
+     - ``pfdcp`` carriers, ``scripts/balance_fit.py``: 4.8 ps rms at lock over the 24 seeds of
+       the CI run at 86fff27, which read -19.00 to 22.33 ps
    * - F35
      - Complementary switches of standard devices leave a hole in the window at ss, 1.71 V and
        -40 C.
@@ -428,6 +432,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
    * - F40
      - The drawn pump was channel-routed, 86,260 um², with 188 fF of wire on up_common.
      - medium
-     - Redrawn with the switches, the cascodes and the common nodes side by side and local
-       wires.
+     - Redrawn for the new schematic at 140.1 x 212.1 um (29,703 um²), up_common and dn_common
+       with 21.1 and 17.9 fF of wiring. The cell is still rows with routing channels and 43 trunk
+       columns; the function-grouped floorplan with local wires is open.
      - ``signoff/nahvel_pfdcp.toml`` area and wiring figures of nahvel_cp

@@ -37,7 +37,7 @@ and deviations.
 ## Results
 
 Every figure of this section comes from the clean-clone `.ci/run` with an empty HOME at commit
-cbeb7c1 (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
+86fff27 (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
 every row. The detector and the pump are simulated from their extracted layout and the other
 blocks from their schematics; `model` figures come from the phase-domain model fed with block
 simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every failed item in
@@ -45,20 +45,20 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| reference_spur | at most -42 dBc | -98.36 | -97.9 | -92.54 | `pfdcp` |
-| static_phase_error | -30 to 30 ps | -19.39 | -29.28 | 18.04 | `pfdcp` |
-| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | **-29.95 to 42.48** | **-46.74 to 35.1** | **-13.79 to 52.77** | `pfdcp` |
-| bandwidth_min | at least 0.7 MHz | 0.7323 | 0.7428 | 1.021 | `model` |
-| bandwidth_max | at most 1.4 MHz | 1.257 | 1.034 | 1.298 | `model` |
-| phase_margin | at least 55 deg | 56.43 | 56.17 | 57.83 | `model` |
+| reference_spur | at most -42 dBc | -99.53 | -100.1 | -99.37 | `pfdcp` |
+| static_phase_error | -30 to 30 ps | 6.22 | 13.52 | 8.95 | `pfdcp` |
+| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | -12.4 to 13.81 | -19 to 22.33 | 2.64 to 14.42 | `pfdcp` |
+| bandwidth_min | at least 0.7 MHz | 0.7318 | 0.741 | 1.021 | `model` |
+| bandwidth_max | at most 1.4 MHz | 1.256 | 1.033 | 1.298 | `model` |
+| phase_margin | at least 55 deg | 56.44 | 56.18 | 57.83 | `model` |
 | lock_time | at most 25 us | 11.37 | 12.47 | 10.75 | `model` |
-| jitter | at most 1.5 ps | 0.7222 |  |  | `model` |
-| jitter_stretch | at most 1.2 ps | 0.7222 |  |  | `model` |
-| supply_jitter_stretch | at most 5 ps | **65.77** | **170.9** | **52.27** | `model` |
-| model_agreement | at most 20 % | 8.51 | 10.4 | 8.1 | `agreement` |
+| jitter | at most 1.5 ps | 0.7283 |  |  | `model` |
+| jitter_stretch | at most 1.2 ps | 0.7283 |  |  | `model` |
+| supply_jitter_stretch | at most 5 ps | **65.77** | **171** | **52.26** | `model` |
+| model_agreement | at most 20 % | 3.09 | 4.86 | 3.6 | `agreement` |
 | lock | at least 1 | 1 | 1 | 1 | `loop_settle` |
 | lock_transistors | at least 1 | 1 | 1 | 1 | `loop_tran` |
-| power | at most 40 mW | 13.42 |  |  | `loop_tran` |
+| power | at most 40 mW | 13.68 |  |  | `loop_tran` |
 | logic_bench | at most 0 | 0 |  |  | `logic` |
 | logic_slack | at least 0 ns | 0.1052 |  |  | `flow` |
 | logic_route | at most 0 | 0 |  |  | `flow` |
@@ -129,14 +129,12 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, gcc and the SKY130 PDK under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit cbeb7c1) took 1872 s (31.2 minutes) on
-this machine's 8 cores, over the aim of 30 minutes: pytest, the netlists, the layout and the
-extraction, then `signoff run signoff/nahvel.toml` (spec phase 1630 s, faults 159 s) with
-`signoff/nahvel_pfdcp.toml` beside it, 209 CPU-minutes in all. The longest run is loop_settle at
-slow (1086 s). The same benches that the detector does not touch (the flow, the logic bench) also
-ran 14 to 34% longer than in the 25.4-minute run at da5c270, and the settling deck now runs at a tighter
-truncation tolerance; the cuts that brought CI from 38.7 minutes, and this overrun, are in
-`doc/failures.md` (CI time).
+The last clean-clone `.ci/run` with an empty HOME (commit 86fff27) took 1077 s (18.0 minutes) on
+this machine's 8 cores: pytest, the netlists, the layout and the extraction, then `signoff run
+signoff/nahvel.toml` (spec phase 923 s, faults 109 s) with `signoff/nahvel_pfdcp.toml` beside
+it, 117 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes. The settling deck
+now runs without device bypass (doc/failures.md); the earlier runs and the cuts that brought CI
+from 38.7 minutes are in `doc/failures.md` (CI time).
 
 ## Repository
 

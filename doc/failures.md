@@ -711,6 +711,14 @@ pump's `[[cell]]`), "drawn" the extraction of both. Nominal figures are the bala
   mismatch run at tt on one seed crawled for over eight minutes at 0.45 V, so they were left.
   The seeds of one netlist are not the seeds of another: sample N draws its devices in netlist
   order, and the same sample read 33.75 and 18.13 ps at slow before and after the W 5 change.
+- **In CI.** The clean-clone CI run at 86fff27 read the nominal at -4.42 / -2.82 / 6.22, -2.27 /
+  -0.86 / 13.52 and 0.28 / -2.27 / 8.95 ps and the 24 seeds at -12.40 to 13.81, -19.00 to 22.33
+  and 2.64 to 14.42 ps, inside the row at every corner. At lock the balance spreads 4.8 ps rms
+  (R^2 0.684): the buffer's offset (1.01 mV rms) 58.5%, the current term 36.7%, dn_common's
+  step -24.9%, up_common's -2.6%, the switch width 1.8%, the detector's skew -1.3%, none 31.6%.
+  The seeds' carriers now move together, so the shares of so few seeds are only a guide. The
+  whole common nodes read 62.5 / 62.0 fF at tt. The top of the window is still over the plan's
+  10 ps of nominal at slow.
 - **The drivers inside the overlap.** On the drawn cells with the grown detector the four saved
   gates swing 10 to 90% in 37 to 54, 51 to 66 and 29 to 48 ps at tt, slow and fast, against 60%
   of the overlap, 114, 145 and 83 ps (pfdcp's nominal runs at 0.85 V, NMOS halves W 5).
@@ -988,3 +996,8 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   `signoff/nahvel_pfdcp.toml`, which runs beside the main configuration. That configuration
   alone at dd8473a (`signoff run -j 4`, hand run) ended SIGNOFF PASS with pfd_extra_pulses at 0
   at every corner and a spec phase of 199 s. Not yet measured in a clean-clone CI run.
+- **CI at 18.0 minutes on the redrawn pump and detector.** The clean-clone run at 86fff27 took
+  1077 s (117 CPU-minutes): spec phase 923 s, faults 109 s, with the drawn configuration beside
+  it. The settling deck runs without device bypass (about a quarter more CPU in loop_settle and
+  the agreement runs), and the grown detector and pfdcp's retries add a little; this machine ran
+  the previous landing's CI in 639 s, so the 31.2 minutes at cbeb7c1 came from a slower one.
