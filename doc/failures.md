@@ -999,5 +999,6 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
 - **CI at 18.0 minutes on the redrawn pump and detector.** The clean-clone run at 86fff27 took
   1077 s (117 CPU-minutes): spec phase 923 s, faults 109 s, with the drawn configuration beside
   it. The settling deck runs without device bypass (about a quarter more CPU in loop_settle and
-  the agreement runs), and the grown detector and pfdcp's retries add a little; this machine ran
-  the previous landing's CI in 639 s, so the 31.2 minutes at cbeb7c1 came from a slower one.
+  the agreement runs), and the grown detector and pfdcp's retries add a little. The CI run of the
+  previous landing took 639 s by the workplace's record against 1872 s at cbeb7c1, so the
+  machines that run CI differ; these figures are this machine's.
