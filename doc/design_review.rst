@@ -395,7 +395,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - medium
      - ``make loop`` builds the layout and its extraction first.
      - ``make loop`` on a fresh clone with an empty HOME: locked at tt in 7.0 minutes (commit
-       1ee230c)
+       86fff27)
    * - F34
      - The static-error allocation did not add up to its total.
      - low

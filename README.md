@@ -108,7 +108,7 @@ SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 | `make ci` | The tests: pytest on the measurement and model code, then `signoff run` on both configurations at once: `signoff/nahvel.toml` (every row, at every corner) and `signoff/nahvel_pfdcp.toml` (the drawn detector and pump: DRC, LVS, extraction and their rows). `.ci/run` calls it. |
 
 On a fresh clone with an empty HOME, `make loop` took 7.0 minutes on this machine (venv, netlists,
-layout and extraction included) and locked at tt with a final error of -33.26 ps (commit 1ee230c).
+layout and extraction included) and locked at tt with a final error of -33.26 ps (commit 86fff27).
 
 `make layout` draws the detector and the pump in Magic (`layout/nahvel_pfd.tcl`,
 `layout/nahvel_cp.tcl`) into `build/layout/`, and extracts each into `build/pex/` with
