@@ -120,15 +120,6 @@ proc devinfo {d flip} {
     return [mkdev $type w $fw l $l nf $nf guard 0 topc 1 botc 0]
 }
 
-proc slotnets {slot} {
-    set nets {}
-    foreach d $slot {
-        lassign $d type w l nf g s dr
-        foreach n [list $s $dr] { if {[lsearch $nets $n] < 0} { lappend nets $n } }
-    }
-    return $nets
-}
-
 # Gate centre of a slot's first device, from the slot's left edge.
 proc slotgatex {slot flip} {
     set info [devinfo [lindex $slot 0] $flip]
@@ -137,457 +128,363 @@ proc slotgatex {slot flip} {
     return [expr {([lmin $xs] + [lmax $xs])/2 - [dict get $info x0]}]
 }
 
-# Places one slot with its left edge at sx0 and its gate side at yg. Each source
-# and drain net gets a bar beside the devices on the far side from the gates.
-# Returns a dict: x1, far (outer bar edge), gates {x y net}, bars {x y net}, boxes.
-proc slotwidth {slot flip order} {
-    set w -120
-    foreach d $slot {
-        set info [devinfo $d $flip]
-        set w [expr {$w + [dict get $info x1] - [dict get $info x0] + 120}]
+# ROWS
+# Devices side by side from x with their gates toward yg: a plain row hangs below yg, a
+# flipped one stands above it. Each entry of gnets is a track of metal2 straps beyond the
+# gates, and each entry of sdnets one beyond the sources and drains, nearest first; nets
+# that share a track lie apart along it. Every contact drops to its strap on metal1. A gate
+# whose net has no strap ends in a via stack at yg. "tap" leaves a well tap column tied to
+# the supply strap; "gap N" leaves N units. Straps are kept as strap(row,net) {y x0 x1},
+# gate straps as strap(row,gate,net).
+proc trackof {tracks net} {
+    set k 0
+    foreach t $tracks {
+        if {[lsearch -exact $t $net] >= 0} { return $k }
+        incr k
     }
-    return [expr {max($w, 60 + [llength $order]*150)}]
+    return -1
 }
 
-# Slots side by side from xstart: {x order slot}, order giving each net's drop.
-proc rowplan {slots flip} {
-    set x $::xstart
-    set plan {}
-    foreach slot $slots {
-        if {$slot eq "tap"} {
-            lappend plan [list $x {} tap]
-            set x [expr {$x + 300}]
-            continue
+# Inner nets are named once each, on a strap, so that the extracted netlist
+# keeps the schematic's names.
+set named {}
+proc netlabel {net x y} {
+    if {$net in $::named || $net in $::portnames} return
+    lappend ::named $net
+    box values $x [expr {$y-32}] [expr {$x+76}] [expr {$y+32}]
+    label $net c m2
+}
+
+set gatedrops {}
+set alone {}
+proc packtracks {order spans} {
+    set tracks {}
+    set used {}
+    foreach n $order {
+        if {![dict exists $spans $n]} continue
+        set xs [dict get $spans $n]
+        set lo [expr {[lmin $xs] - 38}]; set hi [expr {[lmax $xs] + 38}]
+        set k 0
+        foreach t $used {
+            if {([lsearch $::alone $n] >= 0 || $n in {vdd vss}) && [llength $t] > 0} { incr k; continue }
+            set free 1
+            foreach seg $t { lassign $seg a b m; if {[lsearch $::alone $m] >= 0 || $m in {vdd vss} || ($lo < $b + 150 && $hi > $a - 150)} { set free 0; break } }
+            if {$free} break
+            incr k
         }
-        set order [slotnets $slot]
-        lappend plan [list $x $order $slot]
-        set x [expr {$x + [slotwidth $slot $flip $order] + 100}]
+        if {$k == [llength $used]} { lappend used {}; lappend tracks {} }
+        lset used $k [concat [lindex $used $k] [list [list $lo $hi $n]]]
+        lset tracks $k [concat [lindex $tracks $k] [list $n]]
     }
-    return $plan
+    return $tracks
 }
 
-# A plain row over a flipped one, in columns, so that a net dropping from both sides of
-# their shared channel drops at one x in each column and no two nets' drops meet.
-proc pairplan {cols} {
-    set x $::xstart
-    set top {}; set bot {}
-    foreach c $cols {
-        lassign $c ps ns
-        set order [slotnets $ps]
-        foreach n [slotnets $ns] { if {[lsearch $order $n] < 0} { lappend order $n } }
-        lappend top [list $x $order $ps]
-        lappend bot [list $x $order $ns]
-        set x [expr {$x + max([slotwidth $ps 0 $order], [slotwidth $ns 1 $order]) + 100}]
-    }
-    return [list $top $bot]
-}
-
-proc slotplace {sx0 yg flip slot {order {}}} {
-    set dx $sx0
-    set devs {}
-    set boxes {}
-    foreach d $slot {
+proc rowplace {x yg flip devs gnets pack} {
+    set cursor $x
+    set placed {}
+    foreach d $devs {
+        switch -- [lindex $d 0] {
+            tap { lappend placed [list tap [expr {$cursor + 40}]]; incr cursor 282; continue }
+            gap { incr cursor [lindex $d 1]; continue }
+        }
         lassign $d type w l nf g s dr
         set info [devinfo $d $flip]
         set gys {}
         foreach r [dict get $info gates] { lassign $r a b c e; lappend gys $b $e }
-        set cx [expr {$dx - [dict get $info x0]}]
+        # A gate's drop across a shared track band keeps clear of the other row's drops.
+        set k [trackof $gnets $g]
+        if {$k >= 0 && !$pack} {
+            set gs [expr {$yg + ($flip ? -1 : 1)*(110 + $k*150)}]
+            set lo [expr {min($yg, $gs) - 32}]; set hi [expr {max($yg, $gs) + 32}]
+            set off [expr {[slotgatex [list $d] $flip]}]
+            set clear 0
+            while {!$clear} {
+                set clear 1
+                foreach o $::gatedrops {
+                    lassign $o ox olo ohi on
+                    if {$on ne $g && abs($ox - $cursor - $off) < 80 && $lo < $ohi && $hi > $olo} { set clear 0; incr cursor 20; break }
+                }
+            }
+        }
+        set cx [expr {$cursor - [dict get $info x0]}]
         if {$flip} { set cy [expr {$yg - [lmin $gys] + 80}] } else { set cy [expr {$yg - [lmax $gys] - 80}] }
-        place $info $cx $cy
-        lappend devs [list $info $cx $cy $g $s $dr]
-        lassign [dict get $info diff] a b c e
-        set nw [dict get $info nwell]
-        if {$nw ne ""} { lassign $nw a b c e }
-        lappend boxes [list [expr {$cx+$a}] [expr {$cy+$b}] [expr {$cx+$c}] [expr {$cy+$e}]]
-        set dx [expr {$cx + [dict get $info x1] + 120}]
+        lappend placed [list dev $info $cx $cy $g $s $dr]
+        set cursor [expr {$cx + [dict get $info x1] + 120}]
     }
-    set nets [slotnets $slot]
-    if {$order eq ""} { set order $nets }
-    set ref [expr {$flip ? -1e9 : 1e9}]
-    foreach dv $devs {
-        lassign $dv info cx cy
+    return [list $placed $cursor]
+}
+
+# Gate tracks of a packed row.
+proc gatetracks {x devs gnets} {
+    lassign [rowplace $x 0 1 $devs $gnets 1] placed
+    set gspan [dict create]
+    foreach p $placed {
+        if {[lindex $p 0] ne "dev"} continue
+        lassign $p kind info cx cy g
+        set gx {}
+        foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c }
+        dict lappend gspan $g [expr {$cx + ([lmin $gx] + [lmax $gx])/2}]
+    }
+    return [packtracks $gnets $gspan]
+}
+
+proc devrow {name x yg flip devs gnets sdnets {supply ""} {pack 0}} {
+    lassign [rowplace $x $yg $flip $devs $gnets $pack] placed cursor
+    foreach p $placed {
+        if {[lindex $p 0] eq "dev"} { lassign $p kind info cx cy; place $info $cx $cy }
+    }
+
+    # Packed rows put nets whose straps lie apart on one track, in the order given.
+    if {$pack} {
+        set gspan [dict create]; set sspan [dict create]
+        foreach p $placed {
+            if {[lindex $p 0] ne "dev"} continue
+            lassign $p kind info cx cy g src dr
+            set i 0
+            foreach st [dict get $info stripes] {
+                dict lappend sspan [expr {$i % 2 ? $dr : $src}] [expr {$cx + [lindex $st 0]}]
+                incr i
+            }
+            set gx {}
+            foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c }
+            dict lappend gspan $g [expr {$cx + ([lmin $gx] + [lmax $gx])/2}]
+        }
+        foreach p $placed {
+            if {[lindex $p 0] eq "tap"} { dict lappend sspan $supply [expr {[lindex $p 1] + 41}] }
+        }
+        set gnets [packtracks $gnets $gspan]
+        set sdnets [packtracks $sdnets $sspan]
+    }
+
+    # far side and well extent
+    set ref [expr {$flip ? -1000000 : 1000000}]
+    set ys {}
+    set wells {}
+    foreach p $placed {
+        if {[lindex $p 0] ne "dev"} continue
+        lassign $p kind info cx cy
         foreach st [dict get $info stripes] {
             if {$flip} { set ref [expr {max($ref, $cy + [lindex $st 2])}] } else { set ref [expr {min($ref, $cy + [lindex $st 1])}] }
         }
+        lassign [dict get $info diff] a b c e
+        lappend ys [expr {$cy + $b}] [expr {$cy + $e}]
+        set nw [dict get $info nwell]
+        if {$nw ne ""} {
+            lassign $nw a b c e
+            lappend wells [list [expr {$cx + $a}] [expr {$cy + $b}] [expr {$cx + $c}] [expr {$cy + $e}]]
+            lappend ::rowwells($name) [lindex $wells end]
+        }
     }
     set ref [expr {int($ref)}]
-    set need [expr {60 + [llength $order]*150}]
-    set sx1 [expr {max($dx - 120, $sx0 + $need)}]
-    set bars {}
-    set k 0
-    foreach n $nets {
-        if {$flip} { set by [expr {$ref + 110 + $k*150}] } else { set by [expr {$ref - 110 - $k*150}] }
-        set sx [expr {$sx0 + 60 + [lsearch $order $n]*150}]
-        set xs [list $sx]
-        foreach dv $devs {
-            lassign $dv info cx cy g s dr
-            set i 0
-            foreach st [dict get $info stripes] {
-                set sn [expr {$i % 2 ? $dr : $s}]
-                if {$sn eq $n} {
-                    set xc [expr {$cx + [lindex $st 0]}]
-                    if {$flip} {
-                        rect m1 [expr {$xc-23}] [expr {$cy + [lindex $st 2] - 10}] [expr {$xc+23}] $by
-                    } else {
-                        rect m1 [expr {$xc-23}] $by [expr {$xc+23}] [expr {$cy + [lindex $st 1] + 10}]
-                    }
-                    via1 $xc $by
-                    lappend xs $xc
-                }
-                incr i
+    set s [expr {$flip ? 1 : -1}]
+
+    # drops to the straps
+    array set xs {}
+    array set gxs {}
+    foreach p $placed {
+        if {[lindex $p 0] ne "dev"} continue
+        lassign $p kind info cx cy g src dr
+        set i 0
+        foreach st [dict get $info stripes] {
+            set n [expr {$i % 2 ? $dr : $src}]
+            incr i
+            set k [trackof $sdnets $n]
+            if {$k < 0} { error "row $name: no strap for $n" }
+            set by [expr {$ref + $s*(110 + $k*150)}]
+            set xc [expr {$cx + [lindex $st 0]}]
+            if {$flip} {
+                rect m1 [expr {$xc-23}] [expr {$cy + [lindex $st 2] - 10}] [expr {$xc+23}] $by
+            } else {
+                rect m1 [expr {$xc-23}] $by [expr {$xc+23}] [expr {$cy + [lindex $st 1] + 10}]
             }
+            via1 $xc $by
+            lappend xs($n) $xc
         }
-        rect m2 [expr {[lmin $xs]-38}] [expr {$by-32}] [expr {[lmax $xs]+38}] [expr {$by+32}]
-        via2 $sx $by
-        lappend bars [list $sx $by $n]
-        set far $by
-        incr k
-    }
-    set far [expr {$flip ? $far + 32 : $far - 32}]
-    set gates {}
-    foreach dv $devs {
-        lassign $dv info cx cy g s dr
-        set xs {}; set ys {}
-        foreach r [dict get $info gates] { lassign $r a b c e; lappend xs $a $c; lappend ys $b $e }
-        set gx0 [expr {int($cx + [lmin $xs] - 12)}]; set gx1 [expr {int($cx + [lmax $xs] + 12)}]
-        set gx [expr {($gx0 + $gx1)/2}]
+        set gx [list]; set gy [list]
+        foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c; lappend gy $b $e }
+        set gx0 [expr {int($cx + [lmin $gx] - 12)}]; set gx1 [expr {int($cx + [lmax $gx] + 12)}]
+        set gc [expr {($gx0 + $gx1)/2}]
         if {$flip} {
-            rect m1 $gx0 $yg $gx1 [expr {int($cy + [lmax $ys] + 6)}]
-            set gy [expr {$yg + 38}]
+            rect m1 $gx0 $yg $gx1 [expr {int($cy + [lmax $gy] + 6)}]
         } else {
-            rect m1 $gx0 [expr {int($cy + [lmin $ys] - 6)}] $gx1 $yg
-            set gy [expr {$yg - 38}]
+            rect m1 $gx0 [expr {int($cy + [lmin $gy] - 6)}] $gx1 $yg
         }
-        via1 $gx $gy
-        via2 $gx $gy
-        lappend gates [list $gx $gy $g]
-    }
-    return [dict create x1 $sx1 far $far gates $gates bars $bars boxes $boxes]
-}
-
-# ROUTING RECORDS
-# stubs($ch): {x y net kind side}, side "top" for a drop from above the channel
-array set chantop {}
-array set stubs {}
-array set extend {}
-set channels {}
-proc stub {ch x y net side {kind ""}} {
-    if {[lsearch $::channels $ch] < 0} { lappend ::channels $ch }
-    lappend ::stubs($ch) [list $x $y $net $kind $side]
-}
-
-# A row of slots. Gates go to channel gch, sources and drains to channel sch.
-# The gate side is yg; flipped rows have their gates below and bars above.
-proc mosrow {name well yg gch sch plan flip} {
-    set far $yg
-    set taps {}
-    foreach p $plan {
-        lassign $p x order slot
-        if {$slot eq "tap"} { lappend taps $x; set x [expr {$x + 300}]; continue }
-        set r [slotplace $x $yg $flip $slot $order]
-        foreach g [dict get $r gates] { stub $gch {*}$g [expr {$flip ? "top" : "bot"}] }
-        foreach b [dict get $r bars] { stub $sch {*}$b [expr {$flip ? "bot" : "top"}] }
-        set far [expr {$flip ? max($far, [dict get $r far]) : min($far, [dict get $r far])}]
-        set x [expr {[dict get $r x1] + 100}]
-    }
-    set ::rowext($name) [expr {abs($far - $yg)}]
-    set ::rowx1($name) $x
-    # well tap strip beyond the gates
-    if {$flip} { set ty [expr {$yg - 142}] } else { set ty [expr {$yg + 60}] }
-    if {$well eq "p"} {
-        set w0 [expr {$flip ? $ty - 78 : $far + 100}]
-        set w1 [expr {$flip ? $far - 100 : $ty + 160}]
-        rect nwell [expr {$::trunkx0 - 200}] $w0 [expr {$x + 100}] $w1
-        tapstrip nsd nsc $ty $x vdd
-        set kinds {nsd nsc}
-    } else {
-        tapstrip psd psc $ty $x vss
-        set kinds {psd psc}
-    }
-    # Tap columns between slots of tall devices keep every diffusion near a tap (LU.2, LU.3).
-    foreach tx $taps {
-        if {$flip} { set c0 $ty; set c1 [expr {$far - 140}] } else { set c0 [expr {$far + 140}]; set c1 [expr {$ty + 82}] }
-        tapcolumn {*}$kinds [expr {$tx + 59}] $c0 $c1
-    }
-    return $far
-}
-
-proc tapcolumn {diff cont x y0 y1} {
-    rect $diff $x $y0 [expr {$x + 82}] $y1
-    rect li [expr {$x + 14}] $y0 [expr {$x + 68}] $y1
-    rect $cont [expr {$x + 24}] [expr {$y0 + 40}] [expr {$x + 58}] [expr {$y1 - 40}]
-}
-
-proc tapstrip {diff cont ty x1 net} {
-    set x0 [trunkx $net]
-    rect $diff [expr {$x0 - 60}] $ty $x1 [expr {$ty + 82}]
-    rect li [expr {$x0 - 40}] [expr {$ty + 14}] $x1 [expr {$ty + 68}]
-    rect $cont [expr {$x0 + 40}] [expr {$ty + 24}] [expr {$x1 - 40}] [expr {$ty + 58}]
-    set yc [expr {$ty + 41}]
-    rect li [expr {$x0 - 40}] [expr {$yc - 40}] [expr {$x0 + 40}] [expr {$yc + 40}]
-    mcon $x0 $yc
-    via1 $x0 $yc
-    via2 $x0 $yc
-    lappend ::trunkpts($net) $yc
-}
-
-# Supply rail on metal1 from the trunk to x1, with its tap strip under it.
-proc rail {net y x0 x1} {
-    set tx [trunkx $net]
-    if {$net eq "vdd"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
-    rect m1 [expr {$tx - 38}] [expr {$y - 48}] $x1 [expr {$y + 48}]
-    rect $diff $x0 [expr {$y - 41}] $x1 [expr {$y + 41}]
-    rect li $x0 [expr {$y - 30}] $x1 [expr {$y + 30}]
-    rect $cont [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
-    rect mcon [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
-    via1 $tx $y
-    via2 $tx $y
-    lappend ::trunkpts($net) $y
-}
-
-# Trunk columns at the left edge, one for each net that leaves its channel.
-# vctrl and idle run on wide metal, alike.
-set wide {vctrl 160 idle 160}
-proc wideof {net} {
-    if {[dict exists $::wide $net]} { return [dict get $::wide $net] }
-    return 0
-}
-proc trunkx {net} {
-    if {[info exists ::colof] && [dict exists $::colof $net]} {
-        set c [dict get $::colof $net]
-        set x $::trunkx0
-        for {set i 0} {$i < $c} {incr i} { set x [expr {$x + [lindex $::colw $i]}] }
-        return [expr {$x + [lindex $::colw $c]/2}]
-    }
-    set x $::trunkx0
-    foreach n $::trunklist {
-        set p [expr {140 + 2*[wideof $n]}]
-        if {$n eq $net} { return [expr {$x + $p/2}] }
-        set x [expr {$x + $p}]
-    }
-    error "no trunk for $net"
-}
-
-# TRACK ASSIGNMENT
-# Nets share a track where their spans are apart. A drop from above must not meet a
-# drop of another net from below, so the net dropping from above takes the higher track.
-set first {up_common dn_common vdd up upb vss dnb dn}
-proc spans {ch} {
-    set sp [dict create]
-    foreach s $::stubs($ch) {
-        lassign $s x y n
-        dict lappend sp $n $x
-    }
-    foreach key [array names ::extend $ch,*] {
-        set n [lindex [split $key ,] 1]
-        if {![dict exists $sp $n]} { dict set sp $n {} }
-    }
-    foreach n [dict keys $sp] {
-        set xs [dict get $sp $n]
-        if {[info exists ::extend($ch,$n)]} { lappend xs {*}$::extend($ch,$n) }
-        if {[lsearch $::trunknets $n] >= 0} { lappend xs [trunkx $n] }
-        dict set sp $n [list [expr {[lmin $xs] - 38 - [wideof $n]}] [expr {[lmax $xs] + 38 + [wideof $n]}]]
-    }
-    return $sp
-}
-
-proc assign {ch} {
-    set sp [spans $ch]
-    set nets [dict keys $sp]
-    set above [dict create]
-    foreach n $nets { dict set above $n {} }
-    foreach a $::stubs($ch) {
-        lassign $a ax ay an ak aside
-        if {$aside ne "top"} continue
-        foreach b $::stubs($ch) {
-            lassign $b bx by bn bk bside
-            if {$bside ne "bot" || $an eq $bn} continue
-            if {abs($ax - $bx) < 150} {
-                if {[lsearch [dict get $above $bn] $an] < 0} { dict lappend above $bn $an }
+        set k [trackof $gnets $g]
+        if {$k >= 0} {
+            set gs [expr {$yg - $s*(110 + $k*150)}]
+            set lo [expr {min($yg, $gs) - 32}]; set hi [expr {max($yg, $gs) + 32}]
+            foreach o $::gatedrops {
+                lassign $o ox olo ohi on
+                if {$on ne $g && abs($ox - $gc) < 80 && $lo < $ohi && $hi > $olo} { error "row $name: the drop of $g at $gc meets another at $ox" }
             }
+            lappend ::gatedrops [list $gc $lo $hi $g]
+            rect m1 [expr {$gc-23}] [expr {min($yg, $gs)}] [expr {$gc+23}] [expr {max($yg, $gs)}]
+            via1 $gc $gs
+            lappend gxs($g) $gc
+            set gyof($g) $gs
+        } else {
+            set gp [expr {$yg + $s*38}]
+            via1 $gc $gp
+            via2 $gc $gp
+            lappend ::pads($name,$g) [list $gc $gp]
         }
     }
-    # Nets that come up from a capacitor on metal4 take the lowest tracks, so that
-    # their metal4 drops cross no other track.
-    set capnets {}
-    foreach s $::stubs($ch) {
-        if {[lindex $s 3] eq "m4" && [lsearch $capnets [lindex $s 2]] < 0} { lappend capnets [lindex $s 2] }
+
+    # taps
+    foreach p $placed {
+        if {[lindex $p 0] ne "tap"} continue
+        set tx [lindex $p 1]
+        if {$supply eq ""} { error "row $name: a tap needs a supply strap" }
+        set k [trackof $sdnets $supply]
+        set by [expr {$ref + $s*(110 + $k*150)}]
+        set y0 [lmin $ys]; set y1 [lmax $ys]
+        if {$y1 - $y0 < 160} { set y0 [expr {($y0 + $y1)/2 - 80}]; set y1 [expr {$y0 + 160}] }
+        if {$supply eq "vdd"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
+        rect $diff $tx $y0 [expr {$tx + 82}] $y1
+        rect $cont [expr {$tx + 24}] [expr {$y0 + 40}] [expr {$tx + 58}] [expr {$y1 - 40}]
+        rect li [expr {$tx + 14}] [expr {min($y0, $by - 40)}] [expr {$tx + 68}] [expr {max($y1, $by + 40)}]
+        mcon [expr {$tx + 41}] $by
+        via1 [expr {$tx + 41}] $by
+        lappend xs($supply) [expr {$tx + 41}]
+        lappend wells [list [expr {$tx - 40}] [expr {$y0 - 40}] [expr {$tx + 122}] [expr {$y1 + 40}]]
     }
-    set placed [dict create]
-    set tracks {}
-    set layer [dict create]
-    foreach n $nets { dict set layer $n m2 }
-    while {[dict size $placed] < [llength $nets]} {
-        set cands {}
-        foreach n $nets {
-            if {[dict exists $placed $n]} continue
-            set ok 1
-            foreach a [dict get $above $n] { if {![dict exists $placed $a]} { set ok 0 } }
-            if {$ok} {
-                set rank [lsearch $::first $n]
-                if {$rank < 0} { set rank 99 }
-                if {[lsearch $capnets $n] >= 0} { set rank 100 }
-                lappend cands [list $rank [lindex [dict get $sp $n] 0] $n]
-            }
-        }
-        if {$cands eq ""} { error "channel $ch: drops cross in a cycle among [dict keys $above]" }
-        set cands [lsort -integer -index 1 $cands]
-        set cands [lsort -integer -index 0 $cands]
-        set track {}
-        set segs {}
-        foreach c $cands {
-            set n [lindex $c 2]
-            lassign [dict get $sp $n] lo hi
-            if {[wideof $n] > 0 && $track ne ""} continue
-            set free 1
-            foreach sg $segs {
-                lassign $sg slo shi sn
-                if {[wideof $sn] > 0 || !($lo > $shi + 60 || $hi < $slo - 60)} { set free 0; break }
-            }
-            if {$free} { lappend track $n; lappend segs [list $lo $hi $n] }
-        }
-        # A metal4 track at the same height takes further nets whose pads clear the
-        # metal2 track's pads.
-        set upper {}
-        if {[lsearch $::twolayer $ch] >= 0 && [m4ok $ch $track "" $placed]} {
-            set usegs {}
-            foreach c $cands {
-                set n [lindex $c 2]
-                if {[lsearch $track $n] >= 0 || ![m4ok $ch $track $n $placed]} continue
-                lassign [dict get $sp $n] lo hi
-                set free 1
-                foreach sg $usegs {
-                    lassign $sg slo shi
-                    if {!($lo > $shi + 60 || $hi < $slo - 60)} { set free 0; break }
-                }
-                if {$free} { lappend upper $n; lappend usegs [list $lo $hi] }
-            }
-        }
-        foreach n $track { dict set placed $n [llength $tracks] }
-        foreach n $upper { dict set placed $n [llength $tracks]; dict set layer $n m4 }
-        lappend tracks [concat $track $upper]
+    if {$supply eq "vdd" && $wells ne ""} {
+        set a {}; set b {}; set c {}; set e {}
+        foreach w $wells { lassign $w p q r t; lappend a $p; lappend b $q; lappend c $r; lappend e $t }
+        rect nwell [lmin $a] [lmin $b] [lmax $c] [lmax $e]
     }
-    set ::tracklayer($ch) $layer
-    set h 0
-    set ys {}
-    foreach t $tracks {
-        set w 0
-        foreach n $t { set w [expr {max($w, [wideof $n])}] }
-        set h [expr {$h + 75 + $w/2}]
-        lappend ys $h
-        set h [expr {$h + 75 + $w/2}]
+
+    # straps
+    foreach n [array names xs] {
+        set y [expr {$ref + $s*(110 + [trackof $sdnets $n]*150)}]
+        set x0 [expr {[lmin $xs($n)] - 38}]; set x1 [expr {[lmax $xs($n)] + 38}]
+        rect m2 $x0 [expr {$y-32}] $x1 [expr {$y+32}]
+        set ::strap($name,$n) [list $y $x0 $x1]
+        netlabel $n $x0 $y
     }
-    set off [dict create]
-    foreach n $nets { dict set off $n [lindex $ys [dict get $placed $n]] }
-    set ::chanh($ch) $h
-    set ::trackoff($ch) $off
+    foreach n [array names gxs] {
+        set y $gyof($n)
+        set x0 [expr {[lmin $gxs($n)] - 38}]; set x1 [expr {[lmax $gxs($n)] + 38}]
+        rect m2 $x0 [expr {$y-32}] $x1 [expr {$y+32}]
+        set ::strap($name,gate,$n) [list $y $x0 $x1]
+        netlabel $n $x0 $y
+    }
+    set ::rowx($name) [list $x $cursor]
+    set ::rowfar($name) [expr {$ref + $s*(110 + ([llength $sdnets] - 1)*150 + 32)}]
+    set ::rowgate($name) [expr {$yg - $s*(110 + ([llength $gnets] - 1)*150 + 32)}]
+    if {[llength $gnets] == 0} { set ::rowgate($name) $yg }
+    return $cursor
 }
 
-# Below the core, each track height can carry a metal4 track over the metal2 one.
-# up_common and dn_common keep their height to themselves, and no metal4 track
-# crosses a capacitor's drop to a track at or above it.
-set twolayer {C0 C1 C2 C3 C4 C5 C6 C7}
-set alone {up_common dn_common}
-proc m4ok {ch track n placed} {
-    if {$n eq ""} {
-        foreach m $track {
-            if {[wideof $m] > 0 || [lsearch $::alone $m] >= 0} { return 0 }
-        }
-        return 1
-    }
-    if {[wideof $n] > 0 || [lsearch $::edgeports $n] >= 0 || [lsearch $::alone $n] >= 0} { return 0 }
-    set xs {}; set xt {}; set x4 {}
-    foreach s $::stubs($ch) {
-        lassign $s x y m kind
-        if {$m eq $n} {
-            if {$kind eq "m4"} { return 0 }
-            lappend xs $x
-        } elseif {$kind eq "m4" && ([dict exists $placed $m] || [lsearch $track $m] >= 0)} {
-            lappend x4 $x
-        }
-        if {[lsearch $track $m] >= 0} { lappend xt $x }
-    }
-    lassign [dict get [spans $ch] $n] lo hi
-    foreach x $x4 { if {$x > $lo - 100 && $x < $hi + 100} { return 0 } }
-    foreach a $xs {
-        foreach b $xt { if {abs($a - $b) < 150} { return 0 } }
+# STRAIGHT WIRES
+# A strap reaches x on its own metal2 track; returns its height.
+proc strapfree {row net x} {
+    lassign $::strap($row,$net) y x0 x1
+    set a [expr {min($x0, $x - 38)}]; set b [expr {max($x1, $x + 38)}]
+    foreach key [array names ::strap $row,*] {
+        if {$key eq "$row,$net"} continue
+        if {[llength [split [string range $key [string length $row,] end] ,]] != [llength [split $net ,]]} continue
+        lassign $::strap($key) oy o0 o1
+        if {$oy == $y && $a < $o1 + 100 && $b > $o0 - 100} { return 0 }
     }
     return 1
 }
 
-# The detector's four lines enter at the left edge; their tracks are drawn to one length.
-set edgeports {up upb dn dnb}
-proc channelm4 {ch} {
-    set off $::trackoff($ch)
-    set sp [spans $ch]
-    foreach n [lsort [dict keys $off]] {
-        set tl [dict get $::tracklayer($ch) $n]
-        set hw [expr {32 + [wideof $n]/2}]
-        set ty [expr {$::chantop($ch) - [dict get $off $n]}]
-        lassign [dict get $sp $n] lo hi
-        set xs {}
-        foreach s $::stubs($ch) {
-            lassign $s sx sy sn kind
-            if {$sn ne $n} continue
-            if {$kind eq "m4"} {
-                rect m4 [expr {$sx-38}] $sy [expr {$sx+38}] $ty
-                via3 $sx $ty
-                rect m3 [expr {$sx-50}] [expr {$ty-50}] [expr {$sx+50}] [expr {$ty+50}]
-            } else {
-                vwire $sx $sy $ty
+proc reach {row net x} {
+    if {![strapfree $row $net $x]} { error "strap $net of $row cannot reach $x" }
+    lassign $::strap($row,$net) y x0 x1
+    if {$x - 38 < $x0} { rect m2 [expr {$x-38}] [expr {$y-32}] $x0 [expr {$y+32}]; set x0 [expr {$x-38}] }
+    if {$x + 38 > $x1} { rect m2 $x1 [expr {$y-32}] [expr {$x+38}] [expr {$y+32}]; set x1 [expr {$x+38}] }
+    set ::strap($row,$net) [list $y $x0 $x1]
+    return $y
+}
+
+# Vertical metal3 between two heights, a via2 at each end.
+proc drop3 {x y0 y1} {
+    via2 $x $y0
+    via2 $x $y1
+    rect m3 [expr {$x-38}] [expr {min($y0,$y1)}] [expr {$x+38}] [expr {max($y0,$y1)}]
+}
+
+# Vertical metal4 between two heights, a via2 and via3 stack at each end.
+proc drop4 {x y0 y1} {
+    foreach y [list $y0 $y1] {
+        via2 $x $y
+        via3 $x $y
+        rect m3 [expr {$x-50}] [expr {$y-50}] [expr {$x+50}] [expr {$y+50}]
+    }
+    rect m4 [expr {$x-38}] [expr {min($y0,$y1)}] [expr {$x+38}] [expr {max($y0,$y1)}]
+}
+
+# A net from one row's strap to another's at x.
+proc link {net x rowa rowb {layer m3}} {
+    set ya [reach $rowa $net $x]
+    set yb [reach $rowb $net $x]
+    if {$layer eq "m3"} { drop3 $x $ya $yb } else { drop4 $x $ya $yb }
+}
+
+# Horizontal metal4 at y from x0 to x1.
+proc hwire4 {y x0 x1} { rect m4 [expr {min($x0,$x1)-38}] [expr {$y-38}] [expr {max($x0,$x1)+38}] [expr {$y+38}] }
+
+# A net's column: one metal3 line at x through its straps in the rows given.
+proc column {net x rows} {
+    set ys {}
+    foreach r $rows {
+        set y [reach $r $net $x]
+        via2 $x $y
+        lappend ys $y
+    }
+    rect m3 [expr {$x-38}] [lmin $ys] [expr {$x+38}] [lmax $ys]
+    lappend ::columns [list $x [expr {[lmin $ys] - 50}] [expr {[lmax $ys] + 50}]]
+}
+
+# A column for a net through the rows given, at the free x nearest the middle of its
+# straps; columns keep 150 apart where their heights overlap.
+set columns {}
+proc autocolumn {net rows {lo ""} {hi ""}} {
+    set xs {}; set ys {}
+    foreach r $rows {
+        lassign $::strap($r,$net) y x0 x1
+        lappend xs [expr {$x0 + 38}] [expr {$x1 - 38}]
+        lappend ys $y
+    }
+    set y0 [expr {[lmin $ys] - 50}]; set y1 [expr {[lmax $ys] + 50}]
+    set mid [expr {([lmin $xs] + [lmax $xs])/2}]
+    if {$lo eq ""} { set lo -1000000 }
+    if {$hi eq ""} { set hi 1000000 }
+    for {set d 0} {$d < 20000} {incr d 10} {
+        foreach x [list [expr {$mid + $d}] [expr {$mid - $d}]] {
+            if {$x < $lo || $x > $hi} continue
+            set ok 1
+            foreach r $rows { if {![strapfree $r $net $x]} { set ok 0 } }
+            foreach c $::columns {
+                lassign $c cx cy0 cy1
+                if {abs($cx - $x) < 150 && $y0 < $cy1 && $y1 > $cy0} { set ok 0; break }
             }
-            if {$tl eq "m4"} { via3 $sx $ty } else { via2 $sx $ty }
-            lappend xs $sx
-        }
-        if {[lsearch $::edgeports $n] >= 0} {
-            box values 0 [expr {$ty-32}] 120 [expr {$ty+32}]
-            label $n c m2
-            port make
-        }
-        if {[lsearch $::trunknets $n] >= 0} {
-            set tx [trunkx $n]
-            if {$tl eq "m4"} { via3 $tx $ty } else { via2 $tx $ty }
-            lappend ::trunkpts($n) $ty
-        }
-        rect $tl [expr {$lo + [wideof $n]}] [expr {$ty-$hw}] [expr {$hi - [wideof $n]}] [expr {$ty+$hw}]
-        # Named tracks give the extracted netlist the schematic's names for inner nets.
-        if {[lsearch $::ports $n] < 0 && [lsearch $::edgeports $n] < 0} {
-            set lx [lindex $xs 0]
-            box values [expr {$lx-38}] [expr {$ty-32}] [expr {$lx+38}] [expr {$ty+32}]
-            label $n c $tl
+            if {$ok} {
+                column $net $x $rows
+                return $x
+            }
         }
     }
+    set info {}
+    foreach r $rows { lappend info "$r $::strap($r,$net)" }
+    error "no room for a column of $net: $info"
 }
 
-# STACKING
-# A channel takes the height its tracks need; the first pass finds it.
-proc chan {ch} {
-    global ycur
-    if {[lsearch $::channels $ch] < 0} { lappend ::channels $ch }
-    set ::chantop($ch) $ycur
-    if {[info exists ::chanh($ch)]} { set h $::chanh($ch) } else { set h 3000 }
-    set ycur [expr {$ycur - $h}]
-}
-
-# A plain row hangs below its gate channel; a flipped one below its bar channel.
-proc row {name well flip gch sch plan} {
-    global ycur
-    if {$flip} {
-        if {[info exists ::rowext($name)]} { set e $::rowext($name) } else { set e 3000 }
-        set yg [expr {$ycur - 100 - $e}]
-        mosrow $name $well $yg $gch $sch $plan 1
-        set ycur [expr {$yg - 300}]
-    } else {
-        set yg [expr {$ycur - 300}]
-        set far [mosrow $name $well $yg $gch $sch $plan 0]
-        set ycur [expr {$far - 100}]
+# A net through several rows, one column between each pair of neighbouring rows.
+proc chain {net rows} {
+    set byy {}
+    foreach r $rows { lappend byy [list [lindex $::strap($r,$net) 0] $r] }
+    set byy [lsort -integer -index 0 $byy]
+    for {set i 0} {$i < [llength $byy] - 1} {incr i} {
+        autocolumn $net [list [lindex $byy $i 1] [lindex $byy [expr {$i+1}] 1]]
     }
 }
-
 # RESISTORS
 # res_high_po W1 in series segments joined on metal1; both ends of an even string
 # come out on one side. Bodies sit on the substrate (vss).
-proc resistor {x yend side l nx na nb ch {w 1}} {
+proc resistor {x yend side l nx na nb {w 1}} {
     if {$w < 0.69} { set kind sky130_fd_pr__res_high_po_0p35 } else { set kind sky130_fd_pr__res_high_po_0p69 }
     set info [mkdev $kind w $w wmax $w l $l nx $nx guard 0]
     set heads [lsort -integer -index 0 [dict get $info geo xpolycontact]]
@@ -612,8 +509,7 @@ proc resistor {x yend side l nx na nb ch {w 1}} {
         set hx [expr {($hx0 + $hx1)/2}]
         if {$side eq "top"} { set hy [expr {$hy1 - 80}]; set s bot } else { set hy [expr {$hy0 + 80}]; set s top }
         via1 $hx $hy
-        via2 $hx $hy
-        stub $ch $hx $hy $n $s
+        lappend ::pads(res,$n) [list $hx $hy]
     }
     return [expr {$cx + [dict get $info x1]}]
 }
@@ -670,7 +566,7 @@ proc driver {xo yd kind in mid1 mid2 out} {
     via1 $xi $ylink
     via2 $xi $ylink
     rect m1 [expr {$xi-26}] [expr {$ylink-29}] [expr {$xa+29}] [expr {$ylink+29}]
-    stub core_d $xi $ylink $in bot
+    lappend ::pads(drv,$in) [list $xi $ylink]
     # stage to stage
     foreach from [list $xa $xb] to [list $xb $xc2] {
         set xd [expr {$from + 44}]
@@ -687,393 +583,685 @@ proc driver {xo yd kind in mid1 mid2 out} {
     return [list [expr {$xi - 38}] [expr {$xo + 120}]]
 }
 
+# SUPPLY RAILS
+# metal1 rail over a tap strip from x0 to x1
+proc rail {net y x0 x1} {
+    if {$net eq "vdd"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
+    rect m1 $x0 [expr {$y - 48}] $x1 [expr {$y + 48}]
+    rect $diff $x0 [expr {$y - 41}] $x1 [expr {$y + 41}]
+    rect li $x0 [expr {$y - 30}] $x1 [expr {$y + 30}]
+    rect $cont [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
+    rect mcon [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
+}
+
+# Each supply strap is tied to its spine, a wide metal3 column at the left edge.
+set spine {vdd 160 vss 480}
+proc tospine {row net} {
+    set x [dict get $::spine $net]
+    set y [reach $row $net $x]
+    via2 $x $y
+    lappend ::spiney($net) $y
+}
+
 # CELL
 cellname create nahvel_cp
 load nahvel_cp
-set trunkx0 [U 1]
 
+set portnames {vdd vss up upb dn dnb vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
 set P sky130_fd_pr__pfet_01v8
 set PL sky130_fd_pr__pfet_01v8_lvt
 set N sky130_fd_pr__nfet_01v8
 set NL sky130_fd_pr__nfet_01v8_lvt
 
-set ports {vdd vss vctrl icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
+set x0 [U 1.2]
+set ycur 0
 
-foreach pass {1 2} {
-    if {$pass == 2} {
-        load nahvel_cp
-        box values -100000 -400000 400000 100000
-        select area
-        delete
-        set trunklist $finaltrunks
-    } else {
-        set trunklist {vdd vss vctrl idle icp_in ibias trim0 trim1 trim2 trim3 en preset vmid}
-    }
-    set trunknets $trunklist
-    set xstart [expr {$trunkx0 + 220}]
-    if {$pass == 2} {
-        foreach w $colw { set xstart [expr {$xstart + $w}] }
-    } else {
-        foreach n $trunklist { set xstart [expr {$xstart + 160 + 2*[wideof $n]}] }
-    }
-    # The first pass does not know every trunk yet; it leaves room for them all.
-    if {$pass == 1} { set xstart [expr {$xstart + 100*160}] }
-    array unset stubs
-    array unset extend
-    array unset trunkpts
-    array unset chantop
-    set channels {}
-    set ycur 0
+# UP SOURCES
+# W48 L2 units as one finger each, mirrored about the row's centre. The gates face the
+# core below; the drains' strap runs along the top.
+set devs {}
+foreach {g d u} {tap - - ug3 up_mid 4 ug2 up_mid 2 tap - - vbp up_mid 4 vbp pref 2 tap - - ug1 up_mid 1 ug0 up_mid 1
+                 vbr vbr 1 ug1 up_mid 1 tap - - vbp pref 2 vbp up_mid 4 tap - - ug2 up_mid 2 ug3 up_mid 4 tap - -} {
+    if {$g eq "tap"} { lappend devs tap; continue }
+    lappend devs [list $P [expr {48*$u}] 2 $u $g vdd $d]
+}
+set upright [devrow up $x0 $ycur 1 $devs {vbr ug3 ug2 ug1 ug0 vbp} {vdd pref vbr up_mid} vdd]
+set ycur $rowgate(up)
 
-    # STEERING CORE
-    # One slot a switch half, each with its driver straight above its gate. The up and
-    # down blocks read alike from the left: switch halves of the cascode's own type, the
-    # cascode, then the other type. Every switch sees the same wire to its gate.
-    chan core_d
-    set yd [expr {$ycur - 60 - 2486}]
-    set ycur [expr {$yd - 100}]
-    chan core_g
-    set yg [expr {$ycur - 40}]
-    set band {
-        uop {PL 16 0.35 2 uo_p vctrl up_common} p
-        uip {PL 16 0.35 2 ui_p idle up_common} p
-        upc {PL 48 0.5 6 vcp_g up_mid up_common} p
-        uon {NL 5 0.15 1 uo_n vctrl up_common} n
-        uin {NL 5 0.15 1 ui_n idle up_common} n
-        don {NL 5 0.15 1 do_n vctrl dn_common} n
-        din {NL 5 0.15 1 di_n idle dn_common} n
-        dnc {N 24 0.5 3 vcn_g dn_mid dn_common} n
-        dop {PL 16 0.35 2 do_p vctrl dn_common} p
-        dip {PL 16 0.35 2 di_p idle dn_common} p
+# STEERING CORE
+# One switch half a slot, each with its driver straight above its gate. The up and down
+# halves read alike from the left: switch halves of the cascode's own type, the cascode,
+# then the other type. The detector's lines run above the drivers, each between the same
+# neighbours.
+set k 0
+foreach n {vdd up upb vss dnb dn} {
+    set liney($n) [expr {$ycur - 250 - $k*150}]
+    incr k
+}
+set yd [expr {$liney(dn) - 135 - 2486}]
+set yg [expr {$yd - 300}]
+set band {
+    uop {PL 16 0.35 2 uo_p vctrl up_common} p
+    uip {PL 16 0.35 2 ui_p idle up_common} p
+    upc {PL 48 0.5 6 vcp_g up_mid up_common} p
+    uon {NL 5 0.15 1 uo_n vctrl up_common} n
+    uin {NL 5 0.15 1 ui_n idle up_common} n
+    don {NL 5 0.15 1 do_n vctrl dn_common} n
+    din {NL 5 0.15 1 di_n idle dn_common} n
+    dnc {N 24 0.5 3 vcn_g dn_mid dn_common} n
+    dop {PL 16 0.35 2 do_p vctrl dn_common} p
+    dip {PL 16 0.35 2 di_p idle dn_common} p
+}
+set drivers {
+    uop {p up uo_p1 uo_p2} uip {p upb ui_p1 ui_p2} uon {n upb uo_n1 uo_n2} uin {n up ui_n1 ui_n2}
+    don {n dnb do_n1 do_n2} din {n dn di_n1 di_n2} dop {p dn do_p1 do_p2} dip {p dnb di_p1 di_p2}
+}
+set xcore [expr {$x0 + 800}]
+set cursor $xcore
+set lastdrv [expr {$xcore - 200}]
+set lastwell n
+set devs {}
+set drvat {}
+set pwells {}
+foreach {key spec well} $band {
+    lassign $spec t w l nf g s d
+    set dev [list [set $t] $w $l $nf $g $s $d]
+    set gateof($key) $g
+    set from $cursor
+    if {$well ne $lastwell} { incr cursor 200 }
+    set sx $cursor
+    set gx [expr {$sx + [slotgatex [list $dev] 0]}]
+    if {[dict exists $drivers $key]} {
+        set want [expr {$lastdrv + 60 + 950}]
+        if {$gx < $want} { set sx [expr {$sx + $want - $gx}]; set gx $want }
+        set lastdrv [expr {$gx + 120}]
+        lappend drvat $key $gx
     }
-    set drivers {
-        uop {p up uo_p1 uo_p2} uip {p upb ui_p1 ui_p2} uon {n upb uo_n1 uo_n2} uin {n up ui_n1 ui_n2}
-        don {n dnb do_n1 do_n2} din {n dn di_n1 di_n2} dop {p dn do_p1 do_p2} dip {p dnb di_p1 di_p2}
-    }
-    set cursor $xstart
-    set lastdrv [expr {$xstart - 200}]
-    set lastwell n
-    set far $yg
-    set wellboxes {}
-    foreach {key spec well} $band {
-        lassign $spec t w l nf g s d
-        set slot [list [list [set $t] $w $l $nf $g $s $d]]
-        if {$well ne $lastwell} { incr cursor 200 }
-        set sx $cursor
-        if {[dict exists $drivers $key]} {
-            set gx [expr {$sx + [slotgatex $slot 0]}]
-            set want [expr {$lastdrv + 60 + 950}]
-            if {$gx < $want} { set sx [expr {$sx + $want - $gx}] }
-        }
-        set r [slotplace $sx $yg 0 $slot]
-        lassign [lindex [dict get $r gates] 0] gx gy gn
-        if {[dict exists $drivers $key]} {
-            lassign [dict get $drivers $key] kind in mid1 mid2
-            lassign [driver $gx $yd $kind $in $mid1 $mid2 $g] dx0 dx1
-            set lastdrv $dx1
-            vwire $gx $gy [expr {$yd + 170}]
-        } else {
-            stub core_g $gx $gy $g bot
-        }
-        foreach b [dict get $r bars] { stub C0 {*}$b top }
-        if {$well eq "p"} { lappend wellboxes {*}[dict get $r boxes] }
-        if {$well eq "n"} {
-            set ys {}
-            foreach b [dict get $r boxes] { lappend ys [lindex $b 1] [lindex $b 3] }
-            tapcolumn psd psc [expr {[dict get $r x1] + 60}] [lmin $ys] [lmax $ys]
-            dict set r x1 [expr {[dict get $r x1] + 200}]
-        }
-        set far [expr {min($far, [dict get $r far])}]
-        set cursor [expr {[dict get $r x1] + 100}]
-        set lastwell $well
-    }
-    set coreright [expr {max($cursor, $lastdrv) + 100}]
-    foreach n {vcp_g vcn_g} { set extend(core_g,$n) [list $xstart $coreright] }
-    # Supply tracks either side give each detector line the same neighbours.
-    foreach n [concat $edgeports vdd vss] { set extend(core_d,$n) [list 38 $coreright] }
-    rail vdd $yd $xstart $coreright
-    rail vss [expr {$yd + 2438}] $xstart $coreright
-    rect nwell [expr {$xstart - 200}] [expr {$yg - 70}] [expr {$coreright + 200}] [expr {$yd + 1560}]
-    foreach b $wellboxes {
-        lassign $b a c e f
-        rect nwell [expr {$a - 60}] [expr {$c - 60}] [expr {$e + 60}] [expr {$yg - 70}]
-    }
-    set ycur [expr {$far - 100}]
-
-    # CASCODE LEVEL RESISTORS
-    set rx [expr {$coreright + [U 3]}]
-    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 rsp vdd C0] + [U 2]}]
-    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 18.75 4 vss rsn C0] + [U 2]}]
-
-    # BUFFER RESISTORS
-    set rx [expr {[resistor $rx [expr {$ycur + 150}] bot 6 2 comp stage1 C0] + [U 2]}]
-    set rx [resistor $rx [expr {$ycur + 150}] bot 12.5 4 load_g load_d C0 0.35]
-    set cellright [expr {$rx + [U 1]}]
-
-    # UP SOURCES
-    # W48 L2 units as one finger each, mirrored about the row's centre.
-    chan C0
-    set slots {}
-    foreach {g d u} {tap - - ug3 up_mid 4 ug2 up_mid 2 tap - - vbp up_mid 4 vbp pref 2 tap - - ug1 up_mid 1 ug0 up_mid 1
-                     vbr vbr 1 ug1 up_mid 1 tap - - vbp pref 2 vbp up_mid 4 tap - - ug2 up_mid 2 ug3 up_mid 4 tap - -} {
-        if {$g eq "tap"} { lappend slots tap; continue }
-        lappend slots [list [list $P [expr {48*$u}] 2 $u $g vdd $d]]
-    }
-    set upgate [expr {$ycur - 300}]
-    row upsrc p 0 C0 C1 [rowplan $slots 0]
-
-    # BUFFER CAPACITORS
-    # The capacitors lie over the source fingers, which carry no metal3, and each plate
-    # comes up on metal4 to the channel above. A capacitor moves right until its drops
-    # clear every other drop in that channel.
-    set ptop [expr {$upgate - 76 - [U 1.5]}]
-    set x [expr {$xstart + [U 4]}]
-    foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
-        set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
-        set geo [dict get $info geo]
-        lassign [extent $geo metal3] mx0 my0 mx1 my1
-        lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
-        set tx [expr {($a + $c)/2 - $mx0}]
-        set ty [expr {$d - 100 - $my1}]
-        lassign [lindex [dict get $geo via3] 0] a b c d
-        set bx [expr {($a + $c)/2 - $mx0}]
-        set by [expr {$d - 60 - $my1}]
-        set clear 0
-        while {!$clear} {
-            set clear 1
-            foreach s $stubs(C0) {
-                set sx [lindex $s 0]
-                if {abs($sx - $x - $tx) < 200 || abs($sx - $x - $bx) < 200} { set clear 0; incr x 40; break }
-            }
-        }
-        place $info [expr {$x - $mx0}] [expr {$ptop - $my1}]
-        stub C0 [expr {$x + $tx}] [expr {$ptop + $ty}] $top bot m4
-        stub C0 [expr {$x + $bx}] [expr {$ptop + $by}] $bot bot m4
-        set x [expr {$x + $mx1 - $mx0 + [U 3]}]
-    }
-
-    # DOWN SINKS
-    # W8 L2 units, mirrored as the sources.
-    chan C1
-    set slots {}
-    foreach {g d u} {dg3 dn_mid 4 dg2 dn_mid 2 icp_in dn_mid 4 icp_in conv 2 dg1 dn_mid 1 icp_in ref_drain 1
-                     dg0 dn_mid 1 icp_in vbr 1 dg1 dn_mid 1 icp_in conv 2 icp_in dn_mid 4 dg2 dn_mid 2 dg3 dn_mid 4} {
-        lappend slots [list [list $N [expr {8*$u}] 2 $u $g vss $d]]
-    }
-    row dnsnk n 1 C2 C1 [rowplan $slots 1]
-
-    # REFERENCE, CASCODE LEVELS AND SWITCHES
-    # Each pmos slot stands over its nmos counterpart.
-    chan C2
-    set cols {}
-    lappend cols [list [list [list $P 24 2 4 vbr vdd vcn_d]] [list [list $N 4 2 1 icp_in vss vcp_d]]]
-    foreach k {0 1 2 3} u {1 2 4 8} {
-        lappend cols [list [list [list $P [expr {3*$u}] 2 [expr {max(1, $u/2)}] vbr vdd rn$k]] \
-            [list [list $N [expr {0.5*$u}] 2 1 icp_in vss rp$k]]]
-    }
-    lappend cols [list [list [list $PL 24 0.5 4 vcp_d pref vbp]] \
-        [list [list $N 3 0.5 1 vcn_d ref_drain icp_in] [list $N 12 0.5 2 vcn_en conv vbp]]]
-    lappend cols [list [list [list $PL 3 0.5 1 vcp_d rsp vcp_d]] [list [list $N 1.5 0.5 1 vcn_d rsn vcn_d]]]
-    foreach k {0 1 2 3} {
-        lappend cols [list [list [list $PL 1 0.35 1 trimb$k vcp_d rp$k] [list $PL 1 0.35 1 trim$k rsp rp$k]] \
-            [list [list $NL 1 0.15 1 trim$k vcn_d rn$k] [list $NL 1 0.15 1 trimb$k rsn rn$k]]]
-    }
-    foreach k {0 1 2 3} {
-        lappend cols [list [list [list $P 0.42 0.15 1 trimb$k vbp ug$k] [list $P 0.42 0.15 1 trim$k vdd ug$k] \
-                [list $P 0.42 0.15 1 trimb$k icp_in dg$k]] \
-            [list [list $N 0.42 0.15 1 trim$k vbp ug$k] [list $N 0.42 0.15 1 trim$k icp_in dg$k] \
-                [list $N 0.42 0.15 1 trimb$k vss dg$k]]]
-    }
-    lappend cols [list [list [list $P 0.42 0.15 1 runb vcp_d vcp_g] [list $P 0.42 0.15 1 run vdd vcp_g]] \
-        [list [list $N 0.42 0.15 1 run vcp_d vcp_g]]]
-    lappend cols [list [list [list $P 0.42 0.15 1 runb vcn_d vcn_g]] \
-        [list [list $N 0.42 0.15 1 run vcn_d vcn_g] [list $N 0.42 0.15 1 runb vss vcn_g]]]
-    lappend cols [list [list [list $P 0.42 0.15 1 enb vcn_d vcn_en]] \
-        [list [list $N 0.42 0.15 1 en vcn_d vcn_en] [list $N 0.42 0.15 1 enb vss vcn_en]]]
-    lappend cols [list [list [list $PL 2 0.35 1 hold vctrl inp] [list $PL 2 0.35 1 holdb vmid inp]] \
-        [list [list $NL 1 0.15 1 holdb vctrl inp] [list $NL 1 0.15 1 hold vmid inp]]]
-    lappend cols [list [list [list $PL 2 0.35 1 hold idle inn] [list $PL 2 0.35 1 holdb vctrl inn]] \
-        [list [list $NL 1 0.15 1 holdb idle inn] [list $NL 1 0.15 1 hold vctrl inn]]]
-    lappend cols [list [list [list $PL 20 0.35 4 holdb idle vctrl]] \
-        [list [list $NL 5 0.15 1 hold idle vctrl] [list $NL 5 0.15 1 hold idle vctrl]]]
-    lassign [pairplan $cols] ptop nbot
-    row pmisc p 0 C2 C3 $ptop
-    chan C3
-    row nmisc n 1 C4 C3 $nbot
-
-    # CONTROL LOGIC
-    # Each gate sits between a well tap and a fill_8, whose width takes the pin
-    # jogs. A pin leaves on metal1 at its own height to a via stack in the gap.
-    set pinpos {
-        nor2b_1 {A {1.14 1.195 R} B_N {0.21 1.0 L} Y {1.935 2.05 R}}
-        inv_1   {A {0.485 1.195 L} Y {0.885 1.9 R}}
-        nand2_1 {A {1.1 1.2 R} B {0.26 1.19 L} Y {0.7 1.9 L}}
-    }
-    set cellw {nor2b_1 2.3 inv_1 1.38 nand2_1 1.38}
-    set gates {
-        {nor2b_1 A preset B_N en Y run}
-        {inv_1 A run Y runb}
-        {nand2_1 A preset B en Y holdb}
-        {inv_1 A holdb Y hold}
-        {inv_1 A en Y enb}
-        {inv_1 A trim0 Y trimb0}
-        {inv_1 A trim1 Y trimb1}
-        {inv_1 A trim2 Y trimb2}
-        {inv_1 A trim3 Y trimb3}
-    }
-    chan C4
-    set y0 [expr {$ycur - 300 - [U 2.96]}]
-    set x $xstart
-    set gapw [U 4.14]
-    foreach g $gates {
-        set c [lindex $g 0]
-        getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x $y0
-        getcell sky130_fd_sc_hd__fill_8 child 0 0 parent [expr {$x + [U 0.46]}] $y0
-        set cx [expr {$x + $gapw}]
-        getcell sky130_fd_sc_hd__$c child 0 0 parent $cx $y0
-        set left 4; set right 0
-        foreach {p n} [lrange $g 1 end] {
-            lassign [dict get $pinpos $c $p] px py dir
-            set px [expr {$cx + [U $px]}]
-            set py [expr {$y0 + [U $py]}]
-            if {$dir eq "L"} {
-                set sx [expr {$x + [U 0.5] + $left*150}]; incr left -1
-            } else {
-                set sx [expr {$cx + [U [dict get $cellw $c]] + [U 0.5] + $right*150}]; incr right
-            }
-            rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
-            rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
-            via1 $sx $py
-            via2 $sx $py
-            stub C4 $sx $py $n bot
-        }
-        set x [expr {$cx + [U [dict get $cellw $c]]}]
-    }
-    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x $y0
-    getcell sky130_fd_sc_hd__fill_8 child 0 0 parent [expr {$x + [U 0.46]}] $y0
-    foreach net {vss vdd} yc [list $y0 [expr {$y0 + [U 2.72]}]] {
-        set tx [trunkx $net]
-        rect m1 [expr {$tx - 38}] [expr {$yc - 24}] [expr {$xstart}] [expr {$yc + 24}]
-        via1 $tx $yc
-        via2 $tx $yc
-        lappend trunkpts($net) $yc
-    }
-    set ycur [expr {$y0 - [U 0.24] - 300}]
-
-    # IDLE BUFFER
-    # Each pmos slot stands over its nmos counterpart, as in the reference rows.
-    chan C5
-    set cols {}
-    lappend cols [list [list [list $P 12 4 1 pbias vdd pbias] [list $P 0.42 0.15 1 en vdd pbias] [list $P 12 4 1 pbias vdd casc_n]] \
-        [list [list $N 4 4 1 nbias vss pbias] [list $N 1 6 1 casc_n vss casc_n]]]
-    lappend cols [list [list [list $PL 5 4 1 casc_p vdd casc_p]] [list [list $N 4 4 1 nbias vss casc_p]]]
-    lappend cols [list [list [list $P 48 4 4 pbias vdd tail_p]] [list [list $N 16 4 2 nbias vss tail_n] [list $N 20 4 2 ibias vss ibias]]]
-    foreach in {inn inp} top {top_a top_b} bottom {bottom_a bottom_b} drain {mirror stage1} {
-        lappend cols [list [list [list $PL 50 2 5 $in tail_p $bottom]] [list [list $NL 25 2 5 $in tail_n $top]]]
-        lappend cols [list [list [list $P 36 4 3 pbias vdd $top] [list $PL 10 0.5 1 casc_p $top $drain]] \
-            [list [list $N 16 4 2 mirror vss $bottom] [list $N 4 0.5 1 casc_n $bottom $drain]]]
-    }
-    lappend cols [list [list [list $P 40 0.5 4 load_g vdd idle]] \
-        [list [list $N 20 1 2 stage1 vss idle] [list $N 0.42 0.15 1 enb vss stage1]]]
-    lappend cols [list [list [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d]] \
-        [list [list $N 4 4 1 nbias vss load_d]]]
-    lappend cols [list [list [list $P 0.42 0.15 1 enb ibias nbias]] \
-        [list [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb vss nbias]]]
-    lassign [pairplan $cols] ptop nbot
-    set buftop $ycur
-    row pbuf p 0 C5 C6 $ptop
-    chan C6
-    row nbuf n 1 C7 C6 $nbot
-    chan C7
-
-    # CHANNELS AND TRUNKS
-    if {$pass == 1} {
-        array set nch {}
-        array unset nch
-        foreach ch $channels {
-            set seen {}
-            foreach s $stubs($ch) {
-                set n [lindex $s 2]
-                if {[lsearch $seen $n] < 0} { lappend seen $n; incr nch($n) }
-            }
-        }
-        set finaltrunks $trunklist
-        foreach n [lsort [array names nch]] {
-            if {$nch($n) > 1 && [lsearch $finaltrunks $n] < 0} { lappend finaltrunks $n }
-        }
-        set trunklist $finaltrunks
-        set trunknets $finaltrunks
-        foreach ch $channels { assign $ch }
-
-        # Trunks whose channels lie apart share a column.
-        set span [dict create]
-        foreach ch $channels {
-            set i [lsearch $channels $ch]
-            foreach n [dict keys $trackoff($ch)] {
-                if {[lsearch $finaltrunks $n] < 0} continue
-                if {[dict exists $span $n]} {
-                    lassign [dict get $span $n] a b
-                    dict set span $n [list [expr {min($a, $i)}] [expr {max($b, $i)}]]
-                } else {
-                    dict set span $n [list $i $i]
-                }
-            }
-        }
-        set colof [dict create]
-        set colw {}
-        set cols {}
-        foreach n $finaltrunks {
-            set alone [expr {[lsearch {vdd vss} $n] >= 0 || [wideof $n] > 0 || ![dict exists $span $n]}]
-            if {!$alone} { lassign [dict get $span $n] a b }
-            set found -1
-            if {!$alone} {
-                set c 0
-                foreach members $cols {
-                    set ok 1
-                    foreach m $members {
-                        if {[lsearch {vdd vss} $m] >= 0 || [wideof $m] > 0 || ![dict exists $span $m]} { set ok 0; break }
-                        lassign [dict get $span $m] ma mb
-                        if {!($b < $ma || $a > $mb)} { set ok 0; break }
-                    }
-                    if {$ok} { set found $c; break }
-                    incr c
-                }
-            }
-            if {$found < 0} {
-                set found [llength $cols]
-                lappend cols {}
-                lappend colw [expr {140 + 2*[wideof $n]}]
-            }
-            lset cols $found [concat [lindex $cols $found] $n]
-            dict set colof $n $found
-        }
-    }
+    lappend devs [list gap [expr {$sx - $from}]] $dev
+    set info [devinfo $dev 0]
+    set cursor [expr {$sx + [dict get $info x1] - [dict get $info x0] + 120}]
+    if {$well eq "n"} { lappend devs tap; incr cursor 282 }
+    set lastwell $well
+}
+set coreright [devrow core $xcore $yg 0 $devs {{vcp_g vcn_g}} {{up_common dn_common} vctrl idle {up_mid dn_mid} vss} vss]
+set coreright [expr {max($coreright, $lastdrv) + 100}]
+foreach {key gx} $drvat {
+    set g $gateof($key)
+    lassign [dict get $drivers $key] kind in mid1 mid2
+    driver $gx $yd $kind $in $mid1 $mid2 $g
+    lassign [lindex $pads(core,$g) 0] px py
+    rect m3 [expr {$px-38}] $py [expr {$px+38}] [expr {$yd + 170}]
+}
+rail vdd $yd $xcore $coreright
+rail vss [expr {$yd + 2438}] $xcore $coreright
+rect nwell [expr {$xcore - 200}] [expr {$yg - 70}] [expr {$coreright + 200}] [expr {$yd + 1560}]
+foreach b $rowwells(core) {
+    lassign $b a c e f
+    rect nwell [expr {$a - 60}] [expr {$c - 60}] [expr {$e + 60}] [expr {$yg - 70}]
 }
 
-foreach ch $channels { channelm4 $ch }
+# detector lines, entering at the left edge
+foreach n {vdd up upb vss dnb dn} {
+    rect m2 0 [expr {$liney($n) - 32}] $coreright [expr {$liney($n) + 32}]
+    set strap(lines,$n) [list $liney($n) 0 $coreright]
+}
+foreach key [array names pads drv,*] {
+    set n [lindex [split $key ,] 1]
+    foreach p $pads($key) {
+        lassign $p px py
+        drop3 $px $py $liney($n)
+    }
+}
+foreach n {up upb dn dnb} {
+    box values 0 [expr {$liney($n)-32}] 120 [expr {$liney($n)+32}]
+    label $n c m2
+    port make
+}
+set ycur $rowfar(core)
 
-foreach n $trunknets {
-    if {![info exists trunkpts($n)]} continue
-    set tx [trunkx $n]
-    set ys $trunkpts($n)
-    set y1 [expr {[lmax $ys] + 38}]
-    set y0 [expr {min([lmin $ys] - 38, $y1 - 200)}]
-    set hw [expr {38 + [wideof $n]}]
-    rect m3 [expr {$tx-$hw}] $y0 [expr {$tx+$hw}] $y1
+# SOURCE SELECT
+# The trim bits pick each unit group's gate: vbp or off (vdd) for the up sources, icp_in
+# or off (vss) for the down sinks. The pmos row stands over the nmos one, and the two
+# share the trim bits' gate tracks between them.
+set trims {trim0 trimb0 trim1 trimb1 trim2 trimb2 trim3 trimb3}
+set xsel [expr {$coreright + 300 + 5*150}]
+set ygp [expr {$rowgate(up) - 300 - 1250 - 1500}]
+set ygn [expr {$ygp - 220 - ([llength $trims] - 1)*150}]
+set devs {}
+foreach k {0 1 2 3} { lappend devs [list $P 0.42 0.15 1 trimb$k vbp ug$k] [list $P 0.42 0.15 1 trim$k ug$k vdd] }
+lappend devs tap
+foreach k {0 1 2 3} { lappend devs [list $P 0.42 0.15 1 trimb$k icp_in dg$k] }
+set r1 [devrow psel $xsel $ygp 1 $devs $trims {{ug0 dg0} {ug1 dg1} {ug2 dg2} {ug3 dg3} {vbp icp_in} vdd} vdd]
+set devs {}
+foreach k {0 1 2 3} { lappend devs [list $N 0.42 0.15 1 trim$k vbp ug$k] }
+lappend devs tap
+foreach k {0 1 2 3} { lappend devs [list $N 0.42 0.15 1 trim$k icp_in dg$k] [list $N 0.42 0.15 1 trimb$k dg$k vss] }
+set r2 [devrow nsel [expr {$xsel + 133}] $ygn 0 $devs [lreverse $trims] {{ug0 dg0} {ug1 dg1} {ug2 dg2} {ug3 dg3} {vbp icp_in} vss} vss]
+set selright [expr {max($r1, $r2)}]
+
+# DOWN SINKS
+# W8 L2 units, mirrored as the sources; gates face the core above, drains below.
+set devs {tap}
+foreach {g d u} {dg3 dn_mid 4 dg2 dn_mid 2 tap - - icp_in dn_mid 4 icp_in conv 2 tap - - dg1 dn_mid 1 icp_in ref_drain 1
+                 dg0 dn_mid 1 icp_in vbr 1 dg1 dn_mid 1 tap - - icp_in conv 2 icp_in dn_mid 4 tap - - dg2 dn_mid 2 dg3 dn_mid 4} {
+    if {$g eq "tap"} { lappend devs tap; continue }
+    lappend devs [list $N [expr {8*$u}] 2 $u $g vss $d]
+}
+lappend devs tap
+set dngates {dg3 dg2 dg1 dg0 icp_in}
+set ygd [expr {min($rowfar(core), $rowfar(nsel)) - 300 - 110 - ([llength $dngates] - 1)*150 - 32}]
+set dnright [devrow dn $x0 $ygd 0 $devs $dngates {vss conv ref_drain vbr dn_mid} vss]
+
+# LINKS
+# The cascodes meet their unit arrays on metal4, straight over the drivers and the sinks.
+set upc [expr {[lindex $strap(core,up_mid) 1] + 38}]
+set dnc [expr {([lindex $strap(core,dn_mid) 1] + [lindex $strap(core,dn_mid) 2])/2}]
+link up_mid $upc core up m4
+link dn_mid $dnc core dn m4
+
+# Each selected gate rises to its array's strap beside the select rows.
+set i 0
+foreach n {ug0 ug1 ug2 ug3 vbp} {
+    column $n [expr {$coreright + 250 + $i*150}] {nsel psel up,gate}
+    incr i
+}
+set i 0
+foreach n {icp_in dg0 dg1 dg2 dg3} {
+    column $n [expr {$selright + 100 + $i*150}] {psel nsel dn,gate}
+    incr i
+}
+set selright [expr {$selright + 100 + 5*150}]
+
+# CASCODE LEVELS AND REFERENCE
+# The replica units copy the trimmed current into the cascode level diodes Mdp and Mdn;
+# each trim bit steers its units into the diode or past it. The pass gates hand the
+# levels to the cascodes in run. The rows share the trim bits' tracks with the select rows.
+set xb [expr {max($upright, $selright, $dnright) + 400 + 9*150}]
+set bgates [concat $trims {{vbr run} {icp_in runb} {vcp_d en} {vcn_d enb} vcn_en}]
+set devs {tap}
+lappend devs [list $P 24 2 4 vbr vdd vcn_d]
+foreach k {0 1 2 3} u {1 2 4 8} {
+    lappend devs [list $P [expr {3*$u}] 2 [expr {max(1, $u/2)}] vbr vdd rn$k]
+    if {$k == 1} { lappend devs tap }
+}
+lappend devs tap
+foreach k {0 1 2 3} { lappend devs [list $PL 1 0.35 1 trimb$k vcp_d rp$k] [list $PL 1 0.35 1 trim$k rp$k rsp] }
+lappend devs [list $PL 3 0.5 1 vcp_d rsp vcp_d] [list $PL 24 0.5 4 vcp_d pref vbp] tap
+lappend devs [list $P 0.42 0.15 1 runb vcp_d vcp_g] [list $P 0.42 0.15 1 run vcp_g vdd] \
+    [list $P 0.42 0.15 1 runb vcn_d vcn_g] [list $P 0.42 0.15 1 enb vcn_d vcn_en]
+set r1 [devrow pbias $xb $ygp 1 $devs $bgates {vdd {rn0 rp0} {rn1 rp1} {rn2 rp2} {rn3 rp3} vcn_d vcn_en vcp_d {pref vcp_g} {vbp vcn_g} rsp} vdd]
+set ygb [expr {$ygp - 220 - ([llength $bgates] - 1)*150}]
+set devs {tap}
+foreach k {0 1 2 3} { lappend devs [list $NL 1 0.15 1 trim$k vcn_d rn$k] [list $NL 1 0.15 1 trimb$k rn$k rsn] }
+lappend devs [list $N 1.5 0.5 1 vcn_d rsn vcn_d] [list $N 3 0.5 1 vcn_d ref_drain icp_in] [list $N 12 0.5 2 vcn_en conv vbp] tap
+lappend devs [list $N 4 2 1 icp_in vss vcp_d]
+foreach k {0 1 2 3} u {1 2 4 8} { lappend devs [list $N [expr {0.5*$u}] 2 1 icp_in vss rp$k] }
+lappend devs tap
+lappend devs [list $N 0.42 0.15 1 run vcp_d vcp_g] [list $N 0.42 0.15 1 run vcn_d vcn_g] [list $N 0.42 0.15 1 runb vcn_g vss] \
+    [list $N 0.42 0.15 1 en vcn_d vcn_en] [list $N 0.42 0.15 1 enb vcn_en vss]
+set r2 [devrow nbias $xb $ygb 0 $devs [lreverse $bgates] {vss {rn0 rp0} {rn1 rp1} {rn2 rp2} {rn3 rp3} vcn_d vcn_en vcp_d {ref_drain vcp_g} {conv vcn_g} {icp_in vbp} rsn} vss]
+set biasright [expr {max($r1, $r2)}]
+
+# CONTROL LOGIC
+# Kit gates in one row under the level rows, each after a well tap and a fill_4 whose
+# width takes the via stacks of its pins. Outputs rise to the trim bits' tracks and the
+# buffer; the inputs and the gates' own links run on a short bus below the row.
+set pinpos {
+    nor2b_1 {A {1.14 1.195} B_N {0.21 1.0} Y {1.935 2.05}}
+    inv_1   {A {0.485 1.195} Y {0.885 1.9}}
+    nand2_1 {A {1.1 1.2} B {0.26 1.19} Y {0.7 1.9}}
+}
+set cellw {nor2b_1 2.3 inv_1 1.38 nand2_1 1.38}
+# cell, then pin net side: L for a stack in the gap before, R in the gap after
+set gates {
+    {inv_1 A trim0 L Y trimb0 R}
+    {inv_1 A trim1 L Y trimb1 R}
+    {inv_1 A trim2 L Y trimb2 R}
+    {inv_1 A trim3 L Y trimb3 R}
+    {inv_1 A en L Y enb R}
+    {nand2_1 B en L Y holdb L A preset R}
+    {inv_1 A holdb L Y hold R}
+    {nor2b_1 B_N en L A preset R Y run R}
+    {inv_1 A run L Y runb R}
+}
+set gapw 460
+set width [expr {[llength $gates]*$gapw + 92}]
+foreach g $gates { incr width [U [dict get $cellw [lindex $g 0]]] }
+set xl [expr {$biasright - $width}]
+set yl [expr {$rowfar(nbias) - 400 - 544}]
+set x $xl
+set stack 0
+array set gapuse {}
+set gi 0
+foreach g $gates {
+    set c [lindex $g 0]
+    getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x $yl
+    getcell sky130_fd_sc_hd__fill_4 child 0 0 parent [expr {$x + 92}] $yl
+    set gapx($gi) $x
+    set cx [expr {$x + $gapw}]
+    getcell sky130_fd_sc_hd__$c child 0 0 parent $cx $yl
+    set nl 0
+    foreach {p n side} [lrange $g 1 end] {
+        lassign [dict get $pinpos $c $p] px py
+        set px [expr {$cx + [U $px]}]
+        set py [expr {$yl + [U $py]}]
+        if {$side eq "L"} {
+            set sx [expr {$gapx($gi) + 350 - $nl*140}]; incr nl
+        } else {
+            if {![info exists gapuse([expr {$gi+1}])]} { set gapuse([expr {$gi+1}]) 0 }
+            set pending [list $px $py $n]
+            lappend rightpins([expr {$gi+1}]) $pending
+            continue
+        }
+        rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
+        rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
+        via1 $sx $py
+        via2 $sx $py
+        set strap(lg$stack,$n) [list $py [expr {$sx-38}] [expr {$sx+38}]]
+        lappend columns [list $sx [expr {$py-50}] [expr {$py+50}]]
+        lappend pinstacks($n) lg$stack
+        incr stack
+    }
+    set x [expr {$cx + [U [dict get $cellw $c]]}]
+    incr gi
+}
+getcell sky130_fd_sc_hd__tapvpwrvgnd_1 child 0 0 parent $x $yl
+set gapx($gi) $x
+set logicright [expr {$x + 92}]
+foreach key [array names rightpins] {
+    set r 0
+    foreach p $rightpins($key) {
+        lassign $p px py n
+        set sx [expr {$gapx($key) + 70 + $r*140}]; incr r
+        rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
+        rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
+        via1 $sx $py
+        via2 $sx $py
+        set strap(lg$stack,$n) [list $py [expr {$sx-38}] [expr {$sx+38}]]
+        lappend columns [list $sx [expr {$py-50}] [expr {$py+50}]]
+        lappend pinstacks($n) lg$stack
+        incr stack
+    }
+}
+# the row's supply rails reach the level rows' supply straps
+set logicvss $yl
+set logicvdd [expr {$yl + 544}]
+
+# local bus below the row
+set k 0
+foreach n {en preset holdb run} {
+    set y [expr {$yl - 250 - $k*150}]
+    set xs {}
+    foreach s $pinstacks($n) { lappend xs [lindex $strap($s,$n) 1] }
+    set strap(lbus,$n) [list $y [expr {[lmin $xs]}] [expr {[lmax $xs] + 76}]]
+    rect m2 [lmin $xs] [expr {$y-32}] [expr {[lmax $xs] + 76}] [expr {$y+32}]
+    foreach s $pinstacks($n) {
+        lassign $strap($s,$n) py sx0
+        drop3 [expr {$sx0 + 38}] $py $y
+        lappend columns [list [expr {$sx0 + 38}] [expr {$y-50}] [expr {$py+50}]]
+    }
+    incr k
+}
+set logicbottom [expr {$yl - 250 - 3*150 - 32}]
+
+# outputs and inputs to the trim bits' tracks
+proc stackx {n {i 0}} { return [expr {[lindex $::strap([lindex $::pinstacks($n) $i],$n) 1] + 38}] }
+foreach k {0 1 2 3} {
+    column trim$k [stackx trim$k] [list [lindex $pinstacks(trim$k) 0] nbias,gate]
+    column trimb$k [stackx trimb$k] [list [lindex $pinstacks(trimb$k) 0] nbias,gate]
+}
+column run [stackx run] [list [lindex $pinstacks(run) 0] nbias,gate]
+column runb [stackx runb] [list [lindex $pinstacks(runb) 0] nbias,gate]
+column en [stackx en] [list [lindex $pinstacks(en) 0] nbias,gate]
+column enb [stackx enb] [list [lindex $pinstacks(enb) 0] nbias,gate]
+
+# The columns from the logic up to the buffer are kept free from here on.
+foreach n {en enb hold holdb} { lappend columns [list [stackx $n] $yl 1000000] }
+
+# LEVEL ROWS' OWN LINKS
+foreach n {rn0 rn1 rn2 rn3 rp0 rp1 rp2 rp3} { autocolumn $n {pbias nbias} }
+chain vcp_d {pbias pbias,gate nbias}
+chain vcn_d {pbias nbias nbias,gate}
+chain vcn_en {pbias nbias nbias,gate}
+foreach n {vcp_g vcn_g} { set gatecol($n) [autocolumn $n {pbias nbias}] }
+autocolumn vbp {pbias nbias up,gate}
+
+# Gate tracks that both level rows use are one strap.
+foreach key [array names strap pbias,gate,*] {
+    set n [lindex [split $key ,] 2]
+    if {![info exists strap(nbias,gate,$n)]} continue
+    lassign $strap(nbias,gate,$n) y a b
+    reach pbias,gate $n [expr {$a + 38}]
+    reach pbias,gate $n [expr {$b - 38}]
+}
+
+# The select rows' trim bit tracks run on into the level rows' tracks.
+foreach n $trims {
+    set x [lindex $strap(pbias,gate,$n) 1]
+    reach psel,gate $n $x
+}
+
+# The diode-connected unit of the up sources.
+autocolumn vbr {up up,gate}
+
+# CASCODE LEVEL RESISTORS
+# res_high_po W1, four segments each, beside the level rows.
+set xr [expr {$biasright + 300}]
+set xr [expr {[resistor $xr [expr {$rowfar(pbias) - 200}] top 18.75 4 rsp vdd] + 300}]
+set xr [expr {[resistor $xr [expr {$rowfar(nbias) + 200}] bot 18.75 4 rsn vss] + 300}]
+set resright $xr
+foreach n {rsp vdd} { lassign [lindex $pads(res,$n) 0] px py; via2 $px $py; set strap(r$n,$n) [list $py [expr {$px-38}] [expr {$px+38}]] }
+foreach n {rsn vss} { lassign [lindex $pads(res,$n) 0] px py; via2 $px $py; set strap(r$n,$n) [list $py [expr {$px-38}] [expr {$px+38}]] }
+column rsp [lindex [lindex $pads(res,rsp) 0] 0] {rrsp pbias}
+column vdd [lindex [lindex $pads(res,vdd) 0] 0] {rvdd pbias}
+column rsn [lindex [lindex $pads(res,rsn) 0] 0] {rrsn nbias}
+column vss [lindex [lindex $pads(res,vss) 0] 0] {rvss nbias}
+
+# IDLE BUFFER
+# Rows stand on their gate tracks above the level rows, beside the up sources: the
+# preset switches and small nmos, the nmos pair and mirror, the pmos pair and tail, then
+# the pmos sources, cascodes and output load. Each net shared by rows has one metal3
+# column, chosen first, and the tracks of every row are packed around those columns.
+proc netspans {x devs supply} {
+    lassign [rowplace $x 0 1 $devs {} 1] placed
+    set g [dict create]; set sd [dict create]
+    foreach p $placed {
+        if {[lindex $p 0] eq "tap"} { dict lappend sd $supply [expr {[lindex $p 1] + 41}]; continue }
+        lassign $p kind info cx cy gn src dr
+        set i 0
+        foreach st [dict get $info stripes] {
+            dict lappend sd [expr {$i % 2 ? $dr : $src}] [expr {$cx + [lindex $st 0]}]
+            incr i
+        }
+        set gx {}
+        foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c }
+        dict lappend g $gn [expr {$cx + ([lmin $gx] + [lmax $gx])/2}]
+    }
+    return [list $g $sd]
+}
+
+proc block {rows x bottom {fixed {}}} {
+    # spans of every row
+    set names {}
+    foreach {name devs supply} $rows {
+        lappend names $name
+        set devsof($name) $devs
+        lassign [netspans $x $devs $supply] g sd
+        set span($name,g) $g
+        set span($name,sd) $sd
+        set sup($name) $supply
+    }
+    # one column for each net in more than one place
+    set nets {}
+    foreach name $names {
+        foreach side {g sd} { foreach n [dict keys $span($name,$side)] { if {[lsearch $nets $n] < 0} { lappend nets $n } } }
+    }
+    set cols {}
+    set colx [dict create]
+    foreach n $nets {
+        set at {}; set centres {}
+        set i 0
+        foreach name $names {
+            foreach side {g sd} {
+                if {[dict exists $span($name,$side) $n]} {
+                    lappend at $i
+                    set xs [dict get $span($name,$side) $n]
+                    lappend centres [expr {([lmin $xs] + [lmax $xs])/2}]
+                }
+            }
+            incr i
+        }
+        if {[dict exists $fixed $n]} {
+            set found [dict get $fixed $n]
+            lappend cols [list $found 0 100]
+            dict set colx $n $found
+            foreach name $names {
+                foreach side {g sd} {
+                    if {[dict exists $span($name,$side) $n]} { dict lappend span($name,$side) $n $found }
+                }
+            }
+            continue
+        }
+        if {[llength $centres] < 2 || $n in {vdd vss}} continue
+        set lo [lmin $at]; set hi [lmax $at]
+        set mid [expr {int([::tcl::mathop::+ {*}$centres] / [llength $centres])}]
+        for {set d 0} {1} {incr d 10} {
+            set found ""
+            foreach cx [list [expr {$mid + $d}] [expr {$mid - $d}]] {
+                set ok 1
+                foreach c $cols { lassign $c ox olo ohi; if {abs($ox - $cx) < 150 && $lo <= $ohi && $hi >= $olo} { set ok 0 } }
+                if {$ok} { set found $cx; break }
+            }
+            if {$found ne ""} break
+        }
+        lappend cols [list $found $lo $hi]
+        dict set colx $n $found
+        foreach name $names {
+            foreach side {g sd} {
+                if {[dict exists $span($name,$side) $n]} { dict lappend span($name,$side) $n $found }
+            }
+        }
+    }
+    # rows, bottom up
+    foreach name $names {
+        set devs $devsof($name)
+        set supply $sup($name)
+        set order [concat [list $supply] [lsearch -all -inline -not [dict keys $span($name,sd)] $supply]]
+        set sdt [packtracks $order $span($name,sd)]
+        set gt [packtracks [dict keys $span($name,g)] $span($name,g)]
+        set yg [expr {$bottom + 110 + ([llength $gt] - 1)*150 + 32 + 100}]
+        devrow $name $x $yg 1 $devs $gt $sdt $supply
+        set bottom [expr {$::rowfar($name) + 200}]
+    }
+    # columns
+    dict for {n cx} $colx {
+        set rs {}
+        foreach name $names {
+            if {[info exists ::strap($name,gate,$n)]} { lappend rs $name,gate }
+            if {[info exists ::strap($name,$n)]} { lappend rs $name }
+        }
+        if {[llength $rs] > 1} { column $n $cx $rs }
+    }
+    set ::blockcols $colx
+    return $bottom
+}
+
+set rows {}
+set devs {tap}
+lappend devs [list $NL 1 0.15 1 holdb vctrl inp] [list $NL 1 0.15 1 hold inp vmid] \
+    [list $NL 1 0.15 1 holdb idle inn] [list $NL 1 0.15 1 hold inn vctrl] \
+    [list $NL 5 0.15 1 hold idle vctrl] [list $NL 5 0.15 1 hold vctrl idle] \
+    [list $N 0.42 0.15 1 en ibias nbias] [list $N 0.42 0.15 1 enb nbias vss] [list $N 0.42 0.15 1 enb vss stage1] tap \
+    [list $N 20 1 2 stage1 vss idle] [list $N 4 0.5 1 casc_n bottom_a mirror] [list $N 4 0.5 1 casc_n stage1 bottom_b] tap \
+    [list $N 4 4 1 nbias vss pbias] [list $N 1 6 1 casc_n vss casc_n] [list $N 4 4 1 nbias vss casc_p] tap \
+    [list $N 4 4 1 nbias vss load_d] [list $N 20 4 2 ibias vss ibias] tap
+lappend rows nbufb $devs vss
+set devs {tap}
+lappend devs [list $N 16 4 2 mirror vss bottom_a] [list $NL 25 2 5 inn tail_n top_a] tap \
+    [list $N 16 4 2 nbias vss tail_n] tap [list $NL 25 2 5 inp tail_n top_b] [list $N 16 4 2 mirror vss bottom_b] tap
+lappend rows nbufa $devs vss
+set devs {tap}
+lappend devs [list $PL 50 2 5 inn tail_p bottom_a] tap [list $P 48 4 4 pbias vdd tail_p] tap [list $PL 50 2 5 inp tail_p bottom_b] tap
+lappend rows pbufa $devs vdd
+set devs {tap}
+lappend devs [list $P 36 4 3 pbias vdd top_a] [list $PL 10 0.5 1 casc_p top_a mirror] tap \
+    [list $PL 10 0.5 1 casc_p stage1 top_b] [list $P 36 4 3 pbias vdd top_b] tap \
+    [list $P 12 4 1 pbias vdd pbias] [list $P 12 4 1 pbias vdd casc_n] [list $PL 5 4 1 casc_p vdd casc_p] tap \
+    [list $P 40 0.5 4 load_g vdd idle] [list $P 4 0.5 1 load_d vdd load_d] [list $P 0.42 0.15 1 en vdd load_d] \
+    [list $P 0.42 0.15 1 en vdd pbias] [list $P 0.42 0.15 1 enb ibias nbias] tap \
+    [list $PL 2 0.35 1 hold vctrl inp] [list $PL 2 0.35 1 holdb inp vmid] [list $PL 2 0.35 1 hold idle inn] \
+    [list $PL 2 0.35 1 holdb inn vctrl] [list $PL 20 0.35 4 holdb idle vctrl] tap
+lappend rows pbufb $devs vdd
+set lane [expr {max($upright, $dnright, $selright) + 150}]
+foreach n {vbr pref idle vctrl stage1 load_g load_d} i {0 1 2 3 4 5 6} { set lanex($n) [expr {$lane + $i*150}] }
+foreach n {icp_in conv ref_drain} i {1 2 3} { set lanex($n) [expr {$lane + $i*150}] }
+set fixed [dict create]
+foreach n {idle vctrl stage1 load_g load_d} { dict set fixed $n $lanex($n) }
+foreach n {en enb hold holdb} { dict set fixed $n [stackx $n] }
+set buftop [block $rows $xb [expr {$rowfar(pbias) + 400}] $fixed]
+
+# LANE
+# Nets between the left-hand blocks and the level rows and buffer drop in the lane
+# beside the up sources, one metal3 column each.
+column vbr $lanex(vbr) {up up,gate pbias,gate dn}
+column pref $lanex(pref) {up pbias}
+column icp_in $lanex(icp_in) {dn,gate nbias,gate nbias}
+column conv $lanex(conv) {dn nbias}
+column ref_drain $lanex(ref_drain) {dn nbias}
+column idle $lanex(idle) {core nbufb}
+column vctrl $lanex(vctrl) {core nbufb}
+foreach n {en enb hold holdb} {
+    set r {}
+    foreach name {nbufb nbufa pbufa pbufb} { if {[info exists strap($name,gate,$n)]} { lappend r $name,gate; break } }
+    column $n [stackx $n] [concat [list [lindex $pinstacks($n) 0]] $r]
+}
+
+# CASCODE GATES
+# The pass gates' outputs reach the cascode gates on metal4 across the select rows.
+set y [reach core,gate vcn_g [expr {[lindex $strap(core,gate,vcn_g) 2] + 62}]]
+set xt [expr {[lindex $strap(core,gate,vcn_g) 2] - 38}]
+via2 $xt $y; via3 $xt $y; via3 $gatecol(vcn_g) $y
+rect m3 [expr {$xt-50}] [expr {$y-50}] [expr {$xt+50}] [expr {$y+50}]
+hwire4 $y $xt $gatecol(vcn_g)
+set y4 [expr {$y - 300}]
+set xt [expr {[lindex $strap(core,gate,vcp_g) 2] - 38}]
+via2 $xt $y; via3 $xt $y4; via3 $gatecol(vcp_g) $y4
+rect m3 [expr {$xt-38}] $y4 [expr {$xt+38}] $y
+hwire4 $y4 $xt $gatecol(vcp_g)
+
+# BUFFER CAPACITORS AND RESISTORS
+# Above the up sources. Each plate comes up on metal4 past the capacitor's top edge and
+# turns down to metal3 there; a short metal2 bus above takes them to the lane.
+set capbottom [expr {$rowfar(up) + 400}]
+set x [expr {$x0 + [U 3]}]
+set terms {}
+set captop $capbottom
+foreach {w top bot} {29 comp idle 22 idle vss 10 stage1 load_g} {
+    set info [mkdev sky130_fd_pr__cap_mim_m3_1 w $w l $w wmax 31 lmax 31]
+    set geo [dict get $info geo]
+    lassign [extent $geo metal3] mx0 my0 mx1 my1
+    set cx [expr {$x - $mx0}]
+    set cy [expr {$capbottom - $my0}]
+    place $info $cx $cy
+    lassign [lindex [dict get $geo mimcapcontact] 0] a b c d
+    lappend terms $top [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 100}]
+    lassign [lindex [dict get $geo via3] 0] a b c d
+    lappend terms $bot [expr {$cx + ($a + $c)/2}] [expr {$cy + $d - 60}]
+    set captop [expr {max($captop, $cy + $my1)}]
+    set x [expr {$cx + $mx1 + [U 3]}]
+}
+set rx $x
+set rx [expr {[resistor $rx [expr {$captop}] top 6 2 comp stage1] + [U 2]}]
+set rx [resistor $rx [expr {$captop}] top 12.5 4 load_g load_d 0.35]
+set k 0
+foreach n {comp idle stage1 load_g load_d vss} { set busy($n) [expr {$captop + 600 + $k*150}]; incr k }
+set capbustop [expr {$captop + 600 + 5*150 + 32}]
+foreach {n tx ty} $terms {
+    set yt [expr {$captop + 400}]
+    rect m4 [expr {$tx-38}] $ty [expr {$tx+38}] $yt
+    via3 $tx $yt
+    rect m3 [expr {$tx-50}] [expr {$yt-50}] [expr {$tx+50}] [expr {$yt+50}]
+    rect m3 [expr {$tx-38}] $yt [expr {$tx+38}] $busy($n)
+    via2 $tx $busy($n)
+    lappend busx($n) $tx
+}
+foreach n {comp stage1 load_g load_d} {
+    foreach p $pads(res,$n) {
+        lassign $p px py
+        via2 $px $py
+        rect m3 [expr {$px-38}] $py [expr {$px+38}] $busy($n)
+        via2 $px $busy($n)
+        lappend busx($n) $px
+    }
+}
+foreach n {comp idle stage1 load_g load_d vss} {
+    set strap(capbus,$n) [list $busy($n) [expr {[lmin $busx($n)] - 38}] [expr {[lmax $busx($n)] + 38}]]
+    rect m2 [expr {[lmin $busx($n)] - 38}] [expr {$busy($n)-32}] [expr {[lmax $busx($n)] + 38}] [expr {$busy($n)+32}]
+    netlabel $n [expr {[lmin $busx($n)] - 38}] $busy($n)
+}
+foreach n {idle stage1 load_g load_d} {
+    foreach r {pbufb pbufb,gate pbufa nbufa nbufb nbufb,gate} { if {[info exists strap($r,$n)]} { set at $r } }
+    column $n $lanex($n) [list $at capbus]
+}
+
+# SUPPLIES
+# Spines of wide metal3 at both edges, joined by metal4 along the top and bottom edges.
+set ytop [expr {max($capbustop, $buftop) + 300}]
+set ybot [expr {min($rowfar(dn), $logicbottom) - 300}]
+set xr0 [expr {max($resright, $logicright, [lindex $rowx(pbufb) 1], [lindex $rowx(pbufa) 1], [lindex $rowx(nbufa) 1], [lindex $rowx(nbufb) 1]) + 300}]
+set spine [dict create vdd 160 vss 480]
+set spiner [dict create vdd $xr0 vss [expr {$xr0 + 320}]]
+foreach {n y} [list vdd [expr {$ytop + 150}] vss [expr {$ytop + 450}] vss [expr {$ybot - 150}] vdd [expr {$ybot - 450}]] {
+    foreach x [list [dict get $spine $n] [dict get $spiner $n]] { via3 $x $y }
+    rect m4 [expr {[dict get $spine $n] - 80}] [expr {$y - 80}] [expr {[dict get $spiner $n] + 80}] [expr {$y + 80}]
+}
+foreach n {vdd vss} {
+    foreach x [list [dict get $spine $n] [dict get $spiner $n]] {
+        rect m3 [expr {$x - 80}] [expr {$ybot - 530}] [expr {$x + 80}] [expr {$ytop + 530}]
+    }
+}
+proc tospine {row net {side left}} {
+    if {$side eq "left"} { set x [dict get $::spine $net] } else { set x [dict get $::spiner $net] }
+    set y [reach $row $net $x]
+    via2 $x $y
+}
+foreach {row net} {up vdd lines vdd lines vss core vss dn vss capbus vss} { tospine $row $net }
+foreach {row net} {pbias vdd nbias vss nbufb vss nbufa vss pbufa vdd pbufb vdd} { tospine $row $net right }
+autocolumn vdd {psel lines} [expr {$coreright + 100}]
+autocolumn vss {nsel core} [expr {$coreright + 100}]
+foreach {n y} [list vdd $yd vss [expr {$yd + 2438}]] {
+    set x [dict get $spine $n]
+    rect m1 [expr {$x - 38}] [expr {$y - 48}] $xcore [expr {$y + 48}]
+    via1 $x $y
+    via2 $x $y
+}
+foreach {n y} [list vss $logicvss vdd $logicvdd] {
+    set x [dict get $spiner $n]
+    rect m1 $logicright [expr {$y - 24}] [expr {$x + 38}] [expr {$y + 24}]
+    via1 $x $y
+    via2 $x $y
 }
 
 # PORTS
-foreach n $ports {
-    set tx [trunkx $n]
-    set y1 [expr {[lmax $trunkpts($n)] + 38}]
-    box values [expr {$tx-38}] [expr {$y1-76}] [expr {$tx+38}] $y1
-    label $n c m3
+proc pin {net x y} {
+    box values [expr {$x-38}] [expr {$y-38}] [expr {$x+38}] [expr {$y+38}]
+    label $net c m3
     port make
 }
+# A port rises from a strap to the top edge, or falls to the bottom edge, at the free
+# x nearest the strap's middle.
+proc portedge {net row edge} {
+    lassign $::strap($row,$net) y x0 x1
+    set ye [expr {$edge eq "top" ? $::ytop + 600 : $::ybot - 600}]
+    set lo [expr {min($y, $ye)}]; set hi [expr {max($y, $ye)}]
+    set mid [expr {($x0 + $x1)/2}]
+    set x ""
+    for {set d 0} {$d < 4000 && $x eq ""} {incr d 10} {
+        foreach cand [list [expr {$mid + $d}] [expr {$mid - $d}]] {
+            if {![strapfree $row $net $cand]} continue
+            set ok 1
+            foreach c $::columns {
+                lassign $c cx cy0 cy1
+                if {abs($cx - $cand) < 150 && $lo < $cy1 && $hi > $cy0} { set ok 0; break }
+            }
+            if {$ok} { set x $cand; break }
+        }
+    }
+    if {$x eq ""} { error "no way out for the port $net" }
+    set y [reach $row $net $x]
+    via2 $x $y
+    rect m3 [expr {$x-38}] $lo [expr {$x+38}] $hi
+    lappend ::columns [list $x $lo $hi]
+    pin $net $x [expr {$edge eq "top" ? $ye - 38 : $ye + 38}]
+}
+foreach n {vctrl vmid ibias} { portedge $n pbufb top }
+portedge icp_in dn,gate bottom
+foreach k {0 1 2 3} { portedge trim$k [lindex $pinstacks(trim$k) 0] bottom }
+foreach n {en preset} { portedge $n lbus bottom }
+foreach n {vdd vss} { pin $n [dict get $spine $n] [expr {$ytop + 530 - 38}] }
 
 select top cell
 puts "cell bbox [box values]"
-puts "trunks [llength $trunklist] in [llength $colw] columns"
 gds write $out/nahvel_cp.gds
 cellname filepath nahvel_cp $out
 save
