@@ -38,9 +38,6 @@ proc mcon {x y} {
     rect mcon [expr {$x-17}] [expr {$y-17}] [expr {$x+17}] [expr {$y+17}]
 }
 
-# vertical metal3 wire, the width of a via pad
-proc vwire {x y0 y1} { rect m3 [expr {$x-38}] $y0 [expr {$x+38}] $y1 }
-
 proc lmin {l} { return [tcl::mathfunc::min {*}$l] }
 proc lmax {l} { return [tcl::mathfunc::max {*}$l] }
 
@@ -110,8 +107,8 @@ proc place {info x y} {
     getcell [dict get $info cell] child 0 0 parent $x $y
 }
 
-# Slot devices are {type W L nf gate source drain}; W is the whole width. Gates face
-# the gate side: up in a plain row, down in a flipped one.
+# A device is {type W L nf gate source drain}, W its whole width. Its gates face the
+# gate side: up in a plain row, down in a flipped one.
 proc devinfo {d flip} {
     lassign $d type w l nf g s dr
     if {$l < 0.3 && $nf > 1} { error "$d: short gates alternate their contacts, use nf 1" }
@@ -120,9 +117,9 @@ proc devinfo {d flip} {
     return [mkdev $type w $fw l $l nf $nf guard 0 topc 1 botc 0]
 }
 
-# Gate centre of a slot's first device, from the slot's left edge.
-proc slotgatex {slot flip} {
-    set info [devinfo [lindex $slot 0] $flip]
+# Gate centre of a device from its left edge.
+proc gateoffset {d flip} {
+    set info [devinfo $d $flip]
     set xs {}
     foreach r [dict get $info gates] { lassign $r a b c d; lappend xs $a $c }
     return [expr {([lmin $xs] + [lmax $xs])/2 - [dict get $info x0]}]
@@ -156,7 +153,6 @@ proc netlabel {net x y} {
 }
 
 set gatedrops {}
-set alone {}
 proc packtracks {order spans} {
     set tracks {}
     set used {}
@@ -166,9 +162,9 @@ proc packtracks {order spans} {
         set lo [expr {[lmin $xs] - 38}]; set hi [expr {[lmax $xs] + 38}]
         set k 0
         foreach t $used {
-            if {([lsearch $::alone $n] >= 0 || $n in {vdd vss}) && [llength $t] > 0} { incr k; continue }
+            if {$n in {vdd vss} && [llength $t] > 0} { incr k; continue }
             set free 1
-            foreach seg $t { lassign $seg a b m; if {[lsearch $::alone $m] >= 0 || $m in {vdd vss} || ($lo < $b + 150 && $hi > $a - 150)} { set free 0; break } }
+            foreach seg $t { lassign $seg a b m; if {$m in {vdd vss} || ($lo < $b + 150 && $hi > $a - 150)} { set free 0; break } }
             if {$free} break
             incr k
         }
@@ -179,7 +175,7 @@ proc packtracks {order spans} {
     return $tracks
 }
 
-proc rowplace {x yg flip devs gnets pack} {
+proc rowplace {x yg flip devs gnets} {
     set cursor $x
     set placed {}
     foreach d $devs {
@@ -193,10 +189,10 @@ proc rowplace {x yg flip devs gnets pack} {
         foreach r [dict get $info gates] { lassign $r a b c e; lappend gys $b $e }
         # A gate's drop across a shared track band keeps clear of the other row's drops.
         set k [trackof $gnets $g]
-        if {$k >= 0 && !$pack} {
+        if {$k >= 0} {
             set gs [expr {$yg + ($flip ? -1 : 1)*(110 + $k*150)}]
             set lo [expr {min($yg, $gs) - 32}]; set hi [expr {max($yg, $gs) + 32}]
-            set off [expr {[slotgatex [list $d] $flip]}]
+            set off [expr {[gateoffset $d $flip]}]
             set clear 0
             while {!$clear} {
                 set clear 1
@@ -214,46 +210,10 @@ proc rowplace {x yg flip devs gnets pack} {
     return [list $placed $cursor]
 }
 
-# Gate tracks of a packed row.
-proc gatetracks {x devs gnets} {
-    lassign [rowplace $x 0 1 $devs $gnets 1] placed
-    set gspan [dict create]
-    foreach p $placed {
-        if {[lindex $p 0] ne "dev"} continue
-        lassign $p kind info cx cy g
-        set gx {}
-        foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c }
-        dict lappend gspan $g [expr {$cx + ([lmin $gx] + [lmax $gx])/2}]
-    }
-    return [packtracks $gnets $gspan]
-}
-
-proc devrow {name x yg flip devs gnets sdnets {supply ""} {pack 0}} {
-    lassign [rowplace $x $yg $flip $devs $gnets $pack] placed cursor
+proc devrow {name x yg flip devs gnets sdnets {supply ""}} {
+    lassign [rowplace $x $yg $flip $devs $gnets] placed cursor
     foreach p $placed {
         if {[lindex $p 0] eq "dev"} { lassign $p kind info cx cy; place $info $cx $cy }
-    }
-
-    # Packed rows put nets whose straps lie apart on one track, in the order given.
-    if {$pack} {
-        set gspan [dict create]; set sspan [dict create]
-        foreach p $placed {
-            if {[lindex $p 0] ne "dev"} continue
-            lassign $p kind info cx cy g src dr
-            set i 0
-            foreach st [dict get $info stripes] {
-                dict lappend sspan [expr {$i % 2 ? $dr : $src}] [expr {$cx + [lindex $st 0]}]
-                incr i
-            }
-            set gx {}
-            foreach r [dict get $info gates] { lassign $r a b c e; lappend gx $a $c }
-            dict lappend gspan $g [expr {$cx + ([lmin $gx] + [lmax $gx])/2}]
-        }
-        foreach p $placed {
-            if {[lindex $p 0] eq "tap"} { dict lappend sspan $supply [expr {[lindex $p 1] + 41}] }
-        }
-        set gnets [packtracks $gnets $gspan]
-        set sdnets [packtracks $sdnets $sspan]
     }
 
     # far side and well extent
@@ -594,15 +554,6 @@ proc rail {net y x0 x1} {
     rect mcon [expr {$x0 + 40}] [expr {$y - 17}] [expr {$x1 - 40}] [expr {$y + 17}]
 }
 
-# Each supply strap is tied to its spine, a wide metal3 column at the left edge.
-set spine {vdd 160 vss 480}
-proc tospine {row net} {
-    set x [dict get $::spine $net]
-    set y [reach $row $net $x]
-    via2 $x $y
-    lappend ::spiney($net) $y
-}
-
 # CELL
 cellname create nahvel_cp
 load nahvel_cp
@@ -670,7 +621,7 @@ foreach {key spec well} $band {
     set from $cursor
     if {$well ne $lastwell} { incr cursor 200 }
     set sx $cursor
-    set gx [expr {$sx + [slotgatex [list $dev] 0]}]
+    set gx [expr {$sx + [gateoffset $dev 0]}]
     if {[dict exists $drivers $key]} {
         set want [expr {$lastdrv + 60 + 950}]
         if {$gx < $want} { set sx [expr {$sx + $want - $gx}]; set gx $want }
@@ -683,8 +634,11 @@ foreach {key spec well} $band {
     if {$well eq "n"} { lappend devs tap; incr cursor 282 }
     set lastwell $well
 }
-set coreright [devrow core $xcore $yg 0 $devs {{vcp_g vcn_g}} {{up_common dn_common} vctrl idle {up_mid dn_mid} vss} vss]
+set coreright [devrow core $xcore $yg 0 $devs {{vcp_g vcn_g}} {{up_common dn_common} vctrl vss idle {up_mid dn_mid}} vss]
 set coreright [expr {max($coreright, $lastdrv) + 100}]
+# vss runs the core's whole width between vctrl and idle
+reach core vss $xcore
+reach core vss [expr {$coreright - 100}]
 foreach {key gx} $drvat {
     set g $gateof($key)
     lassign [dict get $drivers $key] kind in mid1 mid2
@@ -963,7 +917,7 @@ column vss [lindex [lindex $pads(res,vss) 0] 0] {rvss nbias}
 # the pmos sources, cascodes and output load. Each net shared by rows has one metal3
 # column, chosen first, and the tracks of every row are packed around those columns.
 proc netspans {x devs supply} {
-    lassign [rowplace $x 0 1 $devs {} 1] placed
+    lassign [rowplace $x 0 1 $devs {}] placed
     set g [dict create]; set sd [dict create]
     foreach p $placed {
         if {[lindex $p 0] eq "tap"} { dict lappend sd $supply [expr {[lindex $p 1] + 41}]; continue }
@@ -1093,8 +1047,9 @@ lappend devs [list $P 36 4 3 pbias vdd top_a] [list $PL 10 0.5 1 casc_p top_a mi
     [list $PL 2 0.35 1 holdb inn vctrl] [list $PL 20 0.35 4 holdb idle vctrl] tap
 lappend rows pbufb $devs vdd
 set lane [expr {max($upright, $dnright, $selright) + 150}]
-foreach n {vbr pref idle vctrl stage1 load_g load_d} i {0 1 2 3 4 5 6} { set lanex($n) [expr {$lane + $i*150}] }
-foreach n {icp_in conv ref_drain} i {1 2 3} { set lanex($n) [expr {$lane + $i*150}] }
+# vctrl keeps bias lines between itself and the buffer's inner nets.
+foreach n {vctrl vbr pref idle load_d load_g stage1} i {0 1 2 3 4 5 6} { set lanex($n) [expr {$lane + $i*150}] }
+foreach n {conv icp_in ref_drain} i {0 2 3} { set lanex($n) [expr {$lane + $i*150}] }
 set fixed [dict create]
 foreach n {idle vctrl stage1 load_g load_d} { dict set fixed $n $lanex($n) }
 foreach n {en enb hold holdb} { dict set fixed $n [stackx $n] }
