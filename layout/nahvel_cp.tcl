@@ -582,14 +582,15 @@ set ycur $rowgate(up)
 # STEERING CORE
 # One switch half a slot, each with its driver straight above its gate. The up and down
 # halves read alike from the left: switch halves of the cascode's own type, the cascode,
-# then the other type. The detector's lines run above the drivers, each between the same
-# neighbours.
+# then the other type. The detector's lines run above the drivers, mirrored about a vss
+# track between the up and down pairs.
 set k 0
-foreach n {vdd up upb vss dnb dn} {
-    set liney($n) [expr {$ycur - 250 - $k*150}]
+foreach n {up upb vss dnb dn} {
+    lappend lineys [expr {$ycur - 250 - $k*150}]
+    if {![info exists liney($n)]} { set liney($n) [lindex $lineys end] }
     incr k
 }
-set yd [expr {$liney(dn) - 135 - 2486}]
+set yd [expr {[lindex $lineys end] - 135 - 2486}]
 set yg [expr {$yd - 300}]
 set band {
     uop {PL 16 0.35 2 uo_p vctrl up_common} p
@@ -655,10 +656,10 @@ foreach b $rowwells(core) {
 }
 
 # detector lines, entering at the left edge
-foreach n {vdd up upb vss dnb dn} {
-    rect m2 0 [expr {$liney($n) - 32}] $coreright [expr {$liney($n) + 32}]
-    set strap(lines,$n) [list $liney($n) 0 $coreright]
+foreach n {up upb vss dnb dn} y $lineys {
+    rect m2 0 [expr {$y - 32}] $coreright [expr {$y + 32}]
 }
+foreach n {up upb vss dnb dn} { set strap(lines,$n) [list $liney($n) 0 $coreright] }
 foreach key [array names pads drv,*] {
     set n [lindex [split $key ,] 1]
     foreach p $pads($key) {
@@ -1083,6 +1084,7 @@ set xt [expr {[lindex $strap(core,gate,vcp_g) 2] - 38}]
 via2 $xt $y; via3 $xt $y4; via3 $gatecol(vcp_g) $y4
 rect m3 [expr {$xt-38}] $y4 [expr {$xt+38}] $y
 hwire4 $y4 $xt $gatecol(vcp_g)
+set shieldx [expr {$xt + 200}]
 
 # BUFFER CAPACITORS AND RESISTORS
 # Above the up sources. Each plate comes up on metal4 past the capacitor's top edge and
@@ -1160,9 +1162,13 @@ proc tospine {row net {side left}} {
     set y [reach $row $net $x]
     via2 $x $y
 }
-foreach {row net} {up vdd lines vdd lines vss core vss dn vss capbus vss} { tospine $row $net }
+foreach {row net} {up vdd lines vss core vss dn vss capbus vss} { tospine $row $net }
+# a vss line on metal4 between the two cascode gates' lines
+set ysh [expr {$strap(core,gate,vcn_g) eq "" ? 0 : [lindex $strap(core,gate,vcn_g) 0] - 150}]
+rect m4 $shieldx [expr {$ysh - 38}] [expr {[dict get $spiner vss] + 38}] [expr {$ysh + 38}]
+via3 [dict get $spiner vss] $ysh
 foreach {row net} {pbias vdd nbias vss nbufb vss nbufa vss pbufa vdd pbufb vdd} { tospine $row $net right }
-autocolumn vdd {psel lines} [expr {$coreright + 100}]
+autocolumn vdd {psel up} [expr {$coreright + 100}]
 autocolumn vss {nsel core} [expr {$coreright + 100}]
 foreach {n y} [list vdd $yd vss [expr {$yd + 2438}]] {
     set x [dict get $spine $n]
