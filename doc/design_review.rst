@@ -433,7 +433,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
    * - F40
      - The drawn pump was channel-routed, 86,260 um², with 188 fF of wire on up_common.
      - medium
-     - Redrawn for the new schematic at 140.1 x 212.1 um (29,703 um²), up_common and dn_common
-       with 21.1 and 17.9 fF of wiring. The cell is still rows with routing channels and 43 trunk
-       columns; the function-grouped floorplan with local wires is open.
-     - ``signoff/nahvel_pfdcp.toml`` area and wiring figures of nahvel_cp
+     - Redrawn as function blocks, each row with its own metal2 straps and straight metal3
+       columns between rows, no trunk columns or channels: 176.1 x 152.9 um (26,924 um²),
+       up_common and dn_common 18.4 and 15.4 fF of wiring, the switches, cascodes and common
+       nodes side by side in the core (layout/nahvel_cp.tcl, doc/layout_pfdcp.png).
+     - ``signoff/nahvel_pfdcp.toml`` area of nahvel_cp; wiring from the extraction

@@ -45,28 +45,27 @@ oscillator of W 128 varactors; the bias, div2, c2c and cp runs are the first cut
 
 The drawn cells were run at the same two crossings with `signoff sim` (`--corner slow --at
 temp=-40` and `--corner fast --at vdd=1.71 --at temp=125`), on their extracted netlists as they
-stand at commit bb2d6ba: the detector with its dynamic flops and custom reset gate, and the pump
-with its make-before-break steering drivers. The pfd and cp benches ran from
+stand at commit 824dcfc: the detector with its dynamic flops at twice their first widths, and the
+pump with one cascode a side, complementary lvt steering switches with their three-stage drivers
+and the new idle buffer, in its function-grouped drawing. The pfd and cp benches ran from
 `signoff/nahvel_pfdcp.toml`, pfdcp from `signoff/nahvel.toml` with its eight mismatch seeds.
 These runs are not part of CI.
 
 | Bench | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C |
 |---|---|---|---|
-| pfd (drawn) | overlap (ns), reset pulse (ns), late_lead, late_lag, late_zero | 0.329, 1.548, 1, 1, 0 | 0.258, 1.230, 1, 1, 0 |
-| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 12.2, 12.0; 5.1 | 6.9, 6.8; 2.8 |
-| cp (drawn) | up/down mismatch over the vtune window (%), at trim 15 (%) | 0.33, 0.42 | 0.56, 0.61 |
-| cp (drawn) | idle branch offset (mV), current with the pump off (nA) | 0.22, 0.0001 | 4.59, 459 |
-| cp (drawn) | preset settling (ns) | 755 | 89 |
-| pfdcp (drawn) | balance at 0.45, 0.85, 1.25 V (ps) | -7.7, -37.0, -65.8 | 13.4, -2.5, -24.4 |
-| pfdcp (drawn) | eight seeds, worst over the window (ps) | -79.3 to 49.4, one seed not run | -41.3 to 33.1 |
-| pfdcp (drawn) | dead zone slope ratio, reference spur (dBc) | 1.442, -91.6 | 1.365, -101.9 |
+| pfd (drawn) | overlap (ns), reset pulse (ns), late_lead, late_lag, late_zero, extra pulses | 0.270, 1.699, 1, 1, 0, 0 | 0.194, 1.342, 1, 1, 0, 0 |
+| pfd (drawn) | complementary crossings up, dn (ps); up to dn path skew (ps) | 7.26, 7.14; 0.52 | 7.64, 7.63; 0.77 |
+| cp (drawn) | up/down mismatch over the vtune window (%), at trim 15 (%) | 0.59, 3.69 | 0.71, 1.16 |
+| cp (drawn) | idle branch offset (mV), current with the pump off (nA) | 0.10, 0.002 | 0.17, 0.62 |
+| cp (drawn) | preset settling (ns) | 80 | 67 |
+| pfdcp (drawn) | balance at 0.45, 0.85, 1.25 V (ps) | -14.70, -16.39, -11.81 | 0.84, 6.47, 20.54 |
+| pfdcp (drawn) | eight seeds, worst over the window (ps) | -24.24 to 22.50 | 9.98 to 34.22 |
+| pfdcp (drawn) | dead zone slope ratio, reference spur (dBc) | 1.143, -99.5 | 1.170, -85.0 |
 
-The detector meets its rows at both crossings. Its complementary outputs cross 12 ps apart at
-the cold crossing, against 14.6 and 16.6 ps with the kit flops and 5 ps planned. The pump meets
-pump_mismatch_drawn and preset_settle at both, but its idle branch sits 4.59 mV from vctrl at the
-hot crossing (idle_offset allows 3 mV at the sign-off corners), where it also leaks 459 nA with
-its currents off. The balance is worst at the cold crossing: the nominal falls from -7.7 to
--65.8 ps across the window, twice its move at the sign-off corners, which fits the steering pairs'
-incomplete switching found in doc/failures.md (static phase error section), and static_phase_error
-would miss there. One seed at the cold crossing (sample 3, at 0.45 V) stopped with its step
-collapsed at a driver pass device's body, also at the tighter tolerance of the bench's retry.
+The detector and the pump meet their rows at both crossings, and the nominal balance stays
+within 30 ps at both (-16.39 ps cold, 20.54 ps hot). The new buffer holds the idle branch within
+0.17 mV of vctrl at the hot crossing, where the old one sat 4.59 mV off. At the cold crossing the
+up and down currents at trim 15 differ by up to 3.7% over the window (pump_mismatch_drawn holds
+2% at trim 3), as the up cascode runs short of headroom at 1.71 V and 1.25 V. The eight seeds stay within 30 ps at the cold crossing; at the hot
+one sample 7 reads 34.22 ps at 1.25 V, the same seed that misses at slow (doc/failures.md, the pump's
+switches, common nodes and idle buffer).

@@ -751,8 +751,45 @@ pump's `[[cell]]`), "drawn" the extraction of both. Nominal figures are the bala
 - **The redrawn cell's area.** The first drawing of the new pump was 42,303 um² with 54 trunk
   columns; shared trunk columns, paired metal2 and metal4 tracks below the core and the buffer's
   capacitors over the up sources' fingers took it to 140.1 x 212.1 um (29,703 um²), with 21.1 and
-  17.9 fF of wiring on up_common and dn_common. It is still rows with channels and 43 trunk
+  17.9 fF of wiring on up_common and dn_common. It was still rows with channels and 43 trunk
   columns, not the function-grouped floorplan with local wires that design review F40 asks for.
+- **Function-grouped redraw (F40).** The pump is now drawn as blocks, each row with its own
+  metal2 straps beside its devices and the nets between rows on straight metal3 columns: the up
+  unit array with the buffer's capacitors above it, the steering core (drivers over the switches
+  and cascodes, both common nodes on one short track under the switches), the trim select rows
+  beside the core, the down unit array, and on the right the level and reference rows, the logic
+  and the buffer; a lane of seven columns joins the two sides. 176.1 x 152.9 um (26,924 um²),
+  up_common and dn_common 18.4 and 15.4 fF of wiring, DRC clean and LVS matched. The first
+  version read a nominal of -3.82 / -2.61 / 9.09 ps at tt against -4.42 / -2.82 / 6.22, and 24
+  seeds at tt -12.18 to 30.34 (signoff sim).
+- **Seeds of two drawings compared (diagnostic).** The extracted devices were written in the old
+  netlist's order, so that each sample drew the same mismatch on both drawings: every seed at tt
+  moved by +0 to +5 ps at 1.25 V, as the nominal did. The redraw moved the top of the window; the
+  wider spread of the first run came from another draw, since sample N draws its devices in
+  netlist order.
+- **What moves the top of the window (diagnostic copies of the extracted netlist, tt).** The two
+  cascode gates' metal4 lines ran side by side with 10.9 fF between them, worth 1.6 ps; a vss
+  line on metal4 now parts them (5.0 fF). The detector's lines are the strongest: 0.2 fF more on
+  up moved the 1.25 V point by 0.31 ps and 2 fF by 2.9 ps, 2 fF on upb by 0.1 ps (and the 0.85 V
+  point by -2.85 ps), 2 fF on dnb by -0.34 ps. A vdd track below dn, so that all four lines
+  carried 14.2 to 14.7 fF, read 10.77 ps at tt and 20.32 at slow, and was dropped. Capacitance to
+  ground on the cascode gates (18 and 20 fF), the couplings of vctrl, idle and the buffer's inner
+  nets, and the old drawing's totals on idle, vctrl, up_mid and dn_mid each moved it by 1.1 ps or
+  less. A 90 mV higher supply at slow moved it by 1.5 ps, so the up cascode's headroom does not
+  set it. The lines now lie mirrored about the vss track (up 12.7, upb 14.4, dn 12.8, dnb 14.2
+  fF), with vctrl and idle parted by vss in the core and by bias columns in the lane: nominal
+  -5.53 / -3.96 / 7.95 at tt, -3.90 / 0.18 / 16.14 at slow, 0.22 / -0.32 / 10.29 at fast.
+- **The seeds at 1.25 V (miss).** On this drawing pfdcp's eight seeds read -9.00 to 26.86 ps at
+  tt, -12.17 to 47.39 at slow and 5.22 to 20.17 at fast (signoff sim at 824dcfc, the seeds of
+  CI). Sample 7 is the highest at every corner, at 1.25 V, where it read 47.39 ps at slow with
+  -1.03 mV of buffer offset, 8.0 ps of detector skew and an up current 2.7% over the down one at
+  0.85 V. The same 24 seeds at slow on the previous drawing (86fff27) read -19.00 to 30.63, one
+  outside, where its CI run's first eight had read -19.00 to 22.33: the row was met there by its
+  draw. Over 24 seeds at slow the top of the window spreads 11.7 ps rms against 6.4 and 5.3 ps at
+  0.45 and 0.85 V, and the nominal there already sits at 16 ps. The three attempts above are spent, so
+  static_phase_error_mismatch stands in signoff/pending with this figure; the next step is the
+  make-before-break overlap at the top of the window (the table above), which moves the two ends
+  against each other.
 
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
