@@ -337,7 +337,7 @@ proc devrow {name x yg flip devs gnets sdnets {supply ""}} {
 }
 
 # STRAIGHT WIRES
-# A strap reaches x on its own metal2 track; returns its height.
+# Whether a strap can run on to x without meeting another strap on its track.
 proc strapfree {row net x} {
     lassign $::strap($row,$net) y x0 x1
     set a [expr {min($x0, $x - 38)}]; set b [expr {max($x1, $x + 38)}]
@@ -350,6 +350,7 @@ proc strapfree {row net x} {
     return 1
 }
 
+# A strap runs on to x along its own metal2 track; returns its height.
 proc reach {row net x} {
     if {![strapfree $row $net $x]} { error "strap $net of $row cannot reach $x" }
     lassign $::strap($row,$net) y x0 x1
@@ -376,11 +377,9 @@ proc drop4 {x y0 y1} {
     rect m4 [expr {$x-38}] [expr {min($y0,$y1)}] [expr {$x+38}] [expr {max($y0,$y1)}]
 }
 
-# A net from one row's strap to another's at x.
-proc link {net x rowa rowb {layer m3}} {
-    set ya [reach $rowa $net $x]
-    set yb [reach $rowb $net $x]
-    if {$layer eq "m3"} { drop3 $x $ya $yb } else { drop4 $x $ya $yb }
+# A net from one row's strap to another's at x, on metal4.
+proc link {net x rowa rowb} {
+    drop4 $x [reach $rowa $net $x] [reach $rowb $net $x]
 }
 
 # Horizontal metal4 at y from x0 to x1.
@@ -441,6 +440,7 @@ proc chain {net rows} {
         autocolumn $net [list [lindex $byy $i 1] [lindex $byy [expr {$i+1}] 1]]
     }
 }
+
 # RESISTORS
 # res_high_po W1 in series segments joined on metal1; both ends of an even string
 # come out on one side. Bodies sit on the substrate (vss).
@@ -711,8 +711,8 @@ set dnright [devrow dn $x0 $ygd 0 $devs $dngates {vss conv ref_drain vbr dn_mid}
 # The cascodes meet their unit arrays on metal4, straight over the drivers and the sinks.
 set upc [expr {[lindex $strap(core,up_mid) 1] + 38}]
 set dnc [expr {([lindex $strap(core,dn_mid) 1] + [lindex $strap(core,dn_mid) 2])/2}]
-link up_mid $upc core up m4
-link dn_mid $dnc core dn m4
+link up_mid $upc core up
+link dn_mid $dnc core dn
 
 # Each selected gate rises to its array's strap beside the select rows.
 set i 0
