@@ -358,15 +358,15 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - high
      - One cascode a side beside the switches, the trim units behind it, its gate level from a
        diode whose replica current follows the trim.
-     - ``pfdcp`` common_ff: 62.5 and 62.0 fF at tt, 64.9 and 65.1 at slow, 59.9 and 59.9 at
-       fast (up_common, dn_common), clean-clone CI run at commit 86fff27
+     - ``pfdcp`` common_ff: 60.2 and 59.7 fF at tt, 62.6 and 62.8 at slow, 57.6 and 57.7 at
+       fast (up_common, dn_common), clean-clone CI run at commit 27d231c
    * - F28
      - The idle buffer's lvt PMOS pair alone gave about 4.4 mV rms of offset.
      - high
      - lvt input pairs of 50 and 100 um² a device, long standard-threshold fold sources and
        mirror.
-     - ``pfdcp`` buffer_offset_mv per seed: 1.01 mV rms over the 24 seeds at lock (CI run at
-       86fff27); row idle_offset
+     - ``pfdcp`` buffer_offset_mv per seed: 0.93 mV rms over the 24 seeds at lock (CI run at
+       27d231c); row idle_offset
    * - F29
      - pfdcp's 1.4 ns pulses end before the dynamic flops re-arm, and the sliding-offset run was
        not repeated on them.
@@ -400,8 +400,9 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - The static-error allocation did not add up to its total.
      - low
      - Buffer carrier 0.32 fC rms, detector flops grown, 5.7 ps rms in all.
-     - ``pfdcp`` carriers, ``scripts/balance_fit.py``: 4.8 ps rms at lock over the 24 seeds of
-       the CI run at 86fff27, which read -19.00 to 22.33 ps
+     - ``pfdcp`` carriers, ``scripts/balance_fit.py``: 5.1 ps rms at lock over the 24 seeds of
+       the CI run at 27d231c (4.8 ps at 86fff27); the top of the window spreads wider and the
+       row stands in pending (doc/failures.md)
    * - F35
      - Complementary switches of standard devices leave a hole in the window at ss, 1.71 V and
        -40 C.
@@ -437,4 +438,5 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        columns between rows, no trunk columns or channels: 176.1 x 152.9 um (26,924 um²),
        up_common and dn_common 18.4 and 15.4 fF of wiring, the switches, cascodes and common
        nodes side by side in the core (layout/nahvel_cp.tcl, doc/layout_pfdcp.png).
-     - ``signoff/nahvel_pfdcp.toml`` area of nahvel_cp; wiring from the extraction
+     - ``signoff/nahvel_pfdcp.toml`` area of nahvel_cp; ``pfdcp`` up_common_wire_ff and
+       dn_common_wire_ff (clean-clone CI run at commit 27d231c)

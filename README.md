@@ -37,7 +37,7 @@ and deviations.
 ## Results
 
 Every figure of this section comes from the clean-clone `.ci/run` with an empty HOME at commit
-86fff27 (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
+27d231c (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
 every row. The detector and the pump are simulated from their extracted layout and the other
 blocks from their schematics; `model` figures come from the phase-domain model fed with block
 simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every failed item in
@@ -45,20 +45,20 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| reference_spur | at most -42 dBc | -99.53 | -100.1 | -99.37 | `pfdcp` |
-| static_phase_error | -30 to 30 ps | 6.22 | 13.52 | 8.95 | `pfdcp` |
-| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | -12.4 to 13.81 | -19 to 22.33 | 2.64 to 14.42 | `pfdcp` |
+| reference_spur | at most -42 dBc | -102 | -99.25 | -96.35 | `pfdcp` |
+| static_phase_error | -30 to 30 ps | 7.95 | 16.14 | 10.29 | `pfdcp` |
+| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | -9 to 26.86 | **-12.17 to 47.39** | 5.22 to 20.17 | `pfdcp` |
 | bandwidth_min | at least 0.7 MHz | 0.7318 | 0.741 | 1.021 | `model` |
 | bandwidth_max | at most 1.4 MHz | 1.256 | 1.033 | 1.298 | `model` |
 | phase_margin | at least 55 deg | 56.44 | 56.18 | 57.83 | `model` |
 | lock_time | at most 25 us | 11.37 | 12.47 | 10.75 | `model` |
-| jitter | at most 1.5 ps | 0.7283 |  |  | `model` |
-| jitter_stretch | at most 1.2 ps | 0.7283 |  |  | `model` |
+| jitter | at most 1.5 ps | 0.7289 |  |  | `model` |
+| jitter_stretch | at most 1.2 ps | 0.7289 |  |  | `model` |
 | supply_jitter_stretch | at most 5 ps | **65.77** | **171** | **52.26** | `model` |
-| model_agreement | at most 20 % | 3.09 | 4.86 | 3.6 | `agreement` |
+| model_agreement | at most 20 % | 2.89 | 4.54 | 4.76 | `agreement` |
 | lock | at least 1 | 1 | 1 | 1 | `loop_settle` |
 | lock_transistors | at least 1 | 1 | 1 | 1 | `loop_tran` |
-| power | at most 40 mW | 13.68 |  |  | `loop_tran` |
+| power | at most 40 mW | 13.67 |  |  | `loop_tran` |
 | logic_bench | at most 0 | 0 |  |  | `logic` |
 | logic_slack | at least 0 ns | 0.1052 |  |  | `flow` |
 | logic_route | at most 0 | 0 |  |  | `flow` |
@@ -68,9 +68,11 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 Rows in bold are missed. The binding and project rows among them stand in `signoff/pending`,
 and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
 own operating point. With one cascode a side, complementary lvt steering switches, an idle buffer
-of large lvt input pairs and the detector's flops at twice their former widths, the 24 mismatch
-seeds stay within 30 ps at every vtune point, and the balance spreads about 4 to 5 ps rms at the
-lock voltage (doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
+of large lvt input pairs and the detector's flops at twice their former widths, the balance
+holds within 30 ps at every corner and both crossings, but its mismatch seeds spread widest at
+the top of the vtune window: one of the eight seeds at slow reads 47.39 ps at 1.25 V on the
+function-grouped pump, and static_phase_error_mismatch stands in `signoff/pending`
+(doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
 temperature swing all come from an oscillator whose frequency follows its amplitude
 (doc/failures.md).
 
@@ -79,10 +81,15 @@ temperature swing all come from an oscillator whose frequency follows its amplit
 The detector and the pump are drawn in Magic from the kit's device generators and standard cells,
 every wire placed by its script. The pump has one cascode a side, with the trim's unit arrays
 behind it and its gate level from a diode whose replica current follows the trim, so that
-up_common and dn_common each carry about 65 fF in all. Each steering branch is a complementary
+up_common and dn_common each carry about 60 fF in all (18.4 and 15.4 fF of it wiring). Each steering branch is a complementary
 switch of lvt devices with a three-stage driver on each gate, whose middle stage sets how long
 both branches conduct at a switching. The idle buffer has lvt input pairs of 50 and 100 um² a
-device and long standard-threshold fold sources and mirror. The pump cell is 140.1 x 212.1 um. The
+device and long standard-threshold fold sources and mirror. The pump cell is 176.1 x 152.9 um,
+drawn as function blocks: the up unit array with the buffer's capacitors above it, the steering
+core with the drivers over the switches and cascodes and both common nodes on one short track
+under them, the trim select rows beside the core and the down unit array below it, and on the
+right the level and reference rows, the control gates and the buffer. Each row carries its own
+metal2 straps beside its devices, and rows meet on straight metal3 columns. The
 detector's two flops are dynamic single-phase flops of custom devices, drawn as mirror images
 about their reset gate so that matching nets carry the same wiring, and its reset is held for a
 kit delay cell's time. DRC is clean in Magic and KLayout and LVS matches for both cells.
@@ -132,10 +139,10 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, gcc and the SKY130 PDK under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit 86fff27) took 1077 s (18.0 minutes) on
+The last clean-clone `.ci/run` with an empty HOME (commit 27d231c) took 745 s (12.4 minutes) on
 this machine's 8 cores: pytest, the netlists, the layout and the extraction, then `signoff run
-signoff/nahvel.toml` (spec phase 923 s, faults 109 s) with `signoff/nahvel_pfdcp.toml` beside
-it, 117 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes. The settling deck
+signoff/nahvel.toml` (spec phase 640 s, faults 71 s) with `signoff/nahvel_pfdcp.toml` beside
+it, 83 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes. The settling deck
 now runs without device bypass (doc/failures.md); the earlier runs and the cuts that brought CI
 from 38.7 minutes are in `doc/failures.md` (CI time).
 

@@ -790,6 +790,13 @@ pump's `[[cell]]`), "drawn" the extraction of both. Nominal figures are the bala
   static_phase_error_mismatch stands in signoff/pending with this figure; the next step is the
   make-before-break overlap at the top of the window (the table above), which moves the two ends
   against each other.
+- **In CI on this drawing.** The clean-clone CI run at 27d231c read the same: nominal -5.53 /
+  -3.96 / 7.95, -3.90 / 0.18 / 16.14 and 0.22 / -0.32 / 10.29 ps, seeds -9.00 to 26.86, -12.17
+  to 47.39 and 5.22 to 20.17 ps. At lock the balance spreads 5.1 ps rms (R^2 0.739); the fit's
+  shares are the buffer's offset (0.93 mV rms) -74.6%, dn_common's step 117.4%, up_common's
+  35.1%, the switch width -16.7%, the detector's skew 12.7%, the current term -0.1%, none 26.1%.
+  The carriers move together over so few seeds, so the shares are only a guide. The whole common
+  nodes read 60.2 / 59.7 fF at tt.
 
 ## Noise estimate (nahvel/oscillator_noise.py, nahvel/loop_noise.py)
 
@@ -1039,3 +1046,8 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   the agreement runs), and the grown detector and pfdcp's retries add a little. The CI run of the
   previous landing took 639 s by the workplace's record against 1872 s at cbeb7c1, so the
   machines that run CI differ; these figures are this machine's.
+- **CI at 12.4 minutes on the function-grouped pump.** The clean-clone run at 27d231c took
+  745 s (83 CPU-minutes): spec phase 640 s, faults 71 s, with the drawn configuration beside it.
+  The benches did not change; the extracted pump now has 469 capacitors against 575, and the
+  share of the drop from 1077 s that the machine's load made was not measured. By its CPU time a
+  machine with two cores would take about 42 minutes.
