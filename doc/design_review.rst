@@ -394,8 +394,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - ``make loop`` failed on a fresh clone: loop_settle needs the extracted detector.
      - medium
      - ``make loop`` builds the layout and its extraction first.
-     - ``make loop`` on a fresh clone with an empty HOME: locked at tt in 7.0 minutes (commit
-       86fff27)
+     - ``make loop`` on a fresh clone with an empty HOME: locked at tt in 4.6 minutes (commit
+       33d8eec)
    * - F34
      - The static-error allocation did not add up to its total.
      - low
