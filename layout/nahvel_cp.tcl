@@ -779,14 +779,24 @@ set gates {
     {nor2b_1 B_N en L A preset R Y run R}
     {inv_1 A run L Y runb R}
 }
+# A pin leaves on metal1 at its own height to a via stack at sx.
+proc pinstack {n px py sx} {
+    rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
+    rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
+    via1 $sx $py
+    via2 $sx $py
+    set name lg[llength [array names ::strap lg*]]
+    set ::strap($name,$n) [list $py [expr {$sx-38}] [expr {$sx+38}]]
+    lappend ::columns [list $sx [expr {$py-50}] [expr {$py+50}]]
+    lappend ::pinstacks($n) $name
+}
+
 set gapw 460
 set width [expr {[llength $gates]*$gapw + 92}]
 foreach g $gates { incr width [U [dict get $cellw [lindex $g 0]]] }
 set xl [expr {$biasright - $width}]
 set yl [expr {$rowfar(nbias) - 400 - 544}]
 set x $xl
-set stack 0
-array set gapuse {}
 set gi 0
 foreach g $gates {
     set c [lindex $g 0]
@@ -803,19 +813,10 @@ foreach g $gates {
         if {$side eq "L"} {
             set sx [expr {$gapx($gi) + 350 - $nl*140}]; incr nl
         } else {
-            if {![info exists gapuse([expr {$gi+1}])]} { set gapuse([expr {$gi+1}]) 0 }
-            set pending [list $px $py $n]
-            lappend rightpins([expr {$gi+1}]) $pending
+            lappend rightpins([expr {$gi+1}]) [list $px $py $n]
             continue
         }
-        rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
-        rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
-        via1 $sx $py
-        via2 $sx $py
-        set strap(lg$stack,$n) [list $py [expr {$sx-38}] [expr {$sx+38}]]
-        lappend columns [list $sx [expr {$py-50}] [expr {$py+50}]]
-        lappend pinstacks($n) lg$stack
-        incr stack
+        pinstack $n $px $py $sx
     }
     set x [expr {$cx + [U [dict get $cellw $c]]}]
     incr gi
@@ -828,17 +829,10 @@ foreach key [array names rightpins] {
     foreach p $rightpins($key) {
         lassign $p px py n
         set sx [expr {$gapx($key) + 70 + $r*140}]; incr r
-        rect mcon [expr {$px-17}] [expr {$py-17}] [expr {$px+17}] [expr {$py+17}]
-        rect m1 [expr {min($px,$sx)-32}] [expr {$py-29}] [expr {max($px,$sx)+32}] [expr {$py+29}]
-        via1 $sx $py
-        via2 $sx $py
-        set strap(lg$stack,$n) [list $py [expr {$sx-38}] [expr {$sx+38}]]
-        lappend columns [list $sx [expr {$py-50}] [expr {$py+50}]]
-        lappend pinstacks($n) lg$stack
-        incr stack
+        pinstack $n $px $py $sx
     }
 }
-# the row's supply rails reach the level rows' supply straps
+# the row's supply rails, tied to the right-hand spines below
 set logicvss $yl
 set logicvdd [expr {$yl + 544}]
 
