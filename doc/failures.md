@@ -1051,3 +1051,5 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   The benches did not change; the extracted pump now has 469 capacitors against 575, and the
   share of the drop from 1077 s that the machine's load made was not measured. By its CPU time a
   machine with two cores would take about 42 minutes.
+  A second clean-clone run at aa5575e, after changes of the script's code that left the
+  extraction as it was, took 850 s (93 CPU-minutes) with the same figures.
