@@ -614,7 +614,6 @@ set lastdrv [expr {$xcore - 200}]
 set lastwell n
 set devs {}
 set drvat {}
-set pwells {}
 foreach {key spec well} $band {
     lassign $spec t w l nf g s d
     set dev [list [set $t] $w $l $nf $g $s $d]
@@ -899,12 +898,12 @@ set xr [expr {$biasright + 300}]
 set xr [expr {[resistor $xr [expr {$rowfar(pbias) - 200}] top 18.75 4 rsp vdd] + 300}]
 set xr [expr {[resistor $xr [expr {$rowfar(nbias) + 200}] bot 18.75 4 rsn vss] + 300}]
 set resright $xr
-foreach n {rsp vdd} { lassign [lindex $pads(res,$n) 0] px py; via2 $px $py; set strap(r$n,$n) [list $py [expr {$px-38}] [expr {$px+38}]] }
-foreach n {rsn vss} { lassign [lindex $pads(res,$n) 0] px py; via2 $px $py; set strap(r$n,$n) [list $py [expr {$px-38}] [expr {$px+38}]] }
-column rsp [lindex [lindex $pads(res,rsp) 0] 0] {rrsp pbias}
-column vdd [lindex [lindex $pads(res,vdd) 0] 0] {rvdd pbias}
-column rsn [lindex [lindex $pads(res,rsn) 0] 0] {rrsn nbias}
-column vss [lindex [lindex $pads(res,vss) 0] 0] {rvss nbias}
+foreach {n row} {rsp pbias vdd pbias rsn nbias vss nbias} {
+    lassign [lindex $pads(res,$n) 0] px py
+    via2 $px $py
+    set strap(r$n,$n) [list $py [expr {$px-38}] [expr {$px+38}]]
+    column $n $px [list r$n $row]
+}
 
 # IDLE BUFFER
 # Rows stand on their gate tracks above the level rows, beside the up sources: the
@@ -961,29 +960,24 @@ proc block {rows x bottom {fixed {}}} {
             incr i
         }
         if {[dict exists $fixed $n]} {
+            # a column from outside the block keeps its x through every row
             set found [dict get $fixed $n]
-            lappend cols [list $found 0 100]
-            dict set colx $n $found
-            foreach name $names {
-                foreach side {g sd} {
-                    if {[dict exists $span($name,$side) $n]} { dict lappend span($name,$side) $n $found }
+            lappend cols [list $found 0 [llength $names]]
+        } else {
+            if {[llength $centres] < 2 || $n in {vdd vss}} continue
+            set lo [lmin $at]; set hi [lmax $at]
+            set mid [expr {int([::tcl::mathop::+ {*}$centres] / [llength $centres])}]
+            for {set d 0} {1} {incr d 10} {
+                set found ""
+                foreach cx [list [expr {$mid + $d}] [expr {$mid - $d}]] {
+                    set ok 1
+                    foreach c $cols { lassign $c ox olo ohi; if {abs($ox - $cx) < 150 && $lo <= $ohi && $hi >= $olo} { set ok 0 } }
+                    if {$ok} { set found $cx; break }
                 }
+                if {$found ne ""} break
             }
-            continue
+            lappend cols [list $found $lo $hi]
         }
-        if {[llength $centres] < 2 || $n in {vdd vss}} continue
-        set lo [lmin $at]; set hi [lmax $at]
-        set mid [expr {int([::tcl::mathop::+ {*}$centres] / [llength $centres])}]
-        for {set d 0} {1} {incr d 10} {
-            set found ""
-            foreach cx [list [expr {$mid + $d}] [expr {$mid - $d}]] {
-                set ok 1
-                foreach c $cols { lassign $c ox olo ohi; if {abs($ox - $cx) < 150 && $lo <= $ohi && $hi >= $olo} { set ok 0 } }
-                if {$ok} { set found $cx; break }
-            }
-            if {$found ne ""} break
-        }
-        lappend cols [list $found $lo $hi]
         dict set colx $n $found
         foreach name $names {
             foreach side {g sd} {
@@ -1011,7 +1005,6 @@ proc block {rows x bottom {fixed {}}} {
         }
         if {[llength $rs] > 1} { column $n $cx $rs }
     }
-    set ::blockcols $colx
     return $bottom
 }
 
