@@ -304,4 +304,6 @@ drawn detector (left) and pump.
   both branches conduct at each switching, set by the drivers' middle stages, trades the low end
   of the window against the top (doc/failures.md). The up cascode runs short of headroom at 1.25
   V with a 1.71 V supply and trim 15, where the up current falls about 7% below the down current
-  (hand run at ss and -40 C).
+  (hand run at ss and -40 C). The mismatch seeds spread widest at the top of the window too: in the
+  clean-clone CI run at 27d231c one of the eight seeds at slow read 47.39 ps at 1.25 V (extracted
+  detector and pump), and static_phase_error_mismatch stands in signoff/pending.
