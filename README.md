@@ -139,11 +139,11 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, gcc and the SKY130 PDK under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit aa5575e) took 850 s (14.2 minutes) on
+The last clean-clone `.ci/run` with an empty HOME (commit a4545e5) took 759 s (12.6 minutes) on
 this machine's 8 cores: pytest, the netlists, the layout and the extraction, then `signoff run
-signoff/nahvel.toml` (spec phase 731 s, faults 85 s) with `signoff/nahvel_pfdcp.toml` beside
-it, 93 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes; its figures equal
-those of the run at 27d231c (745 s, 83 CPU-minutes). The settling deck
+signoff/nahvel.toml` (spec phase 659 s, faults 69 s) with `signoff/nahvel_pfdcp.toml` beside
+it, 85 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes; its figures equal
+those of the run at 27d231c. The settling deck
 now runs without device bypass (doc/failures.md); the earlier runs and the cuts that brought CI
 from 38.7 minutes are in `doc/failures.md` (CI time).
 

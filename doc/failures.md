@@ -1052,4 +1052,5 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   share of the drop from 1077 s that the machine's load made was not measured. By its CPU time a
   machine with two cores would take about 42 minutes.
   A second clean-clone run at aa5575e, after changes of the script's code that left the
-  extraction as it was, took 850 s (93 CPU-minutes) with the same figures.
+  extraction as it was, took 850 s (93 CPU-minutes) with the same figures, and one at a4545e5
+  took 759 s (85 CPU-minutes), again with the same figures.
