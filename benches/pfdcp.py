@@ -151,8 +151,16 @@ def charge_deck(trim_code, vtune, plan, name, options=""):
 
     A run through every vtune with steps of vctrl between them had read the balance at 1.25 V
     after 20 ns of settling: -6.6 ps at slow, where from its own operating point it reads -53.6
-    ps after 1, 4 or 12 unread cycles alike (doc/failures.md).
+    ps after 1, 4 or 12 unread cycles alike (doc/failures.md). With the default chgtol (10 fC)
+    the net charge of a cycle was off by up to 4 fC (30 ps of offset). At 0.1 fC it lies within
+    0.2 fC of a run at 0.01 fC; at 1 fC, used here, the balance moved by 1 to 4 ps from the
+    0.1 fC run at tt for a quarter less time.
     """
+    return held_deck(trim_code, vtune, plan, name, COLUMNS, "1e-15", options)
+
+
+def held_deck(trim_code, vctrl, plan, name, columns, chgtol, options):
+    """The detector and pump on plan's edges with vctrl held, columns written to NAME.txt."""
     return "".join([
         blocks_under_test(trim_code),
         # Short pulses put the falling edges among the rising edges' own steps, which saves a
@@ -161,16 +169,13 @@ def charge_deck(trim_code, vtune, plan, name, options=""):
         testbed.reference_pulses(plan.references, high=HIGH_S),
         testbed.reference_pulses(plan.dividers, node="fdiv", name="div", high=HIGH_S),
         # the instrument: vctrl held, its current the pump's
-        f"vhold vctrl 0 {vtune:.4f}\n",
-        # With the default chgtol (10 fC) the net charge of a cycle was off by up to 4 fC (30 ps
-        # of offset). At 0.1 fC it lies within 0.2 fC of a run at 0.01 fC; at 1 fC, used here,
-        # the balance moved by 1 to 4 ps from the 0.1 fC run at tt for a quarter less time.
-        f".options method=trap chgtol=1e-15{options}\n",
+        f"vhold vctrl 0 {vctrl:.4f}\n",
+        f".options method=trap chgtol={chgtol}{options}\n",
         ".control\n",
         "set wr_singlescale\nset wr_vecnames\n",
-        f"save {COLUMNS}\n",
+        f"save {columns}\n",
         f"tran 10p {plan.stop:.6g} 0 {MAX_STEP_PS}p\n",
-        f"wrdata {name}.txt {COLUMNS}\n",
+        f"wrdata {name}.txt {columns}\n",
         "rusage tranpoints\n",
         "echo \"done = 1\"\n",
         ".endc\n",
@@ -190,10 +195,15 @@ def charge_run(corner, trim_code, vtune, plan, name):
     the redrawn pump one sample at tt and fast stopped near 14.95 ns at 0.45 V at both; xmu 0.4
     took it through.
     """
+    return run_with_retries(corner, name, lambda extra: charge_deck(trim_code, vtune, plan, name, extra))
+
+
+def run_with_retries(corner, name, deck_of):
+    """A run of deck_of(extra options), run again with each of RETRY_OPTIONS while its step collapses."""
     options = ("",) + RETRY_OPTIONS
     for attempt, extra in enumerate(options):
         try:
-            return spice.run(corner, name, charge_deck(trim_code, vtune, plan, name, extra)), attempt > 0
+            return spice.run(corner, name, deck_of(extra)), attempt > 0
         except spice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or attempt == len(options) - 1:
                 raise
@@ -301,6 +311,84 @@ def charges_against_offset(path, windows, vdd, wave=None):
         # ngspice's source current flows from vctrl through the source, so it is the pump's own
         charges.append(pump.charge(time, wave["i(vhold)"], start, stop))
     return np.array(offsets), np.array(charges)
+
+
+# GAIN AT THE BALANCE
+# The loop's detector gain is the charge slope at the balance, read between two offsets 30 ps
+# apart around it. After a step of offset the net charge rings for several cycles (0.1 to 0.3 fC
+# at tt, up to a tenth of the step), so the offsets climb in equal steps from two lead cycles,
+# which leaves the same ringing in every held offset, and each is held for GAIN_HOLD_CYCLES with
+# the mean of its last GAIN_READ_CYCLES read. That read 134.4 and 129.0 uA at tt and slow where
+# eight cycles held and four read gave 134.6 and 128.7; at 1e-15 chgtol it read 3 to 5% low
+# (hand runs at trim 4 and 0.9 V, and trim 5 and 1.19 V).
+GAIN_STEP_S = 30e-12
+GAIN_LEAD_CYCLES = 2
+GAIN_HOLD_CYCLES = 3
+GAIN_READ_CYCLES = 2
+GAIN_COLUMNS = "v(ref) v(fdiv) i(vhold)"
+
+
+class GainPlan:
+    """Offsets centre -+ GAIN_STEP_S/2 at the detector's pins, each held GAIN_HOLD_CYCLES, after
+    GAIN_LEAD_CYCLES that climb to them in the same steps; skew is chain_skew's."""
+
+    def __init__(self, centre, skew):
+        steps = np.arange(-GAIN_LEAD_CYCLES, 2) - 0.5
+        offsets = centre + steps * GAIN_STEP_S - skew
+        self.references, self.dividers, self.windows = [], [], []
+        edge = FIRST_EDGE_S
+        for index, offset in enumerate(offsets):
+            lead = index < GAIN_LEAD_CYCLES
+            held = []
+            for cycle in range(1 if lead else GAIN_HOLD_CYCLES):
+                self.references.append(edge)
+                self.dividers.append(edge + offset)
+                if not lead and cycle >= GAIN_HOLD_CYCLES - GAIN_READ_CYCLES:
+                    held.append((edge - WINDOW_LEAD_S, edge - WINDOW_LEAD_S + PERIOD))
+                edge += PERIOD
+            if not lead:
+                self.windows.append(held)
+        self.stop = edge - WINDOW_LEAD_S + 0.1e-9
+
+
+def gain_deck(trim_code, vctrl, plan, name, options=""):
+    return held_deck(trim_code, vctrl, plan, name, GAIN_COLUMNS, "1e-16", options)
+
+
+def held_charges(path, plan, vdd):
+    """Mean offset and mean net charge of each held offset's read cycles."""
+    wave = measure.read_wrdata(path, GAIN_COLUMNS.split())
+    offsets, charges = [], []
+    for windows in plan.windows:
+        measured, charge = charges_against_offset(path, windows, vdd, wave)
+        offsets.append(float(np.mean(measured)))
+        charges.append(float(np.mean(charge)))
+    return offsets, charges
+
+
+def detector_gain(corner, trim_code, vctrl, skew, name="gain"):
+    """The detector and pump's gain at the balance, in A (charge per cycle per second of offset),
+    at one trim with vctrl held, and the balance itself.
+
+    The pair is first centred on zero offset. A balance outside it, as at the top of the vtune
+    window at the crossings, is extrapolated, and the run is made again centred there.
+    """
+    centre, points = 0.0, 0
+    for attempt in range(2):
+        plan = GainPlan(centre, skew)
+        text, _ = run_with_retries(corner, name, lambda extra: gain_deck(trim_code, vctrl, plan, name, extra))
+        spice.figures(text, ["done"])
+        points += spice.time_points(text)
+        offsets, charges = held_charges(corner.folder / f"{name}.txt", plan, corner.vdd)
+        try:
+            balance, gain = pump.balance_gain(offsets, charges)
+        except measure.MeasureError:
+            if attempt:
+                raise
+            centre = pump.extrapolated_zero(offsets, charges)
+            continue
+        return {"balance": balance, "gain": gain, "offsets": offsets, "charges": charges, "runs": attempt + 1,
+                "time_points": points}
 
 
 # SPUR IN LOCK

@@ -72,6 +72,21 @@ def extrapolated_zero(offsets, charges):
     return float(low - first / rise)
 
 
+def balance_gain(offsets, charges):
+    """Zero-charge offset, and the charge slope between the two offsets on either side of it, in s and A.
+
+    Near the balance the later pulse narrows as the offset grows, so this slope, which sets the
+    loop's bandwidth, lies well above the pump's DC current.
+    """
+    offsets, charges = ordered(offsets, charges)
+    balance = zero_offset(offsets, charges)
+    index = int(np.clip(np.searchsorted(offsets, balance, side="right") - 1, 0, offsets.size - 2))
+    gain = (charges[index + 1] - charges[index]) / (offsets[index + 1] - offsets[index])
+    if not gain > 0:
+        raise measure.MeasureError("the net charge does not rise across the balance")
+    return balance, float(gain)
+
+
 def slope(offsets, charges, low, high, tolerance=10e-12):
     """Charge slope between the measured offsets nearest low and high, each within tolerance, in C/s."""
     offsets, charges = ordered(offsets, charges)

@@ -245,3 +245,81 @@ def test_charge_run_gives_up_after_the_last_option_and_on_other_errors(monkeypat
     with pytest.raises(spice.SimulationError):
         pfdcp.charge_run(types.SimpleNamespace(vdd=VDD), 3, 0.85, plan, "charge0")
     assert len(calls) == 1
+
+
+# GAIN AT THE BALANCE
+
+def ideal_gain_run(path, plan, balance, up, down):
+    """A gain run of a pump whose net charge is up (or down) times the offset's distance from balance."""
+    time = np.arange(0, plan.stop + STEP / 2, STEP)
+    current = np.zeros_like(time)
+    for reference, divider in zip(plan.references, plan.dividers):
+        late = divider - reference - balance
+        start = reference + 1e-9
+        inside = (time >= start - STEP / 2) & (time < start + abs(late) - STEP / 2)
+        current[inside] = up if late > 0 else -down
+    # edges a half step early, so that float offsets land on the grid points they name
+    columns = {
+        "v(ref)": high_between(time, [(edge - STEP / 2, edge + pfdcp.HIGH_S) for edge in plan.references]),
+        "v(fdiv)": high_between(time, [(edge - STEP / 2, edge + pfdcp.HIGH_S) for edge in plan.dividers]),
+        "i(vhold)": current,
+    }
+    names = pfdcp.GAIN_COLUMNS.split()
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + names) + "\n")
+        for row in np.column_stack([time] + [columns[name] for name in names]):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def fake_gain_runs(monkeypatch, tmp_path, balance, up, down):
+    plans = []
+    original = pfdcp.GainPlan
+
+    def plan_of(centre, skew):
+        plans.append(original(centre, skew))
+        return plans[-1]
+
+    def run(corner, name, body):
+        ideal_gain_run(tmp_path / f"{name}.txt", plans[-1], balance, up, down)
+        return "done = 1\nTransient timepoints = 100\n"
+
+    monkeypatch.setattr(pfdcp, "GainPlan", plan_of)
+    monkeypatch.setattr(spice, "run", run)
+    return types.SimpleNamespace(vdd=VDD, folder=tmp_path), plans
+
+
+def test_gain_plan_climbs_in_equal_steps_to_two_held_offsets():
+    skew = 20e-12
+    plan = pfdcp.GainPlan(5e-12, skew)
+    offsets = np.array(plan.dividers) - np.array(plan.references) + skew
+    held = pfdcp.GAIN_HOLD_CYCLES
+    expected = [-70e-12, -40e-12] + [-10e-12] * held + [20e-12] * held
+    assert offsets == pytest.approx(expected, abs=1e-16)
+    assert len(plan.windows) == 2 and all(len(windows) == pfdcp.GAIN_READ_CYCLES for windows in plan.windows)
+    last = plan.references[-1]
+    assert plan.windows[1][-1][0] < last < plan.windows[1][-1][1] <= plan.stop
+
+
+def test_detector_gain_inside_the_pair(monkeypatch, tmp_path):
+    corner, plans = fake_gain_runs(monkeypatch, tmp_path, 7e-12, 120e-6, 80e-6)
+    reading = pfdcp.detector_gain(corner, 3, 0.85, 0.0)
+    assert reading["runs"] == 1 and len(plans) == 1
+    # 8 ps of up current at +15 ps and 22 ps of down current at -15 ps, and the line between them
+    assert reading["gain"] == pytest.approx((8 * 120e-6 + 22 * 80e-6) / 30e-12 * 1e-12, rel=1e-3)
+    assert reading["balance"] == pytest.approx(-15e-12 + 30e-12 * 22 * 80 / (8 * 120 + 22 * 80), abs=0.05e-12)
+
+
+def test_detector_gain_centres_again_on_a_balance_outside_the_pair(monkeypatch, tmp_path):
+    corner, plans = fake_gain_runs(monkeypatch, tmp_path, 40e-12, 120e-6, 80e-6)
+    reading = pfdcp.detector_gain(corner, 3, 0.85, 0.0)
+    assert reading["runs"] == 2 and len(plans) == 2
+    # centred again on 40 ps, the line through the down currents' zero: 25 and 55 ps
+    assert reading["gain"] == pytest.approx(100e-6, rel=1e-3)
+    assert reading["balance"] == pytest.approx(37e-12, abs=0.05e-12)
+    assert reading["time_points"] == 200
+
+
+def test_detector_gain_of_a_reversed_pump_fails(monkeypatch, tmp_path):
+    corner, _ = fake_gain_runs(monkeypatch, tmp_path, 0.0, -120e-6, -80e-6)
+    with pytest.raises(measure.MeasureError):
+        pfdcp.detector_gain(corner, 3, 0.85, 0.0)

@@ -74,6 +74,50 @@ def test_zero_offset_garbled_input_fails(offsets, charges):
         pump.zero_offset(offsets, charges)
 
 
+# GAIN AT THE BALANCE
+
+def test_balance_gain_takes_the_pair_around_the_balance():
+    offsets = np.array([-30, 0, 30]) * 1e-12
+    # steeper near the balance at 12 ps than below it
+    charges = np.array([-3.0e-15, -1.2e-15, 1.8e-15])
+    balance, gain = pump.balance_gain(offsets, charges)
+    assert balance == pytest.approx(12e-12, abs=1e-15)
+    assert gain == pytest.approx(100e-6, rel=1e-9)
+    balance, gain = pump.balance_gain(offsets[::-1], charges[::-1])
+    assert balance == pytest.approx(12e-12, abs=1e-15)
+    assert gain == pytest.approx(100e-6, rel=1e-9)
+
+
+def test_balance_gain_below_zero_uses_the_lower_pair():
+    offsets = np.array([-30, 0, 30]) * 1e-12
+    charges = np.array([-1.5e-15, 2.5e-15, 4.0e-15])
+    balance, gain = pump.balance_gain(offsets, charges)
+    assert balance == pytest.approx(-30e-12 + 1.5 / 4.0 * 30e-12, abs=1e-15)
+    assert gain == pytest.approx(4.0e-15 / 30e-12, rel=1e-9)
+
+
+def test_balance_gain_of_a_line_is_its_slope():
+    offsets, charges = line([-30, 0, 30], -7.0, slope=2 * SLOPE)
+    balance, gain = pump.balance_gain(offsets, charges)
+    assert balance == pytest.approx(-7e-12, abs=1e-15)
+    assert gain == pytest.approx(2 * SLOPE, rel=1e-9)
+
+
+def test_balance_gain_on_a_point():
+    offsets, charges = line([-30, 0, 30], 0.0)
+    assert pump.balance_gain(offsets, charges)[1] == pytest.approx(SLOPE, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges", [
+    [1e-15, 2e-15, 3e-15],          # no balance inside the offsets
+    [3e-15, 0.5e-15, -2e-15],       # a pump that pushes the wrong way
+    [-1e-15, float("nan"), 1e-15],
+])
+def test_balance_gain_without_a_rising_balance_fails(charges):
+    with pytest.raises(measure.MeasureError):
+        pump.balance_gain(np.array([-30, 0, 30]) * 1e-12, charges)
+
+
 # SLOPES
 
 def test_slope_ratio_of_a_straight_pump_is_one():
