@@ -1,10 +1,11 @@
 """The phase-domain model against the loop_settle deck on the same phase step from lock."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import loop_settle
+from benches import loop_settle, pfdcp
 from nahvel import blocks, lock, measure, model, oscillator, spice, trim
 
 SPAN_S = 1.0e-6              # the largest difference came at 0.83 us (tt), 0.66 us (slow) and 0.49 us (fast)
@@ -47,6 +48,10 @@ def main():
     vlock = curve.voltage_for(oscillator.TARGET_HZ)
     varactor_f = oscillator.varactor_load(corner, band, vlock, name="load_lock")
 
+    # The model's detector gain comes from its own run beside the transistor step
+    background = ThreadPoolExecutor(max_workers=1)
+    detector = background.submit(lambda: pfdcp.detector_gain(corner, trim_code, vlock, pfdcp.chain_skew(corner)))
+
     # TRANSISTOR STEP: in lock at vlock, the first divided edge 1 ns late
     run_us = (loop_settle.FIRST_EDGE_S + SPAN_S) * 1e6 + 0.05
     text = spice.run(corner, "agreement", loop_settle.deck(corner, curve, vlock, varactor_f, trim_code, run_us, STEP_PS))
@@ -57,7 +62,11 @@ def main():
     # MODEL OF THE SAME LOOP
     up, down = blocks.pump_currents(corner, [("band", trim_code, vlock)])["band"]
     own_filter = blocks.loop_filter(corner).with_load(varactor_f + WIRE_F)
-    loop = model.Loop((up + down) / 2, float(curve.gain(vlock)), own_filter)
+    reading = detector.result()
+    background.shutdown()
+    characteristic = model.Detector.from_run(reading["offsets"], reading["charges"], reading["balance"], (up + down) / 2)
+    gain = characteristic.gain
+    loop = model.Loop(gain, float(curve.gain(vlock)), own_filter, detector=characteristic)
     _, measured, predicted, step = trajectories(result, loop)
 
     print(f"step_error_pct = {step_error_pct(measured, predicted, step):.2f}")
@@ -67,6 +76,7 @@ def main():
     print(f"vlock_v = {vlock:.4f}")
     print(f"kvco_mhz_per_v = {curve.gain(vlock) / 1e6:.1f}")
     print(f"icp_ua = {(up + down) / 2 * 1e6:.2f}")
+    print(f"gain_ua = {gain * 1e6:.2f}")
     print(f"varactor_pf = {varactor_f * 1e12:.4f}")
     print(f"bandwidth_mhz = {loop.unity_gain_hz() / 1e6:.4f}")
     print(f"phase_margin_deg = {loop.phase_margin_deg():.2f}")

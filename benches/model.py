@@ -5,13 +5,17 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+from benches import pfdcp
 from nahvel import blocks, loop_noise, measure, model, oscillator, oscillator_noise, spice, trim
-
 
 
 def main():
     corner = spice.Corner()
     vmid = corner.vdd / 2
+
+    # The detector's chain skew runs beside the search, since the gain runs need it
+    background = ThreadPoolExecutor(max_workers=1)
+    skew_job = background.submit(pfdcp.chain_skew, corner)
 
     # OSCILLATOR
     band, counted, at_vmid = oscillator.search_at(corner)
@@ -20,7 +24,6 @@ def main():
 
     # The rows hold the jitter at tt alone. Its oscillator runs go beside the rest of the bench,
     # since they need only the band and its lock voltage.
-    background = ThreadPoolExecutor(max_workers=1)
     offsets = model.offset_grid()
     free_running = None
     if corner.name == "tt" and bank.lock_voltage(band) is not None:
@@ -37,16 +40,29 @@ def main():
     def measure_load(code, vtune):
         return oscillator.varactor_load(corner, code, vtune, tank_cm, name=f"load{code}")
 
+    # DETECTOR AND PUMP GAIN: one run a code at its trim and lock voltage, beside the oscillator runs
+    entries = trim.read()
+    skew = skew_job.result()
+    pool = ThreadPoolExecutor(max_workers=len(codes))
+    detector = {code: pool.submit(pfdcp.detector_gain, corner, entries[code], locks[code], skew, f"gain{code}")
+                for code in codes}
+
     varactors, measured_loads = blocks.varactor_loads(measure_load, locks)
     push = blocks.pushing(corner, band, locks[band], tank_cm)
 
     # PUMP AND FILTER
-    entries = trim.read()
     currents = blocks.pump_currents(corner, [(f"c{code}", entries[code], locks[code]) for code in codes])
     own_filter = blocks.loop_filter(corner)
+    detector = {code: job.result() for code, job in detector.items()}
+    pool.shutdown()
 
-    # MODEL
-    loops = {code: model.Loop(float(np.mean(currents[f"c{code}"])), gains[code], own_filter.with_load(varactors[code]))
+    # MODEL: the detector's gain is the pump's charge slope at the balance, and its DC current
+    # carries the charge far from the balance
+    characteristics = {code: model.Detector.from_run(detector[code]["offsets"], detector[code]["charges"],
+                                                     detector[code]["balance"], float(np.mean(currents[f"c{code}"])))
+                       for code in codes}
+    loops = {code: model.Loop(characteristics[code].gain, gains[code], own_filter.with_load(varactors[code]),
+                              detector=characteristics[code])
              for code in codes}
     bandwidths = {code: loop.unity_gain_hz() for code, loop in loops.items()}
     margins = {code: loop.phase_margin_deg() for code, loop in loops.items()}
@@ -80,8 +96,14 @@ def main():
         print(f"c{code}_kvco_mhz_per_v = {gains[code] / 1e6:.2f}")
         print(f"c{code}_up_ua = {up * 1e6:.3f}")
         print(f"c{code}_dn_ua = {down * 1e6:.3f}")
+        print(f"c{code}_gain_ua = {detector[code]['gain'] * 1e6:.3f}")
+        print(f"c{code}_gain_over_dc = {detector[code]['gain'] / np.mean((up, down)):.4f}")
+        print(f"c{code}_balance_ps = {detector[code]['balance'] * 1e12:.2f}")
+        print(f"c{code}_gain_runs = {detector[code]['runs']}")
         print(f"c{code}_varactor_pf = {varactors[code] * 1e12:.4f}")
         print(f"c{code}_bandwidth_mhz = {bandwidths[code] / 1e6:.4f}")
+        dc_loop = model.Loop(float(np.mean((up, down))), gains[code], own_filter.with_load(varactors[code]))
+        print(f"c{code}_bandwidth_at_dc_current_mhz = {dc_loop.unity_gain_hz() / 1e6:.4f}")
         print(f"c{code}_phase_margin_deg = {margins[code]:.2f}")
     for code, frequency in sorted(at_vmid.items()):
         print(f"search_c{code}_mhz = {frequency / 1e6:.2f}")
@@ -92,6 +114,8 @@ def main():
     print(f"c3_mim_pf = {own_filter.c3 * 1e12:.4f}")
     print(f"varactor_runs = {len(measured_loads)}")
     print(f"pushing_mhz_per_v = {push / 1e6:.3f}")
+    print(f"chain_skew_ps = {skew * 1e12:.2f}")
+    print(f"gain_time_points = {sum(reading['time_points'] for reading in detector.values())}")
 
     # PHASE NOISE AND JITTER AT TT
     if free_running is not None:

@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import integrate, optimize, signal
 
 RATIO = 32
 REFERENCE_HZ = 100e6
@@ -82,21 +82,76 @@ class Filter:
         return zero, np.polymul(d, [1.0, 0.0])
 
 
+# DETECTOR AND PUMP
+
+@dataclass(frozen=True)
+class Detector:
+    """Net pump charge a cycle against the divider's lateness from the balance.
+
+    Two measured points straddle the balance, and the characteristic runs straight through them
+    (the gain at the balance) and on at the pump's DC current beyond them, since the later pulse
+    narrows with the offset only near the balance.
+    """
+
+    low: tuple          # (lateness s, charge C), below the balance
+    high: tuple         # (lateness s, charge C), above it
+    current: float      # A, the slope beyond the two points
+
+    def __post_init__(self):
+        (low_s, low_c), (high_s, high_c) = self.low, self.high
+        if not (low_s < 0 < high_s and low_c < 0 < high_c):
+            raise ModelError("the detector's points must straddle the balance with charges of the sign of "
+                             "their lateness")
+        positive("the detector's DC current", self.current)
+
+    @classmethod
+    def from_run(cls, offsets, charges, balance, current):
+        """From two measured offsets and charges around balance, all in s, C and A."""
+        if len(offsets) != 2 or len(charges) != 2:
+            raise ModelError("the detector's characteristic needs two measured points")
+        order = np.argsort(offsets)
+        points = [(float(offsets[index] - balance), float(charges[index])) for index in order]
+        return cls(points[0], points[1], float(current))
+
+    @property
+    def gain(self):
+        """Slope at the balance, in A."""
+        (low_s, low_c), (high_s, high_c) = self.low, self.high
+        return (high_c - low_c) / (high_s - low_s)
+
+    def charge(self, lateness):
+        """Charge a cycle in C at lateness s (divider late positive)."""
+        (low_s, low_c), (high_s, high_c) = self.low, self.high
+        if lateness > high_s:
+            return high_c + self.current * (lateness - high_s)
+        if lateness < low_s:
+            return low_c + self.current * (lateness - low_s)
+        return low_c + self.gain * (lateness - low_s)
+
+
 # OPEN LOOP
 
 @dataclass(frozen=True)
 class Loop:
-    """Icp in A, K_VCO in Hz/V, the filter with its load, the divide ratio."""
+    """Icp in A, K_VCO in Hz/V, the filter with its load, the divide ratio.
+
+    Icp is the detector and pump's gain at the balance (net charge a cycle per second of offset),
+    which the loop sees in lock, not the pump's DC current. With a detector's characteristic the
+    time responses follow it, and Icp must be its gain.
+    """
 
     current: float
     kvco: float
     filter: Filter
     ratio: int = RATIO
+    detector: Detector = None
 
     def __post_init__(self):
         positive("Icp", self.current)
         positive("K_VCO", self.kvco)
         positive("N", self.ratio)
+        if self.detector is not None and not math.isclose(self.current, self.detector.gain, rel_tol=1e-9):
+            raise ModelError(f"Icp {self.current:.4g} A is not the detector's gain {self.detector.gain:.4g} A")
 
     def open_loop(self):
         """G(s) = Icp/(2 pi) * Z(s) * 2 pi K_VCO/s / N, as (numerator, denominator)."""
@@ -177,19 +232,59 @@ class Loop:
 
     def phase_step_error(self, times, step_s):
         """Edge error after a step of step_s at the divider (positive: divider late)."""
-        return step_s * step_response(*self.error_transfer(), times)
+        return self.error_response(times, step_s, 0.0)
 
     def frequency_step_error(self, times, offset_hz):
-        """Edge error after the oscillator starts offset_hz away from its locked frequency.
+        """Edge error after the oscillator starts offset_hz away from its locked frequency."""
+        return self.error_response(times, 0.0, offset_hz)
+
+    def error_response(self, times, step_s, offset_hz):
+        """Edge error after a phase step of step_s at the divider, with the oscillator started
+        offset_hz away from its locked frequency.
 
         A fast oscillator moves the divided edges early at offset/f0 seconds a second, a ramp
-        that 1/(1 + G) shapes. 1/(s(1 + G)) is proper because G's denominator holds s^2.
+        that 1/(1 + G) shapes; 1/(s(1 + G)) is proper because G's denominator holds s^2. With a
+        detector's characteristic the loop is not linear, so both run together in time.
         """
+        if self.detector is not None:
+            return self.nonlinear_response(times, step_s, offset_hz)
         numerator, denominator = self.error_transfer()
         if numerator[-1] != 0:
             raise ModelError("the open loop is not type 2")
-        response = step_response(numerator[:-1], denominator, times)
-        return -offset_hz / (self.ratio * REFERENCE_HZ) * response
+        error = step_s * step_response(numerator, denominator, times)
+        if offset_hz:
+            ramp = step_response(numerator[:-1], denominator, times)
+            error = error - offset_hz / (self.ratio * REFERENCE_HZ) * ramp
+        return error
+
+    def nonlinear_response(self, times, step_s, offset_hz, unit=1e-6):
+        """The edge error in time, the pump's mean current following the detector's charge a
+        cycle. States are the zero's, vctrl's and vtune's deviations from lock and the error;
+        time runs in microseconds inside."""
+        loop_filter = self.filter
+        if not (loop_filter.c2 > 0 and loop_filter.r3 > 0 and loop_filter.c3 > 0):
+            raise ModelError("the time response with a detector's characteristic needs C2, R3 and C3")
+        carrier = self.ratio * REFERENCE_HZ
+
+        def slope(_, state):
+            zero, vctrl, vtune, error = state
+            current = self.detector.charge(error) * REFERENCE_HZ
+            into_zero = (vctrl - zero) / loop_filter.r1
+            into_tune = (vctrl - vtune) / loop_filter.r3
+            return unit * np.array([
+                into_zero / loop_filter.c1,
+                (current - into_zero - into_tune) / loop_filter.c2,
+                into_tune / loop_filter.c3,
+                -(self.kvco * vtune + offset_hz) / carrier,
+            ])
+
+        times = np.asarray(times, dtype=float)
+        span = (0.0, float(times[-1]) / unit)
+        result = integrate.solve_ivp(slope, span, [0.0, 0.0, 0.0, step_s], method="LSODA", t_eval=times / unit,
+                                     rtol=1e-8, atol=[1e-9, 1e-9, 1e-9, 1e-16], max_step=0.01)
+        if not result.success:
+            raise ModelError(f"the loop's time response did not integrate: {result.message}")
+        return result.y[3]
 
     def supply_jitter_pp_s(self, pushing, ripple_pp=RIPPLE_PP_V, ripple_hz=RIPPLE_HZ):
         """Peak-to-peak time deviation of the output for a sine of ripple_pp on vdd.
@@ -265,10 +360,9 @@ def settling_s(loop, lock_offset_v, horizon=SETTLING_HORIZON_S, closing_error=CL
     known, so both signs are run and the longer settling is kept.
     """
     times = np.arange(0.0, horizon, REFERENCE_PERIOD_S)
-    ramp = loop.frequency_step_error(times, -loop.kvco * lock_offset_v)
     worst = 0.0
     for sign in (1, -1):
-        errors = ramp + loop.phase_step_error(times, sign * closing_error)
+        errors = loop.error_response(times, sign * closing_error, -loop.kvco * lock_offset_v)
         outside = np.nonzero(np.abs(errors) > limit)[0]
         if outside.size and outside[-1] == times.size - 1:
             raise ModelError(f"the edge error is still over {limit * 1e12:.0f} ps after {horizon * 1e6:.0f} us")

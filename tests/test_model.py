@@ -89,6 +89,76 @@ def test_fast_oscillator_moves_edges_early():
     assert errors.min() < 0 and abs(errors[-1]) < 1e-13
 
 
+# DETECTOR'S CHARACTERISTIC
+
+THIRD_ORDER = model.Filter(8e3, 90e-12, 3.3e-12, 4e3, 1.55e-12)
+
+
+def steep_detector(gain=130e-6, current=90e-6, reach=15e-12):
+    return model.Detector((-reach, -gain * reach), (reach, gain * reach), current)
+
+
+def test_detector_runs_through_its_points_and_on_at_its_current():
+    detector = steep_detector()
+    assert detector.gain == pytest.approx(130e-6)
+    assert detector.charge(0.0) == pytest.approx(0.0, abs=1e-30)
+    assert detector.charge(10e-12) == pytest.approx(1.3e-15)
+    assert detector.charge(115e-12) == pytest.approx(130e-6 * 15e-12 + 90e-6 * 100e-12)
+    assert detector.charge(-115e-12) == pytest.approx(-(130e-6 * 15e-12 + 90e-6 * 100e-12))
+
+
+def test_detector_from_a_run_in_either_order():
+    offsets, charges = [-10e-12, 20e-12], [-1.5e-15, 1.5e-15]
+    forward = model.Detector.from_run(offsets, charges, 5e-12, 90e-6)
+    backward = model.Detector.from_run(offsets[::-1], charges[::-1], 5e-12, 90e-6)
+    assert forward == backward
+    assert forward.low == pytest.approx((-15e-12, -1.5e-15)) and forward.gain == pytest.approx(100e-6)
+
+
+@pytest.mark.parametrize("low, high, current", [
+    ((5e-12, 1e-15), (15e-12, 2e-15), 90e-6),       # both above the balance
+    ((-15e-12, 1e-15), (15e-12, 2e-15), 90e-6),     # charge of the wrong sign
+    ((-15e-12, -1e-15), (15e-12, 2e-15), 0.0),
+])
+def test_garbled_detector_fails(low, high, current):
+    with pytest.raises(model.ModelError):
+        model.Detector(low, high, current)
+
+
+def test_loop_takes_the_detector_gain_as_icp():
+    detector = steep_detector()
+    with pytest.raises(model.ModelError):
+        model.Loop(90e-6, KVCO, THIRD_ORDER, detector=detector)
+    model.Loop(detector.gain, KVCO, THIRD_ORDER, detector=detector)
+
+
+def test_straight_detector_matches_the_linear_response():
+    times = np.arange(0, 8e-6, 10e-9)
+    straight = model.Detector((-15e-12, -1.35e-15), (15e-12, 1.35e-15), 90e-6)
+    loop = model.Loop(90e-6, KVCO, THIRD_ORDER, detector=straight)
+    linear = model.Loop(90e-6, KVCO, THIRD_ORDER)
+    for step, offset in ((1e-9, 0.0), (-30e-12, 0.0), (0.0, 5e6), (1e-9, -5e6)):
+        expected = linear.error_response(times, step, offset)
+        scale = max(abs(step), np.max(np.abs(expected)))
+        assert np.max(np.abs(loop.error_response(times, step, offset) - expected)) < 1e-4 * scale
+
+
+def test_steep_detector_acts_at_its_gain_near_the_balance_and_its_current_far_off():
+    times = np.arange(0, 3e-6, 10e-9)
+    detector = steep_detector()
+    loop = model.Loop(detector.gain, KVCO, THIRD_ORDER, detector=detector)
+    near = model.Loop(detector.gain, KVCO, THIRD_ORDER)
+    far = model.Loop(detector.current, KVCO, THIRD_ORDER)
+    # a 10 ps step stays within the points
+    small = loop.phase_step_error(times, 10e-12)
+    assert np.max(np.abs(small - near.phase_step_error(times, 10e-12))) < 1e-4 * 10e-12
+    # a 1 ns step falls at the DC current's pace while it is large
+    large = loop.phase_step_error(times, 1e-9)
+    early = times < 0.3e-6
+    assert np.max(np.abs(large[early] - far.phase_step_error(times, 1e-9)[early])) < 0.05e-9
+    assert np.max(np.abs(large[early] - near.phase_step_error(times, 1e-9)[early])) > 0.05e-9
+
+
 def test_settling_and_lock_time_pieces():
     loop = model.Loop(100e-6, 150e6, model.Filter(12e3, 60e-12, 2.2e-12, 4e3, 1.55e-12))
     above = model.settling_s(loop, 0.1)
@@ -183,57 +253,69 @@ def test_codes_without_cases_take_the_nearest_entry():
 # TRIM TABLE GENERATOR
 
 def trim_table():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parents[1] / "scripts" / "trim_table.py"
-    spec = importlib.util.spec_from_file_location("trim_table", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    from scripts import trim_table as script
+    return script
 
 
-def linear_table(kvco, code_step=45e6, top=3.5e9):
-    """Sixteen codes, each linear in vtune with the same K_VCO, 45 MHz apart."""
-    return [[top - code_step * code + kvco * (voltage - 0.85) for voltage in (0.45, 0.85, 1.25)]
-            for code in range(16)]
+FILTER_KOHM_PF = {"r1_kohm": 12.0, "c1_pf": 60.0, "c2_pf": 2.2, "r3_kohm": 4.0, "c3_mim_pf": 1.0}
 
 
-def write_case(path, table):
+def write_case(path, codes, gain_ua=130.0, measured_trim=3):
+    """A loop case: every code at 0.85 V with the given K_VCO in MHz/V and one detector gain."""
     import json
-    path.write_text(json.dumps({"corner": "tt", "vtune_v": [0.45, 0.85, 1.25],
-                                "frequency_mhz": [[value / 1e6 for value in row] for row in table]}))
+    path.write_text(json.dumps({"case": "tt", "filter": FILTER_KOHM_PF, "codes": [
+        {"code": code, "trim": measured_trim, "vlock_v": 0.85, "kvco_mhz_per_v": kvco, "varactor_pf": 0.55,
+         "gain_ua": gain_ua, "up_ua": 90.0, "dn_ua": 90.0} for code, kvco in codes.items()]}))
 
 
 def test_trim_case_reader(tmp_path):
     script = trim_table()
-    path = tmp_path / "tuning_tt.json"
+    path = tmp_path / "loop_tt.json"
     with pytest.raises(script.CaseError, match="missing"):
         script.read_case(path)
-    write_case(path, linear_table(200e6))
-    assert script.read_case(path)[6][1] == pytest.approx(3.5e9 - 6 * 45e6)
-    write_case(path, linear_table(200e6)[:15])
+    write_case(path, {6: 200.0, 7: 180.0})
+    loop_filter, codes = script.read_case(path)
+    assert loop_filter.r1 == pytest.approx(12e3) and loop_filter.c1 == pytest.approx(60e-12)
+    assert codes[7] == pytest.approx((3, 0.85, 180e6, 0.55e-12, 130e-6))
+    write_case(path, {16: 200.0})
     with pytest.raises(script.CaseError):
         script.read_case(path)
-    path.write_text('{"vtune_v": [0.45, 0.85, 1.25], "frequency_mhz": "none"}')
+    write_case(path, {6: 200.0}, gain_ua=-1.0)
+    with pytest.raises(script.CaseError):
+        script.read_case(path)
+    path.write_text('{"filter": {"r1_kohm": 12.0}, "codes": []}')
+    with pytest.raises(script.CaseError):
+        script.read_case(path)
+    path.write_text("not json")
     with pytest.raises(script.CaseError):
         script.read_case(path)
 
 
-def test_trim_locks_and_entries():
+def derive_from(tmp_path, cases):
     script = trim_table()
-    supplies = {"tt": 1.8, "slow": 1.71, "fast": 1.89}
-    table = linear_table(200e6)
-    points = script.lock_points(table)
-    # code 6 runs 3230 MHz at 0.85 V, so 3.2 GHz lies 0.15 V lower
-    assert points[6][0] == pytest.approx(0.7, abs=1e-3)
-    assert points[6][1] == pytest.approx(200e6, rel=1e-6)
-    assert points[0] is None and points[15] is None
-    entries, report = script.derive({"tt": table}, supplies)
-    held = [code for code in range(16) if points[code] is not None]
-    assert all(entries[code] == entries[held[0]] for code in range(held[0]))
-    assert all(entries[code] == entries[held[-1]] for code in range(held[-1] + 1, 16))
+    read = {}
+    for name, (codes, gain_ua) in cases.items():
+        write_case(tmp_path / f"loop_{name}.json", codes, gain_ua)
+        read[name] = script.read_case(tmp_path / f"loop_{name}.json")
+    return script.derive(read)
+
+
+def test_trim_entries_follow_gain_and_oscillator(tmp_path):
+    entries, report = derive_from(tmp_path, {"tt": ({6: 200.0, 7: 150.0}, 100.0)})
+    assert entries[:6] == [entries[6]] * 6 and entries[8:] == [entries[7]] * 8
     # a steeper oscillator needs less current
-    steep, _ = script.derive({"tt": linear_table(300e6)}, supplies)
-    assert steep[held[1]] < entries[held[1]]
-    for corner, vtune, kvco, bandwidth in report[held[1]]:
-        assert 0.7e6 < bandwidth < 1.4e6
+    assert entries[6] < entries[7]
+    for code in (6, 7):
+        (name, vtune, kvco, bandwidth), = report[code]
+        assert name == "tt" and 0.7e6 < bandwidth < 1.4e6
+    # a detector with more gain at the balance needs less current
+    steep, _ = derive_from(tmp_path, {"tt": ({6: 200.0, 7: 150.0}, 140.0)})
+    assert steep[6] < entries[6] and steep[7] < entries[7]
+
+
+def test_trim_entry_serves_every_case_of_its_code(tmp_path):
+    entries, report = derive_from(tmp_path, {"tt": ({7: 220.0}, 130.0), "slow": ({7: 130.0}, 110.0)})
+    alone, _ = derive_from(tmp_path, {"tt": ({7: 220.0}, 130.0)})
+    assert entries[7] > alone[7]
+    assert sorted(name for name, *_ in report[7]) == ["slow", "tt"]
+    assert all(0.7e6 < bandwidth < 1.4e6 for *_, bandwidth in report[7])
