@@ -1,5 +1,5 @@
 * Nahvel loop on behavioural blocks, for the pump and filter values
-.param vdd=1.8 vmid=0.9 icp=64u n=32 fref=100meg
+.param vdd=1.8 vmid=0.9 icp=96u n=32 fref=100meg
 .param kvco=377meg fmid=3.217g phase0=0.1
 
 * REFERENCE AND DIVIDED CLOCK
@@ -28,9 +28,9 @@ aout [up dn] [vup vdn] dac
 
 * PUMP AND FILTER
 gpump 0 vctrl cur = '{icp}*(v(vup)-v(vdn))'
-r1 vctrl n1 12k
-c1 n1 0 60p
-c2 vctrl 0 2.2p
+r1 vctrl n1 8k
+c1 n1 0 90p
+c2 vctrl 0 3.3p
 r3 vctrl vtune 4k
 c3 vtune 0 1.55p
 .ic v(vctrl)={vmid} v(n1)={vmid} v(vtune)={vmid}

@@ -16,9 +16,9 @@ LATE_S = 1e-9                # detector flags a pulse longer than this
 CLOSING_S = 1e-9             # the divider's first edge lands about 1 ns after its reference edge
 
 # Filter, with the varactor load beside C3
-R1 = 12e3
-C1 = 60e-12
-C2 = 2.2e-12
+R1 = 8e3
+C1 = 90e-12
+C2 = 3.3e-12
 R3 = 4e3
 C3 = 1e-12
 C_VARACTOR = 0.55e-12

@@ -14,7 +14,7 @@ def open_loop(frequency, icp, kvco, r1, c1, c2, r3, c3, ratio):
     return icp / (2 * np.pi) * vctrl * vtune * 2 * np.pi * kvco / s / ratio
 
 
-def crossover(icp, kvco, r1=12e3, c1=60e-12, c2=2.2e-12, r3=4e3, c3=1.55e-12, ratio=32):
+def crossover(icp, kvco, r1=8e3, c1=90e-12, c2=3.3e-12, r3=4e3, c3=1.55e-12, ratio=32):
     frequency = np.logspace(4, 9, 50001)
     gain = open_loop(frequency, icp, kvco, r1, c1, c2, r3, c3, ratio)
     index = np.argmin(np.abs(np.abs(gain) - 1))
@@ -23,7 +23,7 @@ def crossover(icp, kvco, r1=12e3, c1=60e-12, c2=2.2e-12, r3=4e3, c3=1.55e-12, ra
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--icp", type=float, default=64e-6)
+    parser.add_argument("--icp", type=float, default=96e-6)
     parser.add_argument("--r3", type=float, default=4e3)
     parser.add_argument("--c3", type=float, default=1.55e-12)
     arguments = parser.parse_args()
