@@ -66,12 +66,13 @@ A run marked *later* belongs to a part that is not built yet and stands in
      - Phase margin fell below 55 degrees at slow, where the filter RC grows by 1.35, and the
        varactors' 0.25 to 0.45 pF on vtune pulled the third pole to 13 MHz.
      - high
-     - C2 = 2.2 pF, and C3 counts the varactor load (0.4 to 0.5 pF in all).
+     - C2 with R1 puts the second pole near 6 MHz (3.3 pF with 8 kOhm), and C3 counts the
+       varactor load (0.4 to 0.5 pF in all).
      - ``nahvel_lpf`` holds R1, C1 and C2 of the table. The varactors alone put 0.55 pF on vtune,
        so C3 is a 1 pF MIM plus that load with R3 at 4 kOhm, which keeps the third pole near
-       26 MHz and grounds the varactors' common node. ``scripts/loop_linear.py`` gives 57 to 61
-       degrees over 150 to 450 MHz/V at the preset current; ``model`` row phase_margin, 56.17 to
-       57.91 degrees over the corners
+       26 MHz and grounds the varactors' common node. ``scripts/loop_linear.py`` gives 59 to 63
+       degrees over 150 to 450 MHz/V at 96 uA; ``model`` row phase_margin, 58.87 to 59.74
+       degrees over the corners (signoff sim, before the clean-clone CI run)
    * - R7
      - Trim set for K_VCO at vmid while the loop locks wherever 3.2 GHz falls in the band. With a
        tanh C-V the gain drops to 97 MHz/V 25 MHz from vmid and the bandwidth to 0.57 MHz.
@@ -134,7 +135,8 @@ A run marked *later* belongs to a part that is not built yet and stands in
      - high
      - One reset table (or an on-chip gain measurement) used by the model at every corner, with
        K_VCO taken over the whole range of lock voltages.
-     - One reset table from ``scripts/trim_table.py`` over the tuning cases of all three corners;
+     - One reset table from ``scripts/trim_table.py`` over the loop cases of the three corners and
+       the three crossings;
        ``model`` rows bandwidth_min and bandwidth_max at every corner (0.713 to 1.267 MHz)
    * - C4
      - A code chosen 0.8 band step off target at -40 C needs vtune near 1.2 V. Warmed to 125 C
@@ -200,7 +202,7 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - icp_ref's resistor was 0.35 um wide and R1 1.41 um, so Icp times R1 drifted with the
        resistor corners.
      - medium
-     - icp_ref's resistor is nine units of R1 (W 1.41, L 51).
+     - icp_ref's resistor is nine units of W 1.41 and L 51, and R1 is three of the same units.
      - ``bias`` prints icp_ref_ua; ``model`` bandwidth rows at slow and fast
    * - F7
      - loop_settle used the varactor load fitted at tt at every corner.
@@ -222,8 +224,8 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
    * - F10
      - One trim entry absorbs only about 1.8 to 1 of K_VCO spread.
      - high
-     - K_VCO budget at every lock voltage; one table that the model derives from the tuning
-       cases of all three corners (``scripts/trim_table.py``).
+     - K_VCO budget at every lock voltage; one table that the model derives from the loop
+       cases of the three corners and three crossings (``scripts/trim_table.py``).
      - ``model`` rows bandwidth_min and bandwidth_max at every corner
    * - F11
      - Off bank units held their plates at vdd, and the PMOS pair's n-well sat at vdd.
@@ -440,3 +442,9 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
        nodes side by side in the core (layout/nahvel_cp.tcl, doc/layout_pfdcp.png).
      - ``signoff/nahvel_pfdcp.toml`` area of nahvel_cp; ``pfdcp`` up_common_wire_ff and
        dn_common_wire_ff (clean-clone CI run at commit 27d231c)
+   * - D1
+     - The model used the pump's DC current, not its charge slope at the balance (1.2 to 1.6
+       times more); fast read 1.69 MHz.
+     - high
+     - Slope measured per code; table from six loop cases; filter 1.5 times lower.
+     - ``model`` bandwidth and phase_margin rows

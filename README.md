@@ -130,8 +130,12 @@ folders). `make datasheet RUN="..."` writes the generated part of `doc/datasheet
 folders that `make check` leaves. `make flow` runs the control logic through the kit's stock
 OpenROAD flow into `build/flow/`, and `make bringup` compiles the bring-up driver with gcc.
 `python3 scripts/tuning_cases.py tt slow fast` runs the vco bench at each corner and writes the
-tuning cases in `tests/cases/` that the logic bench's plant and the trim table use, and
-`python3 scripts/trim_table.py` derives the trim table `rtl/nahvel_trim_table.svh` from them.
+tuning cases in `tests/cases/` that the logic bench's plant uses. `python3 scripts/loop_cases.py
+tt slow fast slow_cold fast_hot fast_hot_low` runs the model bench at the three corners and at
+the three crossings of supply and temperature that they leave out (ss at 1.71 V and -40 C, ff at
+1.89 V and 125 C, ff at 1.71 V and 125 C) and writes each held code's trim, lock voltage, K_VCO,
+varactor load and detector gain with the filter to `tests/cases/loop_*.json`, and `python3
+scripts/trim_table.py` derives the trim table `rtl/nahvel_trim_table.svh` from those six cases.
 
 The project needs the `signoff` command, which judges the benches against the locked limits in
 `signoff/nahvel.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off. A run that ends

@@ -269,6 +269,44 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   benches start, and both take lock as the later of the flag and the error staying within 50 ps.
   They agree within 3% at every corner (logic bench).
 
+- **The model took the detector's gain from the pump's DC current.** Near the balance the later of
+  the detector's two pulses narrows as the offset grows, so the net charge a cycle rises 1.21 to
+  1.57 times faster with the offset than the DC current implies, more toward the top of the vtune
+  window (model bench, each held code at its trim and lock voltage, at the three corners and the
+  three crossings). The loop's bandwidth follows that slope. With the table derived from the DC
+  current, bandwidth_max read 1.511 MHz at tt, 1.686 at fast and 1.451 at ss, 1.71 V and -40 C,
+  and the phase margin fell to 52.4 deg at slow (`scripts/loop_cases.py`, signoff sim). No row
+  saw it, because the model bench and the table's generator took operating-point currents and the
+  agreement bench's 1 ns step is carried mostly by the large-signal charge. The model bench now
+  measures the slope at the balance for every held code (`pfdcp.detector_gain`), and the table
+  is derived from those runs at all six corners and crossings.
+- **A gain read from one cycle an offset moved by 5%.** After a step of offset the net charge
+  rings for several cycles (0.1 to 0.3 fC at tt, up to a tenth of a 30 ps step), so single
+  cycles at 20 ps steps read slopes of 116 to 141 uA around a balance whose slope is 134.6 uA
+  (eight cycles held, four read, at tt, trim 4 and 0.9 V). The gain run climbs to its two offsets
+  in equal 30 ps steps, so that every held offset carries the same ringing, and holds each for
+  three cycles with the last two read: 134.4 uA there and 129.0 against 128.7 uA at slow, trim 5
+  and 1.19 V. At 1e-15 chgtol it read 3 to 5% low, and the run uses 1e-16 (hand runs).
+- **Lower currents alone raised the static error (first attempt, dropped).** With the table
+  derived from the slope on the first filter, nearly every code went to trim 0 or 1 (64 to
+  72 uA). The bandwidth held at 0.79 to 1.31 MHz with at least 56.4 deg of margin at all six
+  cases, but at trim 0 the pfdcp bench read a nominal static error of 12.02 / 23.45 / 16.05 ps
+  at tt, slow and fast (7.95 / 16.14 / 10.29 at trim 3), and seed 7 read 37.07 ps at tt and 1.25
+  V, where static_phase_error_mismatch had held (signoff sim, eight seeds). The filter's
+  impedance was lowered by 1.5 instead, with its time constants kept: R1 8 kOhm as three units of
+  icp_ref's resistor (one beside two in series), C1 90 pF, C2 3.3 pF. The table then takes trims 2
+  to 7 (80 to 120 uA), and the bands that the pfdcp bench reads take trim 3 or 4 again. The
+  preset now settles in 88 / 93 / 473 ns at tt, slow and fast (75 / 93 / 67 before), since the
+  buffer charges 90 pF through 8 kOhm: at fast vctrl comes within 5 mV by 150 ns, then drifts
+  up to 10.7 mV high near 450 ns while the buffer's output current falls (cp bench, signoff sim;
+  preset_settle allows 1280 ns).
+- **A linear model with the slope missed the 1 ns step (second attempt, mended).** A loop that
+  acts at the slope at the balance throughout settles a 1 ns step too fast, and the agreement
+  bench read 16.49 / 15.62 / 20.90% at tt, slow and fast. The model now carries the detector's
+  characteristic, straight through the two measured points and at the DC current beyond them,
+  and runs its time responses through it; its small-signal rows take the slope. The agreement
+  read 2.59 / 4.03 / 4.23% (signoff sim, on the 1.5 times lower filter).
+
 ## Loop benches (loop_settle, loop_tran, drift)
 
 - **snload crashed on a KLU snapshot.** Starting the acting and idle runs of loop_tran from one
