@@ -318,13 +318,14 @@ def charges_against_offset(path, windows, vdd, wave=None):
 # apart around it. After a step of offset the net charge rings for several cycles (0.1 to 0.3 fC
 # at tt, up to a tenth of the step), so the offsets climb in equal steps from two lead cycles,
 # which leaves the same ringing in every held offset, and each is held for GAIN_HOLD_CYCLES with
-# the mean of its last GAIN_READ_CYCLES read. That read 134.4 and 129.0 uA at tt and slow where
-# eight cycles held and four read gave 134.6 and 128.7; at 1e-15 chgtol it read 3 to 5% low
-# (hand runs at trim 4 and 0.9 V, and trim 5 and 1.19 V).
+# the last GAIN_READ_CYCLES read. That read 134.3 and 129.6 uA at tt and slow where eight cycles
+# held and four read gave 134.6 and 128.7, and three held with two read 134.4 and 129.0 for a
+# quarter more time; at 1e-15 chgtol it read 3 to 5% low (hand runs at trim 4 and 0.9 V, and
+# trim 5 and 1.19 V).
 GAIN_STEP_S = 30e-12
 GAIN_LEAD_CYCLES = 2
-GAIN_HOLD_CYCLES = 3
-GAIN_READ_CYCLES = 2
+GAIN_HOLD_CYCLES = 2
+GAIN_READ_CYCLES = 1
 GAIN_COLUMNS = "v(ref) v(fdiv) i(vhold)"
 
 

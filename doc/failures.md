@@ -285,8 +285,9 @@ Figures from hand runs of the logic bench and of tests/logic/test_bringup.py at 
   cycles at 20 ps steps read slopes of 116 to 141 uA around a balance whose slope is 134.6 uA
   (eight cycles held, four read, at tt, trim 4 and 0.9 V). The gain run climbs to its two offsets
   in equal 30 ps steps, so that every held offset carries the same ringing, and holds each for
-  three cycles with the last two read: 134.4 uA there and 129.0 against 128.7 uA at slow, trim 5
-  and 1.19 V. At 1e-15 chgtol it read 3 to 5% low, and the run uses 1e-16 (hand runs).
+  two cycles with the second read: 134.3 uA there and 129.6 against 128.7 uA at slow, trim 5 and
+  1.19 V, in 29 to 32 CPU-seconds a run (three cycles held and two read gave 134.4 and 129.0 in
+  37 to 43). At 1e-15 chgtol it read 3 to 5% low, and the run uses 1e-16 (hand runs).
 - **Lower currents alone raised the static error (first attempt, dropped).** With the table
   derived from the slope on the first filter, nearly every code went to trim 0 or 1 (64 to
   72 uA). The bandwidth held at 0.79 to 1.31 MHz with at least 56.4 deg of margin at all six
