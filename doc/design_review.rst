@@ -71,8 +71,8 @@ A run marked *later* belongs to a part that is not built yet and stands in
      - ``nahvel_lpf`` holds R1, C1 and C2 of the table. The varactors alone put 0.55 pF on vtune,
        so C3 is a 1 pF MIM plus that load with R3 at 4 kOhm, which keeps the third pole near
        26 MHz and grounds the varactors' common node. ``scripts/loop_linear.py`` gives 59 to 63
-       degrees over 150 to 450 MHz/V at 96 uA; ``model`` row phase_margin, 58.87 to 59.74
-       degrees over the corners (signoff sim, before the clean-clone CI run)
+       degrees over 150 to 450 MHz/V at 96 uA; ``model`` row phase_margin, 58.86 to 59.74
+       degrees over the corners (clean-clone CI run at commit a17498c)
    * - R7
      - Trim set for K_VCO at vmid while the loop locks wherever 3.2 GHz falls in the band. With a
        tanh C-V the gain drops to 97 MHz/V 25 MHz from vmid and the bandwidth to 0.57 MHz.
@@ -137,7 +137,8 @@ A run marked *later* belongs to a part that is not built yet and stands in
        K_VCO taken over the whole range of lock voltages.
      - One reset table from ``scripts/trim_table.py`` over the loop cases of the three corners and
        the three crossings;
-       ``model`` rows bandwidth_min and bandwidth_max at every corner (0.713 to 1.267 MHz)
+       ``model`` rows bandwidth_min and bandwidth_max at every corner (0.736 to 1.284 MHz,
+       clean-clone CI run at commit a17498c)
    * - C4
      - A code chosen 0.8 band step off target at -40 C needs vtune near 1.2 V. Warmed to 125 C
        the varactor threshold falls by about 0.15 V and the loop needs 1.35 V, outside the window.

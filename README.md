@@ -37,7 +37,7 @@ and deviations.
 ## Results
 
 Every figure of this section comes from the clean-clone `.ci/run` with an empty HOME at commit
-27d231c (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
+a17498c (`signoff run signoff/nahvel.toml` and `signoff/nahvel_pfdcp.toml`). The datasheet has
 every row. The detector and the pump are simulated from their extracted layout and the other
 blocks from their schematics; `model` figures come from the phase-domain model fed with block
 simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every failed item in
@@ -45,22 +45,22 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| reference_spur | at most -42 dBc | -102 | -99.25 | -96.35 | `pfdcp` |
-| static_phase_error | -30 to 30 ps | 7.95 | 16.14 | 10.29 | `pfdcp` |
-| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | -9 to 26.86 | **-12.17 to 47.39** | 5.22 to 20.17 | `pfdcp` |
-| bandwidth_min | at least 0.7 MHz | 0.7318 | 0.741 | 1.021 | `model` |
-| bandwidth_max | at most 1.4 MHz | 1.256 | 1.033 | 1.298 | `model` |
-| phase_margin | at least 55 deg | 56.44 | 56.18 | 57.83 | `model` |
-| lock_time | at most 25 us | 11.37 | 12.47 | 10.75 | `model` |
-| jitter | at most 1.5 ps | 0.7289 |  |  | `model` |
-| jitter_stretch | at most 1.2 ps | 0.7289 |  |  | `model` |
-| supply_jitter_stretch | at most 5 ps | **65.77** | **171** | **52.26** | `model` |
-| model_agreement | at most 20 % | 2.89 | 4.54 | 4.76 | `agreement` |
+| reference_spur | at most -42 dBc | -104.6 | -103.2 | -98.38 | `pfdcp` |
+| static_phase_error | -30 to 30 ps | -5.74 | 14.58 | 10.29 | `pfdcp` |
+| static_phase_error_mismatch (8 seeds a corner) | -30 to 30 ps | -8.8 to 26.44 | **-10.83 to 43.88** | 5.22 to 20.17 | `pfdcp` |
+| bandwidth_min | at least 0.7 MHz | 0.7362 | 0.8697 | 0.9564 | `model` |
+| bandwidth_max | at most 1.4 MHz | 1.239 | 1.089 | 1.284 | `model` |
+| phase_margin | at least 55 deg | 59.23 | 58.86 | 59.74 | `model` |
+| lock_time | at most 25 us | 11.46 | 12.56 | 10.96 | `model` |
+| jitter | at most 1.5 ps | 0.7194 |  |  | `model` |
+| jitter_stretch | at most 1.2 ps | 0.7194 |  |  | `model` |
+| supply_jitter_stretch | at most 5 ps | **64.94** | **164.4** | **53.95** | `model` |
+| model_agreement | at most 20 % | 2.61 | 4.06 | 4.04 | `agreement` |
 | lock | at least 1 | 1 | 1 | 1 | `loop_settle` |
 | lock_transistors | at least 1 | 1 | 1 | 1 | `loop_tran` |
-| power | at most 40 mW | 13.67 |  |  | `loop_tran` |
+| power | at most 40 mW | 13.68 |  |  | `loop_tran` |
 | logic_bench | at most 0 | 0 |  |  | `logic` |
-| logic_slack | at least 0 ns | 0.1052 |  |  | `flow` |
+| logic_slack | at least 0 ns | 0.1048 |  |  | `flow` |
 | logic_route | at most 0 | 0 |  |  | `flow` |
 | pushing | at most 5 MHz/V | **100.8** | **244.9** | **79.26** | `vco` |
 | kvco_lock_min | at least 150 MHz/V | **145.2** | **131** | 180.5 | `vco` |
@@ -70,11 +70,22 @@ and the stretch rows gate nothing. The pump's balance is read with each vtune po
 own operating point. With one cascode a side, complementary lvt steering switches, an idle buffer
 of large lvt input pairs and the detector's flops at twice their former widths, the balance
 holds within 30 ps at every corner and both crossings, but its mismatch seeds spread widest at
-the top of the vtune window: one of the eight seeds at slow reads 47.39 ps at 1.25 V on the
+the top of the vtune window: one of the eight seeds at slow reads 43.88 ps at 1.25 V on the
 function-grouped pump, and static_phase_error_mismatch stands in `signoff/pending`
 (doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
 temperature swing all come from an oscillator whose frequency follows its amplitude
 (doc/failures.md).
+
+The model takes the detector and pump's gain from their own charge against offset, measured at
+each held code's trim and lock voltage at that corner: its slope at the balance, 1.2 to 1.5
+times the pump's DC current, sets the bandwidth and phase margin, and the DC current carries the
+charge beyond the two measured offsets in the time responses (lock time, the agreement's 1 ns
+step). The loop filter is R1 = 8 kOhm (three units of icp_ref's resistor), C1 = 90 pF and C2 =
+3.3 pF, so the trim table, derived from the loop cases of the three corners and three
+crossings, puts the pump at 80 to 120 uA (trims 2 to 7). Model bench runs at the crossings (ss
+at 1.71 V and -40 C, ff at 1.89 V and 125 C, ff at 1.71 V and 125 C, by `scripts/loop_cases.py`
+at the table's trims of the codes held there) read 0.928 to 0.998, 0.963 to 1.075 and 0.954 to
+1.097 MHz, with at least 59.06 deg of phase margin. These runs are not part of CI.
 
 ### Drawn detector and pump
 
@@ -143,13 +154,14 @@ The project needs the `signoff` command, which judges the benches against the lo
 project also needs ngspice, xschem, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, Yosys, gcc and the SKY130 PDK under `$PDK_ROOT`.
 
-The last clean-clone `.ci/run` with an empty HOME (commit a4545e5) took 759 s (12.6 minutes) on
-this machine's 8 cores: pytest, the netlists, the layout and the extraction, then `signoff run
-signoff/nahvel.toml` (spec phase 659 s, faults 69 s) with `signoff/nahvel_pfdcp.toml` beside
-it, 85 CPU-minutes in all, within the aim of 30 minutes and 200 CPU-minutes; its figures equal
-those of the run at 27d231c. The settling deck
-now runs without device bypass (doc/failures.md); the earlier runs and the cuts that brought CI
-from 38.7 minutes are in `doc/failures.md` (CI time).
+The last clean-clone `.ci/run` with an empty HOME (commit a17498c) took 2031 s (33.8 minutes)
+on this machine's 8 cores: pytest, the netlists, the layout and the extraction, then `signoff
+run signoff/nahvel.toml` (spec phase 1762 s, faults 219 s) with `signoff/nahvel_pfdcp.toml`
+beside it, 225 CPU-minutes in all. That is over the aim of 30 minutes and 200 CPU-minutes. The
+previous landing's commit (183241f), run the same way on the same machine that day, took 33.3
+minutes and 222 CPU-minutes, against 12.6 minutes and 85 CPU-minutes when it was first run, so
+the machine was slower that day and the detector's gain runs add about 3 CPU-minutes (doc/failures.md, CI time).
+By its CPU time a machine with two cores would take about 113 minutes.
 
 ## Repository
 

@@ -1093,3 +1093,13 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   A second clean-clone run at aa5575e, after changes of the script's code that left the
   extraction as it was, took 850 s (93 CPU-minutes) with the same figures, and one at a4545e5
   took 759 s (85 CPU-minutes), again with the same figures.
+- **CI at 33.8 minutes with the detector's gain runs (over the aim, open).** The clean-clone run
+  at a17498c took 2031 s (225 CPU-minutes): spec phase 1762 s, faults 219 s. The previous
+  landing's commit 183241f, run the same way on the same machine the same day, took 1997 s (222
+  CPU-minutes), against 759 s and 85 CPU-minutes when it was first run, so that day's machine
+  was about 2.6 times slower and the change adds about 3 CPU-minutes. A gain run takes about 30
+  CPU-seconds alone; the model bench makes one for each held code (four or five a corner), in its
+  spec run and again in the lpf_c1_units fault, and the agreement bench one a corner. A first
+  clean-clone run at aab224f, with three cycles held at each offset and two read, took 37.7
+  minutes and 255 CPU-minutes. By the CPU time a machine with two cores would take about 113
+  minutes against CI's 120, which the previous landing already reached on that machine.
