@@ -125,8 +125,9 @@ SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 | `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`), after the netlists, the layout and its extraction. |
 | `make ci` | The tests: pytest on the measurement and model code, then `signoff run` on both configurations at once: `signoff/nahvel.toml` (every row, at every corner) and `signoff/nahvel_pfdcp.toml` (the drawn detector and pump: DRC, LVS, extraction and their rows). `.ci/run` calls it. |
 
-On a fresh clone with an empty HOME, `make loop` took 4.6 minutes on this machine (venv, netlists,
-layout and extraction included) and locked at tt with a final error of -33.03 ps (commit 33d8eec).
+On a fresh clone with an empty HOME, `make loop` took 12.5 minutes on this machine the day that
+CI took 33.8 minutes (venv, netlists, layout and extraction included) and locked at tt with a
+final error of -26.34 ps (commit d65a584).
 
 `make layout` draws the detector and the pump in Magic (`layout/nahvel_pfd.tcl`,
 `layout/nahvel_cp.tcl`) into `build/layout/`, and extracts each into `build/pex/` with
