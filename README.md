@@ -69,7 +69,8 @@ Rows in bold are missed. The binding and project rows among them stand in `signo
 and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
 own operating point. With one cascode a side, complementary lvt steering switches, an idle buffer
 of large lvt input pairs and the detector's flops at twice their former widths, the balance
-holds within 30 ps at every corner and both crossings, but its mismatch seeds spread widest at
+holds within 30 ps at every corner and at both crossings (doc/crossings.md, run at 824dcfc with
+the trim table of then), but its mismatch seeds spread widest at
 the top of the vtune window: one of the eight seeds at slow reads 43.88 ps at 1.25 V on the
 function-grouped pump, and static_phase_error_mismatch stands in `signoff/pending`
 (doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
@@ -161,8 +162,9 @@ run signoff/nahvel.toml` (spec phase 1762 s, faults 219 s) with `signoff/nahvel_
 beside it, 225 CPU-minutes in all. That is over the aim of 30 minutes and 200 CPU-minutes. The
 previous landing's commit (183241f), run the same way on the same machine that day, took 33.3
 minutes and 222 CPU-minutes, against 12.6 minutes and 85 CPU-minutes when it was first run, so
-the machine was slower that day and the detector's gain runs add about 3 CPU-minutes (doc/failures.md, CI time).
-By its CPU time a machine with two cores would take about 113 minutes.
+the machine was slower that day and the detector's gain runs add about 3 CPU-minutes
+(doc/failures.md, CI time). By its CPU time a machine with two cores would take about 113
+minutes.
 
 ## Repository
 
