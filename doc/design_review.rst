@@ -113,10 +113,10 @@ A run marked *later* belongs to a part that is not built yet and stands in
        model's settling at each corner (1.78 to 3.75 us)
    * - C1
      - The late flag sampled up alone. When the divider leads by 3 ns, the reference edge
-       resets dn within the 1 ns window, so late stays low and lock is declared with a 3 ns
+       resets dn within the late delay, so late stays low and lock is declared with a 3 ns
        error.
      - high
-     - A second flop samples dn about 1 ns after the divided edge and is re-sampled on the
+     - A second flop samples dn four delay cells after the divided edge and is re-sampled on the
        delayed reference clock; late is the OR of both flags.
      - project rows late_lead, late_lag and late_zero at every corner; logic bench cases
        divider_leading_3ns and divider_lagging_3ns on the plant's late flag. The logic with the
@@ -449,3 +449,9 @@ below are those of the last CI run (``signoff run signoff/nahvel.toml``), on the
      - high
      - Slope measured per code; table from six loop cases; filter 1.5 times lower.
      - ``model`` bandwidth and phase_margin rows
+   * - D2
+     - The datasheet gave late as about 1 ns, said enable low turned every block off, and named
+       neither the bandwidth's kind nor ref's drive.
+     - medium
+     - Four dlygate4sd3; buffers stay biased; open-loop unity gain; inv_4 drive.
+     - doc/datasheet.md; no bench

@@ -19,7 +19,7 @@ JITTER_BAND_HZ = (10e3, 50e6)
 JITTER_POINTS_PER_DECADE = 20
 
 LOCK_ERROR_S = 50e-12
-LATE_S = 1e-9                # the detector flags an edge error beyond this
+LATE_S = 1e-9                # below the detector's late delay, so lock is judged late
 CLOSING_ERROR_S = 1e-9
 BIAS_WAIT_CYCLES = 64
 FIRST_TRIAL_WAIT_CYCLES = 128

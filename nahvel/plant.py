@@ -12,7 +12,7 @@ CODES = 16
 RATIO = 32
 RAIL_MARGIN_V = 0.1
 UNIT_CURRENT = 8e-6          # pump current is (8 + trim) units
-LATE_S = 1e-9                # detector flags a pulse longer than this
+LATE_S = 1e-9                # late flag threshold, below the detector's own
 CLOSING_S = 1e-9             # the divider's first edge lands about 1 ns after its reference edge
 
 # Filter, with the varactor load beside C3

@@ -72,7 +72,7 @@ module nahvel_ctrl (
   // loop
   input  logic        ref_clk,    // reference, 100 MHz
   input  logic        fdiv,       // divided oscillator
-  input  logic        late,       // detector pulse longer than about 1 ns
+  input  logic        late,       // up or dn high four delay cells past its edge
   output logic [3:0]  band,
   output logic [3:0]  trim,
   output logic        preset,

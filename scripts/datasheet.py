@@ -195,7 +195,9 @@ def generate(run_name, models_run, drawn_run):
            "datasheet is written by `scripts/datasheet.py` from that run's folders.", "",
            "## Specification rows", ""]
     out += spec_table([row for row in locked if not row.get("stretch")], values, drawn, pending)
-    out += ["", "## Stretch rows", "",
+    out += ["", "bandwidth_min and bandwidth_max are the open-loop unity-gain frequency, at each held "
+            "code's lock voltage and trim. The closed-loop -3 dB frequency of the same loop is higher.",
+            "", "## Stretch rows", "",
             "Stretch rows are printed and gate nothing.", ""]
     out += spec_table([row for row in locked if row.get("stretch")], values, drawn, pending)
     out += ["", "## Design rows of the project", "",

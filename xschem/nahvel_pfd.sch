@@ -368,35 +368,35 @@ T {one gate load on every output, as the drivers were sized for} 3740 360 0 0 0.
 C {sky130_stdcells/dlygate4sd3_1.sym} -800 1400 0 0 {name=x20 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -840 1400 0 0 {name=l129 lab=ref}
 C {lab_pin.sym} -760 1400 0 0 {name=l130 lab=ref_d1}
-T {one of four, about 1 ns} -860 1330 0 0 0.2 0.2 {}
+T {one of four in the late delay} -860 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -600 1400 0 0 {name=x21 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -640 1400 0 0 {name=l131 lab=ref_d1}
 C {lab_pin.sym} -560 1400 0 0 {name=l132 lab=ref_d2}
-T {one of four, about 1 ns} -660 1330 0 0 0.2 0.2 {}
+T {one of four in the late delay} -660 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -400 1400 0 0 {name=x22 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 1400 0 0 {name=l133 lab=ref_d2}
 C {lab_pin.sym} -360 1400 0 0 {name=l134 lab=ref_d3}
-T {one of four, about 1 ns} -460 1330 0 0 0.2 0.2 {}
+T {one of four in the late delay} -460 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -200 1400 0 0 {name=x23 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -240 1400 0 0 {name=l135 lab=ref_d3}
 C {lab_pin.sym} -160 1400 0 0 {name=l136 lab=ref_d}
-T {one of four, about 1 ns} -260 1330 0 0 0.2 0.2 {}
+T {one of four in the late delay} -260 1330 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -800 1800 0 0 {name=x30 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -840 1800 0 0 {name=l137 lab=div}
 C {lab_pin.sym} -760 1800 0 0 {name=l138 lab=div_d1}
-T {one of four, about 1 ns} -860 1730 0 0 0.2 0.2 {}
+T {one of four in the late delay} -860 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -600 1800 0 0 {name=x31 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -640 1800 0 0 {name=l139 lab=div_d1}
 C {lab_pin.sym} -560 1800 0 0 {name=l140 lab=div_d2}
-T {one of four, about 1 ns} -660 1730 0 0 0.2 0.2 {}
+T {one of four in the late delay} -660 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -400 1800 0 0 {name=x32 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -440 1800 0 0 {name=l141 lab=div_d2}
 C {lab_pin.sym} -360 1800 0 0 {name=l142 lab=div_d3}
-T {one of four, about 1 ns} -460 1730 0 0 0.2 0.2 {}
+T {one of four in the late delay} -460 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} -200 1800 0 0 {name=x33 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -240 1800 0 0 {name=l143 lab=div_d3}
 C {lab_pin.sym} -160 1800 0 0 {name=l144 lab=div_d}
-T {one of four, about 1 ns} -260 1730 0 0 0.2 0.2 {}
+T {one of four in the late delay} -260 1730 0 0 0.2 0.2 {}
 C {sky130_stdcells/dfrtp_1.sym} 600 1400 0 0 {name=x14 VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 510 1380 0 0 {name=l145 lab=ref_d}
 C {lab_pin.sym} 510 1400 0 0 {name=l146 lab=qu}

@@ -65,17 +65,17 @@ simulations at that corner. `signoff/nahvel.toml` ended SIGNOFF OPEN, with every
 | pushing | at most 5 MHz/V | **100.8** | **244.9** | **79.26** | `vco` |
 | kvco_lock_min | at least 150 MHz/V | **145.2** | **131** | 180.5 | `vco` |
 
-Rows in bold are missed. The binding and project rows among them stand in `signoff/pending`,
-and the stretch rows gate nothing. The pump's balance is read with each vtune point run from its
-own operating point. With one cascode a side, complementary lvt steering switches, an idle buffer
-of large lvt input pairs and the detector's flops at twice their former widths, the balance
-holds within 30 ps at every corner and at both crossings (doc/crossings.md, run at 824dcfc with
-the trim table of then), but its mismatch seeds spread widest at
-the top of the vtune window: one of the eight seeds at slow reads 43.88 ps at 1.25 V on the
-function-grouped pump, and static_phase_error_mismatch stands in `signoff/pending`
-(doc/failures.md). Pushing, the least gain at lock and the lock voltage after a
-temperature swing all come from an oscillator whose frequency follows its amplitude
-(doc/failures.md).
+bandwidth_min and bandwidth_max are the open-loop unity-gain frequency, and the closed-loop -3 dB
+frequency of the same loop is higher. Rows in bold are missed. The binding and project rows among
+them stand in `signoff/pending`, and the stretch rows gate nothing. The pump's balance is read with
+each vtune point run from its own operating point. With one cascode a side, complementary lvt
+steering switches, an idle buffer of large lvt input pairs and the detector's flops at twice their
+former widths, the balance holds within 30 ps at every corner and at both crossings
+(doc/crossings.md, run at 824dcfc with the trim table of then), but its mismatch seeds spread
+widest at the top of the vtune window: one of the eight seeds at slow reads 43.88 ps at 1.25 V on
+the function-grouped pump, and static_phase_error_mismatch stands in `signoff/pending`
+(doc/failures.md). Pushing, the least gain at lock and the lock voltage after a temperature swing
+all come from an oscillator whose frequency follows its amplitude (doc/failures.md).
 
 The model takes the detector and pump's gain from their own charge against offset, measured at
 each held code's trim and lock voltage at that corner: its slope at the balance, 1.2 to 1.5

@@ -46,11 +46,11 @@ layout.
 |---|---|---|
 | vdd_bias, vdd_pfd, vdd_cp, vdd_vco, vdd_div, vdd_out | supply | 1.8 V supplies of the bias, detector, pump, oscillator, feedback divider (DIV2, its buffer and the TSPC divider) and output buffer |
 | vss | ground | Common ground and substrate |
-| ref | input | 100 MHz reference, CMOS levels |
+| ref | input | 100 MHz reference, CMOS levels, driven by a kit inverter of inv_4 strength or stronger; the static phase error rows hold for that drive |
 | fdiv | output | Divided clock, 100 MHz in lock, to the control logic |
 | clk_out | output | 3.2 GHz CMOS clock to the converter |
 | vtune | analog | Oscillator tuning voltage, for test only |
-| late | output | High when up or dn is still high about 1 ns after its edge |
+| late | output | High when up or dn is still high four kit delay cells (dlygate4sd3) after its edge, sampled on the delayed reference edge |
 | b0 to b3 | input | Bank code, from `band[3:0]` |
 | trim0 to trim3 | input | Pump trim, from `trim[3:0]` |
 | en_bias, en_vco, en_cp, en_pfd | input | Block enables, from the control logic |
@@ -101,7 +101,7 @@ address returns pslverr.
 
 | Address | Register | Field | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|---|
-| 0x00 | CTRL | enable | 0 | 1 | RW | Runs the sequencer; low turns every block off |
+| 0x00 | CTRL | enable | 0 | 1 | RW | Runs the sequencer; low turns off every block but the two CML-to-CMOS buffers, which have no enable and stay biased |
 | | | restart | 1 | 0 | W | Writing 1 starts the band search again; reads 0 |
 | | | manual | 2 | 0 | RW | Skips the search and closes the loop on the manual band and trim |
 | | | irq_enable | 3 | 1 | RW | Lets the sticky loss of lock drive irq |
@@ -172,6 +172,8 @@ Every figure of the tables below comes from the clean-clone CI run at commit a17
 | logic_reset | at most 0 | 0 |  |  | `logic` | RTL in Icarus around the model |
 | logic_slack | at least 0 ns | 0.1048 |  |  | `flow` | routed layout of the logic |
 | logic_route | at most 0 | 0 |  |  | `flow` | routed layout of the logic |
+
+bandwidth_min and bandwidth_max are the open-loop unity-gain frequency, at each held code's lock voltage and trim. The closed-loop -3 dB frequency of the same loop is higher.
 
 ## Stretch rows
 
@@ -283,6 +285,10 @@ drawn detector (left) and pump.
 
 - The reference is a crystal oscillator with -140 dBc/Hz at 10 kHz, falling at 20 dB a decade to
   a floor of -155 dBc/Hz. It is the only noise figure that the estimate does not simulate.
+- ref is driven by a kit inverter of inv_4 strength or stronger. Every bench that simulates the
+  detector drives it from a 50 Ohm source through an inv_2 and an inv_4. The detector's input
+  does not switch at half supply, so a slower edge moves the balance, and the static phase error
+  rows hold for that drive.
 - The converter's clock input is a sky130_fd_sc_hd__clkinv_16 with 100 fF of wire, in every bench
   that loads clk_out.
 - The coil is a pi model (2 nH differential, series resistance for Q = 10 at 3.2 GHz, 50 fF to
