@@ -126,9 +126,9 @@ SciPy, matplotlib, pytest and cocotb, and the xschem netlists of every cell).
 | `make loop` | The main job: the settling run of the loop at the typical corner (`signoff sim signoff/nahvel.toml loop_settle --corner tt`), after the netlists, the layout and its extraction. |
 | `make ci` | The tests: pytest on the measurement and model code, then `signoff run` on both configurations at once: `signoff/nahvel.toml` (every row, at every corner) and `signoff/nahvel_pfdcp.toml` (the drawn detector and pump: DRC, LVS, extraction and their rows). `.ci/run` calls it. |
 
-On a fresh clone with an empty HOME, `make loop` took 12.5 minutes on this machine the day that
-CI took 33.8 minutes (venv, netlists, layout and extraction included) and locked at tt with a
-final error of -26.34 ps (commit d65a584).
+On a fresh clone with an empty HOME, `make loop` took 11.9 minutes on this machine (venv,
+netlists, layout and extraction included) and locked at tt with a final error of -26.84 ps
+(commit f90709f).
 
 `make layout` draws the detector and the pump in Magic (`layout/nahvel_pfd.tcl`,
 `layout/nahvel_cp.tcl`) into `build/layout/`, and extracts each into `build/pex/` with
@@ -163,8 +163,10 @@ beside it, 225 CPU-minutes in all. That is over the aim of 30 minutes and 200 CP
 previous landing's commit (183241f), run the same way on the same machine that day, took 33.3
 minutes and 222 CPU-minutes, against 12.6 minutes and 85 CPU-minutes when it was first run, so
 the machine was slower that day and the detector's gain runs add about 3 CPU-minutes
-(doc/failures.md, CI time). By its CPU time a machine with two cores would take about 113
-minutes.
+(doc/failures.md, CI time). A later clean-clone run at f90709f, whose change touched documents
+and comments alone, took 40.0 minutes and 272 CPU-minutes (spec phase 2127 s, faults 217 s) with
+the same verdicts. By that CPU time a machine with two cores would take about 136 minutes, past
+CI's stop at 120.
 
 ## Repository
 

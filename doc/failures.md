@@ -1103,3 +1103,7 @@ Hand runs of the stock OpenROAD flow on two cores (build/dev/flow), OR_SEED 1.
   clean-clone run at aab224f, with three cycles held at each offset and two read, took 37.7
   minutes and 255 CPU-minutes. By the CPU time a machine with two cores would take about 113
   minutes against CI's 120, which the previous landing already reached on that machine.
+  The next clean-clone run, at f90709f (documents and comments changed, no bench), took 2400 s
+  (272 CPU-minutes): spec phase 2127 s, faults 217 s, with the same verdicts and figures but for
+  model_agreement (2.62 / 4.06 / 4.13 %). By that CPU time two cores would need about 136 minutes,
+  past CI's 120. Not mended yet: the cut has to come from the benches' run counts.
